@@ -1,0 +1,131 @@
+robias compression: trimmed core, stepped 2.4 GHz drive into 50 ohm
+*-------------------------------------------------------------------------------
+* compression.sp    gain, compression and efficiency of the trimmed core
+*-------------------------------------------------------------------------------
+
+.include benches/fixture_core.spice
+vxg     x xg 0
+
+*---- generator, 50 ohm, EMF set by the staircase in the control block
+vamp    amp 0 pwl(0 0 1 0)
+bgen    src 0 v = v(amp)*sin(2*pi*2.4e9*time)
+rsrc    src rfin 50
+rload   out 0 50
+
+.control
+set noaskquit
+
+*---- trim: binary search on the output-stage current, as the search does
+let code = 0
+let weight = 32
+while weight >= 1
+  let trial = code + weight
+  let t5 = floor(trial/32)
+  let t4 = floor(trial/16) - 2*floor(trial/32)
+  let t3 = floor(trial/8) - 2*floor(trial/16)
+  let t2 = floor(trial/4) - 2*floor(trial/8)
+  let t1 = floor(trial/2) - 2*floor(trial/4)
+  let t0 = trial - 2*floor(trial/2)
+  alterparam b5 = $&t5
+  alterparam b4 = $&t4
+  alterparam b3 = $&t3
+  alterparam b2 = $&t2
+  alterparam b1 = $&t1
+  alterparam b0 = $&t0
+  reset
+  op
+  if i(vq) < 6e-3
+    let code = trial
+  end
+  let weight = weight/2
+end
+let t5 = floor(code/32)
+let t4 = floor(code/16) - 2*floor(code/32)
+let t3 = floor(code/8) - 2*floor(code/16)
+let t2 = floor(code/4) - 2*floor(code/8)
+let t1 = floor(code/2) - 2*floor(code/4)
+let t0 = code - 2*floor(code/2)
+alterparam b5 = $&t5
+alterparam b4 = $&t4
+alterparam b3 = $&t3
+alterparam b2 = $&t2
+alterparam b1 = $&t1
+alterparam b0 = $&t0
+reset
+op
+let iq = i(vq)*1e3
+echo "trim_code = $&code"
+echo "iq_trim_ma = $&iq"
+let c1_idle = v(xdut.xstage.c1)
+echo "c1_idle_v = $&c1_idle"
+
+let tstart = 0
+*---- drive staircase, available power in dBm
+let pdb = vector(16)
+let pdb[0] = -30
+let pdb[1] = -24
+let pdb[2] = -19
+let pdb[3] = -16
+let pdb[4] = -14
+let pdb[5] = -12
+let pdb[6] = -11
+let pdb[7] = -10
+let pdb[8] = -9
+let pdb[9] = -8
+let pdb[10] = -7
+let pdb[11] = -6
+let pdb[12] = -5
+let pdb[13] = -4
+let pdb[14] = -3
+let pdb[15] = -2
+let steps = length(pdb)
+let dwell = 100e-9
+let window = 10/2.4e9
+let points = vector(4*steps)
+let k = 0
+let previous = 0
+while k < steps
+  let emf = sqrt(8*50*1e-3*10^(pdb[k]/10))
+  let points[4*k] = tstart + k*dwell
+  let points[4*k+1] = previous
+  let points[4*k+2] = tstart + k*dwell + 2e-9
+  let points[4*k+3] = emf
+  let previous = emf
+  let k = k + 1
+end
+alter @vamp[pwl] = points
+let tstop = tstart + steps*dwell
+tran 8p $&tstop 0 8p
+
+*---- one table line a step, over the last ten carrier periods
+let omega = 2*pi*2.4e9
+let out_cos = v(out)*cos(omega*time)
+let out_sin = v(out)*sin(omega*time)
+let src_cos = v(src)*cos(omega*time)
+let src_sin = v(src)*sin(omega*time)
+let icc = -i(vcc)
+let iddl = -i(vddl)
+echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v" > steps.txt
+let k = 0
+while k < steps
+  let t2 = tstart + (k+1)*dwell
+  let t1 = t2 - window
+  meas tran m_oc integ out_cos from=$&t1 to=$&t2
+  meas tran m_os integ out_sin from=$&t1 to=$&t2
+  meas tran m_sc integ src_cos from=$&t1 to=$&t2
+  meas tran m_ss integ src_sin from=$&t1 to=$&t2
+  meas tran m_icc avg icc from=$&t1 to=$&t2
+  meas tran m_iddl avg iddl from=$&t1 to=$&t2
+  meas tran m_vout min v(rfout) from=$&t1 to=$&t2
+  meas tran m_vc1 min v(xdut.xstage.c1) from=$&t1 to=$&t2
+  let scale = 2/window
+  let r_oc = scale*m_oc
+  let r_os = scale*m_os
+  let r_sc = scale*m_sc
+  let r_ss = scale*m_ss
+  let p = pdb[k]
+  echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1" >> steps.txt
+  let k = k + 1
+end
+.endc
+.end

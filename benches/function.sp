@@ -1,0 +1,93 @@
+robias function: whole macro from power-up, live search, then stepped drive
+*-------------------------------------------------------------------------------
+* function.sp    gain and compression after a live calibration
+*-------------------------------------------------------------------------------
+* The search runs in the RTL through d_cosim. The 2.4 GHz tone starts once
+* cal_done is high, with injection enabled at the nominal range.
+
+.param t_release=3u t_injoff=1 inj=1 rng1=1 rng0=0
+.include benches/fixture_macro.spice
+
+vcc     vcc 0 pwl(0 0 1u {vdd})
+
+.control
+set noaskquit
+
+let tstart = 8.5u
+*---- drive staircase, available power in dBm
+let pdb = vector(16)
+let pdb[0] = -30
+let pdb[1] = -24
+let pdb[2] = -19
+let pdb[3] = -16
+let pdb[4] = -14
+let pdb[5] = -12
+let pdb[6] = -11
+let pdb[7] = -10
+let pdb[8] = -9
+let pdb[9] = -8
+let pdb[10] = -7
+let pdb[11] = -6
+let pdb[12] = -5
+let pdb[13] = -4
+let pdb[14] = -3
+let pdb[15] = -2
+let steps = length(pdb)
+let dwell = 100e-9
+let window = 10/2.4e9
+let points = vector(4*steps)
+let k = 0
+let previous = 0
+while k < steps
+  let emf = sqrt(8*50*1e-3*10^(pdb[k]/10))
+  let points[4*k] = tstart + k*dwell
+  let points[4*k+1] = previous
+  let points[4*k+2] = tstart + k*dwell + 2e-9
+  let points[4*k+3] = emf
+  let previous = emf
+  let k = k + 1
+end
+alter @vamp[pwl] = points
+let tstop = tstart + steps*dwell
+tran 1n $&tstop 0 1n
+
+meas tran t_rel when v(rst_n)=0.6 rise=1
+meas tran t_done when v(cal_done)=0.6 rise=1
+let cycles = (t_done - t_rel)*20e6
+echo "cal_cycles = $&cycles"
+meas tran iq_idle avg i(vq) from=8u to=8.5u
+let iq = iq_idle*1e3
+echo "iq_ma = $&iq"
+
+*---- one table line a step, over the last ten carrier periods
+let omega = 2*pi*2.4e9
+let out_cos = v(out)*cos(omega*time)
+let out_sin = v(out)*sin(omega*time)
+let src_cos = v(src)*cos(omega*time)
+let src_sin = v(src)*sin(omega*time)
+let icc = -i(vcc)
+let iddl = -i(vddl)
+echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v" > steps.txt
+let k = 0
+while k < steps
+  let t2 = tstart + (k+1)*dwell
+  let t1 = t2 - window
+  meas tran m_oc integ out_cos from=$&t1 to=$&t2
+  meas tran m_os integ out_sin from=$&t1 to=$&t2
+  meas tran m_sc integ src_cos from=$&t1 to=$&t2
+  meas tran m_ss integ src_sin from=$&t1 to=$&t2
+  meas tran m_icc avg icc from=$&t1 to=$&t2
+  meas tran m_iddl avg iddl from=$&t1 to=$&t2
+  meas tran m_vout min v(rfout) from=$&t1 to=$&t2
+  meas tran m_vc1 min v(xdut.xcore.xstage.c1) from=$&t1 to=$&t2
+  let scale = 2/window
+  let r_oc = scale*m_oc
+  let r_os = scale*m_os
+  let r_sc = scale*m_sc
+  let r_ss = scale*m_ss
+  let p = pdb[k]
+  echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1" >> steps.txt
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,7 @@
+*-------------------------------------------------------------------------------
+* input_match.spice    lumped input match, off the core
+*-------------------------------------------------------------------------------
+
+.subckt input_match rfin gnd
+xlin    rfin gnd coil l=14n                     ; resonates Q1's input capacitance at 2.4 GHz
+.ends input_match
