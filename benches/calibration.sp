@@ -6,14 +6,14 @@ robias calibration: power-up, live search, idle current and power
 * Injection is enabled, as in the product. Late in the run inj_en is dropped
 * to show that the injection adds nothing at zero drive.
 
-.param t_release=3u t_injoff=10u inj=1 rng1=1 rng0=0
+.param t_release=2.5u t_repulse=1 t_injoff=8.5u inj=1 rng1=1 rng0=0
 .include benches/fixture_macro.spice
 
 vcc     vcc 0 pwl(0 0 1u {vdd})
 
 .control
 set noaskquit
-tran 0.2n 12u 0 1n
+tran 0.2n 10u 0 1n
 
 meas tran t_rel when v(rst_n)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1
@@ -21,7 +21,7 @@ let cycles = (t_done - t_rel)*20e6
 echo "cal_cycles = $&cycles"
 
 *---- reset code 32, before the search
-meas tran iq_reset avg i(vq) from=2.5u to=2.95u
+meas tran iq_reset avg i(vq) from=2.2u to=2.45u
 let iq_untrimmed = iq_reset*1e3
 echo "iq_untrimmed_ma = $&iq_untrimmed"
 
@@ -40,7 +40,7 @@ echo "p_idle_mw = $&p_idle"
 echo "inj_zero_ua = $&inj_zero"
 
 *---- injection disabled
-meas tran iq_off avg i(vq) from=11u to=12u
+meas tran iq_off avg i(vq) from=9.3u to=10u
 let iq_inj_off = iq_off*1e3
 let shift = 100*(iq_on - iq_off)/iq_off
 echo "iq_inj_off_ma = $&iq_inj_off"
@@ -53,7 +53,7 @@ meas tran c2 find v(xdut.code2) at=$&t2
 meas tran c3 find v(xdut.code3) at=$&t2
 meas tran c4 find v(xdut.code4) at=$&t2
 meas tran c5 find v(xdut.code5) at=$&t2
-let code = (c0 > 0.6) + 2*(c1 > 0.6) + 4*(c2 > 0.6) + 8*(c3 > 0.6) + 16*(c4 > 0.6) + 32*(c5 > 0.6)
+let code = (c0 gt 0.6) + 2*(c1 gt 0.6) + 4*(c2 gt 0.6) + 8*(c3 gt 0.6) + 16*(c4 gt 0.6) + 32*(c5 gt 0.6)
 echo "final_code = $&code"
 .endc
 .end

@@ -59,8 +59,9 @@ echo "iq_trim_ma = $&iq"
 let c1_idle = v(xdut.xstage.c1)
 echo "c1_idle_v = $&c1_idle"
 
-let tstart = 0
 *---- drive staircase, available power in dBm
+* Kept in the const plot, so that every sweep's plot can read it.
+setplot const
 let pdb = vector(16)
 let pdb[0] = -30
 let pdb[1] = -24
@@ -86,46 +87,58 @@ let k = 0
 let previous = 0
 while k < steps
   let emf = sqrt(8*50*1e-3*10^(pdb[k]/10))
-  let points[4*k] = tstart + k*dwell
+  let points[4*k] = k*dwell
   let points[4*k+1] = previous
-  let points[4*k+2] = tstart + k*dwell + 2e-9
+  let points[4*k+2] = k*dwell + 2e-9
   let points[4*k+3] = emf
   let previous = emf
   let k = k + 1
 end
-alter @vamp[pwl] = points
-let tstop = tstart + steps*dwell
-tran 8p $&tstop 0 8p
-
-*---- one table line a step, over the last ten carrier periods
+let tstop = steps*dwell
 let omega = 2*pi*2.4e9
-let out_cos = v(out)*cos(omega*time)
-let out_sin = v(out)*sin(omega*time)
-let src_cos = v(src)*cos(omega*time)
-let src_sin = v(src)*sin(omega*time)
-let icc = -i(vcc)
-let iddl = -i(vddl)
-echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v" > steps.txt
-let k = 0
-while k < steps
-  let t2 = tstart + (k+1)*dwell
-  let t1 = t2 - window
-  meas tran m_oc integ out_cos from=$&t1 to=$&t2
-  meas tran m_os integ out_sin from=$&t1 to=$&t2
-  meas tran m_sc integ src_cos from=$&t1 to=$&t2
-  meas tran m_ss integ src_sin from=$&t1 to=$&t2
-  meas tran m_icc avg icc from=$&t1 to=$&t2
-  meas tran m_iddl avg iddl from=$&t1 to=$&t2
-  meas tran m_vout min v(rfout) from=$&t1 to=$&t2
-  meas tran m_vc1 min v(xdut.xstage.c1) from=$&t1 to=$&t2
-  let scale = 2/window
-  let r_oc = scale*m_oc
-  let r_os = scale*m_os
-  let r_sc = scale*m_sc
-  let r_ss = scale*m_ss
-  let p = pdb[k]
-  echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1" >> steps.txt
-  let k = k + 1
+
+* The sweep runs with injection enabled (steps.txt), then once more with it
+* disabled (steps_inj_off.txt) for the adaptive-bias comparison.
+foreach state 1 0
+  alterparam inj = $state
+  reset
+  alter @vamp[pwl] = points
+  tran 8p $&tstop 0 8p
+
+  *---- one table line a step, over the last ten carrier periods
+  let out_cos = v(out)*cos(omega*time)
+  let out_sin = v(out)*sin(omega*time)
+  let src_cos = v(src)*cos(omega*time)
+  let src_sin = v(src)*sin(omega*time)
+  let icc = -i(vcc)
+  let iddl = -i(vddl)
+  if $state eq 1
+    set table = steps.txt
+  else
+    set table = steps_inj_off.txt
+  end
+  echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v" > $table
+  let k = 0
+  while k < steps
+    let t2 = (k+1)*dwell
+    let t1 = t2 - window
+    meas tran m_oc integ out_cos from=$&t1 to=$&t2
+    meas tran m_os integ out_sin from=$&t1 to=$&t2
+    meas tran m_sc integ src_cos from=$&t1 to=$&t2
+    meas tran m_ss integ src_sin from=$&t1 to=$&t2
+    meas tran m_icc avg icc from=$&t1 to=$&t2
+    meas tran m_iddl avg iddl from=$&t1 to=$&t2
+    meas tran m_vout min v(rfout) from=$&t1 to=$&t2
+    meas tran m_vc1 min v(xdut.xstage.c1) from=$&t1 to=$&t2
+    let scale = 2/window
+    let r_oc = scale*m_oc
+    let r_os = scale*m_os
+    let r_sc = scale*m_sc
+    let r_ss = scale*m_ss
+    let p = pdb[k]
+    echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1" >> $table
+    let k = k + 1
+  end
 end
 .endc
 .end

@@ -3,7 +3,8 @@
 *-------------------------------------------------------------------------------
 * Shared by the benches that run the live search. Each deck adds its own vcc
 * source (node vcc) and sets the parameters t_release (end of reset),
-* t_injoff (inj_en dropped), inj, rng1 and rng0.
+* t_repulse (a second reset pulse of 100 ns), t_injoff (inj_en dropped),
+* inj, rng1 and rng0. A time of 1 s puts an event past the end of the run.
 
 .include top/robias.spice
 
@@ -17,7 +18,8 @@ riref   refsup iref 10meg
 *---- logic pins, 1 ns edges through the pads' drivers
 vclk    clk_s 0 pulse(0 {vddl} 10n 1n 1n 24n 50n)
 rclk    clk_s clk 100
-vrst    rst_s 0 pwl(0 0 {t_release} 0 {t_release+1n} {vddl})
+vrst    rst_s 0 pwl(0 0 {t_release} 0 {t_release+1n} {vddl} {t_repulse} {vddl}
++               {t_repulse+1n} 0 {t_repulse+100n} 0 {t_repulse+101n} {vddl})
 rrst    rst_s rst_n 1k
 vinj    inj_s 0 pwl(0 {vddl*inj} {t_injoff} {vddl*inj} {t_injoff+1n} 0)
 rinj    inj_s inj_en 1k

@@ -5,7 +5,7 @@ robias function: whole macro from power-up, live search, then stepped drive
 * The search runs in the RTL through d_cosim. The 2.4 GHz tone starts once
 * cal_done is high, with injection enabled at the nominal range.
 
-.param t_release=3u t_injoff=1 inj=1 rng1=1 rng0=0
+.param t_release=1.5u t_repulse=1 t_injoff=1 inj=1 rng1=1 rng0=0
 .include benches/fixture_macro.spice
 
 vcc     vcc 0 pwl(0 0 1u {vdd})
@@ -13,7 +13,7 @@ vcc     vcc 0 pwl(0 0 1u {vdd})
 .control
 set noaskquit
 
-let tstart = 8.5u
+let tstart = 6.5u
 *---- drive staircase, available power in dBm
 let pdb = vector(16)
 let pdb[0] = -30
@@ -55,7 +55,7 @@ meas tran t_rel when v(rst_n)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1
 let cycles = (t_done - t_rel)*20e6
 echo "cal_cycles = $&cycles"
-meas tran iq_idle avg i(vq) from=8u to=8.5u
+meas tran iq_idle avg i(vq) from=6u to=6.5u
 let iq = iq_idle*1e3
 echo "iq_ma = $&iq"
 

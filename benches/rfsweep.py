@@ -113,24 +113,41 @@ def analyse(steps, vdd, vddl):
     return rows, figures
 
 
+def table_arguments(argv):
+    """Each argument is a table path, optionally followed by =SUFFIX for the
+    names of its figures. Relative paths are taken in the run folder."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    tables = []
+    for argument in argv[1:] or ["steps.txt"]:
+        path, _, suffix = argument.partition("=")
+        tables.append((os.path.join(folder, path), suffix))
+    return tables
+
+
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "steps.txt")
-    try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-        vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
-        rows, figures = analyse(read_steps(path), vdd, vddl)
-    except SweepError as error:
-        print(f"rfsweep: {error}", file=sys.stderr)
-        return 2
-    for row in rows:
-        print(f"# pin {row['pin']:7.2f} pout {row['pout']:7.2f} gain {row['gain']:6.2f} "
-              f"dev {row['dev']:6.2f} ampm {row['ampm']:6.2f} icc {row['icc']:6.2f} pdc {row['pdc']:6.2f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    if figures["sweep_ok"] < 1.0:
-        print("rfsweep: the gain never fell 3 dB, so the sweep is too short", file=sys.stderr)
-        return 3
-    return 0
+    status = 0
+    for path, suffix in table_arguments(argv):
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            vddl = float(os.environ["SIGNOFF_VDDL"])
+            rows, figures = analyse(read_steps(path), vdd, vddl)
+        except KeyError as error:
+            print(f"rfsweep: {error.args[0]} is not set", file=sys.stderr)
+            return 2
+        except (SweepError, ValueError) as error:
+            print(f"rfsweep: {error}", file=sys.stderr)
+            return 2
+        for row in rows:
+            print(f"# {suffix or 'table'} pin {row['pin']:7.2f} pout {row['pout']:7.2f} "
+                  f"gain {row['gain']:6.2f} dev {row['dev']:6.2f} ampm {row['ampm']:6.2f} "
+                  f"icc {row['icc']:6.2f} pdc {row['pdc']:6.2f}")
+        for name, value in figures.items():
+            print(f"{name}{suffix} = {value:.4f}")
+        if figures["sweep_ok"] < 1.0:
+            print(f"rfsweep: {path}: the gain never fell 3 dB, so the sweep is too short",
+                  file=sys.stderr)
+            status = 3
+    return status
 
 
 if __name__ == "__main__":

@@ -59,15 +59,18 @@ echo "iq_trim_ma = $&iq"
 
 *---- both ports
 ac lin 96 0.5e9 10e9
+let in_fwd = v(rfin)
+let out_fwd = v(out)
+set forward = $curplot
 alter v1 ac=0
 alter v2 ac=1
 ac lin 96 0.5e9 10e9
 
 *---- S-parameters, K and delta
-let s11 = 2*ac1.v(rfin) - 1
-let s21 = 2*ac1.v(out)
-let s12 = 2*ac2.v(rfin)
-let s22 = 2*ac2.v(out) - 1
+let s11 = 2*{$forward}.in_fwd - 1
+let s21 = 2*{$forward}.out_fwd
+let s12 = 2*v(rfin)
+let s22 = 2*v(out) - 1
 let delta = s11*s22 - s12*s21
 let k = (1 - mag(s11)^2 - mag(s22)^2 + mag(delta)^2)/(2*mag(s12*s21))
 let delta_mag = mag(delta)

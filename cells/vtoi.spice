@@ -46,11 +46,13 @@ xndzcas    isrc_dz   isrc_dz   dz_gate  gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36
 xndzdiode1 dz_gate   dz_gate   gnd      gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xndzdiode2 dz_gate   dz_gate   gnd      gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* 7.5 uA for each 100 uA tail unit puts the threshold near 7 mV at every range
-xndzbase   load      dz_gate   gnd      gnd  sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xndzbit0   dz_bit0   dz_gate   gnd      gnd  sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xndzbit1a  dz_bit1   dz_gate   gnd      gnd  sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xndzbit1b  dz_bit1   dz_gate   gnd      gnd  sg13_lv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 25 uA for each 100 uA tail unit puts the threshold near 17 mV of envelope
+* at every range. Injection then starts near -15 dBm of drive, where the
+* stage leaves class A. A lower threshold raised the gain by 2.8 dB.
+xndzbase   load      dz_gate   gnd      gnd  sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xndzbit0   dz_bit0   dz_gate   gnd      gnd  sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xndzbit1a  dz_bit1   dz_gate   gnd      gnd  sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xndzbit1b  dz_bit1   dz_gate   gnd      gnd  sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xndswbit0  load      inj_rng0  dz_bit0  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xndswbit1  load      inj_rng1  dz_bit1  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

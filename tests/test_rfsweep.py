@@ -98,8 +98,13 @@ def test_output_that_never_reaches_7_dbm_fails():
 
 # ---- bad input must fail
 
-def run_script(path):
-    return subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
+def run_script(*arguments, supplies=True):
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    if supplies:
+        environment.update(SIGNOFF_VDD="1.8", SIGNOFF_VDDL="1.2")
+    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True,
+                          text=True, env=environment)
 
 
 def test_missing_table_fails(tmp_path):
@@ -141,3 +146,32 @@ def test_whole_sweep_prints_figures(tmp_path):
     result = run_script(str(path))
     assert result.returncode == 0
     assert "op1db_dbm = " in result.stdout
+
+
+def test_second_table_gets_its_suffix(tmp_path):
+    first = tmp_path / "on.txt"
+    second = tmp_path / "off.txt"
+    write(first, rapp_table(vsat=1.2))
+    write(second, rapp_table(vsat=0.6))
+    result = run_script(str(first), f"{second}=_inj_off")
+    assert result.returncode == 0
+    values = dict(line.split(" = ") for line in result.stdout.splitlines()
+                  if " = " in line and not line.startswith("#"))
+    assert float(values["op1db_dbm"]) == pytest.approx(rapp_op1db(vsat=1.2), abs=0.15)
+    assert float(values["op1db_dbm_inj_off"]) == pytest.approx(rapp_op1db(vsat=0.6), abs=0.15)
+
+
+def test_missing_second_table_fails(tmp_path):
+    first = tmp_path / "on.txt"
+    write(first, rapp_table())
+    result = run_script(str(first), f"{tmp_path / 'absent.txt'}=_inj_off")
+    assert result.returncode != 0
+    assert "no step table" in result.stderr
+
+
+def test_missing_supply_setting_fails(tmp_path):
+    path = tmp_path / "good.txt"
+    write(path, rapp_table())
+    result = run_script(str(path), supplies=False)
+    assert result.returncode != 0
+    assert "SIGNOFF_VDD" in result.stderr

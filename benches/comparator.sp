@@ -1,0 +1,156 @@
+robias comparator: trip current through the real sources, ramped up and down
+*-------------------------------------------------------------------------------
+* comparator.sp    trip point, hysteresis and supply current of the comparator
+*-------------------------------------------------------------------------------
+* The sensed current is ramped through 6 mA in 60 clock cycles, up and then
+* down, so each decision moves the input by about 0.5 mV.
+
+.param t_cal=200n t_up=450n t_top=3450n t_down=3550n t_bottom=6550n t_off=6600n
+.param i_low=5.7m i_high=6.3m
+
+*---- supplies, with ammeters on the comparator only
+vcc     vcc 0 {vdd}
+vddl    vddl 0 {vddl}
+vmcc    vcc vcc_cmp 0
+vmdl    vddl vddl_cmp 0
+
+*---- reference, 20 uA sunk by the macro
+* The capacitor stands for the pin and its wiring. Without it ngspice stalls on
+* iref at slow_cold (timestep too small at a clock edge).
+iiref   vcc iref 20u
+riref   vcc iref 10meg
+ciref   iref 0 1p
+xref    vcc vddl 0 iref ready isrc_dac isnk_vb2 isrc_fol isrc_tail isrc_dz
++       isnk_det cref_sink isrc_cmp ref_mirror
+vmref   cref cref_sink 0
+
+*---- unused mirror outputs, loaded so their devices stay saturated
+rdac    isrc_dac 0 20k
+rfol    isrc_fol 0 20k
+rtail   isrc_tail 0 20k
+rdz     isrc_dz 0 20k
+rvb2    vcc isnk_vb2 20k
+rdet    vcc isnk_det 20k
+cready  ready 0 5f
+
+*---- sensed current, Q2c collectors
+* The output resistance returns to the trip voltage, so it adds no DC current.
+* Q2c conducts only while cal is high.
+vmsense isense sense 0
+isense  sense 0 pwl(0 0 {t_cal} 0 {t_cal+1n} {i_low} {t_up} {i_low} {t_top} {i_high}
++                   {t_down} {i_high} {t_bottom} {i_low} {t_off} {i_low} {t_off+1n} 0)
+rsense  sense trip 10k
+vtrip   trip 0 {vdd-0.3}
+csense  sense 0 100f
+
+*---- logic pins, 1 ns edges
+vclk    clk_s 0 pulse(0 {vddl} 10n 1n 1n 24n 50n)
+rclk    clk_s clk 100
+vcal    cal_s 0 pwl(0 0 {t_cal} 0 {t_cal+1n} {vddl} {t_off} {vddl} {t_off+1n} 0)
+rcal    cal_s cal 1k
+* wire and one logic input
+ccomp   comp 0 8f
+
+xdut    vcc_cmp vddl_cmp 0 isense cref isrc_cmp clk cal comp comparator
+
+.control
+set noaskquit
+save v(comp) v(isense) v(cref) i(vmsense) i(vmref) i(vmcc) i(vmdl)
+tran 0.2n 7.2u 0 1n
+linearize
+let dt = 0.2n
+
+*---- timing, as in the sources above
+* A decision is made on each falling clk edge (35.5 ns + k x 50 ns) and read
+* at the next rising edge, 1 ns before it starts.
+let period = 50n
+let fall0 = 35.5n
+let t_up = 450n
+let t_down = 3550n
+let cycles = 60
+let half = 0.6
+
+*---- supply current with cal high, four cycles before the ramp
+* R_s and R_ref currents leave through isense and cref, so they are taken off.
+let own_vcc = i(vmcc) - i(vmsense) - i(vmref)
+let own = own_vcc + i(vmdl)
+let first = floor(250n/dt + 0.5)
+let last = floor(450n/dt + 0.5)
+let i_on_ua = mean(own[first,last])*1e6
+let i_on_vddl_ua = mean(i(vmdl)[first,last])*1e6
+echo "i_on_ua = $&i_on_ua"
+echo "i_on_vddl_ua = $&i_on_vddl_ua"
+
+*---- cref disturbance over four cycles at constant current
+let first = floor(3460n/dt + 0.5)
+let last = floor(3540n/dt + 0.5)
+let cref_window = v(cref)[first,last]
+let cref_kick_mv = (vecmax(cref_window) - vecmin(cref_window))*1e3
+echo "cref_kick_mv = $&cref_kick_mv"
+
+*---- up and down ramps
+* The trip is the first decision read with comp flipped. Its current and input
+* difference are the mean of that decision and the one before, which brackets
+* the threshold within one 10 uA step. trip_err_mv is v(cref) - v(isense) at
+* the trip, positive when the comparator trips late on the up ramp, and zero
+* for an ideal comparator fed by ideal sources.
+let pass = 0
+let trips = vector(2)
+let errors = vector(2)
+while pass < 2
+  if pass = 0
+    let start = t_up
+  else
+    let start = t_down
+  end
+  let k = floor((start - fall0)/period) + 1
+  let stop = k + cycles
+  let found = 0
+  while k < stop
+    let t_read = fall0 + k*period + period/2 - 1n
+    let read = floor(t_read/dt + 0.5)
+    let level = v(comp)[read]
+    if found = 0
+      if pass = 0
+        let flipped = level lt half
+      else
+        let flipped = level gt half
+      end
+      if flipped
+        let now = floor((fall0 + k*period)/dt + 0.5)
+        let before = floor((fall0 + (k - 1)*period)/dt + 0.5)
+        let trips[pass] = (i(vmsense)[now] + i(vmsense)[before])/2
+        let errors[pass] = ((v(cref)[now] - v(isense)[now]) + (v(cref)[before] - v(isense)[before]))/2
+        let found = 1
+      end
+    end
+    let k = k + 1
+  end
+  if found = 0
+    echo "Error: comp did not flip during ramp $&pass"
+  end
+  let pass = pass + 1
+end
+
+let trip_ma = trips[0]*1e3
+let trip_err_mv = errors[0]*1e3
+let trip_err_pct = (trip_ma - 6.0)/6.0*100
+let trip_dn_ma = trips[1]*1e3
+let trip_dn_err_mv = errors[1]*1e3
+let hysteresis_mv = trip_err_mv - trip_dn_err_mv
+echo "trip_ma = $&trip_ma"
+echo "trip_err_mv = $&trip_err_mv"
+echo "trip_err_pct = $&trip_err_pct"
+echo "trip_dn_ma = $&trip_dn_ma"
+echo "trip_dn_err_mv = $&trip_dn_err_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+
+*---- cal low: leakage and output
+let first = floor(7.0u/dt + 0.5)
+let last = floor(7.2u/dt + 0.5) - 1
+let i_off_ua = mean(own[first,last])*1e6
+let comp_off_v = v(comp)[last]
+echo "i_off_ua = $&i_off_ua"
+echo "comp_off_v = $&comp_off_v"
+.endc
+.end

@@ -1,0 +1,95 @@
+# robias
+
+robias is a 2.4 GHz linear power-amplifier driver macro for IHP SG13G2. A
+cascode of npn13G2 devices drives 50 ohm through an external coil of Q 10.
+An adaptive bias (envelope detector, V-to-I converter, current injected into
+the bias replica) raises the mean collector current under drive, so the
+1-dB compression point moves out without a higher idle current. At power-up
+a successive-approximation search in SystemVerilog trims the quiescent
+current of the output stage to 6 mA.
+
+## 1. Block diagram
+
+The signal path and the bias loop are shown below.
+
+```
+ rfin ─┬─ C_in ─┬─ Q1 ── c1 ─┬─ Q2 ───────────── rfout ── coil to vcc, C_out to 50 ohm
+       │       R_b          └─ Q2c (cal only) ── isense ─► comparator ─► comp
+       │        │             vb2: Vbe reference, 10.8 pF bypass              │
+  env_detector  bias ◄── bias_driver (Q_rep, follower) ◄── x ◄── idac ◄── code ◄── sar
+       │                                                   ▲                   ▲
+       └─ env ─► vtoi ── i_inj ────────────────────────────┘     clk, rst_n, ready
+                 inj_on, inj_rng[1:0]      iref ─► ref_mirror ─► every bias current, ready
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Pins
+
+The macro has one ground and two supplies. Logic pins swing between gnd and
+vddl.
+
+| Pin          | Direction | Domain     | Function                                         |
+|--------------|-----------|------------|--------------------------------------------------|
+| vcc          | supply    | 1.8 V ±5%  | RF stage and analog bias                         |
+| vddl         | supply    | 1.2 V ±5%  | search logic, DAC switches, comparator output    |
+| gnd          | ground    |            | common ground                                    |
+| rfin         | input     | RF         | from the input match                             |
+| rfout        | output    | RF         | collector of Q2, to the output coil              |
+| iref         | input     | analog     | 20 µA reference current sunk by the macro        |
+| clk          | input     | vddl       | 20 MHz calibration clock                         |
+| rst_n        | input     | vddl       | reset, active low, whose release starts the search |
+| inj_en       | input     | vddl       | injection enable                                 |
+| inj_rng[1:0] | input     | vddl       | injection range (tail of 100 µA, plus 100 µA for bit 0 and 200 µA for bit 1) |
+| cal_done     | output    | vddl       | calibration complete                             |
+
+rst_n must be held low until vcc, vddl and iref are within their ranges. If
+vcc later falls below the ready threshold of about 1.45 V, the search returns
+its outputs to the reset state (code 32, cal_done low) and stays there until
+the next rst_n pulse. Calibration assumes no RF drive.
+
+## 4. Running
+
+On a fresh machine, the first command runs the main job, the whole circuit
+from power-up with a live search and then a stepped 2.4 GHz drive at the
+typical corner, and prints its figures. The second installs what the
+project uses and passes the tests.
+
+```
+make function
+bash .ci/run
+```
+
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
+Icarus Verilog 13 (for the search in d_cosim), Python 3 with pytest, and the
+sign-off command `signoff`. `make test` runs the tests of the project's own
+measurement code, prints the open items in `signoff/pending`, and runs
+`signoff run signoff/robias.toml` whole. The last line of that run is the
+verdict, and only `SIGNOFF PASS` is signed off. Until every item of
+`signoff/pending` is closed the run ends `SIGNOFF OPEN`.
+
+Other targets are given below.
+
+| Target                   | Action                                                    |
+|--------------------------|-----------------------------------------------------------|
+| `make sar`               | compiles the search for d_cosim into build/sar            |
+| `make bench NAME=sparam` | one bench at one corner (`CORNER=typ` by default)         |
+| `make adaptive`          | compression with injection enabled and disabled, at typ   |
+| `make unit`              | tests of the measurement scripts                          |
+
+## 5. Files
+
+The sources are arranged as follows.
+
+| Folder      | Contents                                                        |
+|-------------|-----------------------------------------------------------------|
+| cells/      | one SPICE subcircuit for each analog block                       |
+| top/        | analog core, search in d_cosim, and the macro that joins them    |
+| rtl/        | search logic (sar.sv)                                            |
+| models/     | coil model (L with series R for Q 10 at 2.4 GHz)                 |
+| benches/    | ngspice decks, fixtures and the drive-sweep measurement          |
+| signoff/    | sign-off configuration, locked limits and the open items         |
+| doc/        | design review and design notes                                   |
+| tests/      | tests of the measurement code and their inputs                   |
