@@ -6,8 +6,8 @@ robias bias_loop: replica and follower loop opened at the follower gate
 * it at DC, the capacitor injects the test signal. The gate is a MOS gate, so
 * the break is not loaded. Injection raises the replica current and so the
 * loop's crossover. The margin is taken at idle (code 32), and at the top
-* code with the injection that OP1dB needs and with the full vtoi tail. The
-* least of the three is the figure.
+* code with 300 uA (near OP1dB at range 2) and with 600 uA (the most that
+* vtoi gives at range 3). The least of the three is the figure.
 
 .include benches/fixture_core.spice
 rsrc    rfin 0 50
@@ -23,8 +23,8 @@ iinj    vcc x {iinj}
 .control
 set noaskquit
 let injection = vector(3)
-let injection[1] = 200e-6
-let injection[2] = 400e-6
+let injection[1] = 300e-6
+let injection[2] = 600e-6
 let pm = vector(3)
 let crossover = vector(3)
 

@@ -34,10 +34,10 @@ meas tran p_on avg power from=$&t1 to=$&t2
 meas tran inj_on avg i(v.xdut.xcore.vinj) from=$&t1 to=$&t2
 let iq = iq_on*1e3
 let p_idle = p_on*1e3
-let inj_zero = abs(inj_on)*1e6
+let inj_zero = inj_on*1e9
 echo "iq_ma = $&iq"
 echo "p_idle_mw = $&p_idle"
-echo "inj_zero_ua = $&inj_zero"
+echo "inj_zero_na = $&inj_zero"
 
 *---- injection disabled
 meas tran iq_off avg i(vq) from=9.3u to=10u

@@ -15,11 +15,9 @@ vmcc    vcc vcc_cmp 0
 vmdl    vddl vddl_cmp 0
 
 *---- reference, 20 uA sunk by the macro
-* The capacitor stands for the pin and its wiring. Without it ngspice stalls on
-* iref at slow_cold (timestep too small at a clock edge).
+* The 10 Mohm adds about 64 nA at typ, which appears as +0.3% in trip_err_pct.
 iiref   vcc iref 20u
 riref   vcc iref 10meg
-ciref   iref 0 1p
 xref    vcc vddl 0 iref ready isrc_dac isnk_vb2 isrc_fol isrc_tail isrc_dz
 +       isnk_det cref_sink isrc_cmp ref_mirror
 vmref   cref cref_sink 0
@@ -37,7 +35,7 @@ cready  ready 0 5f
 * The output resistance returns to the trip voltage, so it adds no DC current.
 * Q2c conducts only while cal is high.
 vmsense isense sense 0
-isense  sense 0 pwl(0 0 {t_cal} 0 {t_cal+1n} {i_low} {t_up} {i_low} {t_top} {i_high}
+isink   sense 0 pwl(0 0 {t_cal} 0 {t_cal+1n} {i_low} {t_up} {i_low} {t_top} {i_high}
 +                   {t_down} {i_high} {t_bottom} {i_low} {t_off} {i_low} {t_off+1n} 0)
 rsense  sense trip 10k
 vtrip   trip 0 {vdd-0.3}
@@ -56,19 +54,21 @@ xdut    vcc_cmp vddl_cmp 0 isense cref isrc_cmp clk cal comp comparator
 .control
 set noaskquit
 save v(comp) v(isense) v(cref) i(vmsense) i(vmref) i(vmcc) i(vmdl)
-tran 0.2n 7.2u 0 1n
+* With a 1 ns maximum step ngspice stalls at a falling clk edge at slow_cold
+* (timestep too small, reported on iref).
+tran 0.2n 7.2u 0 0.5n
 linearize
 let dt = 0.2n
 
 *---- timing, as in the sources above
 * A decision is made on each falling clk edge (35.5 ns + k x 50 ns) and read
-* at the next rising edge, 1 ns before it starts.
+* at the next rising edge, 0.5 ns before it starts.
 let period = 50n
 let fall0 = 35.5n
 let t_up = 450n
 let t_down = 3550n
 let cycles = 60
-let half = 0.6
+let threshold = 0.6
 
 *---- supply current with cal high, four cycles before the ramp
 * R_s and R_ref currents leave through isense and cref, so they are taken off.
@@ -81,7 +81,11 @@ let i_on_vddl_ua = mean(i(vmdl)[first,last])*1e6
 echo "i_on_ua = $&i_on_ua"
 echo "i_on_vddl_ua = $&i_on_vddl_ua"
 
-*---- cref disturbance over four cycles at constant current
+*---- reference current, the first term of the trip current
+let cref_ua = mean(i(vmref)[first,last])*1e6
+echo "cref_ua = $&cref_ua"
+
+*---- cref disturbance over 80 ns at constant current
 let first = floor(3460n/dt + 0.5)
 let last = floor(3540n/dt + 0.5)
 let cref_window = v(cref)[first,last]
@@ -112,9 +116,9 @@ while pass < 2
     let level = v(comp)[read]
     if found = 0
       if pass = 0
-        let flipped = level lt half
+        let flipped = level lt threshold
       else
-        let flipped = level gt half
+        let flipped = level gt threshold
       end
       if flipped
         let now = floor((fall0 + k*period)/dt + 0.5)

@@ -60,27 +60,27 @@ let c1_idle = v(xdut.xstage.c1)
 echo "c1_idle_v = $&c1_idle"
 
 *---- drive staircase, available power in dBm
-* Kept in the const plot, so that every sweep's plot can read it.
+* Kept in the const plot, so that the sweep's plot can read it. A step of
+* 70 ns is about three time constants of the detector and the bias network.
 setplot const
-let pdb = vector(16)
+let pdb = vector(15)
 let pdb[0] = -30
-let pdb[1] = -24
-let pdb[2] = -19
-let pdb[3] = -16
-let pdb[4] = -14
-let pdb[5] = -12
-let pdb[6] = -11
-let pdb[7] = -10
-let pdb[8] = -9
-let pdb[9] = -8
-let pdb[10] = -7
-let pdb[11] = -6
-let pdb[12] = -5
-let pdb[13] = -4
-let pdb[14] = -3
-let pdb[15] = -2
+let pdb[1] = -20
+let pdb[2] = -16
+let pdb[3] = -14
+let pdb[4] = -12
+let pdb[5] = -11
+let pdb[6] = -10
+let pdb[7] = -9
+let pdb[8] = -8
+let pdb[9] = -7
+let pdb[10] = -6
+let pdb[11] = -5
+let pdb[12] = -4
+let pdb[13] = -3
+let pdb[14] = -2
 let steps = length(pdb)
-let dwell = 100e-9
+let dwell = 70e-9
 let window = 10/2.4e9
 let points = vector(4*steps)
 let k = 0
@@ -97,48 +97,37 @@ end
 let tstop = steps*dwell
 let omega = 2*pi*2.4e9
 
-* The sweep runs with injection enabled (steps.txt), then once more with it
-* disabled (steps_inj_off.txt) for the adaptive-bias comparison.
-foreach state 1 0
-  alterparam inj = $state
-  reset
-  alter @vamp[pwl] = points
-  tran 8p $&tstop 0 8p
+alter @vamp[pwl] = points
+tran 10p $&tstop 0 10p
 
-  *---- one table line a step, over the last ten carrier periods
-  let out_cos = v(out)*cos(omega*time)
-  let out_sin = v(out)*sin(omega*time)
-  let src_cos = v(src)*cos(omega*time)
-  let src_sin = v(src)*sin(omega*time)
-  let icc = -i(vcc)
-  let iddl = -i(vddl)
-  if $state eq 1
-    set table = steps.txt
-  else
-    set table = steps_inj_off.txt
-  end
-  echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v" > $table
-  let k = 0
-  while k < steps
-    let t2 = (k+1)*dwell
-    let t1 = t2 - window
-    meas tran m_oc integ out_cos from=$&t1 to=$&t2
-    meas tran m_os integ out_sin from=$&t1 to=$&t2
-    meas tran m_sc integ src_cos from=$&t1 to=$&t2
-    meas tran m_ss integ src_sin from=$&t1 to=$&t2
-    meas tran m_icc avg icc from=$&t1 to=$&t2
-    meas tran m_iddl avg iddl from=$&t1 to=$&t2
-    meas tran m_vout min v(rfout) from=$&t1 to=$&t2
-    meas tran m_vc1 min v(xdut.xstage.c1) from=$&t1 to=$&t2
-    let scale = 2/window
-    let r_oc = scale*m_oc
-    let r_os = scale*m_os
-    let r_sc = scale*m_sc
-    let r_ss = scale*m_ss
-    let p = pdb[k]
-    echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1" >> $table
-    let k = k + 1
-  end
+*---- one table line a step, over the last ten carrier periods
+let out_cos = v(out)*cos(omega*time)
+let out_sin = v(out)*sin(omega*time)
+let src_cos = v(src)*cos(omega*time)
+let src_sin = v(src)*sin(omega*time)
+let icc = -i(vcc)
+let iddl = -i(vddl)
+echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v" > steps.txt
+let k = 0
+while k < steps
+  let t2 = (k+1)*dwell
+  let t1 = t2 - window
+  meas tran m_oc integ out_cos from=$&t1 to=$&t2
+  meas tran m_os integ out_sin from=$&t1 to=$&t2
+  meas tran m_sc integ src_cos from=$&t1 to=$&t2
+  meas tran m_ss integ src_sin from=$&t1 to=$&t2
+  meas tran m_icc avg icc from=$&t1 to=$&t2
+  meas tran m_iddl avg iddl from=$&t1 to=$&t2
+  meas tran m_vout min v(rfout) from=$&t1 to=$&t2
+  meas tran m_vc1 min v(xdut.xstage.c1) from=$&t1 to=$&t2
+  let scale = 2/window
+  let r_oc = scale*m_oc
+  let r_os = scale*m_os
+  let r_sc = scale*m_sc
+  let r_ss = scale*m_ss
+  let p = pdb[k]
+  echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1" >> steps.txt
+  let k = k + 1
 end
 .endc
 .end

@@ -80,7 +80,7 @@ meas tran env_100   avg envelope  from=1950n to=2000n
 meas tran env_150   avg envelope  from=2350n to=2400n
 
 * inj_100_100ns_ua is taken 100 ns after the 75 to 100 mV step
-let inj_zero_ua      = inj_0*1e6
+let inj_zero_na      = inj_0*1e9
 let env_mv_100       = env_100*1e3
 let env_mv_150       = env_150*1e3
 let inj_25_ua        = inj_25*1e6
@@ -89,8 +89,8 @@ let inj_75_ua        = inj_75*1e6
 let inj_100_ua       = inj_100*1e6
 let inj_100_100ns_ua = inj_t100*1e6
 let inj_150_ua       = inj_150*1e6
-let inj_off_ua       = inj_off*1e6
-echo "inj_zero_ua = $&inj_zero_ua"
+let inj_off_na       = inj_off*1e9
+echo "inj_zero_na = $&inj_zero_na"
 echo "env_mv_100 = $&env_mv_100"
 echo "env_mv_150 = $&env_mv_150"
 echo "inj_25_ua = $&inj_25_ua"
@@ -99,7 +99,7 @@ echo "inj_75_ua = $&inj_75_ua"
 echo "inj_100_ua = $&inj_100_ua"
 echo "inj_100_100ns_ua = $&inj_100_100ns_ua"
 echo "inj_150_ua = $&inj_150_ua"
-echo "inj_off_ua = $&inj_off_ua"
+echo "inj_off_na = $&inj_off_na"
 .endc
 
 .end

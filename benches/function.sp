@@ -15,25 +15,22 @@ set noaskquit
 
 let tstart = 6.5u
 *---- drive staircase, available power in dBm
-let pdb = vector(16)
-let pdb[0] = -30
-let pdb[1] = -24
-let pdb[2] = -19
-let pdb[3] = -16
-let pdb[4] = -14
-let pdb[5] = -12
-let pdb[6] = -11
-let pdb[7] = -10
-let pdb[8] = -9
-let pdb[9] = -8
-let pdb[10] = -7
-let pdb[11] = -6
-let pdb[12] = -5
-let pdb[13] = -4
-let pdb[14] = -3
-let pdb[15] = -2
+* Fewer steps than the compression bench, dense only around compression,
+* because a step here costs about twice as much as in the core alone.
+let pdb = vector(11)
+let pdb[0] = -25
+let pdb[1] = -16
+let pdb[2] = -12
+let pdb[3] = -10
+let pdb[4] = -9
+let pdb[5] = -8
+let pdb[6] = -7
+let pdb[7] = -6
+let pdb[8] = -5
+let pdb[9] = -4
+let pdb[10] = -3
 let steps = length(pdb)
-let dwell = 100e-9
+let dwell = 70e-9
 let window = 10/2.4e9
 let points = vector(4*steps)
 let k = 0

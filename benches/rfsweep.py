@@ -124,7 +124,38 @@ def table_arguments(argv):
     return tables
 
 
+def compare(path_on, path_off, vdd, vddl):
+    """CSV lines of output power, gain and supply current against drive,
+    with injection enabled and disabled, on one drive grid."""
+    rows_on, figures_on = analyse(read_steps(path_on), vdd, vddl)
+    rows_off, figures_off = analyse(read_steps(path_off), vdd, vddl)
+    if [row["pin"] for row in rows_on] != [row["pin"] for row in rows_off]:
+        raise SweepError("the two tables have different drive steps")
+    lines = ["pin_dbm,pout_on_dbm,gain_on_db,icc_on_ma,pout_off_dbm,gain_off_db,icc_off_ma"]
+    for on, off in zip(rows_on, rows_off):
+        lines.append(f"{on['pin']:.2f},{on['pout']:.3f},{on['gain']:.3f},{on['icc']:.3f},"
+                     f"{off['pout']:.3f},{off['gain']:.3f},{off['icc']:.3f}")
+    lines.append(f"# op1db_on_dbm,{figures_on['op1db_dbm']:.3f}")
+    lines.append(f"# op1db_off_dbm,{figures_off['op1db_dbm']:.3f}")
+    lines.append(f"# op1db_gain_db,{figures_on['op1db_dbm'] - figures_off['op1db_dbm']:.3f}")
+    return lines
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "--compare":
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            vddl = float(os.environ["SIGNOFF_VDDL"])
+            print("\n".join(compare(argv[2], argv[3], vdd, vddl)))
+        except KeyError as error:
+            print(f"rfsweep: {error.args[0]} is not set", file=sys.stderr)
+            return 2
+        except SweepError as error:
+            print(f"rfsweep: {error}", file=sys.stderr)
+            return 2
+        return 0
+
+
     status = 0
     for path, suffix in table_arguments(argv):
         try:

@@ -30,6 +30,41 @@ since the search absorbs the error, but the range left above the final code
 is smaller than planned. Open. The fix is a cascode on the unit array or a
 reference diode at the array's Vds.
 
+1.3 Gain expansion from early injection
+---------------------------------------
+
+With the first vtoi (dead zone 7.5 uA for each 100 uA tail unit, about
+5 mV of envelope) injection began near -19 dBm of drive, while the stage was
+still in class A. The collector current rose to 13.6 mA at 7 dBm output and
+the gain rose 2.2 dB above its small-signal value there, 2.8 dB at its peak
+(function bench at typ with a stand-in comparator). The dead-zone current is
+now 25 uA a unit, a threshold near 17 mV of envelope, and injection starts
+near -15 dBm. The compression bench at typ then gives a gain shift of
++0.27 dB at 7 dBm output, with a peak of +1.4 dB near 10 dBm output.
+
+1.4 Adaptive gain short of 1.5 dB on transistors
+------------------------------------------------
+
+The deck that signoff wrote for the compression bench at typ (schematic,
+with a stand-in comparator that is off in this bench) was
+rerun with inj and inj_rng changed, and gave the OP1dB values below.
+Injection raises OP1dB by 0.75 to 1.36 dB, short of the 1.5 dB that the
+specification asks of the model. With injection the output is limited by
+swing, not current: it saturates near 11.9 dBm into the 62 ohm collector load
+that the output match presents. Open. A lower collector load (a match that
+steps 50 ohm down rather than up) would raise the swing limit, at the cost of
+small-signal gain.
+
+============  ==========  ====================
+inj_rng       OP1dB       gain shift at 7 dBm
+============  ==========  ====================
+disabled      10.37 dBm   +0.21 dB
+0             11.12 dBm   +0.55 dB
+1             11.42 dBm   +0.53 dB
+2             11.61 dBm   +0.27 dB
+3             11.73 dBm   +0.21 dB
+============  ==========  ====================
+
 2. Benches
 ==========
 
@@ -67,10 +102,24 @@ reads them as ``{$forward}.out_fwd`` after the reverse sweep.
 
 ``signoff sim ... --at inj=0`` writes ``.param inj=0`` ahead of the deck,
 and the deck's own ``.param inj=1`` then wins, so both runs used injection.
-The compression deck now runs the sweep twice in its control block, with
-``alterparam inj`` set to 1 and then 0, and writes one table for each.
+A second sweep inside the compression deck doubled its run, about 10 CPU
+minutes a sweep at typ, at every corner. ``make adaptive`` now runs the deck
+that signoff wrote a second time with inj set to 0, so both sweeps share the
+models, cells and trim search, and only the sweep with injection enabled
+runs in sign-off.
 
-2.6 Coil subcircuit in the cell check
+2.6 Sweep cost
+--------------
+
+A 16-step sweep of 100 ns steps at 8 ps took about 9.5 CPU minutes at typ
+(231,072 time points), against a plan of 4. Steps are now 70 ns, about three
+time constants of the detector and bias network, the maximum time step is
+10 ps (42 points a carrier period), and the sweep has 15 steps. The live
+search costs about 3 ms a time point because every clock edge restarts the
+step size, so the function bench has 11 steps, dense only around
+compression.
+
+2.7 Coil subcircuit in the cell check
 -------------------------------------
 
 The matches use the coil subcircuit from the project's coil model, given

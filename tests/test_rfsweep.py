@@ -175,3 +175,42 @@ def test_missing_supply_setting_fails(tmp_path):
     result = run_script(str(path), supplies=False)
     assert result.returncode != 0
     assert "SIGNOFF_VDD" in result.stderr
+
+
+def test_compare_puts_both_states_on_one_grid(tmp_path):
+    on = tmp_path / "on.txt"
+    off = tmp_path / "off.txt"
+    write(on, rapp_table(vsat=1.2, icc=0.02))
+    write(off, rapp_table(vsat=0.6, icc=0.01))
+    result = run_script("--compare", str(on), str(off))
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("pin_dbm,pout_on_dbm")
+    first = [float(value) for value in lines[1].split(",")]
+    assert first[3] == pytest.approx(20.0)
+    assert first[6] == pytest.approx(10.0)
+    gain = float([line for line in lines if line.startswith("# op1db_gain_db")][0].split(",")[1])
+    assert gain == pytest.approx(rapp_op1db(vsat=1.2) - rapp_op1db(vsat=0.6), abs=0.2)
+
+
+def test_compare_refuses_unequal_grids(tmp_path):
+    on = tmp_path / "on.txt"
+    off = tmp_path / "off.txt"
+    write(on, rapp_table(step=0.5))
+    write(off, rapp_table(step=0.25))
+    result = run_script("--compare", str(on), str(off))
+    assert result.returncode != 0
+    assert "different drive steps" in result.stderr
+
+
+def test_compare_gain_changes_sign_with_order(tmp_path):
+    better = tmp_path / "better.txt"
+    worse = tmp_path / "worse.txt"
+    write(better, rapp_table(vsat=1.2))
+    write(worse, rapp_table(vsat=0.6))
+    forward = run_script("--compare", str(better), str(worse)).stdout
+    backward = run_script("--compare", str(worse), str(better)).stdout
+    pick = lambda text: float([line for line in text.splitlines()
+                               if line.startswith("# op1db_gain_db")][0].split(",")[1])
+    assert pick(forward) > 1.0
+    assert pick(backward) == pytest.approx(-pick(forward), abs=1e-3)
