@@ -6,14 +6,14 @@ robias calibration: power-up, live search, idle current and power
 * Injection is enabled, as in the product. Late in the run inj_en is dropped
 * to show that the injection adds nothing at zero drive.
 
-.param t_release=2.5u t_repulse=1 t_injoff=8.5u inj=1 rng1=1 rng0=0
+.param t_release=1.85u t_repulse=1 t_injoff=7.1u inj=1 rng1=1 rng0=0
 .include benches/fixture_macro.spice
 
-vcc     vcc 0 pwl(0 0 1u {vdd})
+vcc     vcc 0 pwl(0 0 0.5u {vdd})
 
 .control
 set noaskquit
-tran 0.2n 10u 0 1n
+tran 0.2n 8u 0 1n
 
 meas tran t_rel when v(rst_n)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1
@@ -21,14 +21,14 @@ let cycles = (t_done - t_rel)*20e6
 echo "cal_cycles = $&cycles"
 
 *---- reset code 32, before the search
-meas tran iq_reset avg i(vq) from=2.2u to=2.45u
+meas tran iq_reset avg i(vq) from=1.55u to=1.8u
 let iq_untrimmed = iq_reset*1e3
 echo "iq_untrimmed_ma = $&iq_untrimmed"
 
 *---- after the search, injection enabled
 let power = -(v(vcc)*i(vcc) + v(vddl)*i(vddl))
-let t1 = t_done + 0.5u
-let t2 = t_done + 1.5u
+let t1 = t_done + 0.3u
+let t2 = t_done + 0.8u
 meas tran iq_on avg i(vq) from=$&t1 to=$&t2
 meas tran p_on avg power from=$&t1 to=$&t2
 meas tran inj_on avg i(v.xdut.xcore.vinj) from=$&t1 to=$&t2
@@ -40,7 +40,7 @@ echo "p_idle_mw = $&p_idle"
 echo "inj_zero_na = $&inj_zero"
 
 *---- injection disabled
-meas tran iq_off avg i(vq) from=9.3u to=10u
+meas tran iq_off avg i(vq) from=7.5u to=8u
 let iq_inj_off = iq_off*1e3
 let shift = 100*(iq_on - iq_off)/iq_off
 echo "iq_inj_off_ma = $&iq_inj_off"

@@ -54,9 +54,9 @@ xdut    vcc_cmp vddl_cmp 0 isense cref isrc_cmp clk cal comp comparator
 .control
 set noaskquit
 save v(comp) v(isense) v(cref) i(vmsense) i(vmref) i(vmcc) i(vmdl)
-* With a 1 ns maximum step ngspice stalls at a falling clk edge at slow_cold
-* (timestep too small, reported on iref).
-tran 0.2n 7.2u 0 0.5n
+* With a 1 ns or 0.5 ns maximum step ngspice stalls at a falling clk edge
+* at slow_cold (timestep too small, reported on iref).
+tran 0.2n 7.2u 0 0.25n
 linearize
 let dt = 0.2n
 

@@ -79,8 +79,8 @@ xmt2    tail2   bias    gnd     gnd     sg13_lv_nmos w=8u   l=4u    ng=1 as=2.72
 * isense rises to vcc with cal low and the stage outputs sit near vcc.
 
 *---- stage 1, input pair
-xmi1s   out1_n  isense  tail1   gnd     sg13_hv_nmos w=96u  l=2u    ng=8 as=21.8p  ad=18.2p  ps=123.6u pd=99.04u   ; 192 um2, 0.7 mV sigma
-xmi1r   out1_p  cref    tail1   gnd     sg13_hv_nmos w=96u  l=2u    ng=8 as=21.8p  ad=18.2p  ps=123.6u pd=99.04u
+xmi1s   out1_n  isense  tail1   gnd     sg13_hv_nmos w=192u l=2u    ng=16 as=42.8p ad=39.2p ps=241.6u pd=217.0u  ; 384 um2, 0.5 mV sigma
+xmi1r   out1_p  cref    tail1   gnd     sg13_hv_nmos w=192u l=2u    ng=16 as=42.8p ad=39.2p ps=241.6u pd=217.0u
 
 *---- stage 1 loads, 40 kohm
 * Wide units, because their mismatch refers to the input divided only by

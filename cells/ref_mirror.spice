@@ -31,17 +31,23 @@ xmp4    isrc_cmp npd vcc vcc sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=21.
 
 *---- supply-ready detector
 * ready needs iref flowing and vcc above I x R_det plus an HV threshold,
-* about 1.45 V. The threshold only has to sit below the 1.71 V minimum at
-* every corner, because rst_n is held low until the supplies are valid.
-* HV devices wherever a gate can see the whole of vcc.
+* from about 1.45 V (slow_hot, fast_cold) to 1.62 V (slow_cold). It only has
+* to sit below the 1.71 V minimum at every corner, because rst_n is held low
+* until the supplies are valid. HV devices wherever a gate can see the whole
+* of vcc.
 xmrd    nrd n0 gnd gnd sg13_lv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u    ; 20 uA through R_det
-xrdet0  vcc nrdet1 gnd rppd w=0.5u l=19u b=0   ; R_det 40 kohm in four units
-xrdet1  nrdet1 nrdet2 gnd rppd w=0.5u l=19u b=0   ; R_det 40 kohm in four units
-xrdet2  nrdet2 nrdet3 gnd rppd w=0.5u l=19u b=0   ; R_det 40 kohm in four units
-xrdet3  nrdet3 nrd gnd rppd w=0.5u l=19u b=0   ; R_det 40 kohm in four units
+xrdet0  vcc nrdet1 gnd rppd w=0.5u l=19u b=0    ; R_det 33.6 kohm
+xrdet1  nrdet1 nrdet2 gnd rppd w=0.5u l=19u b=0
+xrdet2  nrdet2 nrdet3 gnd rppd w=0.5u l=19u b=0
+xrdet3  nrdet3 nrd gnd rppd w=0.5u l=7u b=0
 xmth    nth nrd gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.36u pd=5.36u    ; on once nrd clears its threshold
 xmtl    nth npd vcc vcc sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=6.36u pd=6.36u    ; 5 uA load
-xmir    nir gnd vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.34p ad=0.34p ps=3.36u pd=3.36u    ; iref sense: weak pull-up against the 20 uA copy
+
+* iref sense. The pull-up is a resistor, so that it holds nir high from a
+* vcc of about 1 V with no iref at all. 200 kohm passes 5 to 9 uA, under
+* half of the 20 uA copy.
+xrir0   vcc nir1 gnd rhigh w=0.5u l=37u b=0
+xrir1   nir1 nir gnd rhigh w=0.5u l=37u b=0
 xmis    nir n0 gnd gnd sg13_lv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
 *---- nor of 'vcc low' and 'iref missing', then down to vddl

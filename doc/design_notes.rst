@@ -65,6 +65,38 @@ disabled      10.37 dBm   +0.21 dB
 3             11.73 dBm   +0.21 dB
 ============  ==========  ====================
 
+1.5 Supply-ready detector
+-------------------------
+
+The first detector (R_det of 40 kohm and an HV NMOS threshold) raised ready
+only at 1.76 V at slow_cold, above the 1.71 V minimum, so the search would
+have stayed in reset there. With iref absent and vcc from 1.0 to 1.3 V it
+also raised ready, because both inputs of its NOR sat low: the vcc sense
+load and the weak PMOS pull-up of the iref sense both needed current to
+work. R_det is now 33.6 kohm, and the iref sense is pulled up by 200 kohm
+of rhigh. The ready bench gives thresholds of 1.495 V (typ), 1.585 V
+(slow_hot), 1.627 V (slow_cold) and 1.397 V (fast_cold), and ready stays
+low over the whole sweep without iref.
+
+1.6 Comparator hysteresis
+-------------------------
+
+The first comparator drove its SR latch straight from the regenerative
+latch, whose load then depended on the stored state. The comparator bench
+showed 2.1 mV of hysteresis at typ. Inverters now buffer the latch outputs,
+and the hysteresis is 0.17 mV, within one step of the bench's ramp.
+
+1.7 Comparator offset
+---------------------
+
+With a first-stage pair of 192 um2 a side, eight mismatch samples of the
+comparator bench at typ gave a trip-error sigma of 1.06 mV, against the
+1 mV that the error budget allows, and one sample's trip current was 0.86%
+above 6 mA. The pair is now 384 um2 a side. The same eight samples give a
+sigma of 0.86 mV, and the highest trip current is still 0.86% above 6 mA.
+About 0.3% of that comes from the bench's 10 Mohm in parallel with the
+iref source. Eight samples cannot show a sigma below 1 mV with confidence.
+
 2. Benches
 ==========
 
@@ -126,3 +158,14 @@ The matches use the coil subcircuit from the project's coil model, given
 through the spice include. The sign-off cell check looks for subcircuits in
 the listed cells and the kit only, and refused both matches. The coil model
 is now also listed as a cell.
+
+2.8 Comparator bench stall at slow_cold
+---------------------------------------
+
+With a 1 ns maximum step the comparator bench stopped at slow_cold with
+"timestep too small" at node iref on a falling clock edge. A 1 pF load on
+iref only moved the stall to a later edge. A 0.5 ns maximum step ran
+cleanly until the iref sense of ref_mirror got its rhigh pull-up, after
+which the stall came back at 0.5 ns. The bench now uses 0.25 ns. The cause
+was not found, and other benches with a live clock can meet it at
+slow_cold. The calibration bench ran at slow_cold with a 1 ns step.

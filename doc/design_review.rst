@@ -83,10 +83,12 @@ show it has not been made.
      - The search could run before vcc and iref are valid and freeze a code
        of 0 or 63.
      - risks iq_calibrated in the product
-     - ready from ref_mirror (iref flowing, vcc above about 1.6 V),
-       synchronised in the logic, holds the search in reset.
-     - cal_ramp (vcc ramped over 20 us after reset) and cal_dip (vcc dip in
-       mid-search) at typ.
+     - ready from ref_mirror (iref flowing, vcc above 1.40 to 1.63 V over
+       the corners), synchronised in the logic, holds the search in reset.
+     - ready bench at every corner (threshold, and ready low with iref
+       absent). cal_ramp (vcc ramped over 20 us after reset release) and
+       cal_dip (vcc dip in mid-search) at typ. The slow_cold runs are not
+       yet made.
    * - R8
      - Q2 carries no current during the search and Q2c none in normal mode.
        With self-heating on, ngspice stalls at -40 C.
@@ -118,6 +120,6 @@ show it has not been made.
        where the margin is least.
      - risks bias_loop_pm in the state the adaptive bias creates
      - None needed in the circuit. The bench takes the margin at idle and at
-       the top code with 200 uA and 400 uA of injection, and reports the
-       least.
+       the top code with 300 uA (near OP1dB at range 2) and 600 uA (the most
+       that vtoi gives) of injection, and reports the least.
      - bias_loop (pm_deg is the least of the three).

@@ -46,7 +46,7 @@ vddl.
 | cal_done     | output    | vddl       | calibration complete                             |
 
 rst_n must be held low until vcc, vddl and iref are within their ranges. If
-vcc later falls below the ready threshold of about 1.45 V, the search returns
+vcc later falls below the ready threshold (1.40 to 1.63 V over the corners), the search returns
 its outputs to the reset state (code 32, cal_done low) and stays there until
 the next rst_n pulse. Calibration assumes no RF drive.
 
