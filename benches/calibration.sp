@@ -3,17 +3,18 @@ robias calibration: power-up, live search, idle current and power
 * calibration.sp    quiescent current before and after the search
 *-------------------------------------------------------------------------------
 * Supplies ramp first, and reset is held until they and iref are settled.
+* A 0.5 us vcc ramp stalled the replica's cascode at fast_cold.
 * Injection is enabled, as in the product. Late in the run inj_en is dropped
 * to show that the injection adds nothing at zero drive.
 
-.param t_release=1.85u t_repulse=1 t_injoff=7.1u inj=1 rng1=1 rng0=0
+.param t_release=2.5u t_repulse=1 t_injoff=7.7u inj=1 rng1=1 rng0=0
 .include benches/fixture_macro.spice
 
-vcc     vcc 0 pwl(0 0 0.5u {vdd})
+vcc     vcc 0 pwl(0 0 1u {vdd})
 
 .control
 set noaskquit
-tran 0.2n 8u 0 1n
+tran 0.2n 8.6u 0 1n
 
 meas tran t_rel when v(rst_n)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1
@@ -21,7 +22,7 @@ let cycles = (t_done - t_rel)*20e6
 echo "cal_cycles = $&cycles"
 
 *---- reset code 32, before the search
-meas tran iq_reset avg i(vq) from=1.55u to=1.8u
+meas tran iq_reset avg i(vq) from=2.2u to=2.45u
 let iq_untrimmed = iq_reset*1e3
 echo "iq_untrimmed_ma = $&iq_untrimmed"
 
@@ -40,7 +41,7 @@ echo "p_idle_mw = $&p_idle"
 echo "inj_zero_na = $&inj_zero"
 
 *---- injection disabled
-meas tran iq_off avg i(vq) from=7.5u to=8u
+meas tran iq_off avg i(vq) from=8.1u to=8.6u
 let iq_inj_off = iq_off*1e3
 let shift = 100*(iq_on - iq_off)/iq_off
 echo "iq_inj_off_ma = $&iq_inj_off"

@@ -17,18 +17,16 @@ let tstart = 6.5u
 *---- drive staircase, available power in dBm
 * Fewer steps than the compression bench, dense only around compression,
 * because a step here costs about twice as much as in the core alone.
-let pdb = vector(11)
+let pdb = vector(9)
 let pdb[0] = -25
-let pdb[1] = -16
-let pdb[2] = -12
-let pdb[3] = -10
-let pdb[4] = -9
-let pdb[5] = -8
-let pdb[6] = -7
-let pdb[7] = -6
-let pdb[8] = -5
-let pdb[9] = -4
-let pdb[10] = -3
+let pdb[1] = -12
+let pdb[2] = -9
+let pdb[3] = -8
+let pdb[4] = -7
+let pdb[5] = -6
+let pdb[6] = -5
+let pdb[7] = -4
+let pdb[8] = -3
 let steps = length(pdb)
 let dwell = 70e-9
 let window = 10/2.4e9

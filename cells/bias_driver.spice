@@ -62,7 +62,7 @@ xms2    bias isrc_fol gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=2.7p ad=2.7p ps=21
 *---- loop compensation
 * x is the dominant pole. The bias node stays small so its pole stays above
 * the loop's crossover even at full injection.
-xcx     x gnd cap_cmim w=70u l=70u                 ; 7.4 pF
+xcx     x gnd cap_cmim w=100u l=100u               ; 15 pF, keeps 57 deg at fast_cold with 600 uA injected
 xcbias  bias gnd cap_cmim w=25u l=25u              ; 0.94 pF
 
 *---- estimated wire loads

@@ -50,6 +50,14 @@ def write(path, rows):
             table.write(" ".join(f"{value:.9g}" for value in row) + "\n")
 
 
+def two_tables(tmp_path, first_rows, second_rows):
+    first = tmp_path / "first.txt"
+    second = tmp_path / "second.txt"
+    write(first, first_rows)
+    write(second, second_rows)
+    return str(first), str(second)
+
+
 # ---- known answers
 
 def test_small_signal_gain_and_op1db():
@@ -149,11 +157,8 @@ def test_whole_sweep_prints_figures(tmp_path):
 
 
 def test_second_table_gets_its_suffix(tmp_path):
-    first = tmp_path / "on.txt"
-    second = tmp_path / "off.txt"
-    write(first, rapp_table(vsat=1.2))
-    write(second, rapp_table(vsat=0.6))
-    result = run_script(str(first), f"{second}=_inj_off")
+    first, second = two_tables(tmp_path, rapp_table(vsat=1.2), rapp_table(vsat=0.6))
+    result = run_script(first, f"{second}=_inj_off")
     assert result.returncode == 0
     values = dict(line.split(" = ") for line in result.stdout.splitlines()
                   if " = " in line and not line.startswith("#"))
@@ -178,11 +183,8 @@ def test_missing_supply_setting_fails(tmp_path):
 
 
 def test_compare_puts_both_states_on_one_grid(tmp_path):
-    on = tmp_path / "on.txt"
-    off = tmp_path / "off.txt"
-    write(on, rapp_table(vsat=1.2, icc=0.02))
-    write(off, rapp_table(vsat=0.6, icc=0.01))
-    result = run_script("--compare", str(on), str(off))
+    on, off = two_tables(tmp_path, rapp_table(vsat=1.2, icc=0.02), rapp_table(vsat=0.6, icc=0.01))
+    result = run_script("--compare", on, off)
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert lines[0].startswith("pin_dbm,pout_on_dbm")
@@ -194,22 +196,16 @@ def test_compare_puts_both_states_on_one_grid(tmp_path):
 
 
 def test_compare_refuses_unequal_grids(tmp_path):
-    on = tmp_path / "on.txt"
-    off = tmp_path / "off.txt"
-    write(on, rapp_table(step=0.5))
-    write(off, rapp_table(step=0.25))
-    result = run_script("--compare", str(on), str(off))
+    on, off = two_tables(tmp_path, rapp_table(step=0.5), rapp_table(step=0.25))
+    result = run_script("--compare", on, off)
     assert result.returncode != 0
     assert "different drive steps" in result.stderr
 
 
 def test_compare_gain_changes_sign_with_order(tmp_path):
-    better = tmp_path / "better.txt"
-    worse = tmp_path / "worse.txt"
-    write(better, rapp_table(vsat=1.2))
-    write(worse, rapp_table(vsat=0.6))
-    forward = run_script("--compare", str(better), str(worse)).stdout
-    backward = run_script("--compare", str(worse), str(better)).stdout
+    better, worse = two_tables(tmp_path, rapp_table(vsat=1.2), rapp_table(vsat=0.6))
+    forward = run_script("--compare", better, worse).stdout
+    backward = run_script("--compare", worse, better).stdout
     pick = lambda text: float([line for line in text.splitlines()
                                if line.startswith("# op1db_gain_db")][0].split(",")[1])
     assert pick(forward) > 1.0
