@@ -97,6 +97,16 @@ sigma of 0.86 mV, and the highest trip current is still 0.86% above 6 mA.
 About 0.3% of that comes from the bench's 10 Mohm in parallel with the
 iref source. Eight samples cannot show a sigma below 1 mV with confidence.
 
+1.8 Bias-loop margin at full injection
+--------------------------------------
+
+The first whole sign-off run gave a bias-loop phase margin of 43.0 deg at
+fast_cold with 600 uA injected at the top code (crossover 178 MHz), against
+57 deg at idle. Injection raises the replica's gm and so the crossover, as
+the second review of the plan expected. Cx on x, the dominant pole, is now
+15 pF instead of 7.4 pF. The bias_loop bench then gives at least 57.2 deg
+at every corner and state.
+
 2. Benches
 ==========
 
@@ -169,3 +179,38 @@ cleanly until the iref sense of ref_mirror got its rhigh pull-up, after
 which the stall came back at 0.5 ns. The bench now uses 0.25 ns. The cause
 was not found, and other benches with a live clock can meet it at
 slow_cold. The calibration bench ran at slow_cold with a 1 ns step.
+
+2.9 Calibration stall on a fast supply ramp
+-------------------------------------------
+
+With vcc ramped over 0.5 us, the calibration bench stopped at fast_cold and
+at one mismatch sample at typ with "timestep too small" on the cascode of
+the replica, about 0.35 us into the run. The ramp is back to 1 us, with
+which every corner had run, and reset is released at 2.5 us.
+
+2.10 Sign-off time
+------------------
+
+The first whole sign-off on a clean clone took 51 minutes on 8 cores (328
+CPU minutes), against the 30 that the plan aims at. The 36 calibration runs
+took 4 to 6 minutes each under full load, and the function bench over 20
+minutes at each corner, so two cold corners ran out of their 25 minutes.
+The function sweep now has 9 steps and 45 minutes. Open.
+
+2.11 Replica cascode stall during the supply ramp
+-------------------------------------------------
+
+In the second whole sign-off run (2026-12-22 16:02) the function bench at
+slow_cold and two calibration mismatch samples at slow_cold (1 and 7)
+stopped 0.74 to 0.79 us into the run, while vcc was still ramping, with
+"timestep too small" on the replica's cascode (xqcas, npn13G2 Nx=1 without
+self-heating). It is the same device as in note 2.9. The cascode carries
+almost no current while vb2 and x come up. A 250 kohm rhigh bleed from its
+emitter to ground now keeps about 2 uA in it, which moves the replica
+current by about 1% and is trimmed out by the search. A 1 Mohm bleed was
+tried first. The decks of the stalled runs were rerun with the bleed over
+their first 1.5 to 1.6 us, past the stall point: both calibration samples
+pass with 250 kohm and stalled again with 1 Mohm, and the function bench
+passes with either. Of the other benches only calibration at typ has been
+rerun with the bleed (``signoff sim``): 5.99 mA at code 20, 14.5 mW. The
+whole sign-off has not been repeated since.

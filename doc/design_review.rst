@@ -95,14 +95,22 @@ show it has not been made.
      - risks every row at the cold corners
      - Q2, Q2c and the replica's cascode run with self-heating off.
      - calibration and sparam at slow_cold and fast_cold, with their CPU time
-       from the CI run.
+       from the CI run. In the run of 2026-12-22 16:02 the replica's cascode
+       (no self-heating) still stalled during the supply ramp in three
+       slow_cold runs. It now carries a bleed of about 2 uA, which is not
+       yet checked in a whole run.
    * - R9
      - The vtoi tail was missing from the power budget, and the model bench
        needs about 9 CPU minutes.
      - degrades margin
      - Budgets recomputed.
-     - p_idle_mw at typ with inj_en high; CPU time of each bench from the CI
-       run.
+     - p_idle_mw at typ with inj_en high: 14.4 mW. CPU minutes of one run
+       of each bench in the CI run of 2026-12-22 16:02 (one thread, eight
+       runs at once, median over corners and samples): sparam 0.1,
+       bias_loop 0.1, dac_ratio 0.1, ready 0.0, comparator 0.9, env_vtoi
+       2.9, calibration 5.4, cal_dip 5.8, cal_ramp 6.3, compression 12.7,
+       function 16.9 (up to 23.8). The whole run took 53 minutes, against
+       the 25 planned.
    * - S1
      - ready rises near 1.6 V, below the 1.71 V supply minimum. With rst_n
        already released and a slow vcc ramp, the search runs and freezes a
@@ -112,14 +120,20 @@ show it has not been made.
      - rst_n must be held low until vcc, vddl and iref are within their
        ranges (pin rule). Once ready has fallen, the logic holds its reset
        outputs until a new rst_n pulse and does not restart by itself.
+       The ready threshold, found at 1.76 V at slow_cold, is now 1.40 to
+       1.63 V over the corners.
      - cal_dip at typ: cal_done stays low after the dip until rst_n is
-       pulsed, and the new search lands within the limit.
+       pulsed, and the new search lands within the limit. ready at every
+       corner. cal_ramp at typ breaks the pin rule on purpose and still
+       lands within the limit.
    * - S2
      - The bias-loop phase margin was asked only at idle. Injection raises
        the replica current 2 to 3 times, and with it the loop's crossover,
        where the margin is least.
-     - risks bias_loop_pm in the state the adaptive bias creates
-     - None needed in the circuit. The bench takes the margin at idle and at
-       the top code with 300 uA (near OP1dB at range 2) and 600 uA (the most
-       that vtoi gives) of injection, and reports the least.
+     - blocked bias_loop_pm at fast_cold in the state the adaptive bias
+       creates
+     - The bench takes the margin at idle and at the top code with 300 uA
+       (near OP1dB at range 2) and 600 uA (the most that vtoi gives) of
+       injection, and reports the least. It showed 43 deg at fast_cold with
+       600 uA, so Cx on x was raised from 7.4 to 15 pF.
      - bias_loop (pm_deg is the least of the three).
