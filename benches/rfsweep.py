@@ -142,30 +142,29 @@ def compare(path_on, path_off, vdd, vddl):
 
 
 def main(argv):
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddl = float(os.environ["SIGNOFF_VDDL"])
+    except KeyError as error:
+        print(f"rfsweep: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except ValueError as error:
+        print(f"rfsweep: {error}", file=sys.stderr)
+        return 2
+
     if len(argv) == 4 and argv[1] == "--compare":
         try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            vddl = float(os.environ["SIGNOFF_VDDL"])
             print("\n".join(compare(argv[2], argv[3], vdd, vddl)))
-        except KeyError as error:
-            print(f"rfsweep: {error.args[0]} is not set", file=sys.stderr)
-            return 2
         except SweepError as error:
             print(f"rfsweep: {error}", file=sys.stderr)
             return 2
         return 0
 
-
     status = 0
     for path, suffix in table_arguments(argv):
         try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            vddl = float(os.environ["SIGNOFF_VDDL"])
             rows, figures = analyse(read_steps(path), vdd, vddl)
-        except KeyError as error:
-            print(f"rfsweep: {error.args[0]} is not set", file=sys.stderr)
-            return 2
-        except (SweepError, ValueError) as error:
+        except SweepError as error:
             print(f"rfsweep: {error}", file=sys.stderr)
             return 2
         for row in rows:
