@@ -31,7 +31,7 @@ xmp4    isrc_cmp npd vcc vcc sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=21.
 
 *---- supply-ready detector
 * ready needs iref flowing and vcc above I x R_det plus an HV threshold,
-* from about 1.45 V (slow_hot, fast_cold) to 1.62 V (slow_cold). It only has
+* from 1.40 V (fast_cold) to 1.63 V (slow_cold) on the ready bench. It only has
 * to sit below the 1.71 V minimum at every corner, because rst_n is held low
 * until the supplies are valid. HV devices wherever a gate can see the whole
 * of vcc.
