@@ -50,7 +50,7 @@ xmv1    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps
 xmv2    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps=252.96u pd=252.96u  ; x12, 240 uA
 xmv3    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps=252.96u pd=252.96u  ; x12, 240 uA
 xmv4    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps=252.96u pd=252.96u  ; x12, 240 uA
-xqvb    vb2 vb2 nve gnd npn13G2 Nx=5                 ; 0.96 mA at Q2's density
+xqvb    vb2 vb2 nve gnd npn13G2 Nx=5 selft=0         ; 0.96 mA at Q2's density; no self-heating, like Q2, as it starts from zero current
 xrvb1   nve gnd gnd rppd w=2u l=9.4u b=0              ; R_vb2 about 420 ohm with the next two in parallel
 xrvb2   nve gnd gnd rppd w=2u l=9.4u b=0
 xrvb3   nve gnd gnd rppd w=2u l=9.4u b=0

@@ -214,3 +214,40 @@ pass with 250 kohm and stalled again with 1 Mohm, and the function bench
 passes with either. Of the other benches only calibration at typ has been
 rerun with the bleed (``signoff sim``): 5.99 mA at code 20, 14.5 mW. The
 whole sign-off has not been repeated since.
+
+2.12 Gear step bursts during the supply ramp
+--------------------------------------------
+
+With the 250 kohm bleed of note 2.11, the CI run of that commit still
+stopped at slow_cold mismatch sample 4 of the calibration bench, 0.711 us
+into the run, again on the replica's cascode. The deck was rerun by hand
+with all node voltages saved. While vcc ramps through about 1.1 to 1.2 V,
+the DAC has no headroom, x sits near 0.1 V and the cascode is deeply
+saturated (vb2 about 1.05 V). Each clock edge then starts a burst of about
+600 steps under 1 ps, in which cr, the Q_rep base and both internal
+collector nodes ring with a period of a few ps and up to 20 mV. The burst
+at 0.711 us is the one that did not end. The bursts were present with every
+change tried under Gear integration: 10 or 50 fF on cr, 100 fF on the Q_rep
+base, no self-heating on Q_rep, no bleed, rshunt 1e12 or 1e10, gmin 1e-11,
+abstol 1e-13, maxord 2 and a 0.1 ns step. Several of those changes let this
+sample pass, and abstol 1e-13 or gmin 1e-11 stalled other slow_cold samples
+instead, so none of them was taken. With trapezoidal integration the same
+decks (sample 4 with the bleed, samples 1 and 7 without it) show two or
+three steps under 1 ps in the whole ramp and run on. The sign-off options
+are now trapezoidal with reltol 1e-4.
+
+Every bench was then run at typ under the trapezoidal rule (``signoff
+sim``, before the change below) and compared with the Gear run of
+2026-12-22 16:02, which had no bleed yet. The bleed moves the trim code
+from 19 to 20 and Iq from 5.94 to 5.99 mA, as it did under Gear, and the
+DAC ratios by about 1 %. Apart from that the figures agree: gain shift at
+7 dBm 0.23 against 0.25 dB, PAE 42.1 against 42.4 %, function OP1dB 11.49
+against 11.50 dBm, phase margin 71.6 deg in both, comparator trip error
+0.056 against 0.052 mV. Only cal_ramp failed: it stopped at
+5.6 us with "timestep too small" on the vb2 diode (self-heating on, at
+about 0.37 V of vcc, so at near-zero current: the stall of the design
+review's R8). That diode now runs without self-heating, as does Q2, whose
+density it copies; cal_ramp at typ then gives 5.99 mA. Calibration at
+slow_cold over all eight samples ran in 21 CPU minutes under the
+trapezoidal rule against 50 under Gear, and every sample met iq_calibrated
+(5.93 to 6.00 mA).

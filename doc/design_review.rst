@@ -93,12 +93,16 @@ show it has not been made.
      - Q2 carries no current during the search and Q2c none in normal mode.
        With self-heating on, ngspice stalls at -40 C.
      - risks every row at the cold corners
-     - Q2, Q2c and the replica's cascode run with self-heating off.
+     - Q2, Q2c, the replica's cascode and the vb2 diode run with
+       self-heating off.
      - calibration and sparam at slow_cold and fast_cold, with their CPU time
        from the CI run. In the run of 2026-12-22 16:02 the replica's cascode
        (no self-heating) still stalled during the supply ramp in three
-       slow_cold runs. It now carries a bleed of about 2 uA, which is not
-       yet checked in a whole run.
+       slow_cold runs, and in the CI run of the next commit one other
+       slow_cold sample stalled the same way although the cascode now
+       carries a bleed of about 2 uA. The stall is numerical (design notes
+       2.12); the sign-off now integrates with the trapezoidal rule. Not yet
+       checked in a whole run.
    * - R9
      - The vtoi tail was missing from the power budget, and the model bench
        needs about 9 CPU minutes.
