@@ -195,7 +195,12 @@ The first whole sign-off on a clean clone took 51 minutes on 8 cores (328
 CPU minutes), against the 30 that the plan aims at. The 36 calibration runs
 took 4 to 6 minutes each under full load, and the function bench over 20
 minutes at each corner, so two cold corners ran out of their 25 minutes.
-The function sweep now has 9 steps and 45 minutes. Open.
+The function sweep now has 9 steps and 45 minutes. In the run of
+2026-12-22 19:06, under trapezoidal integration (note 2.12), the whole CI
+took 31 minutes (185 CPU minutes). The runs are queued in the order of the
+configuration, and the function bench, the longest at 13 to 16 minutes,
+started only 14.5 minutes in, after the 36 calibration runs. It is now
+listed first. Open until a whole run is timed under 30 minutes.
 
 2.11 Replica cascode stall during the supply ramp
 -------------------------------------------------
@@ -251,3 +256,20 @@ density it copies; cal_ramp at typ then gives 5.99 mA. Calibration at
 slow_cold over all eight samples ran in 21 CPU minutes under the
 trapezoidal rule against 50 under Gear, and every sample met iq_calibrated
 (5.93 to 6.00 mA).
+
+In the whole CI run of 2026-12-22 19:06 with these settings all 32
+calibration runs, the function bench at every corner, cal_ramp and cal_dip
+finished, and the sign-off ended SIGNOFF OPEN.
+
+2.13 Gain shift printed by the function bench
+---------------------------------------------
+
+The function bench prints the same table as compression, including
+gain_dev_7dbm_db, which read 1.39 dB at fast_cold in the run of 2026-12-22
+19:06 against 0.67 dB from the compression bench. The function sweep steps
+from -25 to -12 dBm available power to save time. At the two cold
+corners, where the gain is 20 to 21 dB, 7 dBm of output lies inside that
+step, so the figure there is interpolated across 13 dB. The row is judged
+by the compression bench, whose steps around 7 dBm of output are 1 or 2 dB
+apart at every corner; the function bench is judged only on gain and
+OP1dB.

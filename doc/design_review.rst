@@ -101,20 +101,22 @@ show it has not been made.
        slow_cold runs, and in the CI run of the next commit one other
        slow_cold sample stalled the same way although the cascode now
        carries a bleed of about 2 uA. The stall is numerical (design notes
-       2.12); the sign-off now integrates with the trapezoidal rule. Not yet
-       checked in a whole run.
+       2.12); the sign-off now integrates with the trapezoidal rule. In the
+       CI run of 2026-12-22 19:06 all 32 calibration runs, the function
+       bench, sparam and compression finished at every corner.
    * - R9
      - The vtoi tail was missing from the power budget, and the model bench
        needs about 9 CPU minutes.
      - degrades margin
      - Budgets recomputed.
-     - p_idle_mw at typ with inj_en high: 14.4 mW. CPU minutes of one run
-       of each bench in the CI run of 2026-12-22 16:02 (one thread, eight
-       runs at once, median over corners and samples): sparam 0.1,
-       bias_loop 0.1, dac_ratio 0.1, ready 0.0, comparator 0.9, env_vtoi
-       2.9, calibration 5.4, cal_dip 5.8, cal_ramp 6.3, compression 12.7,
-       function 16.9 (up to 23.8). The whole run took 53 minutes, against
-       the 25 planned.
+     - p_idle_mw at typ with inj_en high: 14.5 mW. CPU minutes of one run
+       of each bench in the CI run of 2026-12-22 19:06 (one thread, eight
+       runs at once, median over corners and samples, from the times of
+       each run's deck and log): sparam 0.1, bias_loop 0.0, dac_ratio 0.0,
+       ready 0.0, comparator 0.7, env_vtoi 2.6, calibration 2.3, cal_dip
+       3.1, cal_ramp 3.5, compression 9.4 (up to 11.7), function 12.9 (up
+       to 15.9). The whole run took 31 minutes (185 CPU minutes), against
+       the 25 planned. The run of 16:02 under Gear integration took 53.
    * - S1
      - ready rises near 1.6 V, below the 1.71 V supply minimum. With rst_n
        already released and a slow vcc ramp, the search runs and freezes a

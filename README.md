@@ -25,38 +25,39 @@ The signal path and the bias loop are shown below.
 ## 2. Results
 
 The figures below come from the whole sign-off run of 2026-12-22 on a clean
-clone (`bash .ci/run`, started 16:02 UTC), on the schematic with estimated
-wire loads. No block is extracted yet. Where four values are given they are
-typ, slow_hot, slow_cold and fast_cold.
+clone (`bash .ci/run`, started 19:06 UTC, commit "Trapezoidal integration
+against the Gear step bursts of the supply ramp"), on the schematic with
+estimated wire loads. No block is extracted yet. Where four values are
+given they are typ, slow_hot, slow_cold and fast_cold. That run ended
+SIGNOFF OPEN: every row with a bench was met, and the open items are those
+of signoff/pending.
 
 | Row                      | Limit            | Result                              | Bench       |
 |--------------------------|------------------|-------------------------------------|-------------|
-| S21 at 2.4 GHz           | at least 12 dB   | 18.8, 16.9, 20.2, 20.8 dB           | sparam      |
-| K, least 0.5 to 10 GHz   | above 1          | 1.76, 1.74, 1.39, 1.67              | sparam      |
+| S21 at 2.4 GHz           | at least 12 dB   | 18.8, 16.9, 20.2, 20.9 dB           | sparam      |
+| K, least 0.5 to 10 GHz   | above 1          | 1.75, 1.76, 1.40, 1.66              | sparam      |
 | abs(delta), largest      | below 1          | 0.47, 0.51, 0.50, 0.42              | sparam      |
-| gain shift at 7 dBm out  | at most 1 dB     | 0.25, 0.10, 0.11, 0.69 dB           | compression |
-| OP1dB, trimmed core      | (7 dBm)          | 11.6, 9.6, 11.2, 13.2 dBm           | compression |
-| PAE at OP1dB (stretch)   | at least 25%     | 42.4% at typ                        | compression |
-| Iq after calibration     | 5.52 to 6.48 mA  | 5.94, 5.98, 5.96, 6.02 mA; 5.91 to 6.06 mA over 30 mismatch runs (2 stalled at slow_cold) | calibration |
-| Iq at reset code 32      | reported         | 7.20, 7.02, 7.00, 7.43 mA; spread 6.2%, 4.9%, 7.1% sigma/mean (typ, slow_hot, fast_cold) | calibration |
+| gain shift at 7 dBm out  | at most 1 dB     | 0.23, 0.07, 0.12, 0.67 dB           | compression |
+| OP1dB, trimmed core      | (7 dBm)          | 11.5, 9.6, 11.2, 13.2 dBm           | compression |
+| PAE at OP1dB (stretch)   | at least 25%     | 42.1% at typ                        | compression |
+| Iq after calibration     | 5.52 to 6.48 mA  | 5.99, 5.94, 6.02, 5.98 mA; 5.92 to 6.04 mA over 32 mismatch runs | calibration |
+| Iq at reset code 32      | reported         | 7.16, 6.98, 6.97, 7.39 mA; spread 7.7%, 6.1%, 7.5%, 8.9% sigma/mean over 8 mismatch runs | calibration |
 | calibration time         | at most 128      | 86.2 cycles                         | calibration |
-| quiescent power          | under 26 mW      | 14.4 mW at typ                      | calibration |
+| quiescent power          | under 26 mW      | 14.5 mW at typ                      | calibration |
 | OP1dB, live calibration  | at least 7 dBm   | 11.50 dBm at typ                    | function    |
-| gain, live calibration   | at least 12 dB   | 18.8, 16.9 dB (typ, slow_hot); slow_cold stalled, see below | function |
+| gain, live calibration   | at least 12 dB   | 18.9, 16.9, 20.3, 21.0 dB           | function    |
 | bias-loop phase margin   | at least 45 deg  | 71.6, 81.4, 75.0, 57.2 deg          | bias_loop   |
 
 The adaptive bias on transistors at typ is recorded by `make adaptive` in
 doc/adaptive_typ.csv (compression bench, schematic, 2026-12-22, made before
-Cx was raised from 7.4 to 15 pF). Injection
-raises OP1dB from 10.37 dBm to 11.61 dBm at inj_rng 2, and the mean
-collector current at 7 dBm output from 11.7 mA to 12.1 mA. The
-specification asks 1.5 dB of the model, which is not built yet.
+Cx was raised from 7.4 to 15 pF and before the bleed on the replica's
+cascode). Injection raises OP1dB from 10.37 dBm to 11.61 dBm at inj_rng 2,
+and the mean collector current at 7 dBm output from 11.7 mA to 12.1 mA.
+The specification asks 1.5 dB of the model, which is not built yet.
 
-Open items are listed in signoff/pending. In the run above, the function
-bench and two calibration mismatch runs stopped at slow_cold during the
-supply ramp, and the sign-off ended SIGNOFF FAIL. The replica's cascode has
-since been given a bleed (design notes, section 2.11), and the whole run has
-not been repeated.
+The whole run took 31 minutes on 8 cores (185 CPU minutes), against 30.
+The benches are now queued longest first; that order has not yet been
+timed in a whole run.
 
 ## 3. Pins
 
