@@ -197,10 +197,13 @@ took 4 to 6 minutes each under full load, and the function bench over 20
 minutes at each corner, so two cold corners ran out of their 25 minutes.
 The function sweep now has 9 steps and 45 minutes. In the run of
 2026-12-22 19:06, under trapezoidal integration (note 2.12), the whole CI
-took 31 minutes (185 CPU minutes). The runs are queued in the order of the
-configuration, and the function bench, the longest at 13 to 16 minutes,
-started only 14.5 minutes in, after the 36 calibration runs. It is now
-listed first. Open until a whole run is timed under 30 minutes.
+took 31 minutes (185 CPU minutes). The function bench, the longest at 13
+to 16 minutes a corner, started only 14.5 minutes in, after the 36
+calibration runs. Listing it first in the configuration did not change
+that: in the next whole run (2026-12-22 19:57, 30.2 minutes, 178 CPU
+minutes) it still started 13.8 minutes in, so the sign-off queues its
+runs in an order of its own. The configuration keeps its first order.
+Open: the function and calibration runs themselves must get shorter.
 
 2.11 Replica cascode stall during the supply ramp
 -------------------------------------------------
