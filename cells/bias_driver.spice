@@ -10,9 +10,11 @@
 * and heat alike.
 xqrep   cr rb gnd gnd npn13G2 Nx=1                  ; 1/32 of Q1
 xqcas   x vb2 cr gnd npn13G2 Nx=1 selft=0           ; Q2's density, so its emitter sits at c1
-* About 2 uA of bleed, so the cascode never runs at zero current while vb2
-* and x come up. Without it the slow_cold power-up stalled on this device,
-* and 0.5 uA was not enough for every mismatch sample.
+* A bleed of 1.4 to 1.7 uA (c1 at 0.36 to 0.42 V), so the cascode never
+* runs at zero current while vb2 and x come up; the search trims out the
+* current it takes from the replica. It was added against a slow_cold
+* power-up stall that later proved numerical and came back with it; the
+* sign-off's trapezoidal integration is what removed it (design notes 2.12).
 xrbleed cr  gnd  gnd rhigh w=0.5u l=92u b=0       ; 250 kohm
 
 *---- R_rep, 32 units of R_b in series

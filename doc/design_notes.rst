@@ -214,8 +214,9 @@ stopped 0.74 to 0.79 us into the run, while vcc was still ramping, with
 "timestep too small" on the replica's cascode (xqcas, npn13G2 Nx=1 without
 self-heating). It is the same device as in note 2.9. The cascode carries
 almost no current while vb2 and x come up. A 250 kohm rhigh bleed from its
-emitter to ground now keeps about 2 uA in it, which moves the replica
-current by about 1% and is trimmed out by the search. A 1 Mohm bleed was
+emitter to ground now keeps 1.4 to 1.7 uA in it (c1 at 0.36 to 0.42 V),
+which moves the replica current by about 1% and is trimmed out by the
+search. A 1 Mohm bleed was
 tried first. The decks of the stalled runs were rerun with the bleed over
 their first 1.5 to 1.6 us, past the stall point: both calibration samples
 pass with 250 kohm and stalled again with 1 Mohm, and the function bench

@@ -100,7 +100,7 @@ show it has not been made.
        (no self-heating) still stalled during the supply ramp in three
        slow_cold runs, and in the CI run of the next commit one other
        slow_cold sample stalled the same way although the cascode now
-       carries a bleed of about 2 uA. The stall is numerical (design notes
+       carries a bleed of 1.4 to 1.7 uA. The stall is numerical (design notes
        2.12); the sign-off now integrates with the trapezoidal rule. In the
        CI run of 2026-12-22 19:06 all 32 calibration runs, the function
        bench, sparam and compression finished at every corner.
