@@ -203,7 +203,8 @@ calibration runs. Listing it first in the configuration did not change
 that: in the next whole run (2026-12-22 19:57, 30.2 minutes, 178 CPU
 minutes) it still started 13.8 minutes in, so the sign-off queues its
 runs in an order of its own. The configuration keeps its first order.
-Open: the function and calibration runs themselves must get shorter.
+A third whole run (21:00) took 29.9 minutes. Open, as the margin is nil:
+the function and calibration runs themselves must get shorter.
 
 2.11 Replica cascode stall during the supply ramp
 -------------------------------------------------

@@ -55,9 +55,9 @@ cascode). Injection raises OP1dB from 10.37 dBm to 11.61 dBm at inj_rng 2,
 and the mean collector current at 7 dBm output from 11.7 mA to 12.1 mA.
 The specification asks 1.5 dB of the model, which is not built yet.
 
-The whole run took 31 minutes on 8 cores (185 CPU minutes), against 30;
-the next whole run, of the same circuit and benches (19:57 UTC), took 30.2
-minutes and gave the same figures.
+The whole run took 31 minutes on 8 cores (185 CPU minutes), against 30.
+Two later whole runs of the same circuit and benches (19:57 and 21:00 UTC)
+took 30.2 and 29.9 minutes and gave the same figures.
 
 ## 3. Pins
 
