@@ -1,4 +1,4 @@
-robias sparam: trimmed core between 50 ohm ports, 0.5 to 10 GHz
+robias sparam: trimmed core between 50 ohm ports, 0.5 to 20 GHz
 *-------------------------------------------------------------------------------
 * sparam.sp    S-parameters and stability of the trimmed core
 *-------------------------------------------------------------------------------
@@ -58,13 +58,13 @@ echo "trim_code = $&code"
 echo "iq_trim_ma = $&iq"
 
 *---- both ports
-ac lin 96 0.5e9 10e9
+ac lin 196 0.5e9 20e9
 let in_fwd = v(rfin)
 let out_fwd = v(out)
 set forward = $curplot
 alter v1 ac=0
 alter v2 ac=1
-ac lin 96 0.5e9 10e9
+ac lin 196 0.5e9 20e9
 
 *---- S-parameters, K and delta
 let s11 = 2*{$forward}.in_fwd - 1
@@ -80,7 +80,10 @@ let s22db = db(s22)
 meas ac s21_db find s21db at=2.4e9
 meas ac s11_db find s11db at=2.4e9
 meas ac s22_db find s22db at=2.4e9
-meas ac k_min min k
-meas ac delta_max max delta_mag
+meas ac k_min min k from=0.5e9 to=10e9
+meas ac delta_max max delta_mag from=0.5e9 to=10e9
+* the base divider of Q2 can oscillate above the band, so K is also read to 20 GHz
+meas ac k_min_20ghz min k
+meas ac delta_max_20ghz max delta_mag
 .endc
 .end

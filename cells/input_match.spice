@@ -3,5 +3,5 @@
 *-------------------------------------------------------------------------------
 
 .subckt input_match rfin gnd
-xlin    rfin gnd coil l=14n                     ; resonates Q1's input capacitance at 2.4 GHz
+xlin    rfin gnd coil l=14n rdc=0.14          ; resonates Q1's input capacitance at 2.4 GHz
 .ends input_match

@@ -18,8 +18,11 @@ CASES = os.path.join(HERE, "cases")
 
 
 def rapp_table(gain_db=18.0, vsat=1.2, smooth=2.0, shift_deg=0.0, icc=0.01,
-               start=-30.0, stop=-2.0, step=0.5, expand_db=0.0):
-    """Steps of a Rapp amplifier into 50 ohm, as the deck writes them."""
+               start=-30.0, stop=-2.0, step=0.5, expand_db=0.0, stage=False):
+    """Steps of a Rapp amplifier into 50 ohm, as the deck writes them. With
+    stage, the coil current is half the supply current, the injected current
+    is 1 uA for each dBm of drive above -20 dBm, and each device's stress
+    voltage rises linearly with the output amplitude."""
     rows = []
     gain = 10 ** (gain_db / 20.0)
     pin = start
@@ -29,10 +32,24 @@ def rapp_table(gain_db=18.0, vsat=1.2, smooth=2.0, shift_deg=0.0, icc=0.01,
         amplitude = linear / (1 + (linear / vsat) ** (2 * smooth)) ** (1 / (2 * smooth))
         amplitude *= 10 ** (expand_db * (linear / 0.7079) ** 2 / 20.0)
         phase = math.radians(shift_deg * (linear / vsat) ** 2)
-        rows.append([pin, amplitude * math.cos(phase), amplitude * math.sin(phase),
-                     emf, 0.0, icc, 1e-6, 1.0, 0.4])
+        row = [pin, amplitude * math.cos(phase), amplitude * math.sin(phase),
+               emf, 0.0, icc, 1e-6, 1.0, 0.4]
+        if stage:
+            row += [icc / 2, max(pin + 20.0, 0.0) * 1e-6, 0.4 + 0.5 * amplitude,
+                    1.3 + 0.5 * amplitude, 1.4 + 0.2 * amplitude, 1.0 + amplitude]
+        rows.append(row)
         pin += step
     return rows
+
+
+def steps(rows):
+    """Table rows as read_steps returns them."""
+    names = rfsweep.BASE_COLUMNS + (rfsweep.STAGE_COLUMNS if len(rows[0]) > 9 else ())
+    return [dict(zip(names, row)) for row in rows]
+
+
+def output_amplitude(pout_dbm):
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (pout_dbm / 10))
 
 
 def rapp_op1db(gain_db=18.0, vsat=1.2, smooth=2.0):
@@ -44,8 +61,9 @@ def rapp_op1db(gain_db=18.0, vsat=1.2, smooth=2.0):
 
 
 def write(path, rows):
+    names = rfsweep.BASE_COLUMNS + (rfsweep.STAGE_COLUMNS if len(rows[0]) > 9 else ())
     with open(path, "w") as table:
-        table.write("# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v\n")
+        table.write("# " + " ".join(names) + "\n")
         for row in rows:
             table.write(" ".join(f"{value:.9g}" for value in row) + "\n")
 
@@ -61,20 +79,20 @@ def two_tables(tmp_path, first_rows, second_rows):
 # ---- known answers
 
 def test_small_signal_gain_and_op1db():
-    rows, figures = rfsweep.analyse(rapp_table(step=0.25), 1.8, 1.2)
+    rows, figures = rfsweep.analyse(steps(rapp_table(step=0.25)), 1.8, 1.2)
     assert figures["gain_db"] == pytest.approx(18.0, abs=0.01)
     assert figures["op1db_dbm"] == pytest.approx(rapp_op1db(), abs=0.1)
     assert figures["sweep_ok"] == 1.0
 
 
 def test_op1db_moves_with_saturation():
-    low = rfsweep.analyse(rapp_table(vsat=0.6, step=0.25), 1.8, 1.2)[1]["op1db_dbm"]
-    high = rfsweep.analyse(rapp_table(vsat=1.2, step=0.25), 1.8, 1.2)[1]["op1db_dbm"]
+    low = rfsweep.analyse(steps(rapp_table(vsat=0.6, step=0.25)), 1.8, 1.2)[1]["op1db_dbm"]
+    high = rfsweep.analyse(steps(rapp_table(vsat=1.2, step=0.25)), 1.8, 1.2)[1]["op1db_dbm"]
     assert high - low == pytest.approx(20 * math.log10(2), abs=0.15)
 
 
 def test_pae_at_op1db():
-    figures = rfsweep.analyse(rapp_table(step=0.25, icc=0.01), 1.8, 0.0)[1]
+    figures = rfsweep.analyse(steps(rapp_table(step=0.25, icc=0.01)), 1.8, 0.0)[1]
     op1db = figures["op1db_dbm"]
     ip1db = figures["ip1db_dbm"]
     expected = 100 * (10 ** (op1db / 10) - 10 ** (ip1db / 10)) / 18.0
@@ -83,8 +101,8 @@ def test_pae_at_op1db():
 
 
 def test_gain_deviation_sign_both_ways():
-    compressing = rfsweep.analyse(rapp_table(vsat=1.0, smooth=1.0, step=0.25), 1.8, 1.2)[1]
-    expanding = rfsweep.analyse(rapp_table(vsat=3.0, smooth=4.0, expand_db=0.6, step=0.25), 1.8, 1.2)[1]
+    compressing = rfsweep.analyse(steps(rapp_table(vsat=1.0, smooth=1.0, step=0.25)), 1.8, 1.2)[1]
+    expanding = rfsweep.analyse(steps(rapp_table(vsat=3.0, smooth=4.0, expand_db=0.6, step=0.25)), 1.8, 1.2)[1]
     assert compressing["gain_shift_7dbm_db"] < -0.2
     assert expanding["gain_shift_7dbm_db"] == pytest.approx(0.6, abs=0.1)
     assert compressing["gain_dev_7dbm_db"] == pytest.approx(-compressing["gain_shift_7dbm_db"])
@@ -92,14 +110,14 @@ def test_gain_deviation_sign_both_ways():
 
 
 def test_am_pm_follows_output_phase():
-    figures = rfsweep.analyse(rapp_table(shift_deg=4.0, step=0.25), 1.8, 1.2)[1]
+    figures = rfsweep.analyse(steps(rapp_table(shift_deg=4.0, step=0.25)), 1.8, 1.2)[1]
     assert 1.0 < figures["ampm_max_deg"] < 5.0
-    flat = rfsweep.analyse(rapp_table(shift_deg=0.0, step=0.25), 1.8, 1.2)[1]
+    flat = rfsweep.analyse(steps(rapp_table(shift_deg=0.0, step=0.25)), 1.8, 1.2)[1]
     assert flat["ampm_max_deg"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_output_that_never_reaches_7_dbm_fails():
-    figures = rfsweep.analyse(rapp_table(vsat=0.4, step=0.25), 1.8, 1.2)[1]
+    figures = rfsweep.analyse(steps(rapp_table(vsat=0.4, step=0.25)), 1.8, 1.2)[1]
     assert figures["gain_dev_7dbm_db"] == rfsweep.FAIL_HIGH
     assert figures["op1db_dbm"] < 7.0
 
@@ -183,30 +201,115 @@ def test_missing_supply_setting_fails(tmp_path):
 
 
 def test_compare_puts_both_states_on_one_grid(tmp_path):
-    on, off = two_tables(tmp_path, rapp_table(vsat=1.2, icc=0.02), rapp_table(vsat=0.6, icc=0.01))
+    on, off = two_tables(tmp_path, rapp_table(vsat=1.2, icc=0.02, stage=True),
+                         rapp_table(vsat=0.6, icc=0.01, stage=True))
     result = run_script("--compare", on, off)
     assert result.returncode == 0
     lines = result.stdout.splitlines()
     assert lines[0].startswith("pin_dbm,pout_on_dbm")
     first = [float(value) for value in lines[1].split(",")]
-    assert first[3] == pytest.approx(20.0)
-    assert first[6] == pytest.approx(10.0)
+    assert first[3] == pytest.approx(10.0)
+    assert first[7] == pytest.approx(5.0)
     gain = float([line for line in lines if line.startswith("# op1db_gain_db")][0].split(",")[1])
     assert gain == pytest.approx(rapp_op1db(vsat=1.2) - rapp_op1db(vsat=0.6), abs=0.2)
 
 
 def test_compare_refuses_unequal_grids(tmp_path):
-    on, off = two_tables(tmp_path, rapp_table(step=0.5), rapp_table(step=0.25))
+    on, off = two_tables(tmp_path, rapp_table(step=0.5, stage=True), rapp_table(step=0.25, stage=True))
     result = run_script("--compare", on, off)
     assert result.returncode != 0
     assert "different drive steps" in result.stderr
 
 
 def test_compare_gain_changes_sign_with_order(tmp_path):
-    better, worse = two_tables(tmp_path, rapp_table(vsat=1.2), rapp_table(vsat=0.6))
+    better, worse = two_tables(tmp_path, rapp_table(vsat=1.2, stage=True),
+                               rapp_table(vsat=0.6, stage=True))
     forward = run_script("--compare", better, worse).stdout
     backward = run_script("--compare", worse, better).stdout
     pick = lambda text: float([line for line in text.splitlines()
                                if line.startswith("# op1db_gain_db")][0].split(",")[1])
     assert pick(forward) > 1.0
     assert pick(backward) == pytest.approx(-pick(forward), abs=1e-3)
+
+
+# ---- stage columns
+
+def test_stress_read_at_7_dbm_and_at_op1db():
+    figures = rfsweep.analyse(steps(rapp_table(step=0.25, stage=True)), 1.8, 1.2)[1]
+    at7 = output_amplitude(7.0)
+    at_op1db = output_amplitude(figures["op1db_dbm"])
+    assert figures["vce_q1_7dbm_v"] == pytest.approx(0.4 + 0.5 * at7, abs=0.01)
+    assert figures["vce_q2_7dbm_v"] == pytest.approx(1.3 + 0.5 * at7, abs=0.01)
+    assert figures["vce_q2c_7dbm_v"] == pytest.approx(1.4 + 0.2 * at7, abs=0.01)
+    assert figures["vcb_q2_op1db_v"] == pytest.approx(1.0 + at_op1db, abs=0.01)
+    assert figures["vce_q2_op1db_v"] > figures["vce_q2_7dbm_v"]
+
+
+def test_collector_current_comes_from_the_coil():
+    figures = rfsweep.analyse(steps(rapp_table(step=0.25, icc=0.02, stage=True)), 1.8, 1.2)[1]
+    assert figures["icc_7dbm_ma"] == pytest.approx(10.0)
+    assert figures["isup_7dbm_ma"] == pytest.approx(20.0)
+
+
+def test_injected_current_follows_drive():
+    figures = rfsweep.analyse(steps(rapp_table(step=0.25, stage=True)), 1.8, 1.2)[1]
+    ip7 = 7.0 - figures["gain_db"] - figures["gain_shift_7dbm_db"]
+    assert figures["inj_7dbm_ua"] == pytest.approx(ip7 + 20.0, abs=0.05)
+    assert figures["inj_op1db_ua"] == pytest.approx(figures["ip1db_dbm"] + 20.0, abs=0.05)
+
+
+def test_table_without_stage_columns_prints_no_stress():
+    figures = rfsweep.analyse(steps(rapp_table(step=0.25)), 1.8, 1.2)[1]
+    assert "vce_q2_7dbm_v" not in figures
+    assert figures["icc_7dbm_ma"] == pytest.approx(10.0)
+
+
+def test_incomplete_stage_columns_fail(tmp_path):
+    path = tmp_path / "partial.txt"
+    rows = [row[:11] for row in rapp_table(stage=True)]
+    with open(path, "w") as table:
+        table.write("# " + " ".join(rfsweep.BASE_COLUMNS + rfsweep.STAGE_COLUMNS[:2]) + "\n")
+        for row in rows:
+            table.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+    result = run_script(str(path))
+    assert result.returncode != 0
+    assert "incomplete" in result.stderr
+
+
+def test_unknown_column_fails(tmp_path):
+    path = tmp_path / "unknown.txt"
+    with open(path, "w") as table:
+        table.write("# " + " ".join(rfsweep.BASE_COLUMNS[:-1] + ("c2_min_v",)) + "\n")
+        for row in rapp_table():
+            table.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+    result = run_script(str(path))
+    assert result.returncode != 0
+    assert "unknown columns" in result.stderr
+
+
+def test_table_without_header_fails(tmp_path):
+    path = tmp_path / "headless.txt"
+    with open(path, "w") as table:
+        for row in rapp_table():
+            table.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+    result = run_script(str(path))
+    assert result.returncode != 0
+    assert "header" in result.stderr
+
+
+def test_compare_writes_coil_and_injected_current(tmp_path):
+    on, off = two_tables(tmp_path, rapp_table(icc=0.02, stage=True), rapp_table(icc=0.01, stage=True))
+    lines = run_script("--compare", on, off).stdout.splitlines()
+    assert lines[0] == ("pin_dbm,pout_on_dbm,gain_on_db,icoil_on_ma,inj_on_ua,"
+                        "pout_off_dbm,gain_off_db,icoil_off_ma,inj_off_ua")
+    last = [float(value) for value in lines[-4].split(",")]
+    assert last[3] == pytest.approx(10.0)
+    assert last[7] == pytest.approx(5.0)
+    assert last[4] == pytest.approx(18.0)
+
+
+def test_compare_refuses_tables_without_stage_columns(tmp_path):
+    on, off = two_tables(tmp_path, rapp_table(), rapp_table())
+    result = run_script("--compare", on, off)
+    assert result.returncode != 0
+    assert "injected" in result.stderr
