@@ -6,40 +6,107 @@ robias bias_loop: replica and follower loop opened at the follower gate
 * it at DC, the capacitor injects the test signal. The gate is a MOS gate, so
 * the break is not loaded. Injection raises the replica current and so the
 * loop's crossover. The margin is taken at idle (code 32), and at the top
-* code with 300 uA (near OP1dB at range 2) and with 600 uA (the most that
-* vtoi gives at range 3). The least of the three is the figure.
+* code with 300 uA injected and with the top of inj_rng 3. The least of the
+* three is the figure.
+*
+* The injection comes from a second vtoi on x, so that it arrives through
+* vtoi's own output impedance. Its envelope inputs sit on a detector diode
+* through the detector's 10 kohm, and the search below sets their
+* difference. It has its own ref_mirror, fed like the macro's iref pin. The
+* core's vtoi stays on x in its dead zone.
 
 .include benches/fixture_core.spice
 rsrc    rfin 0 50
 rload   out 0 50
 
-.param iinj=0
+.param delta=0 inj2=0
 lbreak  x xg 1k
 cbreak  test xg 1
 vtest   test 0 dc 0 ac 1
-* stands for vtoi's output under drive, added at x
-iinj    vcc x {iinj}
+
+*---- injection source: vtoi with its references and envelope inputs
+iref2   vcc iref2 20u
+rref2   vcc iref2 10meg
+xref2   vcc vddl 0 iref2 ready2 src_dac2 snk_vb2 src_fol2 tail2 dz2 snk_det2
++       snk_cref2 src_cmp2 ref_mirror
+cready2 ready2 0 5f
+rdac2   src_dac2 0 10k
+rfol2   src_fol2 0 10k
+rcmp2   src_cmp2 0 10k
+rvb22   vcc snk_vb2 10k
+rdet2   vcc snk_det2 10k
+rcref2  vcc snk_cref2 10k
+* envelope levels: a detector diode at its 1.25 uA, and the same less delta
+idiode  vcc anode 10u
+xqd1    anode anode 0 0 npn13G2 Nx=1 selft=0
+xqd2    anode anode 0 0 npn13G2 Nx=1 selft=0
+xqd3    anode anode 0 0 npn13G2 Nx=1 selft=0
+xqd4    anode anode 0 0 npn13G2 Nx=1 selft=0
+xqd5    anode anode 0 0 npn13G2 Nx=1 selft=0
+xqd6    anode anode 0 0 npn13G2 Nx=1 selft=0
+xqd7    anode anode 0 0 npn13G2 Nx=1 selft=0
+xqd8    anode anode 0 0 npn13G2 Nx=1 selft=0
+vdelta  anode env_src {delta}
+renv2   env_src env2 10k
+cenv2   env2 0 1p
+renvr2  anode envref2 10k
+cenvr2  envref2 0 1p
+vron2   ron2 0 {vddl*inj2}
+rron2   ron2 on2 1k
+vrg12   rg12 0 {vddl}
+rrg12   rg12 rng12 1k
+vrg02   rg02 0 {vddl}
+rrg02   rg02 rng02 1k
+xinj2   vcc vddl 0 env2 envref2 tail2 dz2 on2 rng02 rng12 x vtoi
 
 .control
 set noaskquit
-let injection = vector(3)
-let injection[1] = 300e-6
-let injection[2] = 600e-6
 let pm = vector(3)
 let crossover = vector(3)
+let delivered = vector(3)
+let low = 0
+let high = 0.3
+let trial = 0
+let step = 0
+let current = 0
 
 let state = 0
 while state < 3
-  let current = injection[state]
-  alterparam iinj = $&current
   if state = 1
+    alterparam inj2 = 1
     alterparam b0 = 1
     alterparam b1 = 1
     alterparam b2 = 1
     alterparam b3 = 1
     alterparam b4 = 1
   end
+
+*---- envelope difference: bisection for 300 uA, then 0.3 V for the top of the range
+  if state = 1
+    let low = 0
+    let high = 0.3
+    let step = 0
+    while step < 14
+      let trial = (low + high)/2
+      alterparam delta = $&trial
+      reset
+      op
+      let current = @n.xinj2.xpout.nsg13_hv_pmos[ids]
+      if current > 300e-6
+        let high = trial
+      else
+        let low = trial
+      end
+      let step = step + 1
+    end
+  end
+  if state = 2
+    alterparam delta = 0.3
+  end
   reset
+  op
+  let delivered[state] = @n.xinj2.xpout.nsg13_hv_pmos[ids]
+
   ac dec 40 1e5 5e9
   let loop = -v(x)/v(xg)
   let loop_db = db(loop)
@@ -56,7 +123,11 @@ let pm_op1db = pm[1]
 let pm_full = pm[2]
 let fc_idle = crossover[0]
 let fc_full = crossover[2]
+let inj_mid = delivered[1]*1e6
+let inj_full = delivered[2]*1e6
 let pm_least = vecmin(pm)
+echo "inj_mid_ua = $&inj_mid"
+echo "inj_full_ua = $&inj_full"
 echo "pm_idle_deg = $&pm_idle"
 echo "pm_op1db_deg = $&pm_op1db"
 echo "pm_full_deg = $&pm_full"

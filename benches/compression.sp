@@ -63,7 +63,7 @@ echo "c1_idle_v = $&c1_idle"
 * Kept in the const plot, so that the sweep's plot can read it. A step of
 * 70 ns is about three time constants of the detector and the bias network.
 setplot const
-let pdb = vector(15)
+let pdb = vector(17)
 let pdb[0] = -30
 let pdb[1] = -20
 let pdb[2] = -16
@@ -79,6 +79,8 @@ let pdb[11] = -5
 let pdb[12] = -4
 let pdb[13] = -3
 let pdb[14] = -2
+let pdb[15] = 0
+let pdb[16] = 2
 let steps = length(pdb)
 let dwell = 70e-9
 let window = 10/2.4e9

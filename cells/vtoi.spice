@@ -22,8 +22,14 @@ xnswon     tail       inj_on     tail_sum   gnd  sg13_lv_nmos w=40u l=0.13u ng=4
 *-------------------------------------------------------------------------------
 * Input pair
 *-------------------------------------------------------------------------------
-xnref      drain_ref  envref  tail  gnd  sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=187u pd=166u  ; weak inversion, 0.3 mV sigma
-xnenv      drain_env  env     tail  gnd  sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
+xnref      drain_ref  envref  src_ref  gnd  sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=187u pd=166u  ; weak inversion, 0.3 mV sigma
+xnenv      drain_env  env     src_env  gnd  sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
+
+* Degeneration spreads the output over about 140 mV of envelope, 8 dB of
+* drive. Undegenerated, the pair went from 10 to 250 uA within 4 dB of drive
+* and the gain rose 2.4 dB above its small-signal value at slow_hot.
+xrdegref   src_ref    tail    gnd  rppd w=2u l=3.5u b=0      ; 470 ohm
+xrdegenv   src_env    tail    gnd  rppd w=2u l=3.5u b=0
 
 * Cascodes hold both pair drains equal. Without them out_gate rises to vcc in
 * the dead zone and the pair's output conductance eats most of the threshold.
@@ -46,13 +52,22 @@ xndzcas    isrc_dz   isrc_dz   dz_gate  gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36
 xndzdiode1 dz_gate   dz_gate   gnd      gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xndzdiode2 dz_gate   dz_gate   gnd      gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* 25 uA for each 100 uA tail unit puts the threshold near 17 mV of envelope
-* at every range. Injection then starts near -15 dBm of drive, where the
-* stage leaves class A. A lower threshold raised the gain by 2.8 dB.
-xndzbase   load      dz_gate   gnd      gnd  sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xndzbit0   dz_bit0   dz_gate   gnd      gnd  sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xndzbit1a  dz_bit1   dz_gate   gnd      gnd  sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xndzbit1b  dz_bit1   dz_gate   gnd      gnd  sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* The lower diodes get 20 uA less a current that rises with temperature, so
+* the dead zone falls with it. Without this the threshold in drive rises
+* with temperature (the pair's is proportional to kT/q, the detector's gain
+* falls), and at slow_hot the stage compressed before injection began.
+* The current is the Vgs difference of a 1:4 pair in weak inversion over
+* rhigh, whose TC adds to the slope: about 15 uA at 27 C.
+xndzptat   dz_gate   isrc_tail  ptat_src gnd sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=49.7u pd=33.2u
+xrptat     ptat_src  gnd        gnd  rhigh w=0.5u l=1.6u b=0      ; 5.5 kohm
+
+* Each 100 uA tail unit gets a dead-zone unit, about 16 uA at 27 C. With the
+* pair's degeneration that puts the threshold near 44 mV of envelope at typ
+* and 31 mV at slow_hot.
+xndzbase   load      dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
+xndzbit0   dz_bit0   dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
+xndzbit1a  dz_bit1   dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
+xndzbit1b  dz_bit1   dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
 xndswbit0  load      inj_rng0  dz_bit0  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xndswbit1  load      inj_rng1  dz_bit1  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -61,8 +76,8 @@ xndswbit1  load      inj_rng1  dz_bit1  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0
 *-------------------------------------------------------------------------------
 * Thick oxide on purpose. Its 0.7 V threshold keeps the output at leakage level
 * while out_gate sits up to 0.14 V below vcc in the dead zone.
-xpoutdiode out_gate  out_gate  vcc  vcc  sg13_hv_pmos w=240u l=0.5u ng=12 as=51.6p ad=45.6p ps=285u pd=245u  ; ratio 1:2
-xpout      x         out_gate  vcc  vcc  sg13_hv_pmos w=480u l=0.5u ng=24 as=97.2p ad=91.2p ps=530u pd=489u  ; saturated at Vds = 0.2 V to 0.5 mA
+xpoutdiode out_gate  out_gate  vcc  vcc  sg13_hv_pmos w=240u l=0.5u ng=12 as=51.6p ad=45.6p ps=285u pd=245u  ; diode of the output mirror
+xpout      x         out_gate  vcc  vcc  sg13_hv_pmos w=800u l=0.5u ng=40 as=161.3p ad=154.7p ps=882u pd=837u  ; ratio 1:3.3, about 800 uA at the top of inj_rng 3
 
 *-------------------------------------------------------------------------------
 * Enable level shift and output clamp
@@ -77,5 +92,17 @@ xpshift    on_hv_n   on_hv    vcc  vcc  sg13_hv_pmos w=1u l=1u    ng=1 as=0.34p 
 xpshiftn   on_hv     on_hv_n  vcc  vcc  sg13_hv_pmos w=1u l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 xpclamp    out_gate  on_hv    vcc  vcc  sg13_hv_pmos w=4u l=0.4u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+*-------------------------------------------------------------------------------
+* Estimated wire loads
+*-------------------------------------------------------------------------------
+cw_env     env       gnd  10f
+cw_envref  envref    gnd  10f
+cw_tail    tail      gnd  20f
+cw_src     src_ref   gnd  10f
+cw_srce    src_env   gnd  10f
+cw_load    load      gnd  30f
+cw_gate    out_gate  gnd  40f
+cw_x       x         gnd  40f
 
 .ends vtoi

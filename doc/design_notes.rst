@@ -278,3 +278,63 @@ step, so the figure there is interpolated across 13 dB. The row is judged
 by the compression bench, whose steps around 7 dBm of output are 1 or 2 dB
 apart at every corner; the function bench is judged only on gain and
 OP1dB.
+
+3. Output stage revision
+========================
+
+The output stage was revised after the review of the first cut (design
+review, cases C1 to C3). Q1 and Q2 are now 16 x npn13G2 Nx=4 each, the
+collector sees about 43 ohm, Q2's base follows a share of the collector
+swing, and the adaptive bias has a gentler and earlier injection. The runs
+named below are of two kinds. "Sweep" runs are the compression deck as
+signoff writes it for the corner, rerun by hand with a shorter staircase
+(8 steps of 60 ns, or 12 for the finer sweep) on the schematic with
+estimated wire loads. "Bench" runs are ``signoff sim`` or ``make
+adaptive`` on the schematic.
+
+3.1 Swing shared between Q1 and Q2
+----------------------------------
+
+With Q2's base on 10.8 pF, c1 held still and Q2 alone took the collector
+swing (1.83 V Vce at 7 dBm output in the first cut). Q2's base now sits on
+a divider of C_f (0.43 pF with R_f of 30 ohm, from rfout) against C_b2
+(1.32 pF to ground), and R_b2 (0.25 kohm) joins it to vb2 for DC only. Q2's
+own Cbc is about 60 fF for 16 Nx=4 devices, too small and too nonlinear to
+set the share alone. c1 follows about 0.41 of the collector voltage at
+2.4 GHz (AC run at typ, 2026-12-23 00:40 UTC). c1's DC level was raised
+from 0.4 V to about 0.7 V (R_vb2 of 0.8 kohm), so that at the 7 dBm drive
+neither Q2 (collector peak less c1 peak) nor the idle sense cascode Q2c
+(vcc less the c1 trough) passes 1.6 V at fast_cold, where vcc is 1.89 V.
+vb2 is then c1 plus Q2's Vbe, 1.53 V at slow_cold against the 1.71 V
+supply, which leaves 0.18 V across the vb2 current sources.
+
+A share of 0.61 (C_f of 0.8 pF against 1 pF) pulled c1 down to 0.09 V at
+the 7 dBm drive at typ, Q1 saturated, and OP1dB fell to 7.6 dBm (sweep,
+typ, 00:36 UTC). The share was then cut to 0.41.
+
+3.2 Stability of the base divider
+---------------------------------
+
+The divider closes a loop from the collector to Q2's base. With C_f alone
+K fell to 0.90 between 6 and 16 GHz at typ (sparam deck to 20 GHz,
+00:27 UTC). A base stopper of 10 or 30 ohm in series with Q2's bases made
+it worse (0.79 and 0.59), as did a resistor in series with C_b2. R_f of 30
+ohm in series with C_f damps the loop: K is then above 2 from 0.5 to 20 GHz
+at all four corners (00:29 UTC).
+
+3.3 Coil model and matches
+--------------------------
+
+The coil model had a fixed series resistance of wL/Q, 10.6 ohm for the
+7 nH choke, so its DC drop was 0.18 to 0.22 V at the current peak. It now
+carries the winding's DC resistance in series and the rest of the loss in
+a resistor across L, so that Q is still 10 at 2.4 GHz. The DC figures are
+the RDC maxima of the datasheet that each match cites. Note that above the
+band the model tends to its parallel resistor rather than to a
+self-resonance.
+
+The output match steps 50 ohm down to 43 ohm (series C_out, shunt coil at
+the port) and the choke tunes out the collector capacitance with the base
+divider. The input shunt resistor is 124 ohm instead of 62 ohm, which takes
+less of the input power: S21 rises by 1.8 dB at typ, S11 is near -9 dB,
+and K stays above 1.5 (sparam deck, 01:03 UTC).
