@@ -70,7 +70,7 @@ xms2    bias isrc_fol gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=2.7p ad=2.7p ps=21
 *---- loop compensation
 * x is the dominant pole. The bias node stays small so its pole stays above
 * the loop's crossover even at full injection.
-xcx     x gnd cap_cmim w=100u l=100u               ; 15 pF, keeps 57 deg at fast_cold with 600 uA injected
+xcx     x gnd cap_cmim w=141u l=141u               ; 30 pF, keeps 45 deg at fast_cold with the top of inj_rng 3
 xcbias  bias gnd cap_cmim w=25u l=25u              ; 0.94 pF
 
 *---- estimated wire loads

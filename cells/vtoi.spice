@@ -61,7 +61,7 @@ xndzdiode2 dz_gate   dz_gate   gnd      gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36
 xndzptat   dz_gate   isrc_tail  ptat_src gnd sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=49.7u pd=33.2u
 xrptat     ptat_src  gnd        gnd  rhigh w=0.5u l=1.6u b=0      ; 5.5 kohm
 
-* Each 100 uA tail unit gets a dead-zone unit, about 16 uA at 27 C. With the
+* Each 100 uA tail unit gets a dead-zone unit, about 18 uA at 27 C. With the
 * pair's degeneration that puts the threshold near 44 mV of envelope at typ
 * and 31 mV at slow_hot.
 xndzbase   load      dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u

@@ -338,3 +338,138 @@ the port) and the choke tunes out the collector capacitance with the base
 divider. The input shunt resistor is 124 ohm instead of 62 ohm, which takes
 less of the input power: S21 rises by 1.8 dB at typ, S11 is near -9 dB,
 and K stays above 1.5 (sparam deck, 01:03 UTC).
+
+3.4 Adaptive gain: attempts
+---------------------------
+
+The specification asks 1.5 dB of adaptive gain (OP1dB with injection less
+OP1dB without). The first cut gave 1.24 dB at typ, limited by a 62 ohm
+collector load that let the stage saturate near 11.9 dBm. Each attempt
+below changed several things at once, as the review of the first cut
+advised, and was judged on the injection-enabled OP1dB (at most 0.5 dB
+below the first cut's 11.5, 9.6, 11.2 and 13.2 dBm) and on the gain shift
+at 7 dBm output (compression_7dbm, at most 1 dB). All are sweep runs of
+2026-12-23 on the schematic, OP1dB in dBm with injection enabled / disabled.
+
+The first attempt (00:33 to 00:53 UTC) used 16 x Nx=4 devices, the 43 ohm
+load, the base divider, the coil with its own DC resistance, R_b of 1.5 and
+then 2 kohm, and the first cut's dead zone (25, then 37.5 uA a unit).
+
+=========  =====================  =====================
+corner     R_b 1.5 kohm           R_b 2 kohm
+=========  =====================  =====================
+typ        12.00 / 10.80          11.97 / 10.75
+slow_hot   9.14 / 4.03            2.06 / 2.07
+slow_cold  not run                11.61 / 7.93
+fast_cold  13.66 / 12.67          13.56 / 12.74
+=========  =====================  =====================
+
+At typ and fast_cold the stage without injection is itself near the swing
+limit, so the gain stayed near 1.2 and 0.8 dB. At slow_hot with 2 kohm the
+stage compressed in class A at about -13 dBm of drive, before injection
+began, which is the case that the review describes. The gain shift at
+7 dBm output was +1.2 dB at typ with 1.5 kohm (injection starting while the
+stage was still linear) and +0.85 dB at fast_cold without injection.
+
+The second attempt (00:55 to 01:01 UTC) added a 38 ohm load, the 124 ohm
+input shunt and a dead zone that falls with temperature (section 3.5). At
+typ it reached 12.95 / 11.17 dBm, 1.78 dB, with a gain shift of +0.18 dB
+at 7 dBm output. At slow_hot the class-A dip reached -1.04 dB at -13 dBm of
+drive, so OP1dB (the first 1 dB crossing) was 1.47 dBm even though
+injection then brought the gain back above its small-signal value.
+
+The third attempt (01:07 to 01:30 UTC) degenerated vtoi's input pair, so
+that injection grows over about 8 dB of drive rather than 4, went back to
+43 ohm and made the dead zone fall faster with temperature. It gave typ
+12.72 / 11.10 dBm (1.62 dB), slow_hot 10.54 / 2.01 dBm, fast_cold 14.12 dBm
+with injection. It missed elsewhere: the gain shift at 7 dBm output was
++0.89 dB at typ (finer sweep), -0.96 dB at slow_cold, where the stage
+compresses gradually from -16 dBm of drive and injection only starts at
+-11 dBm, and +2.3 dB at the fast, 105 C, 1.71 V crossing, where injection
+starts early and the stage expands by itself.
+
+The three attempts show the cause. Whether the stage without injection
+compresses or expands before 7 dBm output depends on the sag of Q1's bias
+through R_b, that is on R_b against the HBT's current gain. The kit's
+current gain at these densities is about 290 at slow_hot, 800 at typ, 850
+at slow_cold, 950 at fast and 105 C and 2700 at fast_cold (op of one
+npn13G2, 2026-12-23 01:20 UTC). Slow corners therefore need injection early
+and fast corners need none before 7 dBm, while a dead zone set by
+temperature alone moves both the same way. The final values (R_b of
+1.75 kohm, a threshold near 44 mV of envelope at typ and 31 mV at
+slow_hot) are a compromise that keeps compression_7dbm at the four locked
+corners. A dead zone that tracks the HBT current gain is the fix that the
+runs point to, and it is not built.
+
+3.5 Dead zone and range of vtoi
+-------------------------------
+
+The pair's dead-zone threshold is proportional to kT/q and the detector's
+output for a given drive falls with temperature, so with fixed reference
+currents the threshold in drive rose with temperature. The lower diodes of
+the dead-zone reference now lose a current that rises with temperature:
+the Vgs difference of a 1:4 NMOS pair in weak inversion over a rhigh
+resistor, about 15 uA of the 20 uA at 27 C. The static threshold of vtoi
+(envelope difference for 1 uA out, inj_rng 2, vtoi alone with its
+ref_mirror and a detector diode, 2026-12-23 01:50 UTC) is given below.
+
+=============  =========  ========  =========  =========  ================
+               typ        slow_hot  slow_cold  fast_cold  fast, 105 C
+=============  =========  ========  =========  =========  ================
+threshold      44 mV      31 mV     79 mV      58 mV      6 mV
+top, inj_rng 3 about 800 uA at typ (1:3.3 output mirror)
+=============  =========  ========  =========  =========  ================
+
+At the fast, 105 C, 1.71 V crossing the subtracted current nearly equals
+the reference (rhigh is at its low corner there), and vtoi passes about
+0.48 uA into x at zero drive (19 nA at slow_hot, under 1 nA at the other
+corners; op of vtoi alone, 01:54 UTC). That crossing is not a locked corner, but it
+breaks the rule that the output is exactly zero below the threshold. The
+input pair is degenerated by 470 ohm a side, which spreads the output over
+about 140 mV of envelope.
+
+3.6 Bias-loop margin with the wider range
+-----------------------------------------
+
+The bias_loop bench now takes its injection from a second vtoi on x, with
+its own ref_mirror and envelope inputs on a detector diode through the
+detector's 10 kohm, so the current arrives through vtoi's output
+impedance. The search in the deck sets the envelope difference for
+300 uA, and 0.3 V gives the top of inj_rng 3 (790 uA at typ, 840 uA at
+fast_cold, 559 and 611 uA at the slow corners). With Cx of 15 pF the
+margin at fast_cold fell to 40.4 deg at 300 uA and 36.2 deg at the top of
+the range (``signoff sim ... bias_loop``, four corners, 2026-12-23
+02:30 UTC). Cx is now 30 pF. The margin is then 53.9 deg at fast_cold,
+75.9 deg at typ, 84.5 deg at slow_hot and 76.4 deg at slow_cold (02:33 UTC).
+
+3.7 Results of the revised stage
+--------------------------------
+
+The table below gives the figures of ``make adaptive`` at each locked
+corner (compression bench, schematic, started 2026-12-23 01:50 UTC, with
+Cx still 15 pF) and of the S-parameter bench (``signoff sim``, 01:50 UTC).
+OP1dB is with injection enabled / disabled, and the adaptive gain is their
+difference as doc/adaptive_X.csv records it.
+
+=====================  =============  =============  =============  =============
+figure                 typ            slow_hot       slow_cold      fast_cold
+=====================  =============  =============  =============  =============
+S21 at 2.4 GHz         18.03 dB       16.22 dB       19.61 dB       19.92 dB
+K, least to 20 GHz     1.51           1.68           1.32           1.34
+abs(delta), largest    0.61           0.62           0.62           0.59
+gain shift at 7 dBm    +0.39 dB       +0.32 dB       -0.77 dB       +0.87 dB
+OP1dB on / off         12.78 / 11.50  10.60 / 2.79   11.70 / 10.07  14.17 / 13.37
+adaptive gain          1.28 dB        7.81 dB        1.63 dB        0.80 dB
+Vce Q1 at 7 dBm        0.94 V         0.94 V         0.90 V         0.88 V
+Vce Q2 at 7 dBm        1.43 V         1.36 V         1.38 V         1.56 V
+Vce Q2c at 7 dBm       1.41 V         1.36 V         1.34 V         1.52 V
+Vcb Q2 at OP1dB        1.12 V         0.96 V         0.89 V         1.35 V
+PAE at OP1dB           42.1 %         33.4 %         39.6 %         45.8 %
+=====================  =============  =============  =============  =============
+
+The injection-enabled OP1dB is above the first cut's figures less 0.5 dB
+at every corner. The adaptive gain misses 1.5 dB at typ (1.28 dB) and at
+fast_cold (0.80 dB), for the reason of section 3.4, after three recorded
+attempts. The fast, 105 C, 1.71 V crossing was run only as a sweep
+(01:45 UTC, the same vtoi threshold and R_b of 1.75 kohm): the gain shift
+at 7 dBm output was +2.1 dB, so compression_7dbm is not met there.
