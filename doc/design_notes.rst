@@ -473,3 +473,11 @@ fast_cold (0.80 dB), for the reason of section 3.4, after three recorded
 attempts. The fast, 105 C, 1.71 V crossing was run only as a sweep
 (01:45 UTC, the same vtoi threshold and R_b of 1.75 kohm): the gain shift
 at 7 dBm output was +2.1 dB, so compression_7dbm is not met there.
+
+With Cx of 30 pF the calibration bench (``signoff sim``, nominal, no
+mismatch samples, 2026-12-23 02:35 UTC) gives 5.955, 6.000 and 5.940 mA
+after the search at typ, slow_cold and fast_cold (codes 20, 22 and 18,
+86.2 cycles), 7.12, 6.94 and 7.35 mA at the reset code, 14.29 mW idle at
+typ and at most 0.26 nA of injection at zero drive. The mismatch samples
+of iq_calibrated, the compression bench with Cx of 30 pF and the crossing
+as a bench run were not run.
