@@ -71,8 +71,4 @@ xms2    bias isrc_fol gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=2.7p ad=2.7p ps=21
 xcx     x gnd cap_cmim w=100u l=100u               ; 15 pF, keeps 57 deg at fast_cold with 600 uA injected
 xcbias  bias gnd cap_cmim w=25u l=25u              ; 0.94 pF
 
-*---- estimated wire loads
-cw_x     x gnd 100f
-cw_bias  bias gnd 50f
-
 .ends bias_driver

@@ -77,10 +77,4 @@ xcb2a   b2 gnd cap_cmim w=60u l=60u                   ; 5.4 pF
 xcb2b   b2 gnd cap_cmim w=60u l=60u                   ; 5.4 pF, 10.8 pF in all
 xcb2c   b2c gnd cap_cmim w=25u l=25u                  ; 0.94 pF
 
-*---- estimated wire loads
-cw_b1     b1 gnd 30f
-cw_c1     c1 gnd 20f
-cw_rfout  rfout gnd 40f
-cw_rfin   rfin gnd 30f
-
 .ends output_stage
