@@ -68,7 +68,9 @@ xms2    bias isrc_fol gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=2.7p ad=2.7p ps=21
 *---- loop compensation
 * x is the dominant pole. The bias node stays small so its pole stays above
 * the loop's crossover even at full injection.
-xcx     x gnd cap_cmim w=100u l=100u               ; 15 pF, keeps 57 deg at fast_cold with 600 uA injected
+* Cx is two MIMs, since one MIM may not exceed 5625 um2 (the kit's MIM.g).
+xcxa    x gnd cap_cmim w=70.71u l=70.71u           ; 15 pF in all, keeps 57 deg at fast_cold with 600 uA injected
+xcxb    x gnd cap_cmim w=70.71u l=70.71u
 xcbias  bias gnd cap_cmim w=25u l=25u              ; 0.94 pF
 
 .ends bias_driver

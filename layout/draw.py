@@ -335,9 +335,10 @@ def ptap(block, x, y, net="gnd"):
     block.term(net, 1, m1.left, m1.right + 4.0, m1.center().y, 0.6)
     return moved(pcell.dbbox(), trans)
 
-def resistor(block, kind, size, x, y, top_net, bottom_net):
-    pcell, trans = block.place(kind, x, y, w=size["w"], l=size["l"], b=0)
-    ends = sorted((moved(b, trans) for b in shapes_of(pcell, (8, 2))), key=lambda b: b.bottom)
+def resistor(block, kind, size, x, y, top_net, bottom_net, rot=0):
+    pcell, trans = block.place(kind, x, y, rot, w=size["w"], l=size["l"], b=0)
+    ends = sorted((moved(b, trans) for b in shapes_of(pcell, (8, 2))),
+                  key=lambda b: b.left if rot else b.bottom)
     if bottom_net:
         block.term(bottom_net, 1, ends[0].left, ends[0].right, ends[0].center().y)
     if top_net:
@@ -506,5 +507,102 @@ def output_stage():
     blk.label_ports()
     return blk, cell_right, top
 
+# ==============================================================================
+# bias_driver
+# ==============================================================================
+
+def bias_driver():
+    blk = Block("bias_driver")
+    width, offset = npn_width(1)
+    step = width + GAP
+
+    # ---- Q_rep between dummies, its left dummy on the edge that faces Q1
+    x0 = EDGE + offset
+    rep = [npn(blk, x0 + i * step, Y_ROW, 1) for i in range(N_REP + 2)]
+    npn_dummy(blk, rep[0])
+    npn_dummy(blk, rep[-1])
+    blk.metal(2, rep[0]["e"].left, rep[0]["e"].bottom, rep[-1]["e"].right, rep[0]["e"].top)
+    blk.term("gnd", 2, rep[0]["e"].left, rep[0]["e"].right, Y_ROW, 1.0)
+
+    # collectors up to cr, bases on a Metal1 run under the row to rb
+    y_run = Y_ROW - 2.45
+    run_end = rep[-1]["box"].right + 6.0
+    for d in rep[1:-1]:
+        c, b = d["c"], d["b"]
+        blk.metal(1, c.left, c.bottom, c.right, c.top + 1.0)
+        blk.term("cr", 1, c.left + 0.3, c.right - 0.3, c.top + 0.5)
+        blk.metal(1, b.left, y_run, b.left + 0.6, b.top)
+    blk.metal(1, rep[1]["b"].left, y_run - 0.2, run_end, y_run + 0.2)
+    blk.term("rb", 1, run_end - 4.5, run_end, y_run)
+
+    # ---- replica cascode, emitter and base brought out to its right
+    qcas = npn(blk, run_end + 2.0 + offset, Y_ROW, 1)
+    c, b, e = qcas["c"], qcas["b"], qcas["e"]
+    blk.metal(1, c.left, c.bottom, c.right, c.top + 1.0)
+    blk.term("x", 1, c.left + 0.3, c.right - 0.3, c.top + 0.5)
+    blk.metal(2, e.right - 0.5, e.bottom, e.right + 8.0, e.top)
+    blk.term("cr", 2, e.right + 4.5, e.right + 8.0, e.center().y)
+    blk.metal(1, b.right - 0.5, b.bottom - 0.4, b.right + 4.0, b.top)
+    blk.term("vb2", 1, b.right + 0.5, b.right + 4.0, b.center().y - 0.2)
+
+    # ---- R_rep: units side by side, joined alternately at the top and the bottom
+    x = e.right + 11.0
+    units = [resistor(blk, "rppd", R_B, x + i * 2.0, Y_ROW - 2.0, None, None) for i in range(N_RREP)]
+    for i in range(N_RREP - 1):
+        end = "top" if i % 2 == 0 else "bottom"
+        a, z = units[i][end], units[i + 1][end]
+        blk.metal(1, a.left, a.bottom, z.right, a.top)
+    first = units[0]["bottom"]
+    last = units[-1]["bottom" if N_RREP % 2 == 0 else "top"]
+    blk.term("bias", 1, first.left, first.right, first.center().y)
+    blk.term("rb", 1, last.left, last.right, last.center().y)
+    right = units[-1]["box"].right
+
+    # ---- bleed from cr to ground, lying along the row above
+    y_bleed = Y_ROW + 7.0
+    bleed = resistor(blk, "rhigh", R_BLEED, EDGE + um(R_BLEED["l"]) + 0.61 + 2.0, y_bleed,
+                     None, None, rot=90)
+    a, z = bleed["bottom"], bleed["top"]
+    blk.metal(1, a.left - 3.0, a.bottom, a.right, a.top)
+    blk.term("cr", 1, a.left - 3.0, a.left - 0.5, a.center().y)
+    blk.metal(1, z.left, z.bottom, z.right + 3.0, z.top)
+    blk.term("gnd", 1, z.right + 0.5, z.right + 3.0, z.center().y)
+    blk.low = y_bleed + 2.0
+
+    # ---- follower and its sink
+    y_mos = y_bleed + 6.0
+    nets = [("vcc", "xg", "bias"), ("isrc_fol", "isrc_fol", "gnd")] + \
+           [("bias", "isrc_fol", "gnd")] * N_MS_FOL
+    devices, x = mos_row(blk, EDGE + 2.0, y_mos, [M_F, M_SD] + [M_S] * N_MS_FOL, nets)
+    substrate(blk, devices)
+
+    # ---- Cx and the bias capacitor
+    y_cap = max(d["top"] for d in devices) + 3.0
+    x = EDGE + 2.0
+    caps = []
+    for size, net in [(C_X, "x")] * N_CX + [(C_BIAS, "bias")]:
+        caps.append(cap(blk, size, x + 0.6, y_cap, net, "gnd"))
+        x += um(size["w"]) + 4.0
+    top = blk.route(max(c["box"].top for c in caps) + 2.0)
+    blk.label_ports()
+    return blk, top
+
+# ==============================================================================
+# output
+# ==============================================================================
+
+def save(cell, name):
+    options = pya.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    ly.write(os.path.join(OUT, name + ".gds"), options)
+
 stage, stage_right, stage_top = output_stage()
-ly.write(os.path.join(OUT, "output_stage.gds"))
+driver, driver_top = bias_driver()
+save(stage.cell, "output_stage")
+save(driver.cell, "bias_driver")
+
+# both blocks abutting, Q_rep's side against Q1's row, for the picture only
+core = ly.create_cell("robias_core")
+core.insert(pya.DCellInstArray(stage.cell.cell_index(), pya.DTrans(0, 0)))
+core.insert(pya.DCellInstArray(driver.cell.cell_index(), pya.DTrans(stage_right, 0)))
+save(core, "robias_core")
