@@ -15,6 +15,7 @@ N_Q2C     = 4          # sense cascode instances
 NX_CORE   = 4
 NX_VB     = 5          # vb2 reference diode
 N_MV      = 4          # vb2 mirror outputs
+M_V_PARTS = 2          # each mirror output drawn as two halves in parallel
 N_REP     = 1          # Q_rep instances, npn13G2 Nx=1
 N_RREP    = 32         # R_rep units, each equal to R_b
 N_RVB     = 3
@@ -155,7 +156,7 @@ class Block:
         track = {net: y_channel + PITCH * (i + 0.5) for i, net in enumerate(nets)}
         top = y_channel + PITCH * len(nets)
 
-        for net, metal, x1, x2, y, width in sorted(self.terms, key=lambda t: (t[4] > self.low, -t[4] if t[4] > self.low else t[4], t[3] - t[2])):
+        for net, metal, x1, x2, y, width in sorted(self.terms, key=lambda t: (t[4] > self.low, round(t[3] - t[2]), -t[4])):
             x = self.free_x(net, x1, x2, y, track[net], width)
             if x is None:
                 for o in self.m3:
@@ -438,28 +439,65 @@ def output_stage():
     def bases(devices, net, side):
         first, last = devices[0]["b"], devices[-1]["b"]
         if side > 0:
-            x1, x2 = first.left, last.right + 3.0
-            xt = (last.right + 0.8, last.right + 3.0)
+            x1, x2 = first.left, last.right + 8.0
+            xt = (last.right + 0.8, last.right + 4.0)
         else:
             x1, x2 = first.left - 3.0, last.right
             xt = (first.left - 3.0, first.left - 0.8)
         blk.metal(1, x1, first.bottom, x2, first.top)
         blk.metal(1, xt[0], first.bottom - 0.3, xt[1], first.top)
         blk.term(net, 1, xt[0], xt[1], first.center().y - 0.1)
-    bases(q2, "b2", +1)
+        return x2, first.center().y
+    b2_end, b2_y = bases(q2, "b2", +1)
     bases(q2c, "b2c", -1)
 
     # ground out of the right dummy
     dummy = q1[-1]
     blk.term("gnd", 2, dummy["e"].left + 1.0, dummy["e"].right - 1.0, Y_ROW, 1.0)
 
-    # ---- vb2 reference row above the collector plates
-    y_mos = max(plate_top, cin_y + um(C_IN["l"]) + 0.6) + 3.0
-    blk.low = y_mos - 2.0
-    x_left = cin_x + 3.0       # shunt and R_b drops pass on the left
+    # ---- Q2's base capacitors straight above the core, b2 joined on TopMetal1
+    y_cap = plate_top + 4.0
+    x = cell_right - 0.6
+    caps = []
+    for size, top_net in [(C_B2, None), (C_B2, None), (C_B2C, "b2c")]:
+        x -= um(size["w"]) + 0.6
+        caps.append(cap(blk, size, x, y_cap, top_net, "gnd"))
+        x -= 3.0
+    blk.metal(1, b2_end - 2.5, b2_y - 0.4, b2_end, b2_y + 0.3)
+    blk.stack(1, 6, b2_end - 2.5, b2_y - 0.4, b2_end, b2_y + 0.3, "b2")
+    x_b2 = b2_end - 1.25
+    blk.metal(6, x_b2 - 1.0, b2_y - 1.0, x_b2 + 1.0, y_cap - 2.0)
+    blk.metal(6, caps[1]["x"] + 2.0, y_cap - 4.0, x_b2 + 1.0, y_cap - 2.0)
+    for c in caps[:2]:
+        blk.metal(6, c["x"] + 2.0, y_cap - 4.0, c["x"] + 6.0, y_cap + 2.0)
+
+    # ---- left column above C_in: vb2 diode, R_vb2 and the vb2 capacitor
+    blk.low = y_cap - 3.0
+    x_left = cin_x + 3.0                    # shunt and R_b drops pass on the left
+    y_col = cin_y + um(C_IN["l"]) + 4.0
+    width_vb, offset_vb = npn_width(NX_VB)
+    qvb = npn(blk, x_left + offset_vb, y_col + 3.5, NX_VB)
+    c, b = qvb["c"], qvb["b"]
+    blk.metal(1, c.left + 0.5, c.bottom, c.right - 0.5, c.top + 1.0)
+    blk.term("vb2", 1, c.left + 1.0, c.right - 1.0, c.top + 0.5)
+    blk.metal(1, c.left - 1.0, c.bottom, c.left + 0.2, c.top)     # base to collector, left of the emitters
+    blk.metal(1, b.left - 1.0, b.bottom, b.left + 0.2, b.top)
+    blk.metal(1, c.left - 1.0, b.bottom, c.left - 0.6, c.top)
+    blk.metal(2, qvb["e"].right - 0.5, qvb["e"].bottom, qvb["e"].right + 5.0, qvb["e"].top)
+    blk.term("nve", 2, qvb["e"].right + 0.5, qvb["e"].right + 5.0, qvb["e"].center().y, 0.6)
+    x = qvb["box"].right + 6.0
+    for i in range(N_RVB):
+        resistor(blk, "rppd", R_VB, x + i * 4.0, y_col, "nve", "gnd")
+    ptap(blk, x + N_RVB * 4.0, y_col)
+    cvb = cap(blk, C_VB, x_left + 0.6, y_col + 12.0, "vb2", "gnd")
+
+    # ---- transistor rows above the capacitors
+    y_mos = max(c["box"].top for c in caps + [cvb]) + 4.0
     x = x_left
-    pmos_nets = [("isnk_vb2", "isnk_vb2", "vcc")] + [("vb2", "isnk_vb2", "vcc")] * N_MV
-    mirror, x = mos_row(blk, x, y_mos, [M_VD] + [M_V] * N_MV, pmos_nets)
+    half = (M_V[0], f"{um(M_V[1]) / M_V_PARTS:g}u", M_V[2], M_V[3] // M_V_PARTS)
+    mirror_specs = [M_VD] + [half] * (N_MV * M_V_PARTS // 2)
+    mirror_nets = [("isnk_vb2", "isnk_vb2", "vcc")] + [("vb2", "isnk_vb2", "vcc")] * (len(mirror_specs) - 1)
+    mirror, x = mos_row(blk, x, y_mos, mirror_specs, mirror_nets)
     x = well(blk, mirror, "vcc") + 3.0
 
     # steering and level-shifter PMOS on vcc, thick oxide
@@ -467,44 +505,27 @@ def output_stage():
     hv_nets = [("b2", "calh", "vb2"), ("b2c", "calh_n", "vb2"),
                ("calh_n", "calh", "vcc"), ("calh", "calh_n", "vcc")]
     hv, x = mos_row(blk, x + 1.0, y_mos, hv_specs, hv_nets)
-    x = well(blk, hv, "vcc", thick=True) + 3.0
+    well(blk, hv, "vcc", thick=True)
 
-    # ---- second row: logic-side devices, shunts to ground, vb2 diode and R_vb2
-    y_low = y_mos + 12.0
-    x = x_left + 8.0
-    lip, x = mos_row(blk, x + 1.0, y_low, [M_LIP], [("calb", "cal", "vddl")])
+    # second row: the rest of the mirror, logic-side devices and pull-downs
+    y_up = y_mos + 13.0
+    x = x_left + 14.0
+    lip, x = mos_row(blk, x + 1.0, y_up, [M_LIP], [("calb", "cal", "vddl")])
     x = well(blk, lip, "vddl") + 3.0
-    lv, x = mos_row(blk, x, y_low, [M_LI, M_D2, M_D2], [("calb", "cal", "gnd"), ("b2", "cal", "gnd"),
-                                                      ("b2c", "calb", "gnd")])
+    lv, x = mos_row(blk, x, y_up, [M_LI, M_D2, M_D2], [("calb", "cal", "gnd"), ("b2", "cal", "gnd"),
+                                                     ("b2c", "calb", "gnd")])
     substrate(blk, lv)
-    hvn, x = mos_row(blk, x + 1.5, y_low, [M_LN, M_LN], [("calh_n", "cal", "gnd"), ("calh", "calb", "gnd")])
-    x = substrate(blk, hvn, thick=True) + 3.0
+    hvn, x = mos_row(blk, x + 1.5, y_up, [M_LN, M_LN], [("calh_n", "cal", "gnd"), ("calh", "calb", "gnd")])
+    x = substrate(blk, hvn, thick=True) + 4.0
+    rest = [half] * (N_MV * M_V_PARTS - len(mirror_specs) + 1)
+    mirror2, x = mos_row(blk, x, y_up, rest, [("vb2", "isnk_vb2", "vcc")] * len(rest))
+    well(blk, mirror2, "vcc")
 
-    # vb2 diode, thermally apart from the core on purpose: it only sets c1
-    width_vb, offset_vb = npn_width(NX_VB)
-    qvb = npn(blk, x + offset_vb, y_low + 2.0, NX_VB)
-    c, b = qvb["c"], qvb["b"]
-    blk.metal(1, c.left + 0.5, c.bottom, c.right - 0.5, c.top + 1.0)
-    blk.term("vb2", 1, c.left + 1.0, c.right - 1.0, c.top + 0.5)
-    blk.metal(1, c.left - 1.0, c.bottom, c.left + 0.2, c.top)     # base to collector, left of the emitters
-    blk.metal(1, b.left - 1.0, b.bottom, b.left + 0.2, b.top)
-    blk.metal(1, c.left - 1.0, b.bottom, c.left - 0.6, c.top)
-    blk.term("nve", 2, qvb["e"].left + 1.0, qvb["e"].right - 1.0, qvb["e"].center().y, 0.6)
-    x = qvb["box"].right + 1.5
-    for i in range(N_RVB):
-        resistor(blk, "rppd", R_VB, x + i * 4.0, y_low - 3.0, "nve", "gnd")
-    ptap(blk, x + N_RVB * 4.0, y_low - 3.0)
-
-    # ---- capacitors on b2, b2c and vb2
-    y_cap = y_low + 14.0
-    x = x_left + 10.0
-    caps = []
-    for size, top_net in [(C_B2, "b2"), (C_B2, "b2"), (C_B2C, "b2c"), (C_VB, "vb2")]:
-        caps.append(cap(blk, size, x + 0.6, y_cap, top_net, "gnd"))
-        x += um(size["w"]) + 4.0
-    y_channel = max(c["box"].top for c in caps) + 2.0
+    y_channel = y_up + 10.0
     top = blk.route(y_channel)
     blk.label_ports()
+    outline = blk.cell.dbbox()
+    assert outline.left >= 0 and outline.right <= cell_right + 1e-6, outline
     return blk, cell_right, top
 
 # ==============================================================================
