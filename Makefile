@@ -4,9 +4,11 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/robias.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typ
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sar unit signoff test function adaptive bench clean
+.PHONY: all sar layout layout-png unit signoff test function adaptive bench clean
 
 all: sar
 
@@ -16,13 +18,26 @@ sar: build/sar/sar.vvp
 build/sar/sar.vvp: rtl/sar.sv scripts/build_sar.sh
 	scripts/build_sar.sh
 
+# ---- drawn blocks: output_stage and bias_driver, GDS in build/layout
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/draw.py
+
+# ---- one picture of each drawn block, committed in doc/
+layout-png: layout
+	$(KLAYOUT) -r layout/picture.py
+
 # ---- tests of the project's own measurement code
 unit:
 	python3 -m pytest -q tests
 
 # ---- whole sign-off, every configuration in signoff/
-signoff: sar
-	$(SIGNOFF) run $(CONFIG)
+signoff: sar layout
+	@failed=""; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 test: unit
 	@echo "---- signoff/pending"
