@@ -53,6 +53,7 @@ ROW_UP = 7.6           # Q2 row above Q1
 GAP    = 1.0           # between device outlines in a row
 EDGE   = 0.5           # outline to cell edge at the abutting side
 PITCH  = 1.6           # channel track pitch
+RF_GAP = 3.0           # keeps the rfout plate off the c1 plate: their coupling cut K to 0.29
 
 # ==============================================================================
 # layers and rules
@@ -416,19 +417,21 @@ def output_stage():
         c = d["c"]
         blk.metal(1, c.left + 0.5, c.bottom, c.right - 0.5, c.top + 0.8)
         blk.stack(1, 3, c.left + 0.5, c.top + 0.25, c.right - 0.5, c.top + 0.75, "c1")
+    # lower half of each emitter strap only, away from the collector above
     for d in q2c + q2:
         e = d["e"]
-        blk.stack(2, 3, e.left + 0.2, e.bottom + 0.1, e.right - 0.2, e.top - 0.1, "c1")
-    blk.metal(3, q2c[0]["e"].left, q1[1]["c"].top + 0.2, q2[-1]["e"].right, y2 + 0.5, "c1")
+        blk.stack(2, 3, e.left + 0.2, e.bottom + 0.1, e.right - 0.2, e.center().y - 0.1, "c1")
+    blk.metal(3, q2c[0]["e"].left, q1[1]["c"].top + 0.2, q2[-1]["e"].right, y2 - 0.5, "c1")
 
     # collectors on plates above: rfout over Q2, isense over Q2c
     def collector_plate(devices, net):
         for d in devices:
             c = d["c"]
-            blk.metal(1, c.left + 0.5, c.bottom, c.right - 0.5, c.top + 1.0)
-            blk.stack(1, 3, c.left + 0.5, c.top + 0.45, c.right - 0.5, c.top + 0.95, net)
+            middle = c.center().x
+            blk.metal(1, middle - 0.8, c.bottom, middle + 0.8, c.top + RF_GAP + 1.0)
+            blk.stack(1, 3, middle - 0.8, c.top + RF_GAP + 0.45, middle + 0.8, c.top + RF_GAP + 0.95, net)
         x1, x2 = devices[0]["c"].left, devices[-1]["c"].right
-        y1 = devices[0]["c"].top + 0.4
+        y1 = devices[0]["c"].top + RF_GAP + 0.4
         blk.metal(3, x1, y1, x2, y1 + 3.0, net)
         blk.port(net, 3, x1, y1, x2, y1 + 3.0)
         return y1 + 3.0
