@@ -8,7 +8,10 @@ import pya
 
 OUT = os.environ.get("LAYOUT_DIR", "build/layout")
 
-# ---- device sizes, as in cells/output_stage.spice and cells/bias_driver.spice
+# ---- ports and device sizes, as in cells/output_stage.spice and cells/bias_driver.spice
+PORTS_STAGE  = "vcc vddl gnd rfin rfout bias isnk_vb2 isense cal vb2"
+PORTS_DRIVER = "vcc gnd x xg bias vb2 isrc_fol"
+
 N_Q1      = 8          # Q1 instances, npn13G2 Nx=4
 N_Q2      = 8          # Q2 instances
 N_Q2C     = 4          # sense cascode instances
@@ -198,10 +201,14 @@ class Block:
                 return x
         return None
 
-    def label_ports(self):
+    # pins for the schematic's ports, plain text for inner nets
+    def label_ports(self, ports):
+        missing = set(ports.split()) - set(self.ports)
+        assert not missing, f"{self.name}: no metal for ports {missing}"
         for net, (metal, (x1, y1, x2, y2)) in self.ports.items():
             spec = METAL[metal]
-            self.box((spec[0], PIN), x1, y1, x2, y2)
+            if net in ports.split():
+                self.box((spec[0], PIN), x1, y1, x2, y2)
             text = pya.DText(net, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
             self.cell.shapes(ly.layer(spec[0], LABEL)).insert(text)
 
@@ -526,7 +533,7 @@ def output_stage():
 
     y_channel = y_up + 10.0
     top = blk.route(y_channel)
-    blk.label_ports()
+    blk.label_ports(PORTS_STAGE)
     outline = blk.cell.dbbox()
     assert outline.left >= 0 and outline.right <= cell_right + 1e-6, outline
     return blk, cell_right, top
@@ -608,7 +615,7 @@ def bias_driver():
         caps.append(cap(blk, size, x + 0.6, y_cap, net, "gnd"))
         x += um(size["w"]) + 4.0
     top = blk.route(max(c["box"].top for c in caps) + 2.0)
-    blk.label_ports()
+    blk.label_ports(PORTS_DRIVER)
     return blk, top
 
 # ==============================================================================
