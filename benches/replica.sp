@@ -1,9 +1,9 @@
 robias replica: bias driver alone, Q1's current against the replica's
 *-------------------------------------------------------------------------------
-* replica.sp    mirror ratio of the bias driver into eight Q1 devices
+* replica.sp    mirror ratio of the bias driver into the Q1 devices
 *-------------------------------------------------------------------------------
 * The replica carries the nominal 6.0 mA / 32 from a current source at x. The
-* load on bias is the output stage's own path: R_b and the eight Nx=4 Q1
+* load on bias is the output stage's own path: R_b and the sixteen Nx=4 Q1
 * devices, their collectors held at c1's idle level. Q1's current against
 * 32 times the replica's is the figure.
 
@@ -18,8 +18,8 @@ rvb2    vb2s vb2 450
 xdut    vcc 0 x x bias vb2 isrc_fol bias_driver
 
 *---- next stage: R_b and Q1
-xrb     bias b1 0 rppd w=1u l=3.7u b=0
-vc1     c1 0 0.4
+xrb     bias b1 0 rppd w=1u l=7.5u b=0
+vc1     c1 0 0.7
 xq1a    c1 b1 0 0 npn13G2 Nx=4
 xq1b    c1 b1 0 0 npn13G2 Nx=4
 xq1c    c1 b1 0 0 npn13G2 Nx=4
@@ -28,6 +28,14 @@ xq1e    c1 b1 0 0 npn13G2 Nx=4
 xq1f    c1 b1 0 0 npn13G2 Nx=4
 xq1g    c1 b1 0 0 npn13G2 Nx=4
 xq1h    c1 b1 0 0 npn13G2 Nx=4
+xq1i    c1 b1 0 0 npn13G2 Nx=4
+xq1j    c1 b1 0 0 npn13G2 Nx=4
+xq1k    c1 b1 0 0 npn13G2 Nx=4
+xq1l    c1 b1 0 0 npn13G2 Nx=4
+xq1m    c1 b1 0 0 npn13G2 Nx=4
+xq1n    c1 b1 0 0 npn13G2 Nx=4
+xq1o    c1 b1 0 0 npn13G2 Nx=4
+xq1p    c1 b1 0 0 npn13G2 Nx=4
 
 .control
 set noaskquit

@@ -3,8 +3,8 @@ robias stage_idle: output stage alone at its quiescent current
 * stage_idle.sp    c1 and the vb2 reference at 6.0 mA, output stage alone
 *-------------------------------------------------------------------------------
 * In the core the bias loop sets Q1's current. Here a servo on bias does the
-* same job: it holds the collector current at 6.0 mA through the coil's DC
-* resistance, so c1 is read at the quiescent point at every corner.
+* same job: it holds the current through the collector feed at 6.0 mA, so
+* c1 is read at the quiescent point at every corner.
 
 *---- supplies, reference and logic pin
 vcc     vcc 0 {vdd}
@@ -15,7 +15,7 @@ rcal    cal 0 1k
 
 *---- ports
 rsrc    rfin 0 50
-rcoil   vcc rfout 10.6
+rfeed   vcc rfout 10.6
 rsense  vcc isense 12
 
 *---- bias servo, through the follower's output resistance

@@ -9,13 +9,13 @@
 * so K stays above 1 down to 0.5 GHz. The input coil resonates the rest.
 xrsh1   rfin gnd gnd rppd w=4u l=1.65u b=0     ; 124 ohm, two in parallel give 62 ohm
 xrsh2   rfin gnd gnd rppd w=4u l=1.65u b=0
-* C_in sets the lower corner near 100 MHz against the 1 kohm ballast.
+* C_in sets the lower corner near 70 MHz against the ballast.
 xcin    rfin b1 cap_cmim w=40u l=40u          ; 2.4 pF, 28 ohm at 2.4 GHz
-xrb     bias b1 gnd rppd w=1u l=3.7u b=0      ; R_b 1 kohm, ballast against thermal runaway and rectified-current rise
+xrb     bias b1 gnd rppd w=1u l=7.5u b=0      ; R_b 2 kohm, ballast against thermal runaway and rectified-current rise
 
-*---- lower device Q1, 8 x Nx=4
-* 0.19 mA an emitter at idle keeps fT high and re x Ic drops small at the
-* 0.85 mA an emitter current peak.
+*---- lower device Q1, 16 x Nx=4
+* 0.09 mA an emitter at idle. The area is set by the knee at the current
+* peak of full injection (about 1.2 mA an emitter), not by the idle current.
 xq1a    c1 b1 gnd gnd npn13G2 Nx=4
 xq1b    c1 b1 gnd gnd npn13G2 Nx=4
 xq1c    c1 b1 gnd gnd npn13G2 Nx=4
@@ -24,8 +24,16 @@ xq1e    c1 b1 gnd gnd npn13G2 Nx=4
 xq1f    c1 b1 gnd gnd npn13G2 Nx=4
 xq1g    c1 b1 gnd gnd npn13G2 Nx=4
 xq1h    c1 b1 gnd gnd npn13G2 Nx=4
+xq1i    c1 b1 gnd gnd npn13G2 Nx=4
+xq1j    c1 b1 gnd gnd npn13G2 Nx=4
+xq1k    c1 b1 gnd gnd npn13G2 Nx=4
+xq1l    c1 b1 gnd gnd npn13G2 Nx=4
+xq1m    c1 b1 gnd gnd npn13G2 Nx=4
+xq1n    c1 b1 gnd gnd npn13G2 Nx=4
+xq1o    c1 b1 gnd gnd npn13G2 Nx=4
+xq1p    c1 b1 gnd gnd npn13G2 Nx=4
 
-*---- cascode Q2, 8 x Nx=4, and sense cascode Q2c, 4 x Nx=4
+*---- cascode Q2, 16 x Nx=4, and sense cascode Q2c, 4 x Nx=4
 * Each of Q2 and Q2c is off in one mode, so self-heating is off on both to
 * avoid the zero-current stall.
 xq2a    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
@@ -36,24 +44,32 @@ xq2e    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
 xq2f    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
 xq2g    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
 xq2h    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
+xq2i    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
+xq2j    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
+xq2k    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
+xq2l    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
+xq2m    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
+xq2n    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
+xq2o    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
+xq2p    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
 xq2ca   isense b2c c1 gnd npn13G2 Nx=4 selft=0
 xq2cb   isense b2c c1 gnd npn13G2 Nx=4 selft=0
 xq2cc   isense b2c c1 gnd npn13G2 Nx=4 selft=0
 xq2cd   isense b2c c1 gnd npn13G2 Nx=4 selft=0
 
 *---- vb2 Vbe reference
-* The diode runs at Q2's density (0.19 mA an emitter), so c1 = I_vb2 x R_vb2
+* The diode runs at Q2's density (0.09 mA an emitter), so c1 = I_vb2 x R_vb2
 * and follows neither Vbe nor supply. About 1 mA keeps the source resistance
-* near 0.45 kohm, so Q2's base current moves c1 by under 20 mV.
+* low enough to sink Q2's reverse base current.
 xmvd    isnk_vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=10u l=2u ng=2 as=2.7p ad=2.7p ps=21.08u pd=21.08u      ; 20 uA diode, Vsg 0.55 V
 xmv1    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps=252.96u pd=252.96u  ; x12, 240 uA
 xmv2    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps=252.96u pd=252.96u  ; x12, 240 uA
 xmv3    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps=252.96u pd=252.96u  ; x12, 240 uA
 xmv4    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps=252.96u pd=252.96u  ; x12, 240 uA
-xqvb    vb2 vb2 nve gnd npn13G2 Nx=5 selft=0         ; 0.96 mA at Q2's density; no self-heating, like Q2, as it starts from zero current
-xrvb1   nve gnd gnd rppd w=2u l=9.4u b=0              ; R_vb2 about 420 ohm with the next two in parallel
-xrvb2   nve gnd gnd rppd w=2u l=9.4u b=0
-xrvb3   nve gnd gnd rppd w=2u l=9.4u b=0
+xqvb    vb2 vb2 nve gnd npn13G2 Nx=10 selft=0        ; 0.96 mA at Q2's density; no self-heating, like Q2, as it starts from zero current
+xrvb1   nve gnd gnd rppd w=2u l=18.3u b=0             ; R_vb2 about 800 ohm with the next two in parallel, c1 near 0.7 V
+xrvb2   nve gnd gnd rppd w=2u l=18.3u b=0
+xrvb3   nve gnd gnd rppd w=2u l=18.3u b=0
 xcvb    vb2 gnd cap_cmim w=30u l=30u                  ; 1.35 pF, keeps the reference quiet
 
 *---- cal level shifter, vddl to vcc
@@ -68,13 +84,23 @@ xmlp2   calh calh_n vcc vcc sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u 
 *---- base steering
 * Normal mode: b2 on vb2, b2c grounded. Calibration: b2 grounded, b2c on vb2,
 * so Q1's whole current leaves through Q2c into isense.
-xms2    b2 calh vb2 vcc sg13_hv_pmos w=40u l=0.45u ng=8 as=10.8p ad=10.8p ps=85.4u pd=85.4u     ; 30 ohm at Q2's base current
+xms2    b2s calh vb2 vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=5.4p ad=5.4p ps=42.7u pd=42.7u      ; small against R_b2
 xmd2    b2 cal gnd gnd sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xms2c   b2c calh_n vb2 vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=5.4p ad=5.4p ps=42.7u pd=42.7u
 xmd2c   b2c calb gnd gnd sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Q2's base must sit at RF ground, so the bypass is on b2 itself, after the switch.
-xcb2a   b2 gnd cap_cmim w=60u l=60u                   ; 5.4 pF
-xcb2b   b2 gnd cap_cmim w=60u l=60u                   ; 5.4 pF, 10.8 pF in all
 xcb2c   b2c gnd cap_cmim w=25u l=25u                  ; 0.94 pF
+
+*---- Q2 base divider
+* Q2's base follows a share of the collector swing set by C_f against C_b2,
+* so c1 swings with it and Q1 takes its part of the Vce. Q2's own Cbc (about
+* 60 fF) is too small and too nonlinear to set the share alone. R_b2 keeps
+* vb2's bypass off the divider at RF and holds b2 on vb2 at DC.
+* R_f damps the loop that C_f closes around Q2. Without it K fell to 0.9
+* between 6 and 16 GHz.
+xrb2    b2s b2 gnd rppd w=2u l=1.7u b=0               ; R_b2 0.25 kohm, 5 times C_b2's reactance at 2.4 GHz
+xrf2    rfout nf gnd rppd w=10u l=1u b=0              ; R_f 30 ohm
+xcf2    nf b2 cap_cmim w=17u l=17u                    ; C_f 0.43 pF
+xcb2a   b2 gnd cap_cmim w=21u l=21u                   ; C_b2 0.66 pF
+xcb2b   b2 gnd cap_cmim w=21u l=21u                   ; 0.66 pF, 1.32 pF in all
 
 .ends output_stage

@@ -12,26 +12,30 @@ OUT = os.environ.get("LAYOUT_DIR", "build/layout")
 PORTS_STAGE  = "vcc vddl gnd rfin rfout bias isnk_vb2 isense cal vb2"
 PORTS_DRIVER = "vcc gnd x xg bias vb2 isrc_fol"
 
-N_Q1      = 8          # Q1 instances, npn13G2 Nx=4
-N_Q2      = 8          # Q2 instances
+N_Q1      = 16         # Q1 instances, npn13G2 Nx=4
+N_Q2      = 16         # Q2 instances
 N_Q2C     = 4          # sense cascode instances
 NX_CORE   = 4
-NX_VB     = 5          # vb2 reference diode
+NX_VB     = 10         # vb2 reference diode
 N_MV      = 4          # vb2 mirror outputs
 M_V_PARTS = 2          # each mirror output drawn as two halves in parallel
-N_REP     = 1          # Q_rep instances, npn13G2 Nx=1
+N_REP     = 2          # Q_rep instances, npn13G2 Nx=1
+N_CAS     = 2          # replica cascode instances
 N_RREP    = 32         # R_rep units, each equal to R_b
 N_RVB     = 3
 N_RSH     = 2
 N_CX      = 2          # Cx split in two: one MIM is at most 5625 um2 (MIM.g)
 N_MS_FOL  = 2          # follower sink outputs
 
-R_B    = dict(w="1u", l="3.7u")
+R_B    = dict(w="1u", l="7.5u")
 R_SH   = dict(w="4u", l="1.65u")
-R_VB   = dict(w="2u", l="9.4u")
+R_VB   = dict(w="2u", l="18.3u")
+R_B2   = dict(w="2u", l="1.7u")
+R_F    = dict(w="10u", l="1u")
 R_BLEED = dict(w="0.5u", l="92u")
 C_IN   = dict(w="40u", l="40u")
-C_B2   = dict(w="60u", l="60u")
+C_B2   = dict(w="21u", l="21u")
+C_F    = dict(w="17u", l="17u")
 C_B2C  = dict(w="25u", l="25u")
 C_VB   = dict(w="30u", l="30u")
 C_X    = dict(w="70.71u", l="70.71u")
@@ -43,7 +47,7 @@ M_LI   = ("nmos",   "1u",   "0.13u", 1)
 M_LIP  = ("pmos",   "2u",   "0.13u", 1)
 M_LN   = ("nmosHV", "4u",   "0.45u", 1)
 M_LP   = ("pmosHV", "0.6u", "0.5u",  1)
-M_S2   = ("pmosHV", "40u",  "0.45u", 8)
+M_S2   = ("pmosHV", "20u",  "0.45u", 4)
 M_D2   = ("nmos",   "4u",   "0.13u", 1)
 M_S2C  = ("pmosHV", "20u",  "0.45u", 4)
 M_F    = ("nmos",   "40u",  "1u",    8)
@@ -185,7 +189,9 @@ class Block:
 
     def free_x(self, net, x1, x2, y, y_top, width):
         half = width / 2 + 0.25
-        steps = int((x2 - x1) / 0.25) + 1
+        # pads stay inside the terminal so that no sliver or notch is left
+        x1, x2 = snap(x1 + 0.3), snap(x2 - 0.3)
+        steps = max(1, int((x2 - x1) / 0.25) + 1)
         candidates = [x1 + 0.25 * i for i in range(steps)]
         if x2 - x1 > 6.0:
             candidates.sort(key=lambda v: abs(v - (x1 + x2) / 2))
@@ -465,23 +471,39 @@ def output_stage():
     dummy = q1[-1]
     blk.term("gnd", 2, dummy["e"].left + 1.0, dummy["e"].right - 1.0, Y_ROW, 1.0)
 
-    # ---- Q2's base capacitors straight above the core, b2 joined on TopMetal1
+    # ---- Q2's base divider straight above the core: C_b2 to ground, C_f and
+    # R_f from rfout, b2 joined on TopMetal1 from the base row's end
     y_cap = plate_top + 4.0
     x = cell_right - 0.6
     caps = []
-    for size, top_net in [(C_B2, None), (C_B2, None), (C_B2C, "b2c")]:
+    for size in (C_B2, C_B2):
         x -= um(size["w"]) + 0.6
-        caps.append(cap(blk, size, x, y_cap, top_net, "gnd"))
+        caps.append(cap(blk, size, x, y_cap, None, "gnd"))
         x -= 3.0
+    x -= um(C_F["w"]) + 0.6
+    cf = cap(blk, C_F, x, y_cap, None, None)
+
     blk.metal(1, b2_end - 2.5, b2_y - 0.4, b2_end, b2_y + 0.3)
     blk.stack(1, 6, b2_end - 2.5, b2_y - 0.4, b2_end, b2_y + 0.3, "b2")
     x_b2 = b2_end - 1.25
+    x_cf = cf["x"] + cf["w"] - 2.0
     blk.metal(6, x_b2 - 1.0, b2_y - 1.0, x_b2 + 1.0, y_cap - 2.0)
-    blk.metal(6, caps[1]["x"] + 2.0, y_cap - 4.0, x_b2 + 1.0, y_cap - 2.0)
-    for c in caps[:2]:
+    blk.metal(6, x_cf - 1.0, y_cap - 4.0, x_b2 + 1.0, y_cap - 2.0)
+    for c in caps:
         blk.metal(6, c["x"] + 2.0, y_cap - 4.0, c["x"] + 6.0, y_cap + 2.0)
+    blk.metal(5, x_cf - 1.0, y_cap - 3.9, x_cf + 1.0, y_cap)
+    blk.stack(5, 6, x_cf - 0.85, y_cap - 3.85, x_cf + 0.85, y_cap - 2.15, "b2")
 
-    # ---- left column above C_in: vb2 diode, R_vb2 and the vb2 capacitor
+    # R_f stands on the rfout plate, its far end on C_f's top plate
+    rf = resistor(blk, "rppd", R_F, cf["x"] - 3.0 - um(R_F["w"]) - 0.2, plate_top + 1.2, None, None)
+    e = rf["bottom"]
+    blk.stack(1, 3, e.left, e.bottom, e.right, e.top, "rfout")
+    blk.metal(3, e.left, plate_top - 1.0, e.right, e.top, "rfout")
+    e = rf["top"]
+    blk.stack(1, 6, e.right - 1.7, e.bottom, e.right, e.top, "nf")
+    blk.metal(6, e.right - 1.7, e.center().y - 0.85, cf["x"] + 4.0, y_cap + 3.0)
+
+    # ---- left column above C_in: vb2 diode, R_vb2, R_b2 and two capacitors
     blk.low = y_cap - 3.0
     x_left = cin_x + 3.0                    # shunt and R_b drops pass on the left
     y_col = cin_y + um(C_IN["l"]) + 4.0
@@ -496,13 +518,22 @@ def output_stage():
     blk.metal(2, qvb["e"].right - 0.5, qvb["e"].bottom, qvb["e"].right + 5.0, qvb["e"].top)
     blk.term("nve", 2, qvb["e"].right + 0.5, qvb["e"].right + 5.0, qvb["e"].center().y, 0.6)
     x = qvb["box"].right + 6.0
-    for i in range(N_RVB):
-        resistor(blk, "rppd", R_VB, x + i * 4.0, y_col, "nve", "gnd")
-    ptap(blk, x + N_RVB * 4.0, y_col)
-    cvb = cap(blk, C_VB, x_left + 0.6, y_col + 12.0, "vb2", "gnd")
+    rvb = [resistor(blk, "rppd", R_VB, x + i * 4.0, y_col, None, None) for i in range(N_RVB)]
+    for end, net in (("top", "nve"), ("bottom", "gnd")):
+        first, last = rvb[0][end], rvb[-1][end]
+        blk.metal(1, first.left, first.bottom, last.right, first.top)
+        blk.term(net, 1, first.left, last.right, first.center().y)
+    x += N_RVB * 4.0
+    resistor(blk, "rppd", R_B2, x, y_col, "b2", "b2s")
+    ptap(blk, x + 4.0, y_col)
+
+    y_small = y_col + um(R_VB["l"]) + 3.0
+    cvb = cap(blk, C_VB, x_left + 0.6, y_small, "vb2", "gnd")
+    cb2c = cap(blk, C_B2C, x_left + um(C_VB["w"]) + 4.8, y_small, "b2c", "gnd")
+    caps += [cvb, cb2c]
 
     # ---- transistor rows above the capacitors
-    y_mos = max(c["box"].top for c in caps + [cvb]) + 4.0
+    y_mos = max(c["box"].top for c in caps) + 4.0
     x = x_left
     half = (M_V[0], f"{um(M_V[1]) / M_V_PARTS:g}u", M_V[2], M_V[3] // M_V_PARTS)
     mirror_specs = [M_VD] + [half] * (N_MV * M_V_PARTS // 2)
@@ -512,14 +543,14 @@ def output_stage():
 
     # steering and level-shifter PMOS on vcc, thick oxide
     hv_specs = [M_S2, M_S2C, M_LP, M_LP]
-    hv_nets = [("b2", "calh", "vb2"), ("b2c", "calh_n", "vb2"),
+    hv_nets = [("b2s", "calh", "vb2"), ("b2c", "calh_n", "vb2"),
                ("calh_n", "calh", "vcc"), ("calh", "calh_n", "vcc")]
     hv, x = mos_row(blk, x + 1.0, y_mos, hv_specs, hv_nets)
     well(blk, hv, "vcc", thick=True)
 
     # second row: the rest of the mirror, logic-side devices and pull-downs
     y_up = y_mos + 13.0
-    x = x_left + 14.0
+    x = x_left + 40.0
     lip, x = mos_row(blk, x + 1.0, y_up, [M_LIP], [("calb", "cal", "vddl")])
     x = well(blk, lip, "vddl") + 3.0
     lv, x = mos_row(blk, x, y_up, [M_LI, M_D2, M_D2], [("calb", "cal", "gnd"), ("b2", "cal", "gnd"),
@@ -566,13 +597,16 @@ def bias_driver():
     blk.metal(1, rep[1]["b"].left, y_run - 0.2, run_end, y_run + 0.2)
     blk.term("rb", 1, run_end - 4.5, run_end, y_run)
 
-    # ---- replica cascode, emitter and base brought out to its right
-    qcas = npn(blk, run_end + 2.0 + offset, Y_ROW, 1)
-    c, b, e = qcas["c"], qcas["b"], qcas["e"]
-    blk.metal(1, c.left, c.bottom, c.right, c.top + 1.0)
-    blk.term("x", 1, c.left + 0.3, c.right - 0.3, c.top + 0.5)
-    blk.metal(2, e.right - 0.5, e.bottom, e.right + 8.0, e.top)
+    # ---- replica cascode: emitters and bases joined, brought out to the right
+    qcas = [npn(blk, run_end + 2.0 + offset + i * step, Y_ROW, 1) for i in range(N_CAS)]
+    for d in qcas:
+        c = d["c"]
+        blk.metal(1, c.left, c.bottom, c.right, c.top + 1.0)
+        blk.term("x", 1, c.left + 0.3, c.right - 0.3, c.top + 0.5)
+    e, b = qcas[-1]["e"], qcas[-1]["b"]
+    blk.metal(2, qcas[0]["e"].left, e.bottom, e.right + 8.0, e.top)
     blk.term("cr", 2, e.right + 4.5, e.right + 8.0, e.center().y)
+    blk.metal(1, qcas[0]["b"].left, b.bottom, b.right, b.top)
     blk.metal(1, b.right - 0.5, b.bottom - 0.4, b.right + 4.0, b.top)
     blk.term("vb2", 1, b.right + 0.5, b.right + 4.0, b.center().y - 0.2)
 
@@ -590,7 +624,7 @@ def bias_driver():
     right = units[-1]["box"].right
 
     # ---- bleed from cr to ground, lying along the row above
-    y_bleed = Y_ROW + 7.0
+    y_bleed = Y_ROW + um(R_B["l"]) + 2.0
     bleed = resistor(blk, "rhigh", R_BLEED, EDGE + um(R_BLEED["l"]) + 0.61 + 2.0, y_bleed,
                      None, None, rot=90)
     a, z = bleed["bottom"], bleed["top"]
