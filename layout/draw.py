@@ -60,6 +60,7 @@ ROW_UP = 7.6           # Q2 row above Q1
 GAP    = 1.0           # between device outlines in a row
 EDGE   = 0.5           # outline to cell edge at the abutting side
 PITCH  = 1.6           # channel track pitch
+SHELF  = 14.0          # shelf pitch of the transistor groups
 RF_GAP = 3.0           # keeps the rfout plate off the c1 plate: their coupling cut K to 0.29
 
 # ==============================================================================
@@ -318,6 +319,13 @@ def tap_strip(block, kind, x1, x2, y, net):
     block.term(net, 1, m1.left, m1.right, m1.center().y, 0.6)
     return moved(pcell.dbbox(), trans)
 
+def group_width(specs):
+    width = 6.0
+    for kind, w, l, ng in specs:
+        probe = ly.create_cell(kind, "SG13_dev", dict(w=w, l=l, ng=ng))
+        width += max(probe.dbbox().width(), 8.5) + 2.0
+    return width
+
 def well(block, devices, net, thick=False):
     """NWell (and thick oxide) around PMOS devices, with a tie strip above them"""
     x1 = min(d["box"].left for d in devices)
@@ -532,35 +540,33 @@ def output_stage():
     cb2c = cap(blk, C_B2C, x_left + um(C_VB["w"]) + 4.8, y_small, "b2c", "gnd")
     caps += [cvb, cb2c]
 
-    # ---- transistor rows above the capacitors
-    y_mos = max(c["box"].top for c in caps) + 4.0
-    x = x_left
+    # ---- transistor groups on shelves over the core, between the left
+    # column and R_f; a group that does not fit starts the next shelf
     half = (M_V[0], f"{um(M_V[1]) / M_V_PARTS:g}u", M_V[2], M_V[3] // M_V_PARTS)
-    mirror_specs = [M_VD] + [half] * (N_MV * M_V_PARTS // 2)
-    mirror_nets = [("isnk_vb2", "isnk_vb2", "vcc")] + [("vb2", "isnk_vb2", "vcc")] * (len(mirror_specs) - 1)
-    mirror, x = mos_row(blk, x, y_mos, mirror_specs, mirror_nets)
-    x = well(blk, mirror, "vcc") + 3.0
-
-    # steering and level-shifter PMOS on vcc, thick oxide
-    hv_specs = [M_S2, M_S2C, M_LP, M_LP]
-    hv_nets = [("b2s", "calh", "vb2"), ("b2c", "calh_n", "vb2"),
-               ("calh_n", "calh", "vcc"), ("calh", "calh_n", "vcc")]
-    hv, x = mos_row(blk, x + 1.0, y_mos, hv_specs, hv_nets)
-    well(blk, hv, "vcc", thick=True)
-
-    # second row: the rest of the mirror, logic-side devices and pull-downs
-    y_up = y_mos + 13.0
-    x = x_left + 40.0
-    lip, x = mos_row(blk, x + 1.0, y_up, [M_LIP], [("calb", "cal", "vddl")])
-    x = well(blk, lip, "vddl") + 3.0
-    lv, x = mos_row(blk, x, y_up, [M_LI, M_D2, M_D2], [("calb", "cal", "gnd"), ("b2", "cal", "gnd"),
-                                                     ("b2c", "calb", "gnd")])
-    substrate(blk, lv)
-    hvn, x = mos_row(blk, x + 1.5, y_up, [M_LN, M_LN], [("calh_n", "cal", "gnd"), ("calh", "calb", "gnd")])
-    x = substrate(blk, hvn, thick=True) + 4.0
-    rest = [half] * (N_MV * M_V_PARTS - len(mirror_specs) + 1)
-    mirror2, x = mos_row(blk, x, y_up, rest, [("vb2", "isnk_vb2", "vcc")] * len(rest))
-    well(blk, mirror2, "vcc")
+    halves = [half] * (N_MV * M_V_PARTS)
+    mirror = [("isnk_vb2", "isnk_vb2", "vcc")] + [("vb2", "isnk_vb2", "vcc")] * len(halves)
+    groups = [([M_VD] + halves[:3], mirror[:4], "vcc")]
+    for i in range(3, len(halves), 4):
+        groups.append((halves[i:i + 4], mirror[i + 1:i + 5], "vcc"))
+    groups += [
+        ([M_S2, M_S2C, M_LP, M_LP], [("b2s", "calh", "vb2"), ("b2c", "calh_n", "vb2"),
+                                   ("calh_n", "calh", "vcc"), ("calh", "calh_n", "vcc")], "vcc thick"),
+        ([M_LIP], [("calb", "cal", "vddl")], "vddl"),
+        ([M_LI, M_D2, M_D2], [("calb", "cal", "gnd"), ("b2", "cal", "gnd"), ("b2c", "calb", "gnd")], "sub"),
+        ([M_LN, M_LN], [("calh_n", "cal", "gnd"), ("calh", "calb", "gnd")], "sub thick"),
+    ]
+    shelf_left = max(c["box"].right for c in caps[-2:]) + 6.0
+    shelf_right = rf["box"].left - 4.0
+    x, y = shelf_left, plate_top + 6.0
+    for specs, nets, kind in groups:
+        if x + group_width(specs) > shelf_right:
+            x, y = shelf_left, y + SHELF
+        devices, x = mos_row(blk, x + 1.0, y, specs, nets)
+        if kind.startswith("sub"):
+            x = substrate(blk, devices, thick="thick" in kind) + 3.0
+        else:
+            x = well(blk, devices, kind.split()[0], thick="thick" in kind) + 3.0
+    y_up = max(y + 6.0, max(c["box"].top for c in caps) - 4.0)
 
     y_channel = y_up + 10.0
     top = blk.route(y_channel)
