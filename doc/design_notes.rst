@@ -278,3 +278,139 @@ step, so the figure there is interpolated across 13 dB. The row is judged
 by the compression bench, whose steps around 7 dBm of output are 1 or 2 dB
 apart at every corner; the function bench is judged only on gain and
 OP1dB.
+
+5. Layout
+=========
+
+layout/draw.py draws output_stage and bias_driver with the kit's PCells
+(library SG13_dev) in one run of KLayout, and `make layout` writes
+build/layout/output_stage.gds, bias_driver.gds and robias_core.gds, the last
+holding the two blocks side by side for the picture only. In output_stage
+the sixteen Q1 devices stand in one row between two dummies whose
+terminals are all grounded. Q2 and Q2c stand in a row above, Q2 over the
+Q1 devices, and c1 is a Metal3 plate between the rows. The rfout and isense
+plates lie above the collectors. b1 runs on Metal5 from C_in's bottom plate
+under every Q1 base. Q2's divider (C_b2, C_f and R_f) sits above the
+core's right end, and b2 reaches it on TopMetal1 from the end of Q2's base
+row. In bias_driver the two Q_rep devices stand between dummies on the
+edge that abuts Q1's right dummy, at the same height as the Q1 row, so
+that both track in temperature. The 32 R_rep units stand upright side by
+side, as R_b does. Every other net rises on Metal3 to a Metal4 track in a
+channel along the top of the block, where the ports are labelled.
+
+5.1 Area and wiring
+-------------------
+
+The sign-off runs of 2026-12-23 01:04 UTC (`signoff run
+signoff/output_stage.toml` and `signoff/bias_driver.toml`, extracted)
+gave these figures.
+
+============  ============  ===============
+Block         Area          Wiring to all
+============  ============  ===============
+output_stage  44647 um2     1017 fF
+bias_driver   21132 um2     340 fF
+============  ============  ===============
+
+The MIM capacitors take most of bias_driver (Cx alone is 10000 um2). In
+output_stage the Q1 row with C_in beside it sets the width.
+
+5.2 Rows of the blocks alone
+----------------------------
+
+Each block has one row of its own, simulated on its extracted netlist at
+the four corners. stage_idle holds Q1 at 6.0 mA with a servo on bias and
+reads c1 (limit 0.6 to 0.8 V). replica feeds 6.0 mA / 32 into x and reads
+Q1's current against 32 times the replica's, with R_b and the sixteen Q1
+devices as the load (limit 0.95 to 1.05). Neither row is run with
+mismatch. The runs of 2026-12-23 01:04 UTC gave these figures.
+
+=========  =========  =============
+Corner     c1         Replica ratio
+=========  =========  =============
+typ        0.728 V    1.0065
+slow_hot   0.731 V    1.0019
+slow_cold  0.690 V    1.0101
+fast_cold  0.677 V    1.0153
+=========  =========  =============
+
+5.3 S-parameters of the extracted core
+--------------------------------------
+
+With the layout keys in the models configuration, sparam simulates the two
+drawn blocks from their extraction. The runs of `signoff sim
+signoff/robias.toml sparam --corner typ` on 2026-12-23 00:58 UTC gave these
+figures, against the same bench with `--schematic`. The schematic no longer
+carries estimated wire loads on these two blocks.
+
+==========  =========  =========
+Figure      Extracted  Schematic
+==========  =========  =========
+S21         16.63 dB   17.06 dB
+S11         -16.08 dB  -17.09 dB
+S22         -3.92 dB   -4.03 dB
+K, least    1.90       1.75
+delta, most 0.324      0.328
+==========  =========  =========
+
+The extraction holds capacitance only, so the ground and emitter paths have
+neither resistance nor inductance in these figures.
+
+5.4 Cx above the kit's largest MIM
+----------------------------------
+
+Cx was one 100 x 100 um MIM, twice the 5625 um2 that the kit allows for one
+MIM device (MIM.g). Two MIMs in parallel can't match it in LVS, because
+netgen compares a MIM's area and perimeter after merging. The schematic
+now has Cx as two 70.71 um squares: the same area and 15 pF, with 166 um
+more perimeter, which adds about 7 fF of fringe in the kit's model.
+
+5.5 Off-grid vias
+-----------------
+
+The first DRC run of output_stage reported 2020 via2_drw_Offgrid and 168
+V2.a markers: via arrays centred on their pads landed off the 5 nm grid,
+and the rounding to the 1 nm database unit left vias of 0.189 um. Every
+coordinate is now snapped to the 5 nm grid, and each via is placed from a
+snapped corner with its exact size.
+
+5.6 Gate contacts
+-----------------
+
+The kit's MOS PCells draw no gate contact. The script adds a poly strap
+above the channel with a row of contacts and a Metal1 strip. On a single
+0.13 um gate the one contact stood 15 nm outside the strap (Cnt.g, 8
+markers). The strap now encloses its contacts by 0.07 um whatever the gate
+length.
+
+5.7 Well and substrate ties
+---------------------------
+
+The first mirror PMOS, 57 um wide with one n tap at its end, left P+
+diffusion more than 20 um from a tie (LU.a, 7 markers), and one NMOS stood
+more than 20 um from a substrate tie (LU.b). Each PMOS group now has an
+ntap1 strip 1 um tall along its whole width (1 um keeps the PCell's nBuLay
+legal, NBL.a), and each NMOS group a ptap1 strip below it.
+
+5.8 Metal1 notch at a drop
+--------------------------
+
+A via pad placed at the very end of a source bar left a 10 nm step between
+the pad's edge and the bar's (M1.b). Drops are now placed with their pads
+wholly inside the terminal they leave.
+
+5.9 Collector coupling and stability
+------------------------------------
+
+On the first topology (eight Q1 and Q2, no R_f) the extracted core gave
+K of 0.29 at 10 GHz at typ against 1.71 on the schematic, in a copy of
+the sparam bench that prints K at every GHz (2026-12-23 00:47 UTC). Taking
+the 10.7 fF between c1 and rfout out of the extracted netlist brought K
+back to 1.61, so that coupling was the cause. The rfout plate was moved
+3 um further from the c1 plate, Q2's emitter vias were kept to the lower
+half of the emitter strap and the collector tabs narrowed, which brought
+the coupling to 6.4 fF and K at 10 GHz to 0.74. Moving the c1 plate again
+changed nothing, so the rest lies in the npn13G2 cell's own metal, about
+0.8 fF a device between the collector stripe and the emitter strap. The
+settled topology damps that loop with R_f, and the extracted core now
+has K of at least 1.90 (section 5.3).
