@@ -12,6 +12,7 @@ vcc     vcc 0 {vdd}
 irep    vcc x 187.5u
 rrep    vcc x 1meg
 ifol    vcc isrc_fol 10u
+rfol    vcc isrc_fol 10meg
 vvb2    vb2s 0 1.2
 rvb2    vb2s vb2 450
 

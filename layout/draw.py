@@ -1,7 +1,7 @@
 # ==============================================================================
 # draw.py    output_stage and bias_driver layout, IHP SG13G2
 # ==============================================================================
-# klayout -zz -r layout/draw.py  (KLAYOUT_PATH set to the kit's klayout folder)
+# Run by make layout: klayout -zz -r layout/draw.py, KLAYOUT_PATH on the kit.
 
 import os
 import pya
@@ -61,7 +61,7 @@ GAP    = 1.0           # between device outlines in a row
 EDGE   = 0.5           # outline to cell edge at the abutting side
 PITCH  = 1.6           # channel track pitch
 SHELF  = 14.0          # shelf pitch of the transistor groups
-RF_GAP = 3.0           # keeps the rfout plate off the c1 plate: their coupling cut K to 0.29
+RF_GAP = 3.0           # rfout plate clear of c1, whose coupling lowers K
 
 # ==============================================================================
 # layers and rules
@@ -165,7 +165,9 @@ class Block:
         track = {net: y_channel + PITCH * (i + 0.5) for i, net in enumerate(nets)}
         top = y_channel + PITCH * len(nets)
 
-        for net, metal, x1, x2, y, width in sorted(self.terms, key=lambda t: (t[4] > self.low, round(t[3] - t[2]), -t[4])):
+        # lowest band first, then narrow terminals, then from the top down
+        order = sorted(self.terms, key=lambda t: (t[4] > self.low, round(t[3] - t[2]), -t[4]))
+        for net, metal, x1, x2, y, width in order:
             x = self.free_x(net, x1, x2, y, track[net], width)
             if x is None:
                 for o in self.m3:
@@ -569,11 +571,11 @@ def output_stage():
     y_up = max(y + 6.0, max(c["box"].top for c in caps) - 4.0)
 
     y_channel = y_up + 10.0
-    top = blk.route(y_channel)
+    blk.route(y_channel)
     blk.label_ports(PORTS_STAGE)
     outline = blk.cell.dbbox()
     assert outline.left >= 0 and outline.right <= cell_right + 1e-6, outline
-    return blk, cell_right, top
+    return blk, cell_right
 
 # ==============================================================================
 # bias_driver
@@ -627,11 +629,10 @@ def bias_driver():
     last = units[-1]["bottom" if N_RREP % 2 == 0 else "top"]
     blk.term("bias", 1, first.left, first.right, first.center().y)
     blk.term("rb", 1, last.left, last.right, last.center().y)
-    right = units[-1]["box"].right
 
     # ---- bleed from cr to ground, lying along the row above
     y_bleed = Y_ROW + um(R_B["l"]) + 2.0
-    bleed = resistor(blk, "rhigh", R_BLEED, EDGE + um(R_BLEED["l"]) + 0.61 + 2.0, y_bleed,
+    bleed = resistor(blk, "rhigh", R_BLEED, EDGE + um(R_BLEED["l"]) + 0.61 + 5.0, y_bleed,
                      None, None, rot=90)
     a, z = bleed["bottom"], bleed["top"]
     blk.metal(1, a.left - 3.0, a.bottom, a.right, a.top)
@@ -654,9 +655,10 @@ def bias_driver():
     for size, net in [(C_X, "x")] * N_CX + [(C_BIAS, "bias")]:
         caps.append(cap(blk, size, x + 0.6, y_cap, net, "gnd"))
         x += um(size["w"]) + 4.0
-    top = blk.route(max(c["box"].top for c in caps) + 2.0)
+    blk.route(max(c["box"].top for c in caps) + 2.0)
     blk.label_ports(PORTS_DRIVER)
-    return blk, top
+    assert blk.cell.dbbox().left >= 0, blk.cell.dbbox()
+    return blk
 
 # ==============================================================================
 # output
@@ -667,8 +669,8 @@ def save(cell, name):
     options.select_cell(cell.cell_index())
     ly.write(os.path.join(OUT, name + ".gds"), options)
 
-stage, stage_right, stage_top = output_stage()
-driver, driver_top = bias_driver()
+stage, stage_right = output_stage()
+driver = bias_driver()
 save(stage.cell, "output_stage")
 save(driver.cell, "bias_driver")
 
