@@ -301,7 +301,7 @@ channel along the top of the block, where the ports are labelled.
 5.1 Area and wiring
 -------------------
 
-The sign-off runs of 2026-12-23 01:04 UTC (`signoff run
+The sign-off runs of 2026-12-23 01:14 UTC (`signoff run
 signoff/output_stage.toml` and `signoff/bias_driver.toml`, extracted)
 gave these figures.
 
@@ -309,7 +309,7 @@ gave these figures.
 Block         Area          Wiring to all
 ============  ============  ===============
 output_stage  44647 um2     1017 fF
-bias_driver   21132 um2     340 fF
+bias_driver   21002 um2     343 fF
 ============  ============  ===============
 
 The MIM capacitors take most of bias_driver (Cx alone is 10000 um2). In
@@ -323,7 +323,7 @@ the four corners. stage_idle holds Q1 at 6.0 mA with a servo on bias and
 reads c1 (limit 0.6 to 0.8 V). replica feeds 6.0 mA / 32 into x and reads
 Q1's current against 32 times the replica's, with R_b and the sixteen Q1
 devices as the load (limit 0.95 to 1.05). Neither row is run with
-mismatch. The runs of 2026-12-23 01:04 UTC gave these figures.
+mismatch. The runs of 2026-12-23 01:14 UTC gave these figures.
 
 =========  =========  =============
 Corner     c1         Replica ratio
@@ -414,3 +414,17 @@ changed nothing, so the rest lies in the npn13G2 cell's own metal, about
 0.8 fF a device between the collector stripe and the emitter strap. The
 settled topology damps that loop with R_f, and the extracted core now
 has K of at least 1.90 (section 5.3).
+
+5.10 Simulation time of the extracted core
+------------------------------------------
+
+The extracted core simulates more slowly than the schematic. One
+calibration run at typ without mismatch (`signoff sim signoff/robias.toml
+calibration --corner typ --samples 0`, 2026-12-23 01:07 to 01:10 UTC) took
+186 s of wall time on the extraction against 98 s with `--schematic`, for
+the same figures (iq_ma 5.9545 against 5.9543 mA). Magic extracts every
+MOS finger as a device of its own, so the two blocks hold 127 MOS devices
+against 18 in the schematic, most of them the 96 fingers of the vb2 mirror.
+The same run on a copy of the extraction with the parallel fingers merged
+took 128 s. The rest comes from the coupling capacitors and the four
+grounded HBT dummies.
