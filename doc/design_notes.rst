@@ -424,7 +424,7 @@ calibration --corner typ --samples 0`, 2026-12-23 01:07 to 01:10 UTC) took
 186 s of wall time on the extraction against 98 s with `--schematic`, for
 the same figures (iq_ma 5.9545 against 5.9543 mA). Magic extracts every
 MOS finger as a device of its own, so the two blocks hold 127 MOS devices
-against 18 in the schematic, most of them the 96 fingers of the vb2 mirror.
+against 20 in the schematic, most of them the 96 fingers of the vb2 mirror.
 The same run on a copy of the extraction with the parallel fingers merged
 took 128 s. The rest comes from the coupling capacitors and the four
 grounded HBT dummies.
