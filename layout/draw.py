@@ -163,18 +163,21 @@ class Block:
             if t[0] not in nets:
                 nets.append(t[0])
         track = {net: y_channel + PITCH * (i + 0.5) for i, net in enumerate(nets)}
-        top = y_channel + PITCH * len(nets)
 
-        # lowest band first, then narrow terminals, then from the top down
+        # lowest band first, then narrow terminals, then from the top down; a
+        # terminal left without a column moves to the front and the plan restarts
         order = sorted(self.terms, key=lambda t: (t[4] > self.low, round(t[3] - t[2]), -t[4]))
-        for net, metal, x1, x2, y, width in order:
-            x = self.free_x(net, x1, x2, y, track[net], width)
-            if x is None:
-                for o in self.m3:
-                    if o[0] < x2 + 1.5 and o[2] > x1 - 1.5 and o[3] > y - 0.6:
-                        print("  blocking", [round(v, 2) for v in o[:4]], o[4])
-                raise RuntimeError(f"{self.name}: no free drop for {net} at "
-                                   f"x {x1:.2f}..{x2:.2f}, y {y:.2f}")
+        for attempt in range(40):
+            plan = self.plan(order, track)
+            if isinstance(plan, list):
+                break
+            order.insert(0, order.pop(plan))
+        else:
+            net, metal, x1, x2, y, width = order[0]
+            raise RuntimeError(f"{self.name}: no free drop for {net} at "
+                               f"x {x1:.2f}..{x2:.2f}, y {y:.2f}")
+
+        for (net, metal, x1, x2, y, width), x in plan:
             if metal < 3:
                 self.pad(metal, 3, x, y, net)
             elif metal > 3:
@@ -188,9 +191,21 @@ class Block:
             self.metal(4, x1, track[net] - 0.4, x2, track[net] + 0.4)
             if net not in self.ports:
                 self.port(net, 4, x1, track[net] - 0.4, x2, track[net] + 0.4)
-        return top
 
-    def free_x(self, net, x1, x2, y, y_top, width):
+    # a column for every terminal, or the index of the first that finds none
+    def plan(self, order, track):
+        taken = list(self.m3)
+        plan = []
+        for index, term in enumerate(order):
+            net, metal, x1, x2, y, width = term
+            x = self.free_x(taken, net, x1, x2, y, track[net], width)
+            if x is None:
+                return index
+            taken.append((x - width / 2, y - 0.25, x + width / 2, track[net] + 0.3, net))
+            plan.append((term, x))
+        return plan
+
+    def free_x(self, taken, net, x1, x2, y, y_top, width):
         half = width / 2 + 0.25
         # pads stay inside the terminal so that no sliver or notch is left
         x1, x2 = snap(x1 + 0.3), snap(x2 - 0.3)
@@ -200,7 +215,7 @@ class Block:
             candidates.sort(key=lambda v: abs(v - (x1 + x2) / 2))
         for x in candidates:
             clear = True
-            for a1, b1, a2, b2, other in self.m3:
+            for a1, b1, a2, b2, other in taken:
                 if other == net and b2 < y + 1.0:
                     continue
                 if a1 < x + half + 0.35 and a2 > x - half - 0.35 and b1 < y_top + 1.0 and b2 > y - 0.6:
@@ -281,14 +296,14 @@ def mos(block, spec, x, y):
         cx = x0 + i * 0.40
         block.box(CONT, cx, strap + 0.07, cx + 0.16, strap + 0.23)
     g1, g2 = min(left, x0 - 0.05), max(right, x0 + span + 0.05)
-    block.metal(1, g1, strap + 0.02, g2, strap + 0.28)
+    block.metal(1, g1, strap + 0.02, g2, strap + 0.52)
 
     # sources below, drains on Metal2
     sources, drains = stripes[0::2], stripes[1::2]
     bar = active_bottom - 0.55
     for s in sources:
         block.metal(1, s[0], bar, s[1], active_bottom)
-    block.metal(1, left, bar - 0.30, right, bar)
+    block.metal(1, left, bar - 0.50, right, bar)
     mid = (active_top + active_bottom) / 2
     for d in drains:
         cx = (d[0] + d[1]) / 2
@@ -296,11 +311,12 @@ def mos(block, spec, x, y):
         block.box(VIA[1], cx - 0.095, mid - 0.095, cx + 0.095, mid + 0.095)
     d1 = min(drains[0][0], left) - 0.2
     d2 = max(drains[-1][1], right) + 0.2
-    block.metal(2, d1, mid - 0.2, d2, mid + 0.2)
+    block.metal(2, d1, mid - 0.25, d2, mid + 0.25)
     outline = moved(pcell.dbbox(), trans)
-    return dict(g=(g1, g2, strap + 0.15), s=(left, right, bar - 0.15), d=(d1, d2, mid),
-                box=outline, right=max(outline.right, g2, d2), top=strap + 0.3,
-                bottom=bar - 0.3)
+    # bars as tall as a drop's pad, so that a pad leaves no notch
+    return dict(g=(g1, g2, strap + 0.27), s=(left, right, bar - 0.25), d=(d1, d2, mid),
+                box=outline, right=max(outline.right, g2, d2), top=strap + 0.52,
+                bottom=bar - 0.5)
 
 def mos_row(block, x, y, specs, nets):
     """specs and nets are lists; nets hold (d, g, s) for each device"""
