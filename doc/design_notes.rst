@@ -397,7 +397,10 @@ legal, NBL.a), and each NMOS group a ptap1 strip below it.
 
 A via pad placed at the very end of a source bar left a 10 nm step between
 the pad's edge and the bar's (M1.b). Drops are now placed with their pads
-wholly inside the terminal they leave.
+wholly inside the terminal they leave. A trial with twelve Q1 devices then
+showed a pad standing 0.1 um above a 0.3 um source bar, next to a source
+finger (M1.b again), so the gate, source and drain bars are now 0.5 um
+tall, as tall as a pad.
 
 5.9 Collector coupling and stability
 ------------------------------------
