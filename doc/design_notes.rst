@@ -339,19 +339,19 @@ fast_cold  0.677 V    1.0153
 
 With the layout keys in the models configuration, sparam simulates the two
 drawn blocks from their extraction. The runs of `signoff sim
-signoff/robias.toml sparam --corner typ` on 2026-12-23 00:58 UTC gave these
+signoff/robias.toml sparam --corner typ` on 2026-12-23 01:35 UTC gave these
 figures, against the same bench with `--schematic`. The schematic no longer
 carries estimated wire loads on these two blocks.
 
-==========  =========  =========
-Figure      Extracted  Schematic
-==========  =========  =========
-S21         16.63 dB   17.06 dB
-S11         -16.08 dB  -17.09 dB
-S22         -3.92 dB   -4.03 dB
-K, least    1.90       1.75
-delta, most 0.324      0.328
-==========  =========  =========
+============  =========  =========
+Figure        Extracted  Schematic
+============  =========  =========
+S21           16.63 dB   17.06 dB
+S11           -16.08 dB  -17.09 dB
+S22           -3.92 dB   -4.03 dB
+K, least      1.90       1.75
+delta, most   0.324      0.328
+============  =========  =========
 
 The extraction holds capacitance only, so the ground and emitter paths have
 neither resistance nor inductance in these figures.
