@@ -407,7 +407,8 @@ tall, as tall as a pad.
 
 On the first topology (eight Q1 and Q2, no R_f) the extracted core gave
 K of 0.29 at 10 GHz at typ against 1.71 on the schematic, in a copy of
-the sparam bench that prints K at every GHz (2026-12-23 00:47 UTC). Taking
+the sparam bench that prints K at every GHz (runs of 2026-12-23 00:47 to
+00:50 UTC, typ, extracted unless stated). Taking
 the 10.7 fF between c1 and rfout out of the extracted netlist brought K
 back to 1.61, so that coupling was the cause. The rfout plate was moved
 3 um further from the c1 plate, Q2's emitter vias were kept to the lower
