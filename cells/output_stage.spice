@@ -5,13 +5,14 @@
 .subckt output_stage vcc vddl gnd rfin rfout bias isnk_vb2 isense cal vb2
 
 *---- input termination, coupling and ballast
-* The shunt resistor sets the input match and damps the stage below the band,
-* so K stays above 1 down to 0.5 GHz. The input coil resonates the rest.
-xrsh1   rfin gnd gnd rppd w=4u l=1.65u b=0     ; 124 ohm, two in parallel give 62 ohm
-xrsh2   rfin gnd gnd rppd w=4u l=1.65u b=0
+* The shunt resistor damps the stage below the band, so K stays above 1 down
+* to 0.5 GHz. At 124 ohm it takes less of the input power than the 62 ohm of
+* the first cut: 1.8 dB more gain for S11 near -9 dB.
+xrsh1   rfin gnd gnd rppd w=4u l=3.3u b=0      ; 248 ohm, two in parallel give 124 ohm
+xrsh2   rfin gnd gnd rppd w=4u l=3.3u b=0
 * C_in sets the lower corner near 70 MHz against the ballast.
 xcin    rfin b1 cap_cmim w=40u l=40u          ; 2.4 pF, 28 ohm at 2.4 GHz
-xrb     bias b1 gnd rppd w=1u l=7.5u b=0      ; R_b 2 kohm, ballast against thermal runaway and rectified-current rise
+xrb     bias b1 gnd rppd w=1u l=6.6u b=0      ; R_b 1.75 kohm, ballast against thermal runaway and rectified-current rise
 
 *---- lower device Q1, 16 x Nx=4
 * 0.09 mA an emitter at idle. The area is set by the knee at the current

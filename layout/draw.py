@@ -27,8 +27,8 @@ N_RSH     = 2
 N_CX      = 2          # Cx split in two: one MIM is at most 5625 um2 (MIM.g)
 N_MS_FOL  = 2          # follower sink outputs
 
-R_B    = dict(w="1u", l="7.5u")
-R_SH   = dict(w="4u", l="1.65u")
+R_B    = dict(w="1u", l="6.6u")
+R_SH   = dict(w="4u", l="3.3u")
 R_VB   = dict(w="2u", l="18.3u")
 R_B2   = dict(w="2u", l="1.7u")
 R_F    = dict(w="10u", l="1u")
