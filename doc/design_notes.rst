@@ -301,15 +301,15 @@ channel along the top of the block, where the ports are labelled.
 5.1 Area and wiring
 -------------------
 
-The sign-off runs of 2026-12-23 01:14 UTC (`signoff run
+The sign-off runs of 2026-12-23 01:51 UTC (`signoff run
 signoff/output_stage.toml` and `signoff/bias_driver.toml`, extracted)
 gave these figures.
 
 ============  ============  ===============
 Block         Area          Wiring to all
 ============  ============  ===============
-output_stage  44647 um2     1017 fF
-bias_driver   21002 um2     343 fF
+output_stage  44647 um2     1024 fF
+bias_driver   20881 um2     339 fF
 ============  ============  ===============
 
 The MIM capacitors take most of bias_driver (Cx alone is 10000 um2). In
@@ -323,15 +323,15 @@ the four corners. stage_idle holds Q1 at 6.0 mA with a servo on bias and
 reads c1 (limit 0.6 to 0.8 V). replica feeds 6.0 mA / 32 into x and reads
 Q1's current against 32 times the replica's, with R_b and the sixteen Q1
 devices as the load (limit 0.95 to 1.05). Neither row is run with
-mismatch. The runs of 2026-12-23 01:14 UTC gave these figures.
+mismatch. The runs of 2026-12-23 01:51 UTC gave these figures.
 
 =========  =========  =============
 Corner     c1         Replica ratio
 =========  =========  =============
-typ        0.728 V    1.0065
-slow_hot   0.731 V    1.0019
-slow_cold  0.690 V    1.0101
-fast_cold  0.677 V    1.0153
+typ        0.728 V    1.0070
+slow_hot   0.731 V    1.0023
+slow_cold  0.690 V    1.0108
+fast_cold  0.677 V    1.0157
 =========  =========  =============
 
 5.3 S-parameters of the extracted core
@@ -339,18 +339,18 @@ fast_cold  0.677 V    1.0153
 
 With the layout keys in the models configuration, sparam simulates the two
 drawn blocks from their extraction. The runs of `signoff sim
-signoff/robias.toml sparam --corner typ` on 2026-12-23 01:35 UTC gave these
+signoff/robias.toml sparam --corner typ` on 2026-12-23 01:52 UTC gave these
 figures, against the same bench with `--schematic`. The schematic no longer
 carries estimated wire loads on these two blocks.
 
 ============  =========  =========
 Figure        Extracted  Schematic
 ============  =========  =========
-S21           16.63 dB   17.06 dB
-S11           -16.08 dB  -17.09 dB
-S22           -3.92 dB   -4.03 dB
-K, least      1.90       1.75
-delta, most   0.324      0.328
+S21           18.40 dB   18.85 dB
+S11           -9.78 dB   -10.01 dB
+S22           -3.94 dB   -4.02 dB
+K, least      1.20       1.11
+delta, most   0.363      0.367
 ============  =========  =========
 
 The extraction holds capacitance only, so the ground and emitter paths have
@@ -417,7 +417,7 @@ the coupling to 6.4 fF and K at 10 GHz to 0.74. Moving the c1 plate again
 changed nothing, so the rest lies in the npn13G2 cell's own metal, about
 0.8 fF a device between the collector stripe and the emitter strap. The
 settled topology damps that loop with R_f, and the extracted core now
-has K of at least 1.90 (section 5.3).
+has K of at least 1.20 at typ (section 5.3).
 
 5.10 Simulation time of the extracted core
 ------------------------------------------
