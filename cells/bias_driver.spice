@@ -70,9 +70,11 @@ xms2    bias isrc_fol gnd gnd sg13_lv_nmos w=10u l=2u ng=2 as=2.7p ad=2.7p ps=21
 *---- loop compensation
 * x is the dominant pole. The bias node stays small so its pole stays above
 * the loop's crossover even at full injection.
-* Cx is two MIMs, since one MIM may not exceed 5625 um2 (the kit's MIM.g).
-xcxa    x gnd cap_cmim w=70.71u l=70.71u           ; 15 pF in all, keeps 57 deg at fast_cold with 600 uA injected
-xcxb    x gnd cap_cmim w=70.71u l=70.71u
+* Cx is four MIMs, since one MIM may not exceed 5625 um2 (the kit's MIM.g).
+xcxa    x gnd cap_cmim w=70.5u l=70.5u             ; 30 pF in all, keeps 45 deg at fast_cold with the top of inj_rng 3
+xcxb    x gnd cap_cmim w=70.5u l=70.5u
+xcxc    x gnd cap_cmim w=70.5u l=70.5u
+xcxd    x gnd cap_cmim w=70.5u l=70.5u
 xcbias  bias gnd cap_cmim w=25u l=25u              ; 0.94 pF
 
 .ends bias_driver

@@ -301,7 +301,7 @@ channel along the top of the block, where the ports are labelled.
 5.1 Area and wiring
 -------------------
 
-The sign-off runs of 2026-12-23 01:51 UTC (`signoff run
+The sign-off runs of 2026-12-23 02:38 UTC (`signoff run
 signoff/output_stage.toml` and `signoff/bias_driver.toml`, extracted)
 gave these figures.
 
@@ -309,10 +309,10 @@ gave these figures.
 Block         Area          Wiring to all
 ============  ============  ===============
 output_stage  44647 um2     1024 fF
-bias_driver   20881 um2     339 fF
+bias_driver   38280 um2     384 fF
 ============  ============  ===============
 
-The MIM capacitors take most of bias_driver (Cx alone is 10000 um2). In
+The MIM capacitors take most of bias_driver (Cx alone is 19881 um2). In
 output_stage the Q1 row with C_in beside it sets the width.
 
 5.2 Rows of the blocks alone
@@ -323,7 +323,7 @@ the four corners. stage_idle holds Q1 at 6.0 mA with a servo on bias and
 reads c1 (limit 0.6 to 0.8 V). replica feeds 6.0 mA / 32 into x and reads
 Q1's current against 32 times the replica's, with R_b and the sixteen Q1
 devices as the load (limit 0.95 to 1.05). Neither row is run with
-mismatch. The runs of 2026-12-23 01:51 UTC gave these figures.
+mismatch. The runs of 2026-12-23 02:38 UTC gave these figures.
 
 =========  =========  =============
 Corner     c1         Replica ratio
@@ -359,11 +359,12 @@ neither resistance nor inductance in these figures.
 5.4 Cx above the kit's largest MIM
 ----------------------------------
 
-Cx was one 100 x 100 um MIM, twice the 5625 um2 that the kit allows for one
-MIM device (MIM.g). Two MIMs in parallel can't match it in LVS, because
-netgen compares a MIM's area and perimeter after merging. The schematic
-now has Cx as two 70.71 um squares: the same area and 15 pF, with 166 um
-more perimeter, which adds about 7 fF of fringe in the kit's model.
+Cx was one 100 x 100 um MIM, and is now one of 141 x 141 um for 30 pF,
+well over the 5625 um2 that the kit allows for one MIM device (MIM.g).
+Smaller MIMs in parallel can't match one large MIM in LVS, because netgen
+compares a MIM's area and perimeter after merging. The schematic therefore
+has Cx as four 70.5 um squares: the same area and 30 pF, with 564 um more
+perimeter, which adds about 23 fF of fringe in the kit's model.
 
 5.5 Off-grid vias
 -----------------

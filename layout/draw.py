@@ -24,7 +24,7 @@ N_CAS     = 2          # replica cascode instances
 N_RREP    = 32         # R_rep units, each equal to R_b
 N_RVB     = 3
 N_RSH     = 2
-N_CX      = 2          # Cx split in two: one MIM is at most 5625 um2 (MIM.g)
+N_CX      = 4          # Cx split in four: one MIM is at most 5625 um2 (MIM.g)
 N_MS_FOL  = 2          # follower sink outputs
 
 R_B    = dict(w="1u", l="6.6u")
@@ -38,7 +38,7 @@ C_B2   = dict(w="21u", l="21u")
 C_F    = dict(w="17u", l="17u")
 C_B2C  = dict(w="25u", l="25u")
 C_VB   = dict(w="30u", l="30u")
-C_X    = dict(w="70.71u", l="70.71u")
+C_X    = dict(w="70.5u", l="70.5u")
 C_BIAS = dict(w="25u", l="25u")
 
 M_VD   = ("pmos",   "10u",  "2u",    2)
