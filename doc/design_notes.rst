@@ -339,7 +339,7 @@ fast_cold  0.677 V    1.0157
 
 With the layout keys in the models configuration, sparam simulates the two
 drawn blocks from their extraction. The runs of `signoff sim
-signoff/robias.toml sparam --corner typ` on 2026-12-23 01:52 UTC gave these
+signoff/robias.toml sparam --corner typ` on 2026-12-23 02:39 UTC gave these
 figures, against the same bench with `--schematic`. The schematic no longer
 carries estimated wire loads on these two blocks.
 
