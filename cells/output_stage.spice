@@ -104,11 +104,4 @@ xcf2    nf b2 cap_cmim w=17u l=17u                    ; C_f 0.43 pF
 xcb2a   b2 gnd cap_cmim w=21u l=21u                   ; C_b2 0.66 pF
 xcb2b   b2 gnd cap_cmim w=21u l=21u                   ; 0.66 pF, 1.32 pF in all
 
-*---- estimated wire loads
-cw_b1     b1 gnd 50f
-cw_c1     c1 gnd 40f
-cw_rfout  rfout gnd 60f
-cw_b2     b2 gnd 20f
-cw_rfin   rfin gnd 30f
-
 .ends output_stage

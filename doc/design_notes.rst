@@ -481,3 +481,158 @@ after the search at typ, slow_cold and fast_cold (codes 20, 22 and 18,
 typ and at most 0.26 nA of injection at zero drive. The mismatch samples
 of iq_calibrated, the compression bench with Cx of 30 pF and the crossing
 as a bench run were not run.
+
+5. Layout
+=========
+
+layout/draw.py draws output_stage and bias_driver with the kit's PCells
+(library SG13_dev) in one run of KLayout, and `make layout` writes
+build/layout/output_stage.gds, bias_driver.gds and robias_core.gds, the last
+holding the two blocks side by side for the picture only. In output_stage
+the sixteen Q1 devices stand in one row between two dummies whose
+terminals are all grounded. Q2 and Q2c stand in a row above, Q2 over the
+Q1 devices, and c1 is a Metal3 plate between the rows. The rfout and isense
+plates lie above the collectors. b1 runs on Metal5 from C_in's bottom plate
+under every Q1 base. Q2's divider (C_b2, C_f and R_f) sits above the
+core's right end, and b2 reaches it on TopMetal1 from the end of Q2's base
+row. In bias_driver the two Q_rep devices stand between dummies on the
+edge that abuts Q1's right dummy, at the same height as the Q1 row, so
+that both track in temperature. The 32 R_rep units stand upright side by
+side, as R_b does. Every other net rises on Metal3 to a Metal4 track in a
+channel along the top of the block, where the ports are labelled.
+
+5.1 Area and wiring
+-------------------
+
+The sign-off runs of 2026-12-23 02:38 UTC (`signoff run
+signoff/output_stage.toml` and `signoff/bias_driver.toml`, extracted)
+gave these figures.
+
+============  ============  ===============
+Block         Area          Wiring to all
+============  ============  ===============
+output_stage  44647 um2     1024 fF
+bias_driver   38280 um2     384 fF
+============  ============  ===============
+
+The MIM capacitors take most of bias_driver (Cx alone is 19881 um2). In
+output_stage the Q1 row with C_in beside it sets the width.
+
+5.2 Rows of the blocks alone
+----------------------------
+
+Each block has one row of its own, simulated on its extracted netlist at
+the four corners. stage_idle holds Q1 at 6.0 mA with a servo on bias and
+reads c1 (limit 0.6 to 0.8 V). replica feeds 6.0 mA / 32 into x and reads
+Q1's current against 32 times the replica's, with R_b and the sixteen Q1
+devices as the load (limit 0.95 to 1.05). Neither row is run with
+mismatch. The runs of 2026-12-23 02:38 UTC gave these figures.
+
+=========  =========  =============
+Corner     c1         Replica ratio
+=========  =========  =============
+typ        0.728 V    1.0070
+slow_hot   0.731 V    1.0023
+slow_cold  0.690 V    1.0108
+fast_cold  0.677 V    1.0157
+=========  =========  =============
+
+5.3 S-parameters of the extracted core
+--------------------------------------
+
+With the layout keys in the models configuration, sparam simulates the two
+drawn blocks from their extraction. The runs of `signoff sim
+signoff/robias.toml sparam --corner typ` on 2026-12-23 02:39 UTC gave these
+figures, against the same bench with `--schematic`. The schematic no longer
+carries estimated wire loads on these two blocks.
+
+============  =========  =========
+Figure        Extracted  Schematic
+============  =========  =========
+S21           18.40 dB   18.85 dB
+S11           -9.78 dB   -10.01 dB
+S22           -3.94 dB   -4.02 dB
+K, least      1.20       1.11
+delta, most   0.363      0.367
+============  =========  =========
+
+The extraction holds capacitance only, so the ground and emitter paths have
+neither resistance nor inductance in these figures.
+
+5.4 Cx above the kit's largest MIM
+----------------------------------
+
+Cx was one 100 x 100 um MIM, and is now one of 141 x 141 um for 30 pF,
+well over the 5625 um2 that the kit allows for one MIM device (MIM.g).
+Smaller MIMs in parallel can't match one large MIM in LVS, because netgen
+compares a MIM's area and perimeter after merging. The schematic therefore
+has Cx as four 70.5 um squares: the same area and 30 pF, with 564 um more
+perimeter, which adds about 23 fF of fringe in the kit's model.
+
+5.5 Off-grid vias
+-----------------
+
+The first DRC run of output_stage reported 2020 via2_drw_Offgrid and 168
+V2.a markers: via arrays centred on their pads landed off the 5 nm grid,
+and the rounding to the 1 nm database unit left vias of 0.189 um. Every
+coordinate is now snapped to the 5 nm grid, and each via is placed from a
+snapped corner with its exact size.
+
+5.6 Gate contacts
+-----------------
+
+The kit's MOS PCells draw no gate contact. The script adds a poly strap
+above the channel with a row of contacts and a Metal1 strip. On a single
+0.13 um gate the one contact stood 15 nm outside the strap (Cnt.g, 8
+markers). The strap now encloses its contacts by 0.07 um whatever the gate
+length.
+
+5.7 Well and substrate ties
+---------------------------
+
+The first mirror PMOS, 57 um wide with one n tap at its end, left P+
+diffusion more than 20 um from a tie (LU.a, 7 markers), and one NMOS stood
+more than 20 um from a substrate tie (LU.b). Each PMOS group now has an
+ntap1 strip 1 um tall along its whole width (1 um keeps the PCell's nBuLay
+legal, NBL.a), and each NMOS group a ptap1 strip below it.
+
+5.8 Metal1 notch at a drop
+--------------------------
+
+A via pad placed at the very end of a source bar left a 10 nm step between
+the pad's edge and the bar's (M1.b). Drops are now placed with their pads
+wholly inside the terminal they leave. A trial with twelve Q1 devices then
+showed a pad standing 0.1 um above a 0.3 um source bar, next to a source
+finger (M1.b again), so the gate, source and drain bars are now 0.5 um
+tall, as tall as a pad.
+
+5.9 Collector coupling and stability
+------------------------------------
+
+On the first topology (eight Q1 and Q2, no R_f) the extracted core gave
+K of 0.29 at 10 GHz at typ against 1.71 on the schematic, in a copy of
+the sparam bench that prints K at every GHz (runs of 2026-12-23 00:47 to
+00:50 UTC, typ, extracted unless stated). Taking
+the 10.7 fF between c1 and rfout out of the extracted netlist brought K
+back to 1.61, so that coupling was the cause. The rfout plate was moved
+3 um further from the c1 plate, Q2's emitter vias were kept to the lower
+half of the emitter strap and the collector tabs narrowed, which brought
+the coupling to 6.4 fF and K at 10 GHz to 0.74. Moving the c1 plate again
+changed nothing, so the rest lies in the npn13G2 cell's own metal, about
+0.8 fF a device between the collector stripe and the emitter strap. The
+settled topology damps that loop with R_f, and the extracted core now
+has K of at least 1.20 at typ (section 5.3).
+
+5.10 Simulation time of the extracted core
+------------------------------------------
+
+The extracted core simulates more slowly than the schematic. One
+calibration run at typ without mismatch (`signoff sim signoff/robias.toml
+calibration --corner typ --samples 0`, 2026-12-23 01:07 to 01:10 UTC) took
+186 s of wall time on the extraction against 98 s with `--schematic`, for
+the same figures (iq_ma 5.9545 against 5.9543 mA). Magic extracts every
+MOS finger as a device of its own, so the two blocks hold 127 MOS devices
+against 20 in the schematic, most of them the 96 fingers of the vb2 mirror.
+The same run on a copy of the extraction with the parallel fingers merged
+took 128 s. The rest comes from the coupling capacitors and the four
+grounded HBT dummies.
