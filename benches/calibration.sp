@@ -14,6 +14,9 @@ vcc     vcc 0 pwl(0 0 1u {vdd})
 
 .control
 set noaskquit
+
+* vtoi output device, the current injected into x (drain current into x)
+save all @n.xdut.xcore.xvtoi.xpout.nsg13_hv_pmos[ids]
 tran 0.2n 8.6u 0 1n
 
 meas tran t_rel when v(rst_n)=0.6 rise=1
@@ -32,7 +35,8 @@ let t1 = t_done + 0.3u
 let t2 = t_done + 0.8u
 meas tran iq_on avg i(vq) from=$&t1 to=$&t2
 meas tran p_on avg power from=$&t1 to=$&t2
-meas tran inj_on avg i(v.xdut.xcore.vinj) from=$&t1 to=$&t2
+let inj_current = -@n.xdut.xcore.xvtoi.xpout.nsg13_hv_pmos[ids]
+meas tran inj_on avg inj_current from=$&t1 to=$&t2
 let iq = iq_on*1e3
 let p_idle = p_on*1e3
 let inj_zero = inj_on*1e9

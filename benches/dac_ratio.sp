@@ -33,7 +33,7 @@ while state < 3
   alterparam b0 = $&t0
   reset
   op
-  let ratio[state] = i(vq)/(32*i(v.xdut.vrep))
+  let ratio[state] = i(vq)/(32*@q.xdut.xbias.xqrep.qnpn13g2[ic])
   let idle[state] = i(vq)*1e3
   let state = state + 1
 end
