@@ -4,10 +4,11 @@ robias calibration: power-up, live search, idle current and power
 *-------------------------------------------------------------------------------
 * Supplies ramp first, and reset is held until they and iref are settled.
 * A 0.5 us vcc ramp stalled the replica's cascode at fast_cold.
-* Injection is enabled, as in the product. Late in the run inj_en is dropped
-* to show that the injection adds nothing at zero drive.
+* Injection is enabled at the top range, where a detector offset would show
+* most. Late in the run inj_en is dropped to show that the injection adds
+* nothing at zero drive.
 
-.param t_release=2.5u t_repulse=1 t_injoff=7.7u inj=1 rng1=1 rng0=0
+.param t_release=2.5u t_repulse=1 t_injoff=7.7u inj=1 rng1=1 rng0=1
 .include benches/fixture_macro.spice
 
 vcc     vcc 0 pwl(0 0 1u {vdd})
@@ -15,7 +16,7 @@ vcc     vcc 0 pwl(0 0 1u {vdd})
 .control
 set noaskquit
 
-* vtoi output device, the current injected into x (drain current into x)
+* vtoi output device; its ids is the current injected into x
 save all @n.xdut.xcore.xvtoi.xpout.nsg13_hv_pmos[ids]
 tran 0.2n 8.6u 0 1n
 
@@ -35,7 +36,7 @@ let t1 = t_done + 0.3u
 let t2 = t_done + 0.8u
 meas tran iq_on avg i(vq) from=$&t1 to=$&t2
 meas tran p_on avg power from=$&t1 to=$&t2
-let inj_current = -@n.xdut.xcore.xvtoi.xpout.nsg13_hv_pmos[ids]
+let inj_current = @n.xdut.xcore.xvtoi.xpout.nsg13_hv_pmos[ids]
 meas tran inj_on avg inj_current from=$&t1 to=$&t2
 let iq = iq_on*1e3
 let p_idle = p_on*1e3
