@@ -32,6 +32,7 @@ module sar (
     localparam logic [5:0] RESET_CODE = 6'b100000;
 
     logic       ready_meta, ready_sync;
+    logic       inj_meta, inj_sync;
     logic [2:0] state, state_next;
     logic [3:0] count, count_next;
     logic [2:0] bit_index, bit_index_next;
@@ -39,15 +40,19 @@ module sar (
     logic       cal_next, cal_done_next, inj_on_next;
 
     // ------------------------------------------------------------------------
-    // Ready synchroniser
+    // Synchronisers for ready and the inj_en pin
     // ------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ready_meta <= 1'b0;
             ready_sync <= 1'b0;
+            inj_meta   <= 1'b0;
+            inj_sync   <= 1'b0;
         end else begin
             ready_meta <= ready;
             ready_sync <= ready_meta;
+            inj_meta   <= inj_en;
+            inj_sync   <= inj_meta;
         end
     end
 
@@ -117,7 +122,7 @@ module sar (
 
         cal_next      = (state_next == SETTLE) || (state_next == SEARCH);
         cal_done_next = (state_next == DONE);
-        inj_on_next   = cal_done_next && inj_en;
+        inj_on_next   = cal_done_next && inj_sync;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
