@@ -1,6 +1,6 @@
-robias dac_ratio: output-stage current against the replica at three codes
+robias dac_ratio: output-stage current against the replica at every code
 *-------------------------------------------------------------------------------
-* dac_ratio.sp    mirror ratio Iq/(32 I_rep) at codes 0, 32 and 63
+* dac_ratio.sp    mirror ratio and DAC steps over every code
 *-------------------------------------------------------------------------------
 
 .include benches/fixture_core.spice
@@ -10,15 +10,12 @@ vxg     x xg 0
 
 .control
 set noaskquit
-let codes = vector(3)
-let codes[1] = 32
-let codes[2] = 63
-let ratio = vector(3)
-let idle = vector(3)
 
-let state = 0
-while state < 3
-  let code = codes[state]
+*---- every code, one operating point each
+let ratio = vector(64)
+let idle = vector(64)
+let code = 0
+while code < 64
   let t5 = floor(code/32)
   let t4 = floor(code/16) - 2*floor(code/32)
   let t3 = floor(code/8) - 2*floor(code/16)
@@ -33,20 +30,34 @@ while state < 3
   alterparam b0 = $&t0
   reset
   op
-  let ratio[state] = i(vq)/(32*@q.xdut.xbias.xqrep.qnpn13g2[ic])
-  let idle[state] = i(vq)*1e3
-  let state = state + 1
+  let ratio[code] = i(vq)/(32*@q.xdut.xbias.xqrep.qnpn13g2[ic])
+  let idle[code] = i(vq)*1e3
+  let code = code + 1
 end
 
+*---- mirror ratio at both ends and mid-scale
 let r0 = ratio[0]
-let r32 = ratio[1]
-let r63 = ratio[2]
+let r32 = ratio[32]
+let r63 = ratio[63]
 let i0 = idle[0]
-let i63 = idle[2]
+let i63 = idle[63]
 echo "ratio_code0 = $&r0"
 echo "ratio_code32 = $&r32"
 echo "ratio_code63 = $&r63"
 echo "iq_code0_ma = $&i0"
 echo "iq_code63_ma = $&i63"
+
+*---- steps of Iq in LSB of the end-point line
+let lsb = (idle[63] - idle[0])/63
+let steps = (idle[1,63] - idle[0,62])/lsb
+let dnl = abs(steps - 1)
+let min_step = vecmin(steps)
+let max_step = vecmax(steps)
+let worst_dnl = vecmax(dnl)
+let lsb_ua = lsb*1e3
+echo "dac_lsb_ua = $&lsb_ua"
+echo "dac_min_step_lsb = $&min_step"
+echo "dac_max_step_lsb = $&max_step"
+echo "dac_dnl_lsb = $&worst_dnl"
 .endc
 .end

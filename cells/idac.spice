@@ -62,4 +62,15 @@ xpinc  sum   bias  midin vcc sg13_lv_pmos w=500u  l=1u ng=50  as=98p  ad=95p  ps
 xpout  midout sum  vcc    vcc sg13_lv_pmos w=1000u l=2u ng=100 as=193p ad=190p ps=1059u  pd=1038u
 xpoutc x      bias midout vcc sg13_lv_pmos w=2000u l=1u ng=200 as=383p ad=380p ps=2097u  pd=2076u
 
+*-------------------------------------------------------------------------------
+* estimated wire loads
+*-------------------------------------------------------------------------------
+* The output mirror is about 100 um across, and x runs on to the bias driver.
+cw_x        x        gnd 60f
+cw_sum      sum      gnd 30f
+cw_midout   midout   gnd 30f
+cw_midin    midin    gnd 10f
+cw_bias     bias     gnd 20f
+cw_isrc     isrc_dac gnd 20f
+
 .ends idac
