@@ -15,9 +15,11 @@ vmcc    vcc vcc_cmp 0
 vmdl    vddl vddl_cmp 0
 
 *---- reference, 20 uA sunk by the macro
-* The 10 Mohm adds about 64 nA at typ, which appears as +0.3% in trip_err_pct.
+* iref comes from a cascoded PMOS mirror outside the macro. Its output
+* resistance is taken as 500 Mohm, below gm x ro x ro of about 0.2 mS x 2 Mohm
+* x 2 Mohm for a 20 uA cascode of 2 um devices.
 iiref   vcc iref 20u
-riref   vcc iref 10meg
+riref   vcc iref 500meg
 xref    vcc vddl 0 iref ready isrc_dac isnk_vb2 isrc_fol isrc_tail isrc_dz
 +       isnk_det cref_sink isrc_cmp ref_mirror
 vmref   cref cref_sink 0

@@ -14,8 +14,11 @@
 vcc     vcc 0 {vdd}
 vddl    vddl 0 {vddl}
 vq      vcc vcc_coil 0
+* iref comes from a cascoded PMOS mirror outside the macro. Its output
+* resistance is taken as 500 Mohm, below gm x ro x ro of about 0.2 mS x 2 Mohm
+* x 2 Mohm for a 20 uA cascode of 2 um devices.
 iiref   vcc iref 20u
-riref   vcc iref 10meg
+riref   vcc iref 500meg
 
 *---- logic pins
 vc0     d0 0 {vddl*b0}

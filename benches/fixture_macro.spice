@@ -12,8 +12,11 @@
 vq      vcc vcc_coil 0
 vddl    vddl 0 pwl(0 0 0.5u {vddl})
 vrefsup refsup 0 {vdd}
+* iref comes from a cascoded PMOS mirror outside the macro. Its output
+* resistance is taken as 500 Mohm, below gm x ro x ro of about 0.2 mS x 2 Mohm
+* x 2 Mohm for a 20 uA cascode of 2 um devices.
 iiref   refsup iref 20u
-riref   refsup iref 10meg
+riref   refsup iref 500meg
 
 *---- logic pins, 1 ns edges through the pads' drivers
 vclk    clk_s 0 pulse(0 {vddl} 10n 1n 1n 24n 50n)

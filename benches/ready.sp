@@ -6,8 +6,11 @@ robias ready: supply-ready threshold of ref_mirror
 vcc     vcc 0 {vdd}
 vddl    vddl 0 {vddl}
 vrefsup refsup 0 {vdd}
+* iref comes from a cascoded PMOS mirror outside the macro. Its output
+* resistance is taken as 500 Mohm, below gm x ro x ro of about 0.2 mS x 2 Mohm
+* x 2 Mohm for a 20 uA cascode of 2 um devices.
 iiref   refsup iref 20u
-riref   refsup iref 10meg
+riref   refsup iref 500meg
 
 *---- every copy loaded as its block loads it
 rdac    isrc_dac 0 20k
@@ -28,6 +31,14 @@ set noaskquit
 dc vcc 1.0 1.9 0.002
 meas dc ready_on_v when v(ready)=0.6 rise=1
 echo "ready_on_v = $&ready_on_v"
+set rising = "$&ready_on_v"
+
+*---- falling supply, from the ready state
+dc vcc 1.9 1.0 -0.002
+meas dc ready_off_v when v(ready)=0.6 fall=1
+let hysteresis = ($rising - ready_off_v)*1e3
+echo "ready_off_v = $&ready_off_v"
+echo "ready_hysteresis_mv = $&hysteresis"
 
 *---- iref missing: ready must stay low up to the top of the range
 alter iiref dc = 0

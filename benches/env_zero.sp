@@ -1,0 +1,79 @@
+env_zero testbench: vtoi output at zero drive, for mismatch samples
+*-------------------------------------------------------------------------------
+* env_zero.sp    vtoi output at zero drive
+*-------------------------------------------------------------------------------
+* The blocks and loads of the env_vtoi bench with the RF source at rest, so
+* that mismatch samples of the zero-drive injection cost seconds, not the
+* minutes of a 2.4 GHz transient.
+
+*-------------------------------------------------------------------------------
+* Supplies and reference
+*-------------------------------------------------------------------------------
+vvcc       vcc   0  {vdd}
+vvddl      vddl  0  {vddl}
+
+* iref comes from a cascoded PMOS mirror outside the macro. Its output
+* resistance is taken as 500 Mohm, below gm x ro x ro of about 0.2 mS x 2 Mohm
+* x 2 Mohm for a 20 uA cascode of 2 um devices.
+iiref      vcc   iref  20u
+riref      vcc   iref  500meg
+
+*-------------------------------------------------------------------------------
+* Logic
+*-------------------------------------------------------------------------------
+* top range, injection on at 10 ns; DAC code 20, cal low
+von        on_drive    0  pwl(0 0  10n 0  11n {vddl})
+vrange0    rng0_drive  0  pwl(0 0  10n 0  11n {vddl})
+vrange1    rng1_drive  0  pwl(0 0  10n 0  11n {vddl})
+ron        on_drive    inj_on    1k
+rrange0    rng0_drive  inj_rng0  1k
+rrange1    rng1_drive  inj_rng1  1k
+vhigh      high_drive  0  {vddl}
+rcode2     high_drive  code2     1k
+rcode4     high_drive  code4     1k
+rcode0     code0  0  1k
+rcode1     code1  0  1k
+rcode3     code3  0  1k
+rcode5     code5  0  1k
+rcal       cal    0  1k
+
+*-------------------------------------------------------------------------------
+* Blocks
+*-------------------------------------------------------------------------------
+xref       vcc  vddl  0  iref  ready  isrc_dac  isnk_vb2  isrc_fol  isrc_tail  isrc_dz
++          isnk_det  isnk_cref  isrc_cmp  ref_mirror
+xdet       vcc  0  rfin  isnk_det  env  envref  env_detector
+xvtoi      vcc  vddl  0  env  envref  isrc_tail  isrc_dz  inj_on  inj_rng0  inj_rng1  x  vtoi
+
+*---- next stages on x
+xdac       vcc  vddl  0  isrc_dac  code0  code1  code2  code3  code4  code5  x  idac
+xbias      vcc  0  x  x  bias  vb2  isrc_fol  bias_driver
+xstage     vcc  vddl  0  rfin_stage  rfout  bias  isnk_vb2  isense  cal  vb2  output_stage
+xin        rfin_stage  0  input_match
+rstage     rfin_stage  0  50
+xout       vcc  rfout  out  0  output_match
+rload      out  0  50
+
+*---- matched source at rest
+rsource    rfin  0  25
+
+*---- comparator's share, off with cal low
+rsense     vcc  isense  50
+rcref      vcc  isnk_cref  15k
+rcmp       isrc_cmp  0  20k
+cready     ready  0  5f
+
+.control
+save v(x) @n.xvtoi.xpout.nsg13_hv_pmos[ids]
+tran 1n 1u 0 1n
+
+* ids of the vtoi output device is the current it injects into x
+let inj = @n.xvtoi.xpout.nsg13_hv_pmos[ids]
+meas tran inj_0 avg inj from=0.9u to=1u
+meas tran x_0 avg v(x) from=0.9u to=1u
+let inj_zero_na = inj_0*1e9
+echo "inj_zero_na = $&inj_zero_na"
+echo "x_idle_v = $&x_0"
+.endc
+
+.end
