@@ -53,6 +53,10 @@ ccomp   comp 0 8f
 
 xdut    vcc_cmp vddl_cmp 0 isense cref isrc_cmp clk cal comp comparator
 
+* Gear here, not the sign-off's trapezoidal rule: under trap one mismatch
+* sample at typ stopped on a falling clk edge (timestep too small on iref).
+.options method=gear reltol=1e-4
+
 .control
 set noaskquit
 save v(comp) v(isense) v(cref) i(vmsense) i(vmref) i(vmcc) i(vmdl)

@@ -36,10 +36,15 @@ xmp4    isrc_cmp npd vcc vcc sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=21.
 * until the supplies are valid. HV devices wherever a gate can see the whole
 * of vcc.
 xmrd    nrd n0 gnd gnd sg13_lv_nmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=17.36u pd=17.36u    ; 20 uA through R_det
-xrdet0  vcc nrdet1 gnd rppd w=0.5u l=19u b=0    ; R_det 33.6 kohm
+xrdet0  vcc nrdet1 gnd rppd w=0.5u l=7u b=0     ; R_det 33.6 kohm
 xrdet1  nrdet1 nrdet2 gnd rppd w=0.5u l=19u b=0
 xrdet2  nrdet2 nrdet3 gnd rppd w=0.5u l=19u b=0
-xrdet3  nrdet3 nrd gnd rppd w=0.5u l=7u b=0
+xrdet3  nrdet3 nrd gnd rppd w=0.5u l=19u b=0
+* Hysteresis. Once ready is high the switch shorts the top 3.6 kohm, so vcc
+* must fall some 60 mV below the rising threshold before ready drops, and
+* noise on vcc near 1.71 V at slow_cold can't make it chatter. The switch
+* sits at vcc so its gate has the whole supply when rdyb is low.
+xmhy    nrdet1 rdyb vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 as=10.8p ad=10.8p ps=85.4u pd=85.4u
 xmth    nth nrd gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.36u pd=5.36u    ; on once nrd clears its threshold
 xmtl    nth npd vcc vcc sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=6.36u pd=6.36u    ; 5 uA load
 
