@@ -15,20 +15,27 @@ set noaskquit
 
 let tstart = 6.5u
 *---- drive staircase, available power in dBm
-* Fewer steps than the compression bench, dense only around compression,
-* because a step here costs about twice as much as in the core alone.
-let pdb = vector(9)
+* 1 dB apart where the output passes 7 dBm (-15 to -10 dBm of drive over the
+* corners' 17 to 21 dB of gain), where injection starts and the gain moves
+* fastest. Compression needs fewer steps, since the output changes little
+* there. The deepest step shows that the gain has fallen 3 dB.
+let pdb = vector(10)
 let pdb[0] = -25
-let pdb[1] = -12
-let pdb[2] = -9
-let pdb[3] = -8
-let pdb[4] = -7
-let pdb[5] = -6
-let pdb[6] = -5
-let pdb[7] = -4
-let pdb[8] = -3
+let pdb[1] = -15
+let pdb[2] = -14
+let pdb[3] = -13
+let pdb[4] = -12
+let pdb[5] = -11
+let pdb[6] = -10
+let pdb[7] = -8
+let pdb[8] = -6
+let pdb[9] = -3
 let steps = length(pdb)
-let dwell = 70e-9
+* 63 ns a step keeps the sweep as long as the 9 steps of 70 ns it replaced.
+* The second table, from a window 15 ns earlier in each step, shows the
+* settling that is left (figures with the suffix _early).
+let dwell = 63e-9
+let early = 15e-9
 let window = 10/2.4e9
 let points = vector(4*steps)
 let k = 0
@@ -63,26 +70,35 @@ let src_sin = v(src)*sin(omega*time)
 let icc = -i(vcc)
 let iddl = -i(vddl)
 echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v" > steps.txt
-let k = 0
-while k < steps
-  let t2 = tstart + (k+1)*dwell
-  let t1 = t2 - window
-  meas tran m_oc integ out_cos from=$&t1 to=$&t2
-  meas tran m_os integ out_sin from=$&t1 to=$&t2
-  meas tran m_sc integ src_cos from=$&t1 to=$&t2
-  meas tran m_ss integ src_sin from=$&t1 to=$&t2
-  meas tran m_icc avg icc from=$&t1 to=$&t2
-  meas tran m_iddl avg iddl from=$&t1 to=$&t2
-  meas tran m_vout min v(rfout) from=$&t1 to=$&t2
-  meas tran m_vc1 min v(xdut.xcore.xstage.c1) from=$&t1 to=$&t2
-  let scale = 2/window
-  let r_oc = scale*m_oc
-  let r_os = scale*m_os
-  let r_sc = scale*m_sc
-  let r_ss = scale*m_ss
-  let p = pdb[k]
-  echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1" >> steps.txt
-  let k = k + 1
+echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v" > steps_early.txt
+let pass = 0
+while pass < 2
+  let k = 0
+  while k < steps
+    let t2 = tstart + (k+1)*dwell - pass*early
+    let t1 = t2 - window
+    meas tran m_oc integ out_cos from=$&t1 to=$&t2
+    meas tran m_os integ out_sin from=$&t1 to=$&t2
+    meas tran m_sc integ src_cos from=$&t1 to=$&t2
+    meas tran m_ss integ src_sin from=$&t1 to=$&t2
+    meas tran m_icc avg icc from=$&t1 to=$&t2
+    meas tran m_iddl avg iddl from=$&t1 to=$&t2
+    meas tran m_vout min v(rfout) from=$&t1 to=$&t2
+    meas tran m_vc1 min v(xdut.xcore.xstage.c1) from=$&t1 to=$&t2
+    let scale = 2/window
+    let r_oc = scale*m_oc
+    let r_os = scale*m_os
+    let r_sc = scale*m_sc
+    let r_ss = scale*m_ss
+    let p = pdb[k]
+    if pass = 0
+      echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1" >> steps.txt
+    else
+      echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1" >> steps_early.txt
+    end
+    let k = k + 1
+  end
+  let pass = pass + 1
 end
 .endc
 .end
