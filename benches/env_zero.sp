@@ -9,26 +9,29 @@ env_zero testbench: vtoi output at zero drive, for mismatch samples
 *-------------------------------------------------------------------------------
 * Supplies and reference
 *-------------------------------------------------------------------------------
-vvcc       vcc   0  {vdd}
-vvddl      vddl  0  {vddl}
+* Supplies ramp from zero. A DC operating point of the whole set of blocks
+* failed in two slow_hot mismatch samples.
+vvcc       vcc   0  pwl(0 0  1u {vdd})
+vvddl      vddl  0  pwl(0 0  0.5u {vddl})
 
 * iref comes from a cascoded PMOS mirror outside the macro. Its output
 * resistance is taken as 500 Mohm, below gm x ro x ro of about 0.2 mS x 2 Mohm
 * x 2 Mohm for a 20 uA cascode of 2 um devices.
-iiref      vcc   iref  20u
-riref      vcc   iref  500meg
+vrefsup    refsup  0  {vdd}
+iiref      refsup  iref  20u
+riref      refsup  iref  500meg
 
 *-------------------------------------------------------------------------------
 * Logic
 *-------------------------------------------------------------------------------
-* top range, injection on at 10 ns; DAC code 20, cal low
-von        on_drive    0  pwl(0 0  10n 0  11n {vddl})
-vrange0    rng0_drive  0  pwl(0 0  10n 0  11n {vddl})
-vrange1    rng1_drive  0  pwl(0 0  10n 0  11n {vddl})
+* top range, injection on once the supplies are up; DAC code 20, cal low
+von        on_drive    0  pwl(0 0  1.5u 0  1.501u {vddl})
+vrange0    rng0_drive  0  pwl(0 0  1.5u 0  1.501u {vddl})
+vrange1    rng1_drive  0  pwl(0 0  1.5u 0  1.501u {vddl})
 ron        on_drive    inj_on    1k
 rrange0    rng0_drive  inj_rng0  1k
 rrange1    rng1_drive  inj_rng1  1k
-vhigh      high_drive  0  {vddl}
+vhigh      high_drive  0  pwl(0 0  0.5u {vddl})
 rcode2     high_drive  code2     1k
 rcode4     high_drive  code4     1k
 rcode0     code0  0  1k
@@ -65,12 +68,12 @@ cready     ready  0  5f
 
 .control
 save v(x) @n.xvtoi.xpout.nsg13_hv_pmos[ids]
-tran 1n 1u 0 1n
+tran 1n 3u 0 1n
 
 * ids of the vtoi output device is the current it injects into x
 let inj = @n.xvtoi.xpout.nsg13_hv_pmos[ids]
-meas tran inj_0 avg inj from=0.9u to=1u
-meas tran x_0 avg v(x) from=0.9u to=1u
+meas tran inj_0 avg inj from=2.9u to=3u
+meas tran x_0 avg v(x) from=2.9u to=3u
 let inj_zero_na = inj_0*1e9
 echo "inj_zero_na = $&inj_zero_na"
 echo "x_idle_v = $&x_0"

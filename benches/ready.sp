@@ -4,7 +4,7 @@ robias ready: supply-ready threshold of ref_mirror
 *-------------------------------------------------------------------------------
 
 vcc     vcc 0 {vdd}
-vddl    vddl 0 {vddl}
+vddl    vddl 0 dc {vddl} pwl(0 0 0.5u {vddl})
 vrefsup refsup 0 {vdd}
 * iref comes from a cascoded PMOS mirror outside the macro. Its output
 * resistance is taken as 500 Mohm, below gm x ro x ro of about 0.2 mS x 2 Mohm
@@ -45,5 +45,12 @@ alter iiref dc = 0
 dc vcc 1.0 1.9 0.01
 meas dc ready_high_noiref max v(ready)
 echo "ready_noiref_v = $&ready_high_noiref"
+
+*---- vddl ramped in 0.5 us with vcc absent: ready must stay low
+alter iiref dc = 20u
+alter vcc dc = 0
+tran 1n 2u
+meas tran ready_high_novcc max v(ready)
+echo "ready_novcc_v = $&ready_high_novcc"
 .endc
 .end

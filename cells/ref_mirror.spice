@@ -42,9 +42,10 @@ xrdet2  nrdet2 nrdet3 gnd rppd w=0.5u l=19u b=0
 xrdet3  nrdet3 nrd gnd rppd w=0.5u l=19u b=0
 * Hysteresis. Once ready is high the switch shorts the top 3.6 kohm, so vcc
 * must fall some 60 mV below the rising threshold before ready drops, and
-* noise on vcc near 1.71 V at slow_cold can't make it chatter. The switch
-* sits at vcc so its gate has the whole supply when rdyb is low.
-xmhy    nrdet1 rdyb vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 as=10.8p ad=10.8p ps=85.4u pd=85.4u
+* noise on vcc near 1.71 V at slow_cold can't make it chatter. The switch sits
+* at vcc and takes its gate from a vcc inverter of rdyh. Driven from rdyb
+* instead, its gate load held ready high while vddl rose with vcc absent.
+xmhy    nrdet1 rdyh_n vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 as=10.8p ad=10.8p ps=85.4u pd=85.4u
 xmth    nth nrd gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.36u pd=5.36u    ; on once nrd clears its threshold
 xmtl    nth npd vcc vcc sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=6.36u pd=6.36u    ; 5 uA load
 
@@ -60,6 +61,8 @@ xmo1    no1 nth vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=5.36u
 xmo2    rdyh nir no1 vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 xmo3    rdyh nth gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=3.36u pd=3.36u
 xmo4    rdyh nir gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=3.36u pd=3.36u
+xmhi1   rdyh_n rdyh vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=3.36u pd=3.36u    ; gate of the hysteresis switch
+xmhi2   rdyh_n rdyh gnd gnd sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=2.36u pd=2.36u
 xml1    rdyb rdyh vddl vddl sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=5.36u pd=5.36u    ; vddl inverter, HV gates take vcc levels
 xml2    rdyb rdyh gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=3.36u pd=3.36u
 xml3    ready rdyb vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=3.36u pd=3.36u
