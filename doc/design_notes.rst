@@ -338,3 +338,143 @@ the port) and the choke tunes out the collector capacitance with the base
 divider. The input shunt resistor is 124 ohm instead of 62 ohm, which takes
 less of the input power: S21 rises by 1.8 dB at typ, S11 is near -9 dB,
 and K stays above 1.5 (sparam deck, 01:03 UTC).
+
+4. Corners and crossings
+========================
+
+Figures in this section are from the schematic, run with ``signoff sim`` on
+2026-12-23 (UTC). The crossings of the specification's ranges are listed in
+the design review, section 4.
+
+4.1 Ammeters in the core
+------------------------
+
+The core carried two 0 V sources, one in series with the DAC output and one
+with the vtoi output, so that benches could read the replica and injected
+currents. They are gone. The benches read the vtoi output device's drain
+current (``@n.xdut.xcore.xvtoi.xpout.nsg13_hv_pmos[ids]``, positive into x)
+and the replica's collector current (``@q.xdut.xbias.xqrep.qnpn13g2[ic]``).
+The first calibration run after the change read the injected current with
+the wrong sign. The env_vtoi bench, which still had its stand-in ammeter,
+gave +74.9 uA at 100 mV of drive where the negated ids gave -74.9 uA, so
+ids is used as it is. Because the replica collector current excludes the
+cascode's bleed and base current, the DAC ratios are now about 0.1% from 1
+at typ instead of about 1%.
+
+4.2 Reference source impedance
+------------------------------
+
+The benches fed iref from a 20 uA source with 10 Mohm across it, which added
+about 64 nA and showed as +0.3% in the comparator's trip current. The
+resistor now stands for a cascoded PMOS mirror outside the macro, 500 Mohm.
+The comparator bench at typ then trips 0.033% above 6 mA.
+
+4.3 Comparator stall in a mismatch sample
+-----------------------------------------
+
+With eight mismatch samples at typ under the sign-off's trapezoidal rule,
+sample 8 of the comparator bench stopped at 4.635 us, on a falling clock
+edge, with "timestep too small" on iref (run of 00:27). It is the stall of
+note 2.8 in another place. The comparator deck now sets Gear integration for
+itself, as it had when note 1.7 was written. All eight samples then ran
+(run of 00:44), with trip currents from -0.47% to +0.53% and trip errors from
+-0.79 to +1.13 mV (sigma 0.72 mV).
+
+4.4 Detector and vtoi on their real loads
+-----------------------------------------
+
+The env_vtoi bench held x at 1.35 V through 100 ohm and fed the detector and
+vtoi from ideal 20 uA sources. It now takes every reference from ref_mirror
+and drives x into the bias driver, the DAC at code 20 and the output stage,
+whose input is terminated and quiet. At typ x sits at 1.308 V at idle and
+1.359 V with 238 uA injected. The first version, with 300 ns steps and a
+10 ps maximum step, took 6.7 minutes at typ. Steps of 200 ns (the injection
+settles within 2% in 100 ns) and a 20 ps maximum step take 2.2 minutes and
+move the figures by at most 0.4%. Eight samples of that bench would still
+cost about 18 CPU minutes in CI, so the zero-drive row is held by a separate
+deck (env_zero) with the same blocks and the RF source at rest, which runs
+in about 2 seconds.
+
+4.5 Ready hysteresis
+--------------------
+
+ready had no hysteresis, and rose only 83 mV below the 1.71 V minimum at
+slow_cold. A switch that shorts part of R_det once ready is high now gives
+hysteresis. Placed first across the bottom 3.6 kohm, it gave only 20 mV at
+typ, because its source sat about 0.6 V below vcc and the HV PMOS had little
+gate drive. The 3.6 kohm segment was moved to the top of R_det, with the
+switch's source at vcc. The ready bench now gives a falling threshold 68 mV
+below the rising one at typ, 76 mV at slow_cold and 62 mV at fast_cold, with
+the rising thresholds unchanged (1.493, 1.625 and 1.393 V). The lowest
+falling threshold over the corners and crossings, 1.287 V at fast, 105 C and
+1.71 V, stays above the 1.2 V of the supply dip that the cal_dip bench
+applies.
+
+4.6 DAC steps
+-------------
+
+dac_ratio now takes the operating point at every code and prints the least
+and largest step of Iq and the worst DNL, in LSB of the line through codes 0
+and 63. At typ the LSB is 97.0 uA, the least step 0.998 LSB and the worst
+DNL 0.0017 LSB (no mismatch). The row dac_monotonic asks at least 0.5 LSB
+at typ. The planted DAC fault (bit 4 built with the fingers of bit 3) gives
+-7.99 LSB there and is caught. The sign-off's fault check first runs every
+row of the configuration clean, which on the project's configuration is the
+whole specification, so the catch was shown with a configuration that holds
+the dac_ratio bench, the row and the fault alone (review/fault_dac.toml).
+
+4.7 Ready held high by the hysteresis switch
+--------------------------------------------
+
+The first hysteresis switch took its gate from rdyb, the vddl-side node.
+cal_ramp at slow_cold then printed ramp_vcc_ready_v = 0: ready rose at
+0.26 us while vddl ramped and vcc was still absent (run of 01:04). The ready
+bench gained a transient with vcc at zero and vddl ramped in 0.5 us, which
+gave a ready level of 0.84 to 1.14 V over the four corners with that switch,
+against 0.24 to 0.26 V without it (runs of 01:27). With vcc absent rdyh
+floats, and the switch's 20 um2 of gate held rdyb low while the weak vddl
+inverter tried to pull it up. The switch now takes its gate from a separate
+vcc inverter of rdyh, and the same transient gives 0.11 to 0.27 V (run of
+01:35), with the thresholds and hysteresis as in note 4.5. The row
+ready_without_vcc holds it below 0.4 V. The search's benches release rst_n
+only after the supplies have settled, so the figures of runs made with the
+first switch are not changed by it, apart from cal_ramp's ready voltage.
+
+4.8 Gain shift from the function bench
+--------------------------------------
+
+The function bench stepped from -25 to -12 dBm of drive, so at the cold
+corners 7 dBm of output was interpolated across 13 dB. A first new
+staircase, 2 dB apart from -15 to -9 dBm, gave 0.45 dB at typ (run of
+00:47), but the table showed why 2 dB is too coarse. The gain rises by 1 dB
+over one step where injection starts, and the step at -11 dBm had not
+settled: the window 15 ns earlier gave 0.36 dB less gain expansion there.
+The staircase now has 1 dB steps from -15 to -10 dBm and 2 to 3 dB steps
+through compression, 10 steps of 63 ns in place of 9 of 70 ns. The table
+below gives the figures of that staircase (``signoff sim
+signoff/robias.toml function --corner C``, schematic, first stage of the
+output stage before its revision), and the same figure from the window
+15 ns earlier, which shows the settling left. Run times are wall times with
+two runs at once, within the 13 to 16 minutes of the earlier staircase.
+
+=============  ==============  ==============  =============  ==========  ======
+corner         gain_dev_7dbm   same, earlier   OP1dB          run time    start
+=============  ==============  ==============  =============  ==========  ======
+typ            0.310 dB        0.146 dB        11.46 dBm      9.8 min     01:38
+slow_hot       0.211 dB        0.404 dB        9.41 dBm       8.2 min     01:48
+slow_cold      0.166 dB        0.135 dB        11.11 dBm      10.9 min    01:16
+fast_cold      0.583 dB        0.581 dB        13.12 dBm      12.9 min    01:01
+=============  ==============  ==============  =============  ==========  ======
+
+At fast_cold the fine sweep of the design review gave 0.67 dB, where the
+earlier staircase printed 1.39 dB. At typ and slow_hot the output passes
+7 dBm in the step where injection starts, and the gain there still moves by
+0.16 to 0.19 dB over the last 15 ns of the step. Injection near the dead-zone
+threshold is slow: env_vtoi at slow_hot gives 2.4 uA 100 ns after the step
+to 100 mV of drive and 6.9 uA at its end (run of 01:31). A dwell that
+settles it would lengthen the function and compression benches by more than
+the CI time allows, so the figure at those two corners is known to about
+0.2 dB. Open. The tables also show gain expansion above 7 dBm of output
+(+2.0 dB at 11 dBm at fast_cold, +1.3 dB at 10 dBm at typ, +1.0 dB at 9 dBm
+at slow_cold), as injection starts. The row compression_7dbm asks only at
+7 dBm.
