@@ -45,15 +45,15 @@ test: unit
 	$(MAKE) signoff
 
 # ---- main job: whole circuit from power-up, live search, stepped drive
-function: sar
+function: sar layout
 	$(SIGNOFF) sim $(CONFIG) function --corner typ
 
 # ---- one bench at one corner while designing (make bench NAME=sparam)
-bench: sar
+bench: sar layout
 	$(SIGNOFF) sim $(CONFIG) $(NAME) --corner $(CORNER)
 
 # ---- adaptive bias on transistors: compression with injection off and on
-adaptive: sar
+adaptive: sar layout
 	scripts/adaptive.sh $(CORNER)
 
 clean:
