@@ -12,6 +12,9 @@ vxg     x xg 0
 set noaskquit
 
 *---- every code, one operating point each
+* I_rep is read as the DAC's output current into x, because the extracted
+* bias_driver renames its devices. It includes the replica cascode's bleed
+* (about 0.8%) and base current.
 let ratio = vector(64)
 let idle = vector(64)
 let code = 0
@@ -30,7 +33,7 @@ while code < 64
   alterparam b0 = $&t0
   reset
   op
-  let ratio[code] = i(vq)/(32*@q.xdut.xbias.xqrep.qnpn13g2[ic])
+  let ratio[code] = i(vq)/(32*@n.xdut.xdac.xpoutc.nsg13_lv_pmos[ids])
   let idle[code] = i(vq)*1e3
   let code = code + 1
 end

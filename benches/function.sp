@@ -18,8 +18,9 @@ let tstart = 6.5u
 * 1 dB apart where the output passes 7 dBm (-15 to -10 dBm of drive over the
 * corners' 17 to 21 dB of gain), where injection starts and the gain moves
 * fastest. Compression needs fewer steps, since the output changes little
-* there. The deepest step shows that the gain has fallen 3 dB.
-let pdb = vector(10)
+* there. The deepest step, 0 dBm, shows that the gain of the revised stage
+* has fallen 3 dB (at -3 dBm it had fallen only 2.1 dB at typ).
+let pdb = vector(11)
 let pdb[0] = -25
 let pdb[1] = -15
 let pdb[2] = -14
@@ -30,8 +31,9 @@ let pdb[6] = -10
 let pdb[7] = -8
 let pdb[8] = -6
 let pdb[9] = -3
+let pdb[10] = 0
 let steps = length(pdb)
-* 63 ns a step keeps the sweep as long as the 9 steps of 70 ns it replaced.
+* 63 ns a step, 693 ns for the 11 steps.
 * The second table, from a window 15 ns earlier in each step, shows the
 * settling that is left (figures with the suffix _early).
 let dwell = 63e-9

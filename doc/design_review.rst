@@ -190,7 +190,11 @@ output stage.
      - compression prints the largest Vce of Q1, Q2 and Q2c and the largest
        Vcb of Q2 at the 7 dBm drive and at OP1dB, with rows of the project's
        own (Vce at most 1.6 V at 7 dBm output, Vcb at most 2.5 V at OP1dB,
-       every corner). sparam prints the least K up to 20 GHz.
+       every corner). sparam prints the least K up to 20 GHz. In the
+       compression runs of ``make adaptive`` (schematic, 2026-12-23 01:50
+       UTC) Q1 reaches 0.88 to 0.94 V, Q2 1.36 to 1.56 V and Q2c 1.34 to
+       1.52 V at 7 dBm output, and Q2's Vcb 0.89 to 1.35 V at OP1dB. The
+       least K up to 20 GHz is 1.32 (sparam, 01:50 UTC).
    * - C2
      - adaptive_gain cannot be met by this stage. Without injection it is
        current-limited, as the bias sags through R_b. With injection it is
@@ -209,7 +213,11 @@ output stage.
        gain comes from the technique and not from a weaker reference stage.
      - ``make adaptive`` at the four locked corners, with doc/adaptive_X.csv
        holding the coil current and the injected current, and the least
-       op1db_gain_db at least 1.5 dB.
+       op1db_gain_db at least 1.5 dB. The runs of 2026-12-23 01:50 UTC
+       (schematic) give 1.28, 7.81, 1.63 and 0.80 dB at typ, slow_hot,
+       slow_cold and fast_cold, with OP1dB on of 12.78, 10.60, 11.70 and
+       14.17 dBm. typ and fast_cold miss after three recorded attempts
+       (design notes, section 3.4), and the row stays in the open items.
    * - C3
      - Injection is zero up to about 7 dBm output at typ, and 1.5 uA at
        -14 dBm of drive at fast_cold, so it starts 4 dB below saturation.
@@ -222,7 +230,8 @@ output stage.
        gains the coil current and the injected current, the text is
        corrected and the csv rerun.
      - compression prints icc_7dbm from the coil current and the injected
-       current at 7 dBm output and at OP1dB.
+       current at 7 dBm output and at OP1dB. doc/adaptive_X.csv holds both
+       at each locked corner (runs of 2026-12-23 01:50 UTC).
    * - C4
      - The crossings of the specification's ranges had not been run. Run
        once on the first cut they passed every row, with less margin: a gain

@@ -15,7 +15,7 @@ The signal path and the bias loop are shown below.
 ```
  rfin ─┬─ C_in ─┬─ Q1 ── c1 ─┬─ Q2 ───────────── rfout ── coil to vcc, C_out to 50 ohm
        │       R_b          └─ Q2c (cal only) ── isense ─► comparator ─► comp
-       │        │             vb2: Vbe reference, 10.8 pF bypass              │
+       │        │             b2: C_f from rfout, C_b2 to gnd, R_b2 to vb2    │
   env_detector  bias ◄── bias_driver (Q_rep, follower) ◄── x ◄── idac ◄── code ◄── sar
        │                                                   ▲                   ▲
        └─ env ─► vtoi ── i_inj ────────────────────────────┘     clk, rst_n, ready
@@ -75,7 +75,7 @@ vddl.
 | clk          | input     | vddl       | 20 MHz calibration clock                         |
 | rst_n        | input     | vddl       | reset, active low, whose release starts the search |
 | inj_en       | input     | vddl       | injection enable                                 |
-| inj_rng[1:0] | input     | vddl       | injection range (tail of 100 µA, plus 100 µA for bit 0 and 200 µA for bit 1) |
+| inj_rng[1:0] | input     | vddl       | injection range (vtoi tail of 100 µA, plus 100 µA for bit 0 and 200 µA for bit 1; about 800 µA into the replica at the top of range 3 at typ) |
 | cal_done     | output    | vddl       | calibration complete                             |
 
 rst_n must be held low until vcc, vddl and iref are within their ranges. If
@@ -96,12 +96,15 @@ bash .ci/run
 ```
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-Icarus Verilog 13 (for the search in d_cosim), Python 3 with pytest, and the
-sign-off command `signoff`. `make test` runs the tests of the project's own
-measurement code, prints the open items in `signoff/pending`, and runs
-`signoff run signoff/robias.toml` whole. The last line of that run is the
-verdict, and only `SIGNOFF PASS` is signed off. Until every item of
-`signoff/pending` is closed the run ends `SIGNOFF OPEN`.
+KLayout with the kit's PCells (for the drawn core), Icarus Verilog 13 (for
+the search in d_cosim), Python 3 with pytest, and the sign-off command
+`signoff`, which the project uses as its sign-off. `make test` runs the
+tests of the project's own measurement code, prints the open items in
+`signoff/pending`, builds the layout and runs `signoff run` whole on each
+configuration in signoff/ (robias.toml, then output_stage.toml and
+bias_driver.toml). The last line of each run is its verdict, and only
+`SIGNOFF PASS` is signed off. Until every item of `signoff/pending` is
+closed the run of robias.toml ends `SIGNOFF OPEN`.
 
 Other targets are given below.
 
@@ -109,7 +112,9 @@ Other targets are given below.
 |--------------------------|-----------------------------------------------------------|
 | `make sar`               | compiles the search for d_cosim into build/sar            |
 | `make bench NAME=sparam` | one bench at one corner (`CORNER=typ` by default)         |
-| `make adaptive`          | compression with injection enabled and disabled, at typ   |
+| `make layout`            | draws output_stage and bias_driver into build/layout      |
+| `make layout-png`        | pictures of both drawn blocks in doc/                     |
+| `make adaptive CORNER=X` | compression with injection enabled and disabled, written to doc/adaptive_X.csv |
 | `make unit`              | tests of the measurement scripts                          |
 
 ## 5. Files
@@ -121,8 +126,10 @@ The sources are arranged as follows.
 | cells/      | one SPICE subcircuit for each analog block                       |
 | top/        | analog core, search in d_cosim, and the macro that joins them    |
 | rtl/        | search logic (sar.sv)                                            |
-| models/     | coil model (L with series R for Q 10 at 2.4 GHz)                 |
+| models/     | coil model (Q 10 at 2.4 GHz, with its own DC resistance)         |
+| layout/     | KLayout script of the drawn core and its picture script          |
 | benches/    | ngspice decks, fixtures and the drive-sweep measurement          |
-| signoff/    | sign-off configuration, locked limits and the open items         |
-| doc/        | design review and design notes                                   |
-| tests/      | tests of the measurement code and their inputs                   |
+| signoff/    | sign-off configurations, locked limits and the open items        |
+| review/     | crossing corners and a fault check, run by hand outside CI       |
+| doc/        | design review, design notes, adaptive records, layout pictures   |
+| tests/      | tests of the measurement code, their inputs and planted faults   |
