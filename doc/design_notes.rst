@@ -776,3 +776,56 @@ against 20 in the schematic, most of them the 96 fingers of the vb2 mirror.
 The same run on a copy of the extraction with the parallel fingers merged
 took 128 s. The rest comes from the coupling capacitors and the four
 grounded HBT dummies.
+
+6. Whole sign-off on the extracted core
+=======================================
+
+The first whole run on the revised and extracted core (``bash .ci/run`` on
+a clean clone, 2026-12-23 02:55 UTC, commit "Makefile: the benches that
+simulate the drawn core build its layout first") ended SIGNOFF FAIL. The
+drawn blocks' own configurations passed. Its failures and their fixes are
+listed below.
+
+6.1 Function sweep too short for the revised stage
+--------------------------------------------------
+
+The function bench's staircase ended at -3 dBm of drive, where the revised
+stage had lost only 2.1 dB of gain at typ (OP1dB 12.6 dBm, against 11.5 dBm
+for the first cut). rfsweep refused both tables, since the gain never fell
+3 dB, and function_typ and function_corners had no value at three corners.
+A step at 0 dBm is added, which makes the sweep 11 steps of 63 ns.
+
+6.2 Device names lost in the extraction
+---------------------------------------
+
+dac_ratio read the replica current as the collector current of xqrep, a
+name that the extracted bias_driver no longer has (its devices are
+numbered, X51 to X56 for the replicas, cascodes and dummies). Every
+mirror_ratio row and dac_monotonic had no value, so the DAC bit-weight
+fault could not be judged either. The bench now reads I_rep as the DAC's
+output current into x, the drain current of idac's output cascode, which
+also holds the cascode's bleed (about 0.8%). ``signoff sim ... dac_ratio
+--corner typ`` on the extracted core (03:50 UTC) then gave ratios of 0.982,
+0.991 and 0.995 at codes 0, 32 and 63 and a least step of 0.999 LSB.
+
+6.3 Self-heating back on in the extracted core
+----------------------------------------------
+
+The extracted netlists carry no selft=0 on any npn13G2, so Q2, Q2c, the vb2
+diode and the replica cascode run with self-heating on there, although the
+schematic turns it off because each device carries no current in one mode
+(design review R8). The nominal calibration run at slow_cold stopped at
+0.861 us with "timestep too small" on an extracted replica cascode, the
+stall that R8 describes. The eight slow_cold mismatch samples of the same
+run finished and met iq_calibrated. The extraction is the sign-off's own,
+so calibration_time stays open with a reason that names the tool, and the
+schematic run at slow_cold (86.2 cycles, 6.000 mA, 02:35 UTC) stands in.
+
+6.4 Bias-loop margin on the extracted core
+------------------------------------------
+
+bias_loop gave 44.5 deg at fast_cold at the top of inj_rng 3, against
+53.9 deg on the schematic (02:33 UTC). The wiring extracted on x and on the
+bias node adds to the poles that Cx already had to push down. Cx cannot
+grow much more, since its 30 pF already fills most of bias_driver, so the
+row is open.
