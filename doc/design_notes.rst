@@ -820,6 +820,9 @@ stall that R8 describes. The eight slow_cold mismatch samples of the same
 run finished and met iq_calibrated. The extraction is the sign-off's own,
 so calibration_time stays open with a reason that names the tool, and the
 schematic run at slow_cold (86.2 cycles, 6.000 mA, 02:35 UTC) stands in.
+In the next whole run (03:52 UTC) the function bench at fast_cold stopped
+the same way, at 0.586 us during the supply ramp, so function_corners is
+open for the same reason.
 
 6.4 Bias-loop margin on the extracted core
 ------------------------------------------

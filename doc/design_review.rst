@@ -129,6 +129,14 @@ covering test. Every case has had its run.
        3.1, cal_ramp 3.5, compression 9.4 (up to 11.7), function 12.9 (up
        to 15.9). The whole run took 31 minutes (185 CPU minutes), against
        the 25 planned. The run of 16:02 under Gear integration took 53.
+       On the revised and extracted core, in the CI run of 2026-12-23
+       03:52 UTC (same method, minutes of one thread with eight runs at
+       once, median over corners and samples): sparam 0.3, bias_loop 0.9,
+       dac_ratio 2.1 (up to 10.7), ready 0.0, env_zero 0.3, comparator
+       0.9, calibration 3.7 (up to 4.6), cal_dip 5.0, cal_ramp 6.2,
+       function 20.9 (up to 23.0), compression 24.7 (up to 26.2). The
+       benches of the robias configuration took about 340 minutes of one
+       thread in all, and the whole run took 52.7 minutes.
    * - S1
      - ready rises near 1.6 V, below the 1.71 V supply minimum. With rst_n
        already released and a slow vcc ramp, the search runs and freezes a

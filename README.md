@@ -24,40 +24,62 @@ The signal path and the bias loop are shown below.
 
 ## 2. Results
 
-The figures below come from the whole sign-off run of 2026-12-22 on a clean
-clone (`bash .ci/run`, started 19:06 UTC, commit "Trapezoidal integration
-against the Gear step bursts of the supply ramp"), on the schematic with
-estimated wire loads. No block is extracted yet. Where four values are
-given they are typ, slow_hot, slow_cold and fast_cold. That run ended
-SIGNOFF OPEN: every row with a bench was met, and the open items are those
-of signoff/pending.
+The figures below come from the whole sign-off run of 2026-12-23 on a clean
+clone with an empty HOME (`bash .ci/run`, started 03:52 UTC, commit
+"function: a 0 dBm step, since the revised stage falls only 2.1 dB by
+-3 dBm"). output_stage and bias_driver are simulated from their extracted
+layouts (capacitance only), and every other block from its schematic with
+estimated wire loads, so each figure below is from the extracted core.
+Where four values are given they are typ, slow_hot, slow_cold and
+fast_cold. That run ended SIGNOFF FAIL on three items that were then added to
+signoff/pending: function_corners at fast_cold and calibration_time at
+slow_cold (runs stalled because the extracted netlists lose selft=0, a
+sign-off tool item), and the mirror-ratio rows at slow_hot (an operating
+point that failed at one code). The whole run has not been repeated since
+they were listed.
 
 | Row                      | Limit            | Result                              | Bench       |
 |--------------------------|------------------|-------------------------------------|-------------|
-| S21 at 2.4 GHz           | at least 12 dB   | 18.8, 16.9, 20.2, 20.9 dB           | sparam      |
-| K, least 0.5 to 10 GHz   | above 1          | 1.75, 1.76, 1.40, 1.66              | sparam      |
-| abs(delta), largest      | below 1          | 0.47, 0.51, 0.50, 0.42              | sparam      |
-| gain shift at 7 dBm out  | at most 1 dB     | 0.23, 0.07, 0.12, 0.67 dB           | compression |
-| OP1dB, trimmed core      | (7 dBm)          | 11.5, 9.6, 11.2, 13.2 dBm           | compression |
-| PAE at OP1dB (stretch)   | at least 25%     | 42.1% at typ                        | compression |
-| Iq after calibration     | 5.52 to 6.48 mA  | 5.99, 5.94, 6.02, 5.98 mA; 5.92 to 6.04 mA over 32 mismatch runs | calibration |
-| Iq at reset code 32      | reported         | 7.16, 6.98, 6.97, 7.39 mA; spread 7.7%, 6.1%, 7.5%, 8.9% sigma/mean over 8 mismatch runs | calibration |
-| calibration time         | at most 128      | 86.2 cycles                         | calibration |
-| quiescent power          | under 26 mW      | 14.5 mW at typ                      | calibration |
-| OP1dB, live calibration  | at least 7 dBm   | 11.50 dBm at typ                    | function    |
-| gain, live calibration   | at least 12 dB   | 18.9, 16.9, 20.3, 21.0 dB           | function    |
-| bias-loop phase margin   | at least 45 deg  | 71.6, 81.4, 75.0, 57.2 deg          | bias_loop   |
+| S21 at 2.4 GHz           | at least 12 dB   | 17.9, 16.1, 19.5, 19.8 dB           | sparam      |
+| K, least 0.5 to 10 GHz   | above 1          | 1.55, 1.73, 1.35, 1.39 (the same up to 20 GHz) | sparam |
+| abs(delta), largest      | below 1          | 0.61, 0.62, 0.62, 0.59              | sparam      |
+| gain shift at 7 dBm out  | at most 1 dB     | 0.47, 0.35, 0.76, 0.89 dB           | compression |
+| OP1dB, trimmed core      | (7 dBm)          | 12.9, 10.6, 11.8, 14.3 dBm          | compression |
+| Vce of Q2 at 7 dBm out   | at most 1.6 V    | 1.43, 1.36, 1.38, 1.57 V (Q1 0.87 to 0.94 V, Q2c at most 1.51 V) | compression |
+| Vcb of Q2 at OP1dB       | at most 2.5 V    | 1.14, 0.97, 0.90, 1.38 V            | compression |
+| PAE at OP1dB (stretch)   | at least 25%     | 42.4% at typ                        | compression |
+| Iq after calibration     | 5.52 to 6.48 mA  | 5.90 to 6.04 mA over 32 mismatch runs | calibration |
+| Iq at reset code 32      | reported         | 7.10, 6.93, not measured (stalled run), 7.32 mA at the nominal runs; 6.67 to 8.04 mA over 32 mismatch runs | calibration |
+| calibration time         | at most 128      | 86.2 cycles; the nominal slow_cold run stalled (signoff/pending) | calibration |
+| quiescent power          | under 26 mW      | 14.4 mW at typ                      | calibration |
+| OP1dB, live calibration  | at least 7 dBm   | 12.67 dBm at typ                 | function    |
+| gain, live calibration   | at least 12 dB   | 17.9, 16.0, 19.4 dB; fast_cold stalled dB           | function    |
+| bias-loop phase margin   | at least 45 deg  | 67.3, 80.6, 67.3, 44.5 (open at fast_cold) deg           | bias_loop   |
 
-The adaptive bias on transistors at typ is recorded by `make adaptive` in
-doc/adaptive_typ.csv (compression bench, schematic, 2026-12-22, made before
-Cx was raised from 7.4 to 15 pF and before the bleed on the replica's
-cascode). Injection raises OP1dB from 10.37 dBm to 11.61 dBm at inj_rng 2,
-and the mean collector current at 7 dBm output from 11.7 mA to 12.1 mA.
-The specification asks 1.5 dB of the model, which is not built yet.
+The adaptive bias on transistors is recorded by `make adaptive CORNER=X` in
+doc/adaptive_X.csv for the four locked corners (compression bench,
+schematic, runs of 2026-12-23 started 01:50 UTC, before Cx was raised from
+15 to 30 pF). The table below gives OP1dB with injection disabled and
+enabled. The specification asks 1.5 dB of the model, which is not built
+yet; on transistors typ and fast_cold fall short.
 
-The whole run took 31 minutes on 8 cores (185 CPU minutes), against 30.
-Two later whole runs of the same circuit and benches (19:57 and 21:00 UTC)
-took 30.2 and 29.9 minutes and gave the same figures.
+| Corner    | OP1dB, injection off | OP1dB, injection on | Gain    |
+|-----------|----------------------|---------------------|---------|
+| typ       | 11.50 dBm            | 12.78 dBm           | 1.28 dB |
+| slow_hot  | 2.79 dBm             | 10.60 dBm           | 7.81 dB |
+| slow_cold | 10.07 dBm            | 11.70 dBm           | 1.63 dB |
+| fast_cold | 13.37 dBm            | 14.17 dBm           | 0.80 dB |
+
+The collector current (coil current, i(vq)) rises from 6.0 mA at idle to
+12.1 mA at 7 dBm output at typ, with 27 µA injected into the replica there
+and 373 µA at OP1dB (compression bench of the same whole run). The supply
+current at 7 dBm output is 14.2 mA, since it also holds the vtoi tail and
+the bias branches.
+
+The whole run took 52.7 minutes on 8 cores, against the 30 that the
+specification aims at (CPU minutes of each bench in the design review, R9).
+The extracted core roughly doubles the time of each calibration and
+function run against the schematic (design notes 5.10).
 
 ## 3. Pins
 
