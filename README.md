@@ -52,9 +52,9 @@ they were listed.
 | Iq at reset code 32      | reported         | 7.10, 6.93, not measured (stalled run), 7.32 mA at the nominal runs; 6.67 to 8.04 mA over 32 mismatch runs | calibration |
 | calibration time         | at most 128      | 86.2 cycles; the nominal slow_cold run stalled (signoff/pending) | calibration |
 | quiescent power          | under 26 mW      | 14.4 mW at typ                      | calibration |
-| OP1dB, live calibration  | at least 7 dBm   | 12.67 dBm at typ                 | function    |
-| gain, live calibration   | at least 12 dB   | 17.9, 16.0, 19.4 dB; fast_cold stalled dB           | function    |
-| bias-loop phase margin   | at least 45 deg  | 67.3, 80.6, 67.3, 44.5 (open at fast_cold) deg           | bias_loop   |
+| OP1dB, live calibration  | at least 7 dBm   | 12.67 dBm at typ                    | function    |
+| gain, live calibration   | at least 12 dB   | 17.9, 16.0, 19.4 dB; fast_cold stalled | function    |
+| bias-loop phase margin   | at least 45 deg  | 67.3, 80.6, 67.3, 44.5 deg (open at fast_cold) | bias_loop   |
 
 The adaptive bias on transistors is recorded by `make adaptive CORNER=X` in
 doc/adaptive_X.csv for the four locked corners (compression bench,
