@@ -60,10 +60,12 @@ def rapp_op1db(gain_db=18.0, vsat=1.2, smooth=2.0):
     return 10 * math.log10(amplitude ** 2 / 100 / 1e-3)
 
 
-def write(path, rows):
-    names = rfsweep.BASE_COLUMNS + (rfsweep.STAGE_COLUMNS if len(rows[0]) > 9 else ())
+def write(path, rows, names=None, header=True):
+    if names is None:
+        names = rfsweep.BASE_COLUMNS + (rfsweep.STAGE_COLUMNS if len(rows[0]) > 9 else ())
     with open(path, "w") as table:
-        table.write("# " + " ".join(names) + "\n")
+        if header:
+            table.write("# " + " ".join(names) + "\n")
         for row in rows:
             table.write(" ".join(f"{value:.9g}" for value in row) + "\n")
 
@@ -267,10 +269,7 @@ def test_table_without_stage_columns_prints_no_stress():
 def test_incomplete_stage_columns_fail(tmp_path):
     path = tmp_path / "partial.txt"
     rows = [row[:11] for row in rapp_table(stage=True)]
-    with open(path, "w") as table:
-        table.write("# " + " ".join(rfsweep.BASE_COLUMNS + rfsweep.STAGE_COLUMNS[:2]) + "\n")
-        for row in rows:
-            table.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+    write(path, rows, rfsweep.BASE_COLUMNS + rfsweep.STAGE_COLUMNS[:2])
     result = run_script(str(path))
     assert result.returncode != 0
     assert "incomplete" in result.stderr
@@ -278,10 +277,7 @@ def test_incomplete_stage_columns_fail(tmp_path):
 
 def test_unknown_column_fails(tmp_path):
     path = tmp_path / "unknown.txt"
-    with open(path, "w") as table:
-        table.write("# " + " ".join(rfsweep.BASE_COLUMNS[:-1] + ("c2_min_v",)) + "\n")
-        for row in rapp_table():
-            table.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+    write(path, rapp_table(), rfsweep.BASE_COLUMNS[:-1] + ("c2_min_v",))
     result = run_script(str(path))
     assert result.returncode != 0
     assert "unknown columns" in result.stderr
@@ -289,9 +285,7 @@ def test_unknown_column_fails(tmp_path):
 
 def test_table_without_header_fails(tmp_path):
     path = tmp_path / "headless.txt"
-    with open(path, "w") as table:
-        for row in rapp_table():
-            table.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+    write(path, rapp_table(), header=False)
     result = run_script(str(path))
     assert result.returncode != 0
     assert "header" in result.stderr
