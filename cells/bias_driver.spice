@@ -76,5 +76,10 @@ xcxb    x gnd cap_cmim w=70.5u l=70.5u
 xcxc    x gnd cap_cmim w=70.5u l=70.5u
 xcxd    x gnd cap_cmim w=70.5u l=70.5u
 xcbias  bias gnd cap_cmim w=25u l=25u              ; 0.94 pF
+* R_rep and the base of Q_rep, with the wiring on rb, make a pole near the
+* loop's crossover at full injection. The bypass puts a zero just under it,
+* so Q_rep's base follows bias above a few MHz while R_rep still sets the DC
+* drop. Its top plate, with the least substrate capacitance, is on rb.
+xcff    rb bias cap_cmim w=18u l=18u               ; 0.49 pF, 82 deg at fast_cold against 44 deg without
 
 .ends bias_driver

@@ -828,7 +828,25 @@ open for the same reason.
 ------------------------------------------
 
 bias_loop gave 44.5 deg at fast_cold at the top of inj_rng 3, against
-53.9 deg on the schematic (02:33 UTC). The wiring extracted on x and on the
-bias node adds to the poles that Cx already had to push down. Cx cannot
-grow much more, since its 30 pF already fills most of bias_driver, so the
-row is open.
+53.9 deg on the schematic (02:33 UTC). Cx could not grow much more, since
+its 30 pF already fills most of bias_driver.
+
+Cause: the extracted netlist puts 25 fF from rb to ground and 6 fF from rb
+to x. With Q_rep's own base capacitance this loads R_rep, which is 32 units
+of R_b in series, and the pole that results lies near the loop's crossover
+at full injection (53 MHz at fast_cold). On the schematic, rb carried only
+the devices, so that pole sat higher.
+
+Fix: a 0.49 pF MIM (xcff) across R_rep, with its top plate on rb. It puts a
+zero just under that pole, so Q_rep's base follows bias above a few MHz
+while R_rep still sets the DC drop. Before it was drawn, the bench deck of
+the run above was rerun with the capacitor added by hand to the extracted
+netlist: 0.25, 0.49 and 0.97 pF gave 81.6, 82.1 and 80.0 deg. The drawn
+block (area 40861 um2, was 38280) passes DRC and LVS
+(``signoff run signoff/bias_driver.toml``, 06:04 UTC). On the extracted
+core, ``signoff sim signoff/robias.toml bias_loop`` then gave 89.2, 101.3,
+90.2 and 83.1 deg at typ, slow_hot, slow_cold and fast_cold (06:05 to
+06:06 UTC), and 83.4 deg at crossing D, where the schematic without the
+bypass gave 40.2 deg (``signoff sim review/crossings.toml bias_loop
+--corner fast_slowrc_cold``, 06:07 UTC). The crossover at full injection
+rose from 53 to 99 MHz at fast_cold.

@@ -389,6 +389,9 @@ Three cases miss at the crossings and are listed as open: the gain shift at
 injection of the revised vtoi at B and C (env_zero at B gives 632 nA, where
 the first vtoi gave 62 nA, and 21.8 nA at slow_hot, run of 02:44), and the
 bias-loop phase margin at D (40.2 deg at full injection). They belong to
-the revised stage and vtoi. The sparam runs at slow_cold and fast_cold for
+the revised stage and vtoi. The bias-loop margin at D was mended later by a
+bypass across R_rep (design notes 6.4): 83.4 deg on the extracted core
+(``signoff sim review/crossings.toml bias_loop --corner fast_slowrc_cold``,
+2026-12-23 06:07 UTC). The sparam runs at slow_cold and fast_cold for
 R8 finished (S21 19.59 and 19.89 dB, K at least 1.320, run of 02:41), each
 in under a minute.

@@ -40,6 +40,7 @@ C_B2C  = dict(w="25u", l="25u")
 C_VB   = dict(w="30u", l="30u")
 C_X    = dict(w="70.5u", l="70.5u")
 C_BIAS = dict(w="25u", l="25u")
+C_FF   = dict(w="18u", l="18u")
 
 M_VD   = ("pmos",   "10u",  "2u",    2)
 M_V    = ("pmos",   "120u", "2u",   24)
@@ -664,12 +665,12 @@ def bias_driver():
     devices, x = mos_row(blk, EDGE + 2.0, y_mos, [M_F, M_SD] + [M_S] * N_MS_FOL, nets)
     substrate(blk, devices)
 
-    # ---- Cx and the bias capacitor
+    # ---- Cx, the bias capacitor and R_rep's bypass
     y_cap = max(d["top"] for d in devices) + 3.0
     x = EDGE + 2.0
     caps = []
-    for size, net in [(C_X, "x")] * N_CX + [(C_BIAS, "bias")]:
-        caps.append(cap(blk, size, x + 0.6, y_cap, net, "gnd"))
+    for size, top, bottom in [(C_X, "x", "gnd")] * N_CX + [(C_BIAS, "bias", "gnd"), (C_FF, "rb", "bias")]:
+        caps.append(cap(blk, size, x + 0.6, y_cap, top, bottom))
         x += um(size["w"]) + 4.0
     blk.route(max(c["box"].top for c in caps) + 2.0)
     blk.label_ports(PORTS_DRIVER)
