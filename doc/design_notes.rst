@@ -622,6 +622,40 @@ the CI time allows, so the figure at those two corners is known to about
 at slow_cold), as injection starts. The row compression_7dbm asks only at
 7 dBm.
 
+4.9 Zero-drive injection at the fast, hot crossing
+--------------------------------------------------
+
+The revised vtoi injects 632 nA at zero drive at crossing B (fast, 105 C,
+1.71 V), against the 100 nA of inj_zero_drive and detector_zero_drive
+(``signoff sim signoff/robias.toml env_zero --corner fast_cold --at
+temp=105 --at vdd=1.71 --samples 0``, 2026-12-23 06:21 UTC). Node voltages
+read from the same deck show the cause. At zero drive the dead-zone current
+left by the temperature term is only a few microamperes there, so the load
+copy (205 uA) sits just inside triode and holds out_gate 0.19 V below vcc.
+At that gate drive the 800 um output device conducts 632 nA in weak
+inversion at 105 C. A pull-up can only take out_gate nearer vcc by the
+current the copy gives up, and in triode that current grows with the square
+of the distance from saturation, so small fixes buy little.
+
+Four variants were run by hand in that deck, with the cells the bench had
+written:
+
+===========================================================  ===========
+variant                                                      inj_0
+===========================================================  ===========
+as drawn                                                     632 nA
+fixed dead-zone floor of 1.2, 2.5 and 5 uA in load           560, 512, 432 nA
+load mirror 2 and 3 times as wide                            307, 225 nA
+3 times as wide with a 5 uA floor                            168 nA
+the same, output mirror at l = 1 um and twice the width      105 nA
+===========================================================  ===========
+
+The last variant quadruples the gate capacitance of out_gate and still
+misses, so none was taken. A cure needs another output topology, for
+example a switch that holds out_gate at vcc until the envelope passes the
+threshold. crossing_zero_drive stays listed with these figures. The locked
+corners meet the rows (21.8 nA at slow_hot, design review section 4).
+
 5. Layout
 =========
 
@@ -850,3 +884,30 @@ core, ``signoff sim signoff/robias.toml bias_loop`` then gave 89.2, 101.3,
 bypass gave 40.2 deg (``signoff sim review/crossings.toml bias_loop
 --corner fast_slowrc_cold``, 06:07 UTC). The crossover at full injection
 rose from 53 to 99 MHz at fast_cold.
+
+6.5 Operating points at slow_hot on the extracted core
+------------------------------------------------------
+
+dac_ratio solves one operating point a code. At slow_hot on the extracted
+core one of the 64 failed ("transient op failed, timestep too small", on
+Q_rep), in the CI run of 03:52 and again after the bypass of 6.4
+(``signoff sim ... dac_ratio --corner slow_hot``, 06:24 UTC, 10.8 minutes).
+The deck of that run was then cut to six codes and run by hand with the
+extracted cells edited in four ways. As extracted, each code fell through
+gmin and source stepping to a transient operating point, about 1.5 minutes
+a code, with "the temperature limiting function received NaN". With the
+schematic's selft=0 put back on Q2, Q2c, the vb2 diode and the replica
+cascodes, the six codes took 10.5 s with no stepping at all. Taking out the
+two shorted dummies beside Q_rep, or giving only them selft=0, did the same
+(15 s). The dummies are in the layout for matching and are not in the
+schematic, where shorted dummies are dropped, so they simulate with
+self-heating on only in the extracted netlist.
+
+Starting each code from the solution of the code before it (``alter`` on
+the bit sources, no reset) did not help: every code still fell to a
+transient operating point, so that change was not kept. The row stays open
+with a reason that names the tool, and the schematic run stands in
+(``signoff sim ... dac_ratio --corner slow_hot --schematic``, 06:21 UTC):
+ratios 0.981, 0.990 and 0.993 at codes 0, 32 and 63, least step
+0.996 LSB.
+
