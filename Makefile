@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sar layout layout-png unit signoff test function adaptive bench clean
+.PHONY: all sar layout layout-png unit signoff test function adaptive bench sar-tb sar-reset sar-flow clean
 
 all: sar
 
@@ -55,6 +55,16 @@ bench: sar layout
 # ---- adaptive bias on transistors: compression with injection off and on
 adaptive: sar layout
 	scripts/adaptive.sh $(CORNER)
+
+# ---- search logic: Icarus bench, reset test and OpenROAD flow
+sar-tb:
+	$(SIGNOFF) sim $(CONFIG) sar_tb --corner typ
+
+sar-reset:
+	$(SIGNOFF) sim $(CONFIG) sar_reset --corner typ
+
+sar-flow:
+	$(SIGNOFF) sim $(CONFIG) sar_flow --corner typ
 
 clean:
 	rm -rf build
