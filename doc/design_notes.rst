@@ -850,3 +850,177 @@ core, ``signoff sim signoff/robias.toml bias_loop`` then gave 89.2, 101.3,
 bypass gave 40.2 deg (``signoff sim review/crossings.toml bias_loop
 --corner fast_slowrc_cold``, 06:07 UTC). The crossover at full injection
 rose from 53 to 99 MHz at fast_cold.
+
+8. Search logic
+===============
+
+The calibration search in rtl/sar.sv is judged by three command benches
+that no process corner reaches. sar_tb runs the RTL in Icarus around a
+behavioural model of the loop, sar_reset looks for unknown outputs, and
+sar_flow takes the RTL through the kit's stock OpenROAD flow. Each compiles
+rtl/sar.sv itself and none reads build/sar, so a patched copy of the sources
+is what it judges. No bench found a fault in rtl/sar.sv, which is
+unchanged, and the analog benches that run the search through d_cosim were
+not run again.
+
+8.1 Loop model
+--------------
+
+The model's stage current is a line of 3.99 mA at code 0 rising 97.0 uA a
+code (the LSB of the dac_ratio bench at typ, note 4.6), so it reaches
+10.10 mA at code 63 and puts 6 mA between codes 20 and 21. The live search
+at typ ends at code 20, as the model does. A new code must stand for
+150 ns before the comparator sees it. The comparator decides while clk is
+low and cal is high, holds the decision while clk is high, and is low while
+cal is low. comp is high while the sensed current plus the offset lies below
+the reference. That is the comparator cell's sense, because a lower current
+leaves isense above cref and the preamplifier and latch carry that to a
+high comp. The ideal code is the highest code whose current lies below the
+reference, or 0 where none does.
+
+8.2 Cases
+---------
+
+sar_tb runs the cases below and counts every failed check. The offset of
+0.45 LSB is 0.73% of 6 mA, just beyond the comparator_trip_current limit.
+
+=====================================  =====  ==============================================
+Case                                   Runs   Setting
+=====================================  =====  ==============================================
+nominal                                1      reference 6.0 mA, no offset
+crossing of each code 0 to 63          576    reference 0.2, 0.5 and 0.8 LSB above the code,
+                                              offset 0, +0.45 and -0.45 LSB
+no crossing                            6      reference 3 LSB below code 0 or above code 63,
+                                              the three offsets
+supply fault                           18     ready low 1 to 100 cycles after release (nine
+                                              points, the last after cal_done), for 4 and
+                                              for 40 cycles
+inj_en during and after the search     3      toggled about every 3 cycles during the
+                                              search, then six times after cal_done
+inj_en held high                       3      high from before reset release
+late ready                             1      ready rises 30 cycles after reset release
+=====================================  =====  ==============================================
+
+Every search must raise cal_done within 128 cycles of the release and then
+hold code, cal_done and cal for 8 cycles. The final code must equal the
+model's answer with the offset applied and lie within one LSB of the ideal
+code, or equal it at zero offset. After a supply fault the outputs must
+return to the reset state (code 32, cal, cal_done and inj_on low) within
+three edges, stay there for 200 cycles after ready returns, and a new rst_n
+pulse must give a search that lands on the ideal code. inj_on must follow
+inj_en at exactly the third rising edge after a change, two synchroniser
+stages and the output register. At every edge inj_on must not be high
+without cal_done, and cal and cal_done must not be high together.
+
+Copies of the RTL with one slip each were run by hand through sar_tb
+(2026-12-23 06:39 UTC, not committed). The bench caught the comparator
+sense reversed (602 failures), the next bit set one place too low (509),
+a restart on ready in place of the halt (18), inj_on taken from the pin
+without its synchroniser (18), inj_on without cal_done (3132), three cycles
+a bit (578) and a reset code of 48 (181). It passed 11 cycles a bit, a
+settling wait of 2 cycles and a finishing wait of 15, because the model's
+loop settles in 150 ns and each sequence stays within 128 cycles. Whether
+the waits are long enough for the transistors is shown by the calibration
+benches, not by this bench.
+
+8.3 Reset test
+--------------
+
+sar_reset starts with clk, rst_n and every input unknown or floating, runs
+the clock with glitching and unknown inputs, and asserts rst_n with the
+clock stopped and the inputs still unknown. It then drives a search, inj_en
+changes after cal_done, a 2 ns rst_n glitch, a supply fault, a ready glitch
+shorter than a cycle and a reset released between edges. Every output bit
+is sampled 1 ns after each clock edge and each input change from the first
+time rst_n is low, and each unknown or floating bit is counted. With the
+reset of cal, the state or the code removed by hand (06:39 UTC, not
+committed), the test counted 51, 2477 and 306 unknown outputs.
+
+8.4 Constraints and flow
+------------------------
+
+The constraints in flow/sar/constraint.sdc are given below. Every input is
+driven by sg13g2_buf_4, every output carries 10 fF, and cell and net delays
+are derated by 0.95 early and 1.05 late.
+
+=============  ==================================================  ==================================================
+Ports          Constraint                                          Reason
+=============  ==================================================  ==================================================
+clk            50 ns, uncertainty 0.25 ns setup and 0.05 ns hold   20 MHz, propagated once the tree is built
+comp           input delay 15 ns (max) and 0.5 ns (min) after      latched while clk is low and read on the rising
+               the falling edge                                    edge
+ready, inj_en  max delay 10 ns to the first register, ignoring     asynchronous, each enters a two-stage
+               clock latency, hold false                           synchroniser
+rst_n          as ready                                            released at any phase, see below
+outputs        output delay 10 ns (max) and 0 ns (min)             DAC switches, comparator, vtoi and cal_done
+=============  ==================================================  ==================================================
+
+rst_n clears every register asynchronously and has no synchroniser of its
+own. Its release may still fall anywhere in the cycle, because every
+register's next value in the first two cycles after release equals its
+reset value, apart from the first synchroniser stages, which may resolve a
+cycle late.
+
+flow/sar/run.sh runs the ORFS flow in the bench's run folder (build/sar_flow
+when run alone) with the slang front end, the corners slow and fast, a hold
+margin of 0.1 ns and timing repaired after the clock tree with the SDC read
+again. Clock clusters hold 8 sinks at most, the tracks follow the cells'
+pitches of 0.48 and 0.42 um, and the global router's layer adjustment is
+0.3. Each corner is then timed in an OpenROAD session of its own on the
+routed design, with that corner's Liberty alone (1.08 V and 125 C, 1.32 V
+and -40 C) and parasitics extracted with the platform's rules and scaled by
+1.1 at slow and 0.9 at fast. route_violations adds the detailed router's
+last count and the antenna nets found after routing. flow/sar/figures.py
+reads these reports and fails on a missing or garbled one. The block holds
+23 registers and 2424 um2 of cells after synthesis, 46% of it in registers.
+
+8.5 Rings outside the die
+-------------------------
+
+The first flow run stopped at the power grid (PDN-0351), since the core
+rings did not fit inside the die by 6.42 um in x and 5.16 um in y with a
+core margin of 10 um. The platform's margin of 17.5 um is now kept.
+
+8.6 Placement on eight threads
+------------------------------
+
+On eight threads each of the two global placements took 47 s, and the whole
+flow 3.0 minutes (the first complete run, 06:25 UTC). The flow now runs
+on two threads (NUM_CORES), which takes 1.4 to 1.5 minutes and leaves the
+machine to the simulations.
+
+8.7 Planted fault
+-----------------
+
+The fault sar_comp_sense clears the bit under test when comp is high. One
+``signoff sim signoff/robias.toml sar_tb --corner typ`` on a copy of the
+sources outside the repository with the patch applied (06:38 UTC) gave
+failures = 602 of 608 cases, with the nominal search at code 63, so the row
+sar_bench catches it.
+
+8.8 Results
+-----------
+
+The figures below come from ``signoff sim signoff/robias.toml BENCH
+--corner typ`` on 2026-12-23, on the RTL for sar_tb and sar_reset and on the
+routed netlist for sar_flow.
+
+===================  ===========  ======  ======================
+Figure               Limit        Result  Run
+===================  ===========  ======  ======================
+failures             at most 0    0       sar_tb, 06:38 UTC
+cases                (reported)   608     sar_tb, 06:38 UTC
+cal_cycles_max       at most 128  86.8    sar_tb, 06:38 UTC
+unknown_outputs      at most 0    0       sar_reset, 06:38 UTC
+setup_slack_slow_ns  at least 0   8.659   sar_flow, 06:38 UTC
+setup_slack_fast_ns  at least 0   9.455   sar_flow, 06:38 UTC
+hold_slack_slow_ns   at least 0   0.356   sar_flow, 06:38 UTC
+hold_slack_fast_ns   at least 0   0.120   sar_flow, 06:38 UTC
+route_violations     at most 0    0       sar_flow, 06:38 UTC
+===================  ===========  ======  ======================
+
+The least setup slack at both corners is on rst_n into a register's reset
+pin, against its 10 ns bound, and the least hold slack is on the path from
+inj_sync to inj_on. The sar_flow run took 1.4 minutes. The nominal search takes 86.8 cycles from a
+release 12 ns after a rising edge, against 86.2 cycles on transistors,
+where the release falls at another phase.
