@@ -4,6 +4,8 @@
 # ==============================================================================
 set -euo pipefail
 
+: "${FLOW_HOME:?must name the ORFS flow folder}"
+
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 here="$root/flow/sar"
 work="${SIGNOFF_DIR:-$root/build}/sar_flow"
