@@ -417,8 +417,9 @@ ref_mirror and a detector diode, 2026-12-23 01:50 UTC) is given below.
                typ        slow_hot  slow_cold  fast_cold  fast, 105 C
 =============  =========  ========  =========  =========  ================
 threshold      44 mV      31 mV     79 mV      58 mV      6 mV
-top, inj_rng 3 about 800 uA at typ (1:3.3 output mirror)
 =============  =========  ========  =========  =========  ================
+
+The top of inj_rng 3 is about 800 uA at typ (1:3.3 output mirror).
 
 At the fast, 105 C, 1.71 V crossing the subtracted current nearly equals
 the reference (rhigh is at its low corner there), and vtoi passes about
