@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sar layout layout-png unit signoff test function adaptive bench clean
+.PHONY: all sar layout layout-png unit signoff test function adaptive bench plots dac-records clean
 
 all: sar
 
@@ -55,6 +55,24 @@ bench: sar layout
 # ---- adaptive bias on transistors: compression with injection off and on
 adaptive: sar layout
 	scripts/adaptive.sh $(CORNER)
+
+# ---- stage current at every DAC code, doc/dac_CORNER.csv (make -j2 dac-records)
+DAC_CORNERS   ?= typ slow_hot slow_cold fast_cold
+# At slow_hot the operating point fails at some codes on the extracted core,
+# where self-heating is back on, so that corner runs on the schematic.
+DAC_SCHEMATIC ?= slow_hot
+
+dac-records: $(DAC_CORNERS:%=dac-record-%)
+
+dac-record-%: layout
+	scripts/dac_records.py $* $(if $(filter $*,$(DAC_SCHEMATIC)),--schematic)
+
+# ---- plots of the committed records in doc/ (make plots PLOTS="dac_code")
+PLOTS ?=
+
+plots:
+	python3 -m pip install -q matplotlib
+	scripts/plots.py $(PLOTS)
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ set noaskquit
 * (about 0.8%) and base current.
 let ratio = vector(64)
 let idle = vector(64)
+echo "# code iq_a irep_a" > codes.txt
 let code = 0
 while code < 64
   let t5 = floor(code/32)
@@ -35,6 +36,9 @@ while code < 64
   op
   let ratio[code] = i(vq)/(32*@n.xdut.xdac.xpoutc.nsg13_lv_pmos[ids])
   let idle[code] = i(vq)*1e3
+  let iq_a = i(vq)
+  let irep_a = @n.xdut.xdac.xpoutc.nsg13_lv_pmos[ids]
+  echo "$&code $&iq_a $&irep_a" >> codes.txt
   let code = code + 1
 end
 
