@@ -154,9 +154,10 @@ def read_corners(layout, folder=DOC):
 
 def transistor_label(records):
     kinds = {corner: simulation_kind(record) for corner, record in records.items()}
-    if len(set(kinds.values())) == 1:
-        return "transistors, " + next(iter(kinds.values()))
-    return "transistors, " + ", ".join(f"{kind} at {corner}" for corner, kind in kinds.items())
+    counts = {kind: list(kinds.values()).count(kind) for kind in kinds.values()}
+    usual = max(counts, key=lambda kind: (counts[kind], kind == "extracted"))
+    others = [f"{kind} at {corner}" for corner, kind in kinds.items() if kind != usual]
+    return ", ".join(["transistors", usual] + others)
 
 
 # ---- plot list: records, title, source label
@@ -190,7 +191,7 @@ def figure(plt, title, label, records, panels):
                         for corner, record in records.items())
     lines = sources.count("\n") + 1
     fig, axes = plt.subplots(1, panels, figsize=(8, 5), dpi=100, squeeze=False)
-    fig.suptitle(f"{title} ({label})", fontsize=11)
+    fig.suptitle(f"{title}\n{label}", fontsize=10)
     fig.text(0.01, 0.01, sources, fontsize=6, va="bottom", ha="left", color="0.3")
     fig.subplots_adjust(left=0.08, right=0.98, top=0.88, bottom=0.11 + 0.018 * lines, wspace=0.28)
     return fig, axes[0]
@@ -203,11 +204,11 @@ def finish(fig, axes, path):
         axis.grid(True, color="0.85", linewidth=0.6)
         axis.tick_params(labelsize=8)
 
-    # A palette of 64 colours keeps each picture well under 100 kB.
+    # A palette of 256 colours keeps each picture well under 100 kB.
     fig.canvas.draw()
     width, height = fig.canvas.get_width_height()
     image = Image.frombuffer("RGBA", (width, height), fig.canvas.buffer_rgba(), "raw", "RGBA", 0, 1)
-    image.convert("RGB").quantize(colors=64).save(path, optimize=True)
+    image.convert("RGB").quantize(colors=256, method=Image.Quantize.FASTOCTREE).save(path, optimize=True)
 
 
 def on_off_legend(axis):
@@ -264,9 +265,13 @@ def draw_ampm(plt, records, title, label, path):
 
 def draw_twotone(plt, records, title, label, path):
     fig, (axis,) = figure(plt, title, label, records, 1)
+    floor = min(min(record["level_dbc"]) for record in records.values()) - 10.0
     for corner, record in records.items():
+        axis.vlines(record["offset_mhz"], floor, record["level_dbc"], color=COLOURS[corner],
+                    linewidth=0.8)
         axis.plot(record["offset_mhz"], record["level_dbc"], color=COLOURS[corner],
-                  marker="o", markersize=3, linewidth=0.8, label=corner)
+                  marker="o", markersize=3, linestyle="none", label=corner)
+    axis.set_ylim(bottom=floor)
     axis.set_xlabel("offset from the carrier (MHz)", fontsize=9)
     axis.set_ylabel("level (dBc)", fontsize=9)
     axis.legend(fontsize=7)

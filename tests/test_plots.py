@@ -168,3 +168,11 @@ def test_codes_known_answer():
 def test_codes_bad_tables_fail(name, message):
     with pytest.raises(dac_records.CodeTableError, match=message):
         dac_records.read_codes(case(name))
+
+
+def test_transistor_label_names_the_odd_corner(tmp_path):
+    folder = corner_folder(tmp_path, plots.DAC["pattern"], "plots_dac_known.csv")
+    records = plots.read_corners(plots.DAC, folder)
+    assert plots.transistor_label(records) == "transistors, extracted"
+    records["slow_hot"].source = records["slow_hot"].source.replace("extracted", "schematic")
+    assert plots.transistor_label(records) == "transistors, extracted, schematic at slow_hot"
