@@ -850,3 +850,44 @@ core, ``signoff sim signoff/robias.toml bias_loop`` then gave 89.2, 101.3,
 bypass gave 40.2 deg (``signoff sim review/crossings.toml bias_loop
 --corner fast_slowrc_cold``, 06:07 UTC). The crossover at full injection
 rose from 53 to 99 MHz at fast_cold.
+
+9. Datasheet
+============
+
+9.1 DAC steps at slow_hot on the extracted core
+-----------------------------------------------
+
+``make dac-records`` first ran dac_ratio at slow_hot on the extracted core
+(2026-12-23 06:24 UTC). The operating point failed at codes 3, 15 and 49
+with "timestep too small" after dynamic gmin, true gmin and source
+stepping had failed, and the run took about 12 minutes against 1.5 at the
+other corners. Before the failures ngspice reported singular matrices at
+internal nodes of the grounded HBT dummies and at resistor nodes of
+bias_driver.
+
+Cause: the extracted netlists carry no selft=0 (note 6.3), so Q2, Q2c, the
+vb2 diode and the replica cascode run with self-heating on. The deck of
+that run was rerun with selft=0 added to those 23 devices in the extracted
+netlists and nothing else changed (06:42 UTC). All 64 codes then
+converged in 2 minutes, with ratios of 0.981, 0.990 and 0.993 at codes 0,
+32 and 63 and a least step of 0.996 LSB, the figures of the schematic to
+three decimals. The same deck without the change failed again at code 3.
+
+Fix: none in the circuit. The record at slow_hot is made on the schematic
+(``DAC_SCHEMATIC`` in the Makefile), and its first line says so.
+
+9.2 Second harmonic at the output
+---------------------------------
+
+No bench measured harmonics. The compression deck, run at typ and
+fast_cold with five drive steps and the load voltage resolved at two and
+three times the carrier (extracted core, 06:33 and 06:39 UTC), gives
+-26.2 dBc of second harmonic at -30 dBm of drive at typ, rising about 1 dB
+for each dB of drive to -10.2 dBc near 7 dBm of output. The third harmonic
+stays below -37 dBc.
+
+Cause: the stage is single-ended and its second-order product grows with
+the drive, as expected. The output match (series C_out, shunt coil at the
+port) is a high-pass section, and only the collector tank of Q 10 stands
+against 4.8 GHz. Open. A trap at 4.8 GHz or a low-pass output match would
+lower it, and the specification has no row for it.

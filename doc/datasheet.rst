@@ -1,0 +1,700 @@
+==================
+robias datasheet
+==================
+
+1. Function
+===========
+
+robias is a 2.4 GHz linear power-amplifier driver macro for IHP SG13G2. A
+cascode of npn13G2 devices (Q1 and Q2, each 16 x Nx=4) drives a 50 ohm load
+through an external coil of Q 10, and delivers an output 1-dB compression
+point above 10 dBm at every corner from a quiescent current of 6 mA.
+
+The bias is adaptive. An envelope detector on the input feeds a V-to-I
+converter, whose output current is injected into the bias replica, so the
+mean collector current rises under drive instead of sagging. Compression
+therefore moves out without a higher idle current. The injection is enabled
+and scaled by pins.
+
+At power-up a successive-approximation search trims the quiescent current of
+the output stage to 6 mA. The search runs on a 20 MHz clock, sets a 6-bit
+current DAC that feeds the bias replica, and asserts cal_done after 86.2
+cycles.
+
+2. Block diagram
+================
+
+The RF path runs from rfin through C_in to the base of Q1. Q1's base is fed
+by the bias driver through the ballast R_b (1.75 kohm). Q2 sits on Q1 as a
+cascode with its collector at rfout. Q2's base (b2) is held by the vb2
+reference at DC and by a divider of C_f (with R_f of 30 ohm, from rfout)
+against C_b2 at RF, so c1 follows about 0.41 of the collector swing and the
+two devices share it. In calibration mode Q2 is turned off, and a second
+cascode Q2c carries the whole stage current into the sense resistor of the
+comparator.
+
+The bias loop sets Q1's current as 32 times the replica current. The
+replica Q_rep runs under a cascode on vb2, at Q1's collector voltage and
+current density, and the cascode's collector is node x. A long-channel NMOS
+follower with its gate on x drives the bias node, which feeds Q1's base
+through R_b and the replica's base through R_rep (32 units of R_b in
+series), with a 0.49 pF bypass across R_rep. Cx (30 pF) on x is the loop's
+dominant pole. The DAC (idac) and the V-to-I converter (vtoi) both source
+their currents into x, so the loop forces the replica to carry their sum.
+
+The adaptive bias consists of the envelope detector (eight interleaved Nx=1
+diodes on rfin, and a matched dummy) and vtoi. vtoi compares the envelope
+with the dummy, and its output stays at zero below a dead zone that falls
+with temperature. Its tail is 100 uA, plus 100 uA for inj_rng[0] and 200 uA
+for inj_rng[1], and the top of range 3 gives about 800 uA into x at typ.
+
+ref_mirror takes the 20 uA iref and feeds every bias current. It also
+raises ready when iref flows and vcc is above 1.39 to 1.63 V. The search
+logic (sar) holds its reset state while ready is low. The comparator
+compares the drop of the sense current across R_s with iref scaled by
+R_ref. It is powered only while cal is high.
+
+The output match (series C_out of 3.75 pF, shunt coil of 8.2 nH at the port,
+choke of 6.8 nH to vcc) presents about 43 ohm to the collector. The input
+match is a shunt coil of 14 nH. Both matches and the coils are outside the
+drawn core.
+
+3. Pins
+=======
+
+3.1 Macro
+---------
+
+The macro (subcircuit robias) has the pins below. Logic pins swing between
+gnd and vddl.
+
+============  =========  ==========  ===================================================
+Pin           Direction  Domain      Function
+============  =========  ==========  ===================================================
+vcc           supply     1.8 V       RF stage and analog bias
+vddl          supply     1.2 V       search logic, DAC switches, comparator output
+gnd           ground                 common ground
+rfin          input      RF          from the input match
+rfout         output     RF          collector of Q2, to the output coil
+iref          input      analog      20 uA reference current, sunk by the macro
+clk           input      vddl        20 MHz calibration clock
+rst_n         input      vddl        reset, active low, whose release starts the search
+inj_en        input      vddl        injection enable
+inj_rng1      input      vddl        injection range, adds 200 uA to the vtoi tail
+inj_rng0      input      vddl        injection range, adds 100 uA to the vtoi tail
+cal_done      output     vddl        calibration complete
+============  =========  ==========  ===================================================
+
+rst_n must be held low until vcc, vddl and iref are within their ranges.
+If ready falls during or after the search, the search returns its outputs
+to the reset state (code 32, cal and cal_done low) and stays there until the
+next rst_n pulse. Calibration assumes no RF drive. Injection is gated by
+cal_done, so it never acts during the search.
+
+3.2 Analog core
+---------------
+
+The analog core (subcircuit robias_core) has the ports below. The search
+logic drives the code, cal and inj_on ports, and the macro joins x to xg.
+
+============  =========  ==========  ===================================================
+Port          Direction  Domain      Function
+============  =========  ==========  ===================================================
+vcc           supply     1.8 V       RF stage and analog bias
+vddl          supply     1.2 V       DAC switches, comparator output
+gnd           ground                 common ground
+rfin          input      RF          base of Q1 through C_in, and the envelope detector
+rfout         output     RF          collector of Q2
+iref          input      analog      20 uA reference current
+code5..code0  input      vddl        DAC code, code5 the most significant bit
+cal           input      vddl        calibration mode (Q2 off, Q2c on, comparator on)
+inj_on        input      vddl        injection on (inj_en and cal_done)
+inj_rng1      input      vddl        injection range, bit 1
+inj_rng0      input      vddl        injection range, bit 0
+clk           input      vddl        comparator latch clock
+comp          output     vddl        high while the sensed current is below 6 mA
+ready         output     vddl        iref present and vcc above the ready threshold
+x             inout      analog      summing node of the DAC and vtoi, with Cx
+xg            input      analog      follower gate, joined to x in the macro
+============  =========  ==========  ===================================================
+
+4. Operating conditions
+=======================
+
+The specification sets the supplies, temperature and load below.
+
+=====================  =========================  ================================
+Condition              Range                      Note
+=====================  =========================  ================================
+RF supply vcc          1.71 to 1.89 V             1.8 V ±5%
+logic supply vddl      1.14 to 1.26 V             1.2 V ±5%
+temperature            -40 to 105 C
+load                   50 ohm                     through the output match and coil
+source                 50 ohm                     through the input match
+iref                   20 uA                      from a cascoded source (500 Mohm in the benches)
+clk                    20 MHz
+=====================  =========================  ================================
+
+Every result is given at the four locked corners below. The crossings of
+the ranges (slow and cold at high supply, fast and hot at low supply,
+passives against transistors) are covered in section 13.
+
+=========  ===========  ========  =====  ======  ======  ======
+Corner     Transistors  Passives  HBT    vcc     vddl    Temp
+=========  ===========  ========  =====  ======  ======  ======
+typ        tt           typ       typ    1.80 V  1.20 V  27 C
+slow_hot   ss           wcs       wcs    1.71 V  1.14 V  105 C
+slow_cold  ss           wcs       wcs    1.71 V  1.14 V  -40 C
+fast_cold  ff           bcs       bcs    1.89 V  1.26 V  -40 C
+=========  ===========  ========  =====  ======  ======  ======
+
+5. Sources of the figures
+=========================
+
+Each figure in this datasheet names one of the runs below. "Extracted
+core" means that output_stage and bias_driver are simulated from their
+extracted layouts (capacitance only) and every other block from its
+schematic with estimated wire loads. "Schematic" means every block from its
+schematic. No figure comes from the model yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 74 20
+
+   * - Run
+     - Command, time and design
+     - Netlist
+   * - W
+     - Whole sign-off run (``bash .ci/run`` on a clean clone), started
+       2026-12-23 03:52 UTC, commit "function: a 0 dBm step, since the
+       revised stage falls only 2.1 dB by -3 dBm", before the R_rep bypass
+     - extracted core
+   * - A
+     - ``make adaptive CORNER=X``, compression bench with injection enabled
+       and disabled, records written 2026-12-23 02:07 to 02:15 UTC, with Cx
+       of 15 pF and before the R_rep bypass
+     - schematic
+   * - B
+     - ``signoff sim signoff/robias.toml bias_loop --corner X``, 2026-12-23
+       06:05 to 06:06 UTC, with the R_rep bypass
+     - extracted core
+   * - C
+     - ``signoff sim signoff/robias.toml calibration --corner slow_cold``,
+       nominal, 2026-12-23 02:35 UTC, before the R_rep bypass
+     - schematic
+   * - F
+     - ``signoff sim signoff/robias.toml function --corner fast_cold
+       --schematic``, 2026-12-23 04:43 UTC, before the R_rep bypass
+     - schematic
+   * - D
+     - ``make -j2 dac-records``, dac_ratio bench at each corner, 2026-12-23
+       06:24 to 06:36 UTC, current design
+     - extracted core, schematic at slow_hot
+   * - H
+     - harmonics of the compression deck at typ and fast_cold (section 10),
+       2026-12-23 06:33 and 06:39 UTC, current design
+     - extracted core
+   * - L
+     - ``signoff run signoff/output_stage.toml`` and ``signoff run
+       signoff/bias_driver.toml`` after ``make layout``, 2026-12-23 06:38
+       and 06:39 UTC, current design
+     - extracted block
+   * - M
+     - model records (doc/model_X.csv and doc/model_twotone_X.csv), not yet
+       made
+     - model
+
+6. Results at every corner
+==========================
+
+The tables below hold one topic each. Where four values are given they are
+at typ, slow_hot, slow_cold and fast_cold. Rows named in the specification
+carry its limit.
+
+6.1 Small-signal gain and match
+-------------------------------
+
+The S-parameter bench trims the core by a search in the deck and sweeps it
+between 50 ohm ports.
+
+=====================  ==============  ========  ========  =========  =========  ===
+Figure                 Limit           typ       slow_hot  slow_cold  fast_cold  Run
+=====================  ==============  ========  ========  =========  =========  ===
+S21 at 2.4 GHz         at least 12 dB  17.88 dB  16.08 dB  19.46 dB   19.75 dB   W
+S11 at 2.4 GHz                         -8.89 dB  -8.20 dB  -7.96 dB   -9.82 dB   W
+S22 at 2.4 GHz                         -4.29 dB  -4.23 dB  -5.14 dB   -4.57 dB   W
+=====================  ==============  ========  ========  =========  =========  ===
+
+6.2 Compression and device stress
+---------------------------------
+
+The compression bench trims the core and steps a 2.4 GHz drive from -30 to
++2 dBm of available power, with injection enabled at inj_rng 2. The gain
+shift is the gain at the drive giving 7 dBm output less the small-signal
+gain.
+
+=========================  ==============  ========  ========  =========  =========  ===
+Figure                     Limit           typ       slow_hot  slow_cold  fast_cold  Run
+=========================  ==============  ========  ========  =========  =========  ===
+gain shift at 7 dBm out    at most 1 dB    +0.47 dB  +0.35 dB  -0.76 dB   +0.89 dB   W
+OP1dB                                      12.86     10.62     11.81      14.31      W
+                                           dBm       dBm       dBm        dBm
+input at OP1dB (avail.)                    -4.01     -4.43     -6.62      -4.47      W
+                                           dBm       dBm       dBm        dBm
+PAE at OP1dB               at least 25%    42.4%     33.4%     40.0%      46.4%      W
+                           (stretch, typ)
+Vce of Q1 at 7 dBm out     at most 1.6 V   0.94 V    0.93 V    0.89 V     0.87 V     W
+Vce of Q2 at 7 dBm out     at most 1.6 V   1.43 V    1.36 V    1.38 V     1.57 V     W
+Vce of Q2c at 7 dBm out    at most 1.6 V   1.41 V    1.36 V    1.34 V     1.51 V     W
+Vce of Q2 at OP1dB                         1.88 V    1.63 V    1.73 V     2.19 V     W
+Vcb of Q2 at OP1dB         at most 2.5 V   1.14 V    0.97 V    0.90 V     1.38 V     W
+=========================  ==============  ========  ========  =========  =========  ===
+
+The limits on Vce at 7 dBm output are the project's own, set by the 1.6 V
+vce_max that the kit's model flags. Above 7 dBm output Q2 passes that flag
+at every corner, by up to 0.59 V at fast_cold, while its Vcb stays under
+1.4 V against a BVcbo of 3.8 V.
+
+6.3 Whole circuit from power-up
+-------------------------------
+
+The function bench powers the macro up with a live search in d_cosim and
+then steps a 2.4 GHz drive.
+
+==================  ==============  ==========  ==========  ==========  ============  ========
+Figure              Limit           typ         slow_hot    slow_cold   fast_cold     Run
+==================  ==============  ==========  ==========  ==========  ============  ========
+small-signal gain   at least 12 dB  17.91 dB    16.04 dB    19.41 dB    20.24 dB      W, F
+OP1dB               at least 7 dBm  12.67 dBm   10.38 dBm   11.14 dBm   13.87 dBm     W, F
+                    (typ)
+Iq after search                     5.937 mA    5.987 mA    5.984 mA    5.92 mA       W, F
+search time                         86.2 cyc.   86.2 cyc.   86.2 cyc.   86.2 cyc.     W, F
+==================  ==============  ==========  ==========  ==========  ============  ========
+
+At fast_cold the extracted run of W stalled at 0.586 us during the supply
+ramp, and the fast_cold column is from the schematic (run F). The stall is
+listed in section 12.
+
+6.4 Calibration
+---------------
+
+The calibration bench powers the core up, runs the search in d_cosim and
+reads the stage current after cal_done. Mismatch figures are over 8 samples
+at each corner, 32 in all.
+
+===========================  ==============  ============  ============  ============  ============  ===
+Figure                       Limit           typ           slow_hot      slow_cold     fast_cold     Run
+===========================  ==============  ============  ============  ============  ============  ===
+Iq after search, nominal     5.52 to         5.937 mA      5.987 mA      6.000 mA      5.917 mA      W, C
+                             6.48 mA
+Iq after search, mismatch    5.52 to         5.898 to      5.933 to      5.930 to      5.922 to      W
+                             6.48 mA         6.043 mA      6.007 mA      6.033 mA      6.039 mA
+search time, nominal         at most 128     86.2          86.2          86.2          86.2          W, C
+                             cycles
+final code, nominal                          20            22            22            18            W, C
+final code, mismatch                         15 to 23      18 to 24      17 to 25      13 to 22      W
+===========================  ==============  ============  ============  ============  ============  ===
+
+The nominal run at slow_cold stalled in W at 0.861 us (section 12), and the
+slow_cold nominal figures are from the schematic (run C). The eight
+slow_cold mismatch samples of W finished on the extracted core.
+
+6.5 Power
+---------
+
+The quiescent power is taken after calibration with no drive, from both
+supplies, with injection enabled at inj_rng 3.
+
+==========================  ===============  ========  ========  ============  =========  ===
+Figure                      Limit            typ       slow_hot  slow_cold     fast_cold  Run
+==========================  ===============  ========  ========  ============  =========  ===
+quiescent power, nominal    under 26 mW      14.44 mW  13.61 mW  not measured  15.26 mW   W
+                            (typ)
+quiescent power, mismatch                    14.34 to  13.50 to  13.56 to      15.28 to   W
+                                             14.61 mW  13.65 mW  13.79 mW      15.53 mW
+supply current at 7 dBm                      14.17 mA  14.25 mA  13.75 mA      14.45 mA   W
+collector current at 7 dBm                   12.14 mA  12.22 mA  11.82 mA      12.39 mA   W
+==========================  ===============  ========  ========  ============  =========  ===
+
+The supply current at 7 dBm output is drawn from vcc and holds the
+collector current, the vtoi tail and the bias branches.
+
+6.6 Supply ready, comparator and zero-drive injection
+-----------------------------------------------------
+
+The ready bench sweeps vcc with iref present and absent, and ramps vddl
+with vcc absent. The comparator bench ramps the sensed current through
+6 mA at 20 MHz with both inputs on their real sources. The zero-drive
+injection is vtoi's output into x with no drive at the top of inj_rng 3.
+
+==========================  ===============  ==========  ==========  ==========  ==========  ===
+Figure                      Limit            typ         slow_hot    slow_cold   fast_cold   Run
+==========================  ===============  ==========  ==========  ==========  ==========  ===
+ready rising, vcc           1.3 to 1.68 V    1.493 V     1.583 V     1.625 V     1.393 V     W
+ready hysteresis                             68 mV       74 mV       76 mV       62 mV       W
+ready, iref absent          at most 0.1 V    0.0 V       0.0 V       0.0 V       0.0 V       W
+ready, vcc absent           at most 0.4 V    0.204 V     0.115 V     0.207 V     0.273 V     W
+comparator trip error       within 3 mV      +0.009 mV   -0.054 mV   +0.311 mV   -0.071 mV   W
+trip current against 6 mA   within 0.7%      +0.03%      -0.02%      +0.15%      +0.08%      W
+same, 8 samples at typ      within 0.7%      -0.47 to                                        W
+                                             +0.69%
+zero-drive injection,       within 100 nA    0.29 to     18.5 to     0.00 nA     0.00 nA     W
+calibration, mismatch                        0.37 nA     25.6 nA
+zero-drive injection,       within 100 nA    0.30 to                                         W
+env_zero, 8 samples                          0.36 nA
+==========================  ===============  ==========  ==========  ==========  ==========  ===
+
+The largest trip current over the eight samples at typ, +0.69%, leaves
+0.01% to the limit of the project's row. With vcc ramped over 20 us after
+reset release (cal_ramp) the search lands at 5.937 mA, and after a vcc dip
+in mid-search (cal_dip) cal_done stays low until a new rst_n pulse, after
+which the search lands at 5.937 mA (both at typ, run W).
+
+7. Gain, compression, AM-PM and current against drive
+=====================================================
+
+7.1 Injection enabled, extracted core
+-------------------------------------
+
+The table below gives the compression bench's steps at typ (run W), with
+injection enabled at inj_rng 2. The drive is the available power of the
+50 ohm generator. AM-PM is the phase of the output against its
+small-signal value, and the collector current is the mean current through
+the output coil.
+
+===========  ==========  ========  ========  ==========  ==========
+Drive        Output      Gain      AM-PM     Collector   Injected
+===========  ==========  ========  ========  ==========  ==========
+-30 dBm      -12.12 dBm  17.88 dB  0.00 deg  6.03 mA     0.0 uA
+-20 dBm      -2.15 dBm   17.85 dB  0.18 deg  6.83 mA     0.0 uA
+-16 dBm      1.82 dBm    17.82 dB  0.43 deg  8.05 mA     0.0 uA
+-14 dBm      3.81 dBm    17.81 dB  0.67 deg  9.12 mA     0.0 uA
+-12 dBm      5.80 dBm    17.80 dB  0.97 deg  10.61 mA    0.3 uA
+-11 dBm      7.63 dBm    18.63 dB  1.44 deg  12.95 mA    41.4 uA
+-10 dBm      9.07 dBm    19.07 dB  1.87 deg  15.05 mA    72.7 uA
+-9 dBm       10.42 dBm   19.42 dB  2.31 deg  17.38 mA    108.7 uA
+-8 dBm       11.48 dBm   19.48 dB  2.57 deg  19.50 mA    149.9 uA
+-7 dBm       12.10 dBm   19.10 dB  2.49 deg  20.79 mA    197.5 uA
+-6 dBm       12.47 dBm   18.47 dB  2.32 deg  21.59 mA    250.8 uA
+-5 dBm       12.71 dBm   17.71 dB  2.12 deg  22.06 mA    309.7 uA
+-4 dBm       12.87 dBm   16.87 dB  1.94 deg  22.37 mA    374.0 uA
+-3 dBm       12.98 dBm   15.98 dB  1.78 deg  22.55 mA    443.5 uA
+-2 dBm       13.05 dBm   15.05 dB  1.65 deg  22.65 mA    517.0 uA
+0 dBm        13.12 dBm   13.12 dB  1.47 deg  22.62 mA    662.0 uA
++2 dBm       13.10 dBm   11.10 dB  1.40 deg  22.38 mA    763.9 uA
+===========  ==========  ========  ========  ==========  ==========
+
+Note that the gain expands by up to 1.6 dB above its small-signal value
+between 7 and 12 dBm of output at typ, where injection starts. The
+specification's row asks only at 7 dBm output. The summary at every corner
+is given below (run W).
+
+=============================  ========  ========  =========  =========
+Figure                         typ       slow_hot  slow_cold  fast_cold
+=============================  ========  ========  =========  =========
+small-signal gain              17.88 dB  16.05 dB  19.43 dB   19.78 dB
+largest AM-PM to OP1dB         2.57 deg  1.97 deg  1.44 deg   4.76 deg
+collector current, idle        6.03 mA   6.03 mA   6.10 mA    6.09 mA
+injected current at 7 dBm out  27.2 uA   95.0 uA   0.0 uA     0.0 uA
+injected current at OP1dB      373 uA    292 uA    127 uA     337 uA
+=============================  ========  ========  =========  =========
+
+7.2 Injection disabled and enabled, schematic
+---------------------------------------------
+
+doc/adaptive_X.csv records the compression bench with injection enabled
+and disabled at each corner (run A). These records predate the drawn core.
+They were made on the schematic with Cx of 15 pF (now 30 pF) and without
+the bypass across R_rep. Neither change moves the bias point. Both act on
+the bias loop, so the figures in steps where injection is still settling
+may differ on the current design, where these sweeps have not been
+repeated. The OP1dB of each sweep is given below.
+
+=========  ======================  =====================  ==========
+Corner     OP1dB, injection off    OP1dB, injection on    Difference
+=========  ======================  =====================  ==========
+typ        11.50 dBm               12.78 dBm              1.28 dB
+slow_hot   2.79 dBm                10.60 dBm              7.81 dB
+slow_cold  10.07 dBm               11.70 dBm              1.63 dB
+fast_cold  13.37 dBm               14.17 dBm              0.80 dB
+=========  ======================  =====================  ==========
+
+Without injection the stage at slow_hot compresses in class A near -13 dBm
+of drive, since the bias sags through R_b where the HBT current gain is
+lowest. At typ and fast_cold the stage without injection is itself near the
+swing limit, so injection adds less than 1.5 dB there.
+
+.. figure:: plot_adaptive_gain.png
+
+   Gain and output power against drive with injection enabled (solid) and
+   disabled (dashed), transistors, schematic (run A).
+
+.. figure:: plot_adaptive_current.png
+
+   Collector current with injection enabled and disabled, and injected
+   current with injection enabled, transistors, schematic (run A).
+
+7.3 Model
+---------
+
+The real-number model and its records (doc/model_X.csv and
+doc/model_twotone_X.csv) do not exist yet, so the model's gain, AM-PM,
+current and two-tone figures are not given. Four plots wait for those
+records: model_gain, model_current, model_ampm and model_twotone (section
+14). No record holds AM-PM with injection disabled.
+
+8. Calibration range and step
+=============================
+
+8.1 Current per code
+--------------------
+
+doc/dac_X.csv records the stage current at every code of the DAC at each
+corner (run D), from one operating point a code at no drive, with the code
+bits set by the bench. The step is the rise of the stage current for one
+code on the line through codes 0 and 63 (one LSB). The ratio is
+the stage current against 32 times the DAC's output current into x, which
+includes the bleed and base current of the replica cascode.
+
+=======================  ==============  ==========  ============  ==========  ==========
+Figure                   Limit           typ         slow_hot      slow_cold   fast_cold
+=======================  ==============  ==========  ============  ==========  ==========
+netlist                                  extracted   schematic     extracted   extracted
+Iq at code 0                             3.994 mA    3.903 mA      3.909 mA    4.112 mA
+Iq at code 63                            10.110 mA   9.861 mA      9.843 mA    10.432 mA
+step (LSB)                               97.07 uA    94.59 uA      94.18 uA    100.31 uA
+least step               at least 0.5    0.999 LSB   0.996 LSB     0.997 LSB   0.999 LSB
+                         LSB (typ)
+largest step                             1.001 LSB   1.002 LSB     1.002 LSB   1.001 LSB
+ratio at code 0          0.95 to 1.05    0.982       0.981         0.989       0.983
+ratio at code 32         0.95 to 1.05    0.991       0.990         0.995       0.993
+ratio at code 63         0.95 to 1.05    0.995       0.993         0.997       0.997
+highest code below 6 mA                  20          22            22          18
+=======================  ==============  ==========  ============  ==========  ==========
+
+At slow_hot the extracted run failed its operating point at codes 3, 15 and
+49 ("timestep too small" after gmin and source stepping), so the slow_hot
+column is from the schematic.
+
+The search keeps the highest code whose current is below 6 mA, so the
+trimmed current lies up to one step (1.6% at typ) below 6 mA, apart from the
+comparator's offset. The range trims a stage current from 0.58 to 1.54
+times its nominal value over the four corners (0.59 to 1.50 at typ). The 32
+mismatch samples of run W used codes 13 to 25.
+
+.. figure:: plot_dac_code.png
+
+   Stage current against code at the four corners, transistors, extracted
+   core and schematic at slow_hot (run D).
+
+8.2 Untrimmed spread
+--------------------
+
+The stage current at the reset code 32, before the search, is given below
+(run W). Its spread is reported, not limited.
+
+==================================  ========  ========  ============  =========
+Figure                              typ       slow_hot  slow_cold     fast_cold
+==================================  ========  ========  ============  =========
+Iq at code 32, nominal              7.10 mA   6.93 mA   6.94 mA (C)   7.32 mA
+Iq at code 32, mismatch             6.84 to   6.73 to   6.67 to       7.00 to
+                                    7.64 mA   7.29 mA   7.41 mA       8.04 mA
+sigma/mean over 8 samples           3.8%      2.8%      3.7%          4.7%
+==================================  ========  ========  ============  =========
+
+Over the 32 samples the untrimmed current spans 6.67 to 8.04 mA, and the
+trimmed current 5.90 to 6.04 mA.
+
+9. Stability
+============
+
+The S-parameter bench gives the Rollett factor K and abs(delta) of the
+trimmed core between 50 ohm ports. The bias-loop bench opens the loop at the
+follower gate and takes the least phase margin at idle and at two levels of
+injection (300 uA and the top of inj_rng 3).
+
+=========================  ==============  ========  ========  =========  =========  ===
+Figure                     Limit           typ       slow_hot  slow_cold  fast_cold  Run
+=========================  ==============  ========  ========  =========  =========  ===
+K, least, 0.5 to 10 GHz    above 1         1.55      1.73      1.35       1.39       W
+K, least, 0.5 to 20 GHz    above 1         1.55      1.73      1.35       1.39       W
+abs(delta), largest        below 1         0.61      0.62      0.62       0.59       W
+bias-loop phase margin     at least 45     89.2 deg  101.3     90.2 deg   83.1 deg   B
+                           deg                       deg
+same, before the bypass    at least 45     67.3 deg  80.6 deg  67.3 deg   44.5 deg   W
+                           deg
+=========================  ==============  ========  ========  =========  =========  ===
+
+The least K lies between 3.0 and 4.6 GHz at every corner. Before the
+0.49 pF bypass across R_rep, the margin at fast_cold with the top of
+inj_rng 3 was 44.5 deg on the extracted core (run W), short of the 45 deg
+of the specification's row. With the bypass the crossover at full injection
+at fast_cold rose from 53 to 99 MHz and the margin to 83.1 deg (run B).
+
+10. Harmonics
+=============
+
+No bench of the sign-off measures harmonics. The compression deck was
+therefore run at typ and fast_cold with five drive steps of 70 ns, and the
+load voltage was resolved at two and three times the carrier over the same
+window of ten carrier periods as the fundamental (run H). The decks took
+their corner settings and extracted cells from the dac_ratio runs of run D,
+and injection was enabled at inj_rng 2. The levels at the 50 ohm load are
+given below.
+
+=========  =======  ==========  =========  =========
+Corner     Drive    Output      H2         H3
+=========  =======  ==========  =========  =========
+typ        -30 dBm  -12.12 dBm  -26.2 dBc  -70.1 dBc
+typ        -20 dBm  -2.15 dBm   -16.5 dBc  -52.9 dBc
+typ        -16 dBm  1.82 dBm    -13.1 dBc  -47.8 dBc
+typ        -12 dBm  5.80 dBm    -10.3 dBc  -37.5 dBc
+typ        -11 dBm  7.50 dBm    -10.2 dBc  -40.7 dBc
+fast_cold  -30 dBm  -10.22 dBm  -24.6 dBc  -64.7 dBc
+fast_cold  -20 dBm  0.05 dBm    -15.4 dBc  -48.5 dBc
+fast_cold  -16 dBm  4.38 dBm    -12.5 dBc  -41.4 dBc
+fast_cold  -12 dBm  8.90 dBm    -10.3 dBc  -39.2 dBc
+fast_cold  -11 dBm  10.03 dBm   -10.0 dBc  -39.1 dBc
+=========  =======  ==========  =========  =========
+
+The second harmonic is large at every level. At -30 dBm of drive it is
+already -26 dBc at typ, and it rises about 1 dB for each dB of drive, as a
+second-order product does, up to about -10 dBc near 7 dBm of output. The
+output match (series C_out with a shunt coil at the port) is a high-pass
+section and nothing traps 4.8 GHz, so the only selectivity against the
+second harmonic of the single-ended stage is the collector tank of the
+choke, whose Q is 10. A system that needs a lower second harmonic must add
+a trap or a low-pass filter after the port. The third harmonic stays below
+-37 dBc up to 7 dBm of output. At slow_hot and slow_cold the harmonics were
+not measured.
+
+Note that the output at -11 dBm of drive is 0.13 dB below the figure of
+run W at typ, because the shorter staircase leaves less time for the
+injection to settle in that step.
+
+11. Layout
+==========
+
+output_stage and bias_driver are drawn with the kit's PCells by
+layout/draw.py (``make layout``), and ``make layout-png`` draws their
+pictures. Both blocks pass DRC with no error and match their schematics in
+LVS (run L). Their areas and the wiring capacitance of the extraction are
+given below.
+
+============  ==========  ==================  ===
+Block         Area        Wiring capacitance  Run
+============  ==========  ==================  ===
+output_stage  44647 um2   1024 fF             L
+bias_driver   40861 um2   418 fF              L
+============  ==========  ==================  ===
+
+Each block also has one row of its own, simulated on its extracted netlist
+alone at the four corners (run L). stage_idle holds Q1 at 6.0 mA and reads
+c1, and replica reads Q1's current against 32 times the replica's.
+
+============================  ===============  =======  ========  =========  =========
+Figure                        Limit            typ      slow_hot  slow_cold  fast_cold
+============================  ===============  =======  ========  =========  =========
+c1 at 6.0 mA (output_stage)   0.6 to 0.8 V     0.728 V  0.731 V   0.690 V    0.677 V
+replica ratio (bias_driver)   0.95 to 1.05     1.0070   1.0023    1.0108     1.0157
+============================  ===============  =======  ========  =========  =========
+
+The MIM capacitors take most of bias_driver, where Cx alone is 19881 um2.
+In output_stage the row of sixteen Q1 devices with C_in beside it sets the
+width. The two Q_rep devices stand at the edge of bias_driver that abuts
+Q1's end dummy, at the height of the Q1 row, so that they track Q1 in
+temperature. The matches, coils and search logic are not drawn.
+
+.. figure:: output_stage_layout.png
+
+   output_stage as drawn.
+
+.. figure:: bias_driver_layout.png
+
+   bias_driver as drawn, with the R_rep bypass.
+
+12. Unmet and open rows
+=======================
+
+The specification's rows below are not met, or have no value at some
+corner in the runs cited. Each is given with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 30 38
+
+   * - Row
+     - Limit
+     - Best figure
+     - Reason
+   * - adaptive_gain
+     - at least 1.5 dB, model
+     - 1.28, 7.81, 1.63 and 0.80 dB on transistors (run A)
+     - The model is not built. On transistors typ and fast_cold miss after
+       three recorded attempts, because the dead zone follows temperature
+       while the need for injection follows the HBT current gain.
+   * - model_agreement
+     - at most 0.5 dB
+     - not measured
+     - The model is not built.
+   * - calibration_time
+     - at most 128 cycles
+     - 86.2 cycles at slow_cold on the schematic (run C)
+     - The nominal extracted run at slow_cold stalled (run W). The extracted
+       netlists lose selft=0, so self-heating returns in devices that carry
+       no current in one mode.
+   * - function_corners
+     - at least 12 dB
+     - 20.24 dB at fast_cold on the schematic (run F)
+     - The same stall, at fast_cold (run W).
+   * - mirror_ratio_low, _mid, _high
+     - 0.95 to 1.05
+     - 0.981, 0.990 and 0.993 at slow_hot on the schematic (run D)
+     - Operating points failed at slow_hot on the extracted core, at one
+       code of 64 in run W and at three in run D.
+   * - sar_bench, sar_reset, sar_setup_*, sar_hold_*, sar_route
+     - no failure, no unknown output, no negative slack or violation
+     - not measured
+     - The search's bench, reset test and flow are not built.
+   * - imd3 (stretch)
+     - below -30 dBc, model
+     - not measured
+     - The model is not built.
+
+13. Outside the locked corners
+==============================
+
+Each block's shortest bench has been run once at the crossings of the
+specification's ranges (design review, section 4), on the schematic. Three
+cases miss there and stay open. The gain shift at 7 dBm output is 2.35 dB
+at fast, 105 C and 1.71 V and 1.75 dB with slow transistors and fast
+passives at 105 C and 1.71 V, as the gain expands where injection starts.
+The zero-drive injection of vtoi is 635 nA and 404 nA at those two
+crossings, against 100 nA, from the leakage of its output device. The
+bias-loop margin at fast transistors, slow passives, -40 C and 1.89 V was
+40.2 deg before the R_rep bypass and is 83.4 deg with it (extracted core).
+
+14. Plots
+=========
+
+``make plots`` installs matplotlib and runs scripts/plots.py, which draws
+the pictures below into doc/ from the committed records. A plot whose
+records are missing or garbled stops the run, so the plots that exist today
+are drawn with ``make plots PLOTS="adaptive_gain adaptive_current
+dac_code"``.
+
+================  ==============================  ===============================  =========
+Plot              Content                         Records                          State
+================  ==============================  ===============================  =========
+adaptive_gain     gain and output power, off/on   doc/adaptive_X.csv (run A)       drawn
+adaptive_current  collector and injected current  doc/adaptive_X.csv (run A)       drawn
+dac_code          stage current against code      doc/dac_X.csv (run D)            drawn
+model_gain        gain and output power, off/on   doc/model_X.csv (run M)          waits
+model_current     collector and injected current  doc/model_X.csv (run M)          waits
+model_ampm        AM-PM, off/on                   doc/model_X.csv (run M)          waits
+model_twotone     two-tone spectrum               doc/model_twotone_X.csv (run M)  waits
+================  ==============================  ===============================  =========
+
+Each picture is titled with its source (transistors, schematic or
+extracted, or model) and carries the first line of each record it was
+drawn from, which names the bench, corner and time of the run.
