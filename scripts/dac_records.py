@@ -46,8 +46,8 @@ def read_codes(path):
             raise CodeTableError(f"{path}:{number}: value not finite: {text}")
         if code != len(rows):
             raise CodeTableError(f"{path}:{number}: code {fields[0]} where {len(rows)} was expected")
-        if irep <= 0.0:
-            raise CodeTableError(f"{path}:{number}: replica current {fields[2]} A is not positive")
+        if iq <= 0.0 or irep <= 0.0:
+            raise CodeTableError(f"{path}:{number}: a current is not positive: {text}")
         rows.append((len(rows), iq, irep))
 
     if len(rows) != CODES:

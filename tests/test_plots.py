@@ -162,6 +162,7 @@ def test_codes_known_answer():
     ("plots_codes_short.txt", "63 codes, 64 expected"),
     ("plots_codes_garbled.txt", "unparsed line"),
     ("plots_codes_skipped.txt", "code 11 where 10 was expected"),
+    ("plots_codes_failed_point.txt", "5: a current is not positive: 3 0 0"),
     ("plots_codes_absent.txt", "no code table"),
     ("plots_adaptive_known.csv", "expected the header"),
 ])
