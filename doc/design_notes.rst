@@ -871,7 +871,9 @@ that run was rerun with selft=0 added to those 23 devices in the extracted
 netlists and nothing else changed (06:42 UTC). All 64 codes then
 converged in 2 minutes, with ratios of 0.981, 0.990 and 0.993 at codes 0,
 32 and 63 and a least step of 0.996 LSB, the figures of the schematic to
-three decimals. The same deck without the change failed again at code 3.
+three decimals. The same deck without the change (06:45 UTC) failed again
+at codes 3, 15 and 49, where the stage current came out as NaN, and took
+8.6 minutes.
 
 Fix: none in the circuit. The record at slow_hot is made on the schematic
 (``DAC_SCHEMATIC`` in the Makefile), and its first line says so.
