@@ -473,8 +473,9 @@ highest code below 6 mA                  20          22            22          1
 =======================  ==============  ==========  ============  ==========  ==========
 
 At slow_hot the extracted run failed its operating point at codes 3, 15 and
-49 ("timestep too small" after gmin and source stepping), so the slow_hot
-column is from the schematic.
+49 ("timestep too small" after gmin and source stepping), because the
+extracted netlists run four kinds of device with self-heating on (design
+notes, section 9.1). The slow_hot column is therefore from the schematic.
 
 The search keeps the highest code whose current is below 6 mA, so the
 trimmed current lies up to one step (1.6% at typ) below 6 mA, apart from the
@@ -651,7 +652,9 @@ corner in the runs cited. Each is given with its best figure.
      - 0.95 to 1.05
      - 0.981, 0.990 and 0.993 at slow_hot on the schematic (run D)
      - Operating points failed at slow_hot on the extracted core, at one
-       code of 64 in run W and at three in run D.
+       code of 64 in run W and at three in run D. The same loss of selft=0
+       is the cause. With selft=0 restored in the extracted netlists every
+       code converges (design notes, section 9.1).
    * - sar_bench, sar_reset, sar_setup_*, sar_hold_*, sar_route
      - no failure, no unknown output, no negative slack or violation
      - not measured
