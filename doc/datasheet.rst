@@ -191,8 +191,15 @@ schematic. No figure comes from the model yet.
        06:24 to 06:36 UTC, current design
      - extracted core, schematic at slow_hot
    * - H
-     - harmonics of the compression deck at typ and fast_cold (section 10),
-       2026-12-23 06:33 and 06:39 UTC, current design
+     - the compression deck at fast_cold with five drive steps and the load
+       voltage also resolved at two and three times the carrier, injection
+       enabled, started 2026-12-23 06:39 UTC, current design
+     - extracted core
+   * - S
+     - the compression deck at typ, full staircase, with the load voltage
+       also resolved at two and three times the carrier, injection disabled
+       (started 2026-12-23 06:56 UTC) and enabled (07:14 UTC), current
+       design
      - extracted core
    * - L
      - ``signoff run signoff/output_stage.toml`` and ``signoff run
@@ -353,41 +360,66 @@ which the search lands at 5.937 mA (both at typ, run W).
 7. Gain, compression, AM-PM and current against drive
 =====================================================
 
-7.1 Injection enabled, extracted core
--------------------------------------
+7.1 Injection disabled and enabled, extracted core
+--------------------------------------------------
 
-The table below gives the compression bench's steps at typ (run W), with
-injection enabled at inj_rng 2. The drive is the available power of the
-50 ohm generator. AM-PM is the phase of the output against its
-small-signal value, and the collector current is the mean current through
-the output coil.
+The compression deck was run twice at typ on the current design, with
+injection disabled and enabled at inj_rng 2 (run S). The drive is the
+available power of the 50 ohm generator. AM-PM is the phase of the output
+against its small-signal value, and the collector current is the mean
+current through the output coil. The steps are given below, with
+injection disabled (off) and enabled (on).
 
-===========  ==========  ========  ========  ==========  ==========
-Drive        Output      Gain      AM-PM     Collector   Injected
-===========  ==========  ========  ========  ==========  ==========
--30 dBm      -12.12 dBm  17.88 dB  0.00 deg  6.03 mA     0.0 uA
--20 dBm      -2.15 dBm   17.85 dB  0.18 deg  6.83 mA     0.0 uA
--16 dBm      1.82 dBm    17.82 dB  0.43 deg  8.05 mA     0.0 uA
--14 dBm      3.81 dBm    17.81 dB  0.67 deg  9.12 mA     0.0 uA
--12 dBm      5.80 dBm    17.80 dB  0.97 deg  10.61 mA    0.3 uA
--11 dBm      7.63 dBm    18.63 dB  1.44 deg  12.95 mA    41.4 uA
--10 dBm      9.07 dBm    19.07 dB  1.87 deg  15.05 mA    72.7 uA
--9 dBm       10.42 dBm   19.42 dB  2.31 deg  17.38 mA    108.7 uA
--8 dBm       11.48 dBm   19.48 dB  2.57 deg  19.50 mA    149.9 uA
--7 dBm       12.10 dBm   19.10 dB  2.49 deg  20.79 mA    197.5 uA
--6 dBm       12.47 dBm   18.47 dB  2.32 deg  21.59 mA    250.8 uA
--5 dBm       12.71 dBm   17.71 dB  2.12 deg  22.06 mA    309.7 uA
--4 dBm       12.87 dBm   16.87 dB  1.94 deg  22.37 mA    374.0 uA
--3 dBm       12.98 dBm   15.98 dB  1.78 deg  22.55 mA    443.5 uA
--2 dBm       13.05 dBm   15.05 dB  1.65 deg  22.65 mA    517.0 uA
-0 dBm        13.12 dBm   13.12 dB  1.47 deg  22.62 mA    662.0 uA
-+2 dBm       13.10 dBm   11.10 dB  1.40 deg  22.38 mA    763.9 uA
-===========  ==========  ========  ========  ==========  ==========
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ========
+Drive    Output  Output  Gain    Gain    AM-PM   AM-PM   Icoil   Icoil   Injected
+dBm      off     on      off     on      off     on      off     on      on
+         dBm     dBm     dB      dB      deg     deg     mA      mA      uA
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ========
+-30      -12.12  -12.12  17.88   17.88   0.00    0.00    6.03    6.03    0.0
+-20      -2.15   -2.15   17.85   17.85   0.18    0.18    6.83    6.83    0.0
+-16      1.82    1.82    17.82   17.82   0.43    0.43    8.05    8.05    0.0
+-14      3.81    3.81    17.81   17.81   0.66    0.66    9.12    9.12    0.0
+-12      5.81    5.80    17.81   17.80   0.97    0.97    10.62   10.61   0.3
+-11      6.81    7.52    17.81   18.52   1.15    1.40    11.59   12.75   41.5
+-10      7.82    9.01    17.82   19.01   1.34    1.84    12.72   14.94   72.8
+-9       8.82    10.36   17.82   19.36   1.54    2.28    14.02   17.25   108.9
+-8       9.82    11.44   17.82   19.44   1.74    2.55    15.50   19.38   150.1
+-7       10.72   12.07   17.72   19.07   1.89    2.47    17.00   20.73   197.6
+-6       11.32   12.44   17.32   18.44   1.79    2.31    18.08   21.49   251.0
+-5       11.69   12.68   16.69   17.68   1.58    2.10    18.72   21.98   309.9
+-4       11.92   12.85   15.92   16.85   1.35    1.93    19.15   22.30   374.3
+-3       12.09   12.96   15.09   15.96   1.13    1.76    19.43   22.48   443.8
+-2       12.21   13.04   14.21   15.04   0.97    1.63    19.63   22.58   517.4
+0        12.35   13.10   12.35   13.10   0.75    1.45    19.82   22.53   662.8
++2       12.44   13.09   10.44   11.09   0.71    1.39    19.98   22.32   764.4
+=======  ======  ======  ======  ======  ======  ======  ======  ======  ========
 
-Note that the gain expands by up to 1.6 dB above its small-signal value
-between 7 and 12 dBm of output at typ, where injection starts. The
-specification's row asks only at 7 dBm output. The summary at every corner
-is given below (run W).
+The figures of the two sweeps are given below. Injection raises OP1dB by
+1.26 dB at typ on the extracted core, short of the 1.5 dB that the
+specification asks of the model.
+
+==========================  =================  =================
+Figure                      Injection off      Injection on
+==========================  =================  =================
+OP1dB                       11.58 dBm          12.84 dBm
+input at OP1dB (avail.)     -5.30 dBm          -4.04 dBm
+gain shift at 7 dBm out     -0.06 dB           +0.43 dB
+collector current at 7 dBm  11.81 mA           12.10 mA
+PAE at OP1dB                38.7%              42.4%
+largest AM-PM to OP1dB      1.89 deg           2.55 deg
+Vce of Q2 at OP1dB          1.74 V             1.88 V
+==========================  =================  =================
+
+Note that with injection the gain expands by up to 1.6 dB above its
+small-signal value between 7 and 12 dBm of output, where injection starts.
+The specification's row asks only at 7 dBm output. The injection-enabled
+sweep agrees with run W within 0.11 dB of output at every step.
+
+7.2 Every corner, injection enabled
+-----------------------------------
+
+The summary of the compression bench at every corner is given below, with
+injection enabled at inj_rng 2 (run W).
 
 =============================  ========  ========  =========  =========
 Figure                         typ       slow_hot  slow_cold  fast_cold
@@ -399,7 +431,7 @@ injected current at 7 dBm out  27.2 uA   95.0 uA   0.0 uA     0.0 uA
 injected current at OP1dB      373 uA    292 uA    127 uA     337 uA
 =============================  ========  ========  =========  =========
 
-7.2 Injection disabled and enabled, schematic
+7.3 Injection disabled and enabled, schematic
 ---------------------------------------------
 
 doc/adaptive_X.csv records the compression bench with injection enabled
@@ -434,7 +466,7 @@ swing limit, so injection adds less than 1.5 dB there.
    Collector current with injection enabled and disabled, and injected
    current with injection enabled, transistors, schematic (run A).
 
-7.3 Model
+7.4 Model
 ---------
 
 The real-number model and its records (doc/model_X.csv and
@@ -536,42 +568,43 @@ at fast_cold rose from 53 to 99 MHz and the margin to 83.1 deg (run B).
 =============
 
 No bench of the sign-off measures harmonics. The compression deck was
-therefore run at typ and fast_cold with five drive steps of 70 ns, and the
-load voltage was resolved at two and three times the carrier over the same
-window of ten carrier periods as the fundamental (run H). The decks took
-their corner settings and extracted cells from the dac_ratio runs of run D,
-and injection was enabled at inj_rng 2. The levels at the 50 ohm load are
-given below.
+therefore run with the load voltage also resolved at two and three times
+the carrier, over the same window of ten carrier periods as the
+fundamental. At typ the full staircase was run with injection disabled and
+enabled (run S). At fast_cold five drive steps of 70 ns were run with
+injection enabled (run H). Both took their corner settings and extracted
+cells from the dac_ratio runs of run D. The levels at the 50 ohm load are
+given below, with the output power of the injection-enabled sweep.
 
-=========  =======  ==========  =========  =========
-Corner     Drive    Output      H2         H3
-=========  =======  ==========  =========  =========
-typ        -30 dBm  -12.12 dBm  -26.2 dBc  -70.1 dBc
-typ        -20 dBm  -2.15 dBm   -16.5 dBc  -52.9 dBc
-typ        -16 dBm  1.82 dBm    -13.1 dBc  -47.8 dBc
-typ        -12 dBm  5.80 dBm    -10.3 dBc  -37.5 dBc
-typ        -11 dBm  7.50 dBm    -10.2 dBc  -40.7 dBc
-fast_cold  -30 dBm  -10.22 dBm  -24.6 dBc  -64.7 dBc
-fast_cold  -20 dBm  0.05 dBm    -15.4 dBc  -48.5 dBc
-fast_cold  -16 dBm  4.38 dBm    -12.5 dBc  -41.4 dBc
-fast_cold  -12 dBm  8.90 dBm    -10.3 dBc  -39.2 dBc
-fast_cold  -11 dBm  10.03 dBm   -10.0 dBc  -39.1 dBc
-=========  =======  ==========  =========  =========
+=========  =======  ==========  =========  =========  =========  =========
+Corner     Drive    Output, on  H2, off    H2, on     H3, off    H3, on
+=========  =======  ==========  =========  =========  =========  =========
+typ        -30 dBm  -12.12 dBm  -26.2 dBc  -26.2 dBc  -70.1 dBc  -70.1 dBc
+typ        -20 dBm  -2.15 dBm   -16.5 dBc  -16.5 dBc  -52.9 dBc  -52.9 dBc
+typ        -16 dBm  1.82 dBm    -13.1 dBc  -13.1 dBc  -47.9 dBc  -47.8 dBc
+typ        -12 dBm  5.80 dBm    -10.3 dBc  -10.3 dBc  -37.5 dBc  -37.6 dBc
+typ        -11 dBm  7.52 dBm    -9.7 dBc   -10.2 dBc  -35.5 dBc  -40.7 dBc
+typ        -8 dBm   11.44 dBm   -8.5 dBc   -10.0 dBc  -32.1 dBc  -35.8 dBc
+typ        -5 dBm   12.68 dBm   -8.1 dBc   -10.2 dBc  -42.0 dBc  -23.0 dBc
+typ        0 dBm    13.10 dBm   -7.7 dBc   -9.7 dBc   -35.7 dBc  -20.2 dBc
+fast_cold  -30 dBm  -10.22 dBm  not run    -24.6 dBc  not run    -64.7 dBc
+fast_cold  -20 dBm  0.05 dBm    not run    -15.4 dBc  not run    -48.5 dBc
+fast_cold  -16 dBm  4.38 dBm    not run    -12.5 dBc  not run    -41.4 dBc
+fast_cold  -12 dBm  8.90 dBm    not run    -10.3 dBc  not run    -39.2 dBc
+fast_cold  -11 dBm  10.03 dBm   not run    -10.0 dBc  not run    -39.1 dBc
+=========  =======  ==========  =========  =========  =========  =========
 
 The second harmonic is large at every level. At -30 dBm of drive it is
 already -26 dBc at typ, and it rises about 1 dB for each dB of drive, as a
-second-order product does, up to about -10 dBc near 7 dBm of output. The
-output match (series C_out with a shunt coil at the port) is a high-pass
-section and nothing traps 4.8 GHz, so the only selectivity against the
-second harmonic of the single-ended stage is the collector tank of the
-choke, whose Q is 10. A system that needs a lower second harmonic must add
-a trap or a low-pass filter after the port. The third harmonic stays below
--37 dBc up to 7 dBm of output. At slow_hot and slow_cold the harmonics were
-not measured.
-
-Note that the output at -11 dBm of drive is 0.13 dB below the figure of
-run W at typ, because the shorter staircase leaves less time for the
-injection to settle in that step.
+second-order product does, up to about -10 dBc near 7 dBm of output. With
+injection it then stays near -10 dBc into compression. The output match
+(series C_out with a shunt coil at the port) is a high-pass section and
+nothing traps 4.8 GHz, so the only selectivity against the second harmonic
+of the single-ended stage is the collector tank of the choke, whose Q is
+10. A system that needs a lower second harmonic must add a trap or a
+low-pass filter after the port. The third harmonic stays below -35 dBc up
+to 7 dBm of output, and with injection rises to -20 dBc in deep
+compression. At slow_hot and slow_cold the harmonics were not measured.
 
 11. Layout
 ==========

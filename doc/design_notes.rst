@@ -881,12 +881,14 @@ Fix: none in the circuit. The record at slow_hot is made on the schematic
 9.2 Second harmonic at the output
 ---------------------------------
 
-No bench measured harmonics. The compression deck, run at typ and
-fast_cold with five drive steps and the load voltage resolved at two and
-three times the carrier (extracted core, 06:33 and 06:39 UTC), gives
--26.2 dBc of second harmonic at -30 dBm of drive at typ, rising about 1 dB
-for each dB of drive to -10.2 dBc near 7 dBm of output. The third harmonic
-stays below -37 dBc.
+No bench measured harmonics. The compression deck was run with the load
+voltage also resolved at two and three times the carrier, on the extracted
+core: five drive steps at typ and fast_cold (06:33 and 06:39 UTC), then the
+full staircase at typ with injection disabled and enabled (06:56 and
+07:14 UTC). At typ the second harmonic is -26.2 dBc at -30 dBm of drive and
+rises about 1 dB for each dB of drive to -10.2 dBc near 7 dBm of output,
+with or without injection. The third harmonic stays below -35 dBc up to
+7 dBm of output.
 
 Cause: the stage is single-ended and its second-order product grows with
 the drive, as expected. The output match (series C_out, shunt coil at the
