@@ -437,10 +437,10 @@ injected current at OP1dB      373 uA    292 uA    127 uA     337 uA
 doc/adaptive_X.csv records the compression bench with injection enabled
 and disabled at each corner (run A). These records predate the drawn core.
 They were made on the schematic with Cx of 15 pF (now 30 pF) and without
-the bypass across R_rep. Neither change moves the bias point. Both act on
-the bias loop, so the figures in steps where injection is still settling
-may differ on the current design, where these sweeps have not been
-repeated. The OP1dB of each sweep is given below.
+the bypass across R_rep. Neither change moves the bias point, but both act
+on the bias loop. At typ the two sweeps were repeated on the current
+extracted core (section 7.1), and OP1dB moved by at most 0.08 dB. The other
+corners have not been repeated. The OP1dB of each sweep is given below.
 
 =========  ======================  =====================  ==========
 Corner     OP1dB, injection off    OP1dB, injection on    Difference
@@ -663,7 +663,8 @@ corner in the runs cited. Each is given with its best figure.
      - Reason
    * - adaptive_gain
      - at least 1.5 dB, model
-     - 1.28, 7.81, 1.63 and 0.80 dB on transistors (run A)
+     - 1.28, 7.81, 1.63 and 0.80 dB on the schematic (run A), 1.26 dB at
+       typ on the extracted core (run S)
      - The model is not built. On transistors typ and fast_cold miss after
        three recorded attempts, because the dead zone follows temperature
        while the need for injection follows the HBT current gain.
