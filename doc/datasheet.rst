@@ -703,13 +703,14 @@ corner in the runs cited. Each is given with its best figure.
 
 Each block's shortest bench has been run once at the crossings of the
 specification's ranges (design review, section 4), on the schematic. Three
-cases miss there and stay open. The gain shift at 7 dBm output is 2.35 dB
-at fast, 105 C and 1.71 V and 1.75 dB with slow transistors and fast
-passives at 105 C and 1.71 V, as the gain expands where injection starts.
-The zero-drive injection of vtoi is 635 nA and 404 nA at those two
-crossings, against 100 nA, from the leakage of its output device. The
-bias-loop margin at fast transistors, slow passives, -40 C and 1.89 V was
-40.2 deg before the R_rep bypass and is 83.4 deg with it (extracted core).
+cases missed there. The gain shift at 7 dBm output is 2.35 dB at fast,
+105 C and 1.71 V and 1.75 dB with slow transistors and fast passives at
+105 C and 1.71 V, as the gain expands where injection starts. The
+zero-drive injection of vtoi is 635 nA and 404 nA at those two crossings,
+against 100 nA, from the leakage of its output device. Both cases stay
+open. The bias-loop margin with fast transistors and slow passives at
+-40 C and 1.89 V was 40.2 deg before the R_rep bypass and is 83.4 deg with
+it (extracted core).
 
 14. Plots
 =========
