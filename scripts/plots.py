@@ -266,10 +266,15 @@ def draw_ampm(plt, records, title, label, path):
 def draw_twotone(plt, records, title, label, path):
     fig, (axis,) = figure(plt, title, label, records, 1)
     floor = min(min(record["level_dbc"]) for record in records.values()) - 10.0
-    for corner, record in records.items():
-        axis.vlines(record["offset_mhz"], floor, record["level_dbc"], color=COLOURS[corner],
-                    linewidth=0.8)
-        axis.plot(record["offset_mhz"], record["level_dbc"], color=COLOURS[corner],
+
+    # Each corner's lines stand a little apart, so that equal tones stay visible.
+    offsets = sorted({offset for record in records.values() for offset in record["offset_mhz"]})
+    spacing = min((later - earlier for earlier, later in zip(offsets, offsets[1:])), default=1.0)
+    for index, (corner, record) in enumerate(records.items()):
+        shift = (index - (len(records) - 1) / 2.0) * 0.08 * spacing
+        offset = [value + shift for value in record["offset_mhz"]]
+        axis.vlines(offset, floor, record["level_dbc"], color=COLOURS[corner], linewidth=0.8)
+        axis.plot(offset, record["level_dbc"], color=COLOURS[corner],
                   marker="o", markersize=3, linestyle="none", label=corner)
     axis.set_ylim(bottom=floor)
     axis.set_xlabel("offset from the carrier (MHz)", fontsize=9)
