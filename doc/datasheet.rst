@@ -191,9 +191,10 @@ schematic. No figure comes from the model yet.
        06:24 to 06:36 UTC, current design
      - extracted core, schematic at slow_hot
    * - H
-     - the compression deck at fast_cold with five drive steps and the load
-       voltage also resolved at two and three times the carrier, injection
-       enabled, started 2026-12-23 06:39 UTC, current design
+     - the compression deck with five drive steps and the load voltage also
+       resolved at two and three times the carrier, injection enabled, at
+       fast_cold, slow_cold and slow_hot, started 2026-12-23 06:39, 07:34 and
+       07:38 UTC, current design
      - extracted core
    * - S
      - the compression deck at typ, full staircase, with the load voltage
@@ -571,8 +572,8 @@ No bench of the sign-off measures harmonics. The compression deck was
 therefore run with the load voltage also resolved at two and three times
 the carrier, over the same window of ten carrier periods as the
 fundamental. At typ the full staircase was run with injection disabled and
-enabled (run S). At fast_cold five drive steps of 70 ns were run with
-injection enabled (run H). Both took their corner settings and extracted
+enabled (run S). At the other corners five drive steps of 70 ns were run
+with injection enabled (run H). Both took their corner settings and extracted
 cells from the dac_ratio runs of run D. The levels at the 50 ohm load are
 given below, with the output power of the injection-enabled sweep.
 
@@ -592,6 +593,16 @@ fast_cold  -20 dBm  0.05 dBm    not run    -15.4 dBc  not run    -48.5 dBc
 fast_cold  -16 dBm  4.38 dBm    not run    -12.5 dBc  not run    -41.4 dBc
 fast_cold  -12 dBm  8.90 dBm    not run    -10.3 dBc  not run    -39.2 dBc
 fast_cold  -11 dBm  10.03 dBm   not run    -10.0 dBc  not run    -39.1 dBc
+slow_hot   -30 dBm  -13.95 dBm  not run    -27.9 dBc  not run    -74.0 dBc
+slow_hot   -20 dBm  -4.17 dBm   not run    -18.0 dBc  not run    -55.6 dBc
+slow_hot   -16 dBm  -0.47 dBm   not run    -14.2 dBc  not run    -45.9 dBc
+slow_hot   -12 dBm  3.01 dBm    not run    -10.8 dBc  not run    -36.3 dBc
+slow_hot   -11 dBm  4.76 dBm    not run    -10.7 dBc  not run    -38.6 dBc
+slow_cold  -30 dBm  -10.57 dBm  not run    -25.8 dBc  not run    -63.4 dBc
+slow_cold  -20 dBm  -0.79 dBm   not run    -16.1 dBc  not run    -49.2 dBc
+slow_cold  -16 dBm  2.97 dBm    not run    -12.7 dBc  not run    -49.1 dBc
+slow_cold  -12 dBm  6.69 dBm    not run    -10.0 dBc  not run    -44.7 dBc
+slow_cold  -11 dBm  7.63 dBm    not run    -9.5 dBc   not run    -40.9 dBc
 =========  =======  ==========  =========  =========  =========  =========
 
 The second harmonic is large at every level. At -30 dBm of drive it is
@@ -604,7 +615,8 @@ of the single-ended stage is the collector tank of the choke, whose Q is
 10. A system that needs a lower second harmonic must add a trap or a
 low-pass filter after the port. The third harmonic stays below -35 dBc up
 to 7 dBm of output, and with injection rises to -20 dBc in deep
-compression. At slow_hot and slow_cold the harmonics were not measured.
+compression. The other corners give the same picture up to the highest
+drive that was run there.
 
 11. Layout
 ==========

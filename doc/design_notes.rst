@@ -883,9 +883,9 @@ Fix: none in the circuit. The record at slow_hot is made on the schematic
 
 No bench measured harmonics. The compression deck was run with the load
 voltage also resolved at two and three times the carrier, on the extracted
-core: five drive steps at typ and fast_cold (06:33 and 06:39 UTC), then the
-full staircase at typ with injection disabled and enabled (06:56 and
-07:14 UTC). At typ the second harmonic is -26.2 dBc at -30 dBm of drive and
+core: five drive steps at typ, fast_cold, slow_cold and slow_hot (06:33 to
+07:38 UTC), and the full staircase at typ with injection disabled and
+enabled (06:56 and 07:14 UTC). At typ the second harmonic is -26.2 dBc at -30 dBm of drive and
 rises about 1 dB for each dB of drive to -10.2 dBc near 7 dBm of output,
 with or without injection. The third harmonic stays below -35 dBc up to
 7 dBm of output.
