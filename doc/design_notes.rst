@@ -913,7 +913,8 @@ ratios 0.981, 0.990 and 0.993 at codes 0, 32 and 63, least step
 0.996 LSB.
 
 8. Search logic
-===============
+========
+
 
 The calibration search in rtl/sar.sv is judged by three command benches
 that no process corner reaches. sar_tb runs the RTL in Icarus around a
@@ -1085,3 +1086,48 @@ pin, against its 10 ns bound, and the least hold slack is on the path from
 inj_sync to inj_on. The sar_flow run took 1.4 minutes. The nominal search takes 86.8 cycles from a
 release 12 ns after a rising edge, against 86.2 cycles on transistors,
 where the release falls at another phase.
+=======
+9. Datasheet
+============
+
+9.1 DAC steps at slow_hot on the extracted core
+-----------------------------------------------
+
+``make dac-records`` first ran dac_ratio at slow_hot on the extracted core
+(2026-12-23 06:24 UTC). The operating point failed at codes 3, 15 and 49
+with "timestep too small" after dynamic gmin, true gmin and source
+stepping had failed, and the run took about 12 minutes against 1.5 at the
+other corners. Before the failures ngspice reported singular matrices at
+internal nodes of the grounded HBT dummies and at resistor nodes of
+bias_driver.
+
+Cause: the extracted netlists carry no selft=0 (note 6.3), so Q2, Q2c, the
+vb2 diode and the replica cascode run with self-heating on. The deck of
+that run was rerun with selft=0 added to those 23 devices in the extracted
+netlists and nothing else changed (06:42 UTC). All 64 codes then
+converged in 2 minutes, with ratios of 0.981, 0.990 and 0.993 at codes 0,
+32 and 63 and a least step of 0.996 LSB, the figures of the schematic to
+three decimals. The same deck without the change (06:45 UTC) failed again
+at codes 3, 15 and 49, where the stage current came out as NaN, and took
+8.6 minutes.
+
+Fix: none in the circuit. The record at slow_hot is made on the schematic
+(``DAC_SCHEMATIC`` in the Makefile), and its first line says so.
+
+9.2 Second harmonic at the output
+---------------------------------
+
+No bench measured harmonics. The compression deck was run with the load
+voltage also resolved at two and three times the carrier, on the extracted
+core: five drive steps at typ, fast_cold, slow_cold and slow_hot (06:33 to
+07:38 UTC), and the full staircase at typ with injection disabled and
+enabled (06:56 and 07:14 UTC). At typ the second harmonic is -26.2 dBc at -30 dBm of drive and
+rises about 1 dB for each dB of drive to -10.2 dBc near 7 dBm of output,
+with or without injection. The third harmonic stays below -35 dBc up to
+7 dBm of output.
+
+Cause: the stage is single-ended and its second-order product grows with
+the drive, as expected. The output match (series C_out, shunt coil at the
+port) is a high-pass section, and only the collector tank of Q 10 stands
+against 4.8 GHz. Open. A trap at 4.8 GHz or a low-pass output match would
+lower it, and the specification has no row for it.
