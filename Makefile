@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sar layout layout-png unit signoff test function adaptive bench clean
+.PHONY: all sar layout layout-png unit signoff test function adaptive model model-records bench clean
 
 all: sar
 
@@ -55,6 +55,15 @@ bench: sar layout
 # ---- adaptive bias on transistors: compression with injection off and on
 adaptive: sar layout
 	scripts/adaptive.sh $(CORNER)
+
+# ---- model bench at one corner; its fitted parameters go to model/params
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model_$(CORNER)
+	cp build/signoff/model_$(CORNER)/spec/model/$(CORNER)/$(CORNER).svh model/params/$(CORNER).svh
+
+# ---- model records from the committed parameters, into doc/
+model-records:
+	python3 model/records.py
 
 clean:
 	rm -rf build

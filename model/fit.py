@@ -1,0 +1,284 @@
+# ==============================================================================
+# fit.py    model parameters from transistor drive sweeps
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+import pa
+
+RAPP_RMS_DB = 0.3
+SALEH_RMS_DEG = 2.0
+INJECTION_RMS_UA = 40.0
+GAIN_SHIFT_RMS_DB = 0.5
+
+
+class FitError(Exception):
+    pass
+
+
+def nelder_mead(cost, start, scales, iterations=600):
+    """Minimum of cost near start, by a fixed number of simplex steps."""
+    count = len(start)
+    simplex = [np.array(start, dtype=float)]
+    for index in range(count):
+        point = np.array(start, dtype=float)
+        point[index] += scales[index]
+        simplex.append(point)
+    values = [cost(point) for point in simplex]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        simplex = [simplex[index] for index in order]
+        values = [values[index] for index in order]
+        centre = np.mean(simplex[:-1], axis=0)
+
+        reflected = centre + (centre - simplex[-1])
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = centre + 2.0 * (centre - simplex[-1])
+            expanded_value = cost(expanded)
+            if expanded_value < value:
+                simplex[-1], values[-1] = expanded, expanded_value
+            else:
+                simplex[-1], values[-1] = reflected, value
+        elif value < values[-2]:
+            simplex[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (simplex[-1] - centre)
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                simplex[-1], values[-1] = contracted, contracted_value
+            else:
+                for index in range(1, count + 1):
+                    simplex[index] = simplex[0] + 0.5 * (simplex[index] - simplex[0])
+                    values[index] = cost(simplex[index])
+    best = int(np.argmin(values))
+    return simplex[best], values[best]
+
+
+def finite(cost):
+    def guarded(point):
+        with np.errstate(all="ignore"):
+            value = cost(point)
+        return value if math.isfinite(value) else 1e30
+    return guarded
+
+
+def check_sweep(pavail_dbm, *columns):
+    pavail = np.asarray(pavail_dbm, dtype=float)
+    if pavail.ndim != 1 or len(pavail) < 4:
+        raise FitError("a fit needs at least four drive steps")
+    if np.any(np.diff(pavail) <= 0.0):
+        raise FitError("drive steps must rise")
+    for column in columns:
+        column = np.asarray(column, dtype=float)
+        if column.shape != pavail.shape:
+            raise FitError("a column has a different length from the drives")
+        if not np.all(np.isfinite(column)):
+            raise FitError("a column holds a value that is not finite")
+    return pavail
+
+
+# ---------------------------------------------------------------- AM-AM and AM-PM
+
+def fit_rapp(pavail_dbm, pout_dbm):
+    """Small-signal gain, saturated output (sqrt(W)) and smoothness p of a
+    Rapp curve, by least squares on the output level in dB."""
+    pavail = check_sweep(pavail_dbm, pout_dbm)
+    pout = np.asarray(pout_dbm, dtype=float)
+    drive = pa.dbm_to_amplitude(pavail)
+    gain_db = pout - pavail
+    if gain_db[0] - gain_db.min() < 1.0:
+        raise FitError("the sweep never compresses 1 dB, so saturation is not defined")
+
+    def cost(point):
+        gain, saturation, smooth = np.exp(point)
+        model = pa.amplitude_to_dbm(pa.rapp(gain * drive, saturation, smooth))
+        return float(np.sum((model - pout) ** 2))
+
+    start = [math.log(10 ** (gain_db[0] / 20.0)),
+             math.log(float(pa.dbm_to_amplitude(pout.max() + 0.5))), math.log(2.0)]
+    best = start
+    for _ in range(3):
+        best, value = nelder_mead(finite(cost), best, [0.05, 0.1, 0.3])
+    gain, saturation, smooth = (float(value) for value in np.exp(best))
+    rms = math.sqrt(cost(best) / len(pavail))
+    if rms > RAPP_RMS_DB:
+        raise FitError(f"Rapp fit misses the sweep by {rms:.3f} dB rms")
+    return {"GAIN": gain, "SAT": saturation, "SMOOTH": smooth, "rms_db": rms}
+
+
+def fit_saleh(ratio, phase_deg):
+    """Insertion phase and Saleh AM-PM against the drive normalised to
+    saturation, by linear least squares on the phase unwrapped against the
+    first step."""
+    ratio = np.asarray(ratio, dtype=float)
+    phase = np.asarray(phase_deg, dtype=float)
+    if ratio.shape != phase.shape or len(ratio) < 4 or not np.all(np.isfinite(phase)):
+        raise FitError("AM-PM needs four or more finite points")
+    first = phase[0]
+    shift = (phase - first + 180.0) % 360.0 - 180.0
+    square = ratio ** 2
+
+    # (phi - phi0)(1 + beta r^2) = alpha r^2 is linear in phi0,
+    # alpha + beta phi0 and beta
+    matrix = np.column_stack([np.ones_like(square), square, -square * shift])
+    (offset, combined, beta), *_ = np.linalg.lstsq(matrix, shift, rcond=None)
+    alpha = combined - beta * offset
+    if beta < 0.0:
+        matrix = np.column_stack([np.ones_like(square), square])
+        (offset, alpha), *_ = np.linalg.lstsq(matrix, shift, rcond=None)
+        beta = 0.0
+    model = offset + pa.saleh(ratio, alpha, beta)
+    rms = float(np.sqrt(np.mean((model - shift) ** 2)))
+    if rms > SALEH_RMS_DEG:
+        raise FitError(f"Saleh fit misses the AM-PM by {rms:.2f} deg rms")
+    return {"PHASE": float(first + offset), "PM_ALPHA": float(alpha), "PM_BETA": float(beta),
+            "rms_deg": rms}
+
+
+def fit_self_bias(output_level, icc_a):
+    """Idle current and the rise of the collector current with the output
+    current, with injection off."""
+    level = np.asarray(output_level, dtype=float)
+    icc = np.asarray(icc_a, dtype=float)
+    idle = float(icc[0])
+    if idle <= 0.0:
+        raise FitError("idle collector current is not positive")
+
+    def cost(point):
+        params = {"ICC_IDLE": idle, "ICC_SLOPE": math.exp(point[0]), "ICC_ORDER": math.exp(point[1])}
+        return float(np.sum((pa.self_bias(level, params) - icc) ** 2))
+
+    best, _ = nelder_mead(finite(cost), [math.log(0.8), math.log(2.0)], [0.2, 0.2])
+    return {"ICC_IDLE": idle, "ICC_SLOPE": float(math.exp(best[0])),
+            "ICC_ORDER": float(math.exp(best[1]))}
+
+
+# ---------------------------------------------------------------- bias shift
+
+def fit_injection(amplitude, injected_a):
+    """Dead zone (sqrt(W)), gain (A per sqrt(W)) and range (A) of the
+    injected current against the settled input amplitude."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    injected = np.asarray(injected_a, dtype=float)
+    if injected.max() < 20e-6:
+        raise FitError("injection never rises above 20 uA, so its gain is not defined")
+    live = injected > 0.05 * injected.max()
+    first = int(np.argmax(live))
+    dead = amplitude[max(first - 1, 0)]
+    slope = (injected[-1] - injected[first]) / max(amplitude[-1] - amplitude[first], 1e-12)
+
+    def cost(point):
+        params = {"DEAD": point[0] * 1e-2, "INJ_GAIN": math.exp(point[1]),
+                  "INJ_RANGE": math.exp(point[2])}
+        return float(np.sum(((pa.injection(amplitude, params) - injected) * 1e6) ** 2))
+
+    best = [dead * 1e2, math.log(max(slope, 1e-6)), math.log(injected.max() * 1.5)]
+    for _ in range(3):
+        best, _ = nelder_mead(finite(cost), best, [0.2, 0.3, 0.3])
+    rms = math.sqrt(cost(best) / len(amplitude))
+    if rms > INJECTION_RMS_UA:
+        raise FitError(f"injection fit misses by {rms:.1f} uA rms")
+    return {"DEAD": float(best[0] * 1e-2), "INJ_GAIN": float(math.exp(best[1])),
+            "INJ_RANGE": float(math.exp(best[2])), "rms_ua": rms}
+
+
+def fit_gain_shift(pavail_dbm, pout_dbm, current_a, params):
+    """Rise of gain and saturation per ampere injected, on the output level
+    of the injection-enabled sweep."""
+    pavail = check_sweep(pavail_dbm, pout_dbm, current_a)
+    pout = np.asarray(pout_dbm, dtype=float)
+    current = np.asarray(current_a, dtype=float)
+    drive = pa.dbm_to_amplitude(pavail)
+
+    def cost(point):
+        trial = dict(params, GAIN_INJ=point[0] * 1e3, SAT_INJ=point[1] * 1e3, ICC_INJ=0.0)
+        level, _, _ = pa.response(drive, trial, current)
+        return float(np.sum((pa.amplitude_to_dbm(level) - pout) ** 2))
+
+    best = [0.0, 0.0]
+    for _ in range(3):
+        best, _ = nelder_mead(finite(cost), best, [0.5, 0.5])
+    rms = math.sqrt(cost(best) / len(pavail))
+    if rms > GAIN_SHIFT_RMS_DB:
+        raise FitError(f"gain-shift fit misses the injection-enabled sweep by {rms:.3f} dB rms")
+    return {"GAIN_INJ": float(best[0] * 1e3), "SAT_INJ": float(best[1] * 1e3), "rms_db": rms}
+
+
+def fit_icc_injection(icc_a, self_bias_a, current_a):
+    """Collector current per ampere injected, by least squares."""
+    current = np.asarray(current_a, dtype=float)
+    extra = np.asarray(icc_a, dtype=float) - np.asarray(self_bias_a, dtype=float)
+    if np.dot(current, current) <= 0.0:
+        raise FitError("no injected current to fit the collector current to")
+    return {"ICC_INJ": float(np.dot(current, extra) / np.dot(current, current))}
+
+
+def fit_lag(amplitudes, dwell, times, injected_a, params):
+    """Time constant of the envelope lag, from the injected current in
+    windows at times after each step's start. Each window is taken at its
+    middle."""
+    injected = np.asarray(injected_a, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if injected.shape != (len(amplitudes), len(times)):
+        raise FitError("the window table does not match the steps and times")
+    if injected.max() < 20e-6:
+        raise FitError("injection never rises above 20 uA, so the lag is not defined")
+
+    def cost(lag):
+        envelope = pa.staircase_envelope(amplitudes, dwell, times, lag)
+        return float(np.sum(((pa.injection(envelope, params) - injected) * 1e6) ** 2))
+
+    # golden-section search on the log of the lag, 0.5 to 500 ns
+    low, high = math.log(0.5e-9), math.log(500e-9)
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    first = high - ratio * (high - low)
+    second = low + ratio * (high - low)
+    cost_first, cost_second = cost(math.exp(first)), cost(math.exp(second))
+    for _ in range(60):
+        if cost_first < cost_second:
+            high, second, cost_second = second, first, cost_first
+            first = high - ratio * (high - low)
+            cost_first = cost(math.exp(first))
+        else:
+            low, first, cost_first = first, second, cost_second
+            second = low + ratio * (high - low)
+            cost_second = cost(math.exp(second))
+    lag = math.exp((low + high) / 2.0)
+    if not 0.6e-9 < lag < 400e-9:
+        raise FitError(f"lag of {lag * 1e9:.2f} ns lies at the edge of its search")
+    return {"LAG": lag, "rms_ua": math.sqrt(cost(lag) / injected.size)}
+
+
+def fit_bias_shift(amplitudes, dwell, times, injected_a):
+    """Dead zone, gain, range and lag together, on the injected current in
+    every window of an injection-enabled staircase. The static fit on the
+    last window of each step gives the start."""
+    injected = np.asarray(injected_a, dtype=float)
+    times = np.asarray(times, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if injected.shape != (len(amplitudes), len(times)):
+        raise FitError("the window table does not match the steps and times")
+    static = fit_injection(amplitudes, injected[:, -1])
+
+    def cost(point):
+        params = {"DEAD": point[0] * 1e-2, "INJ_GAIN": math.exp(point[1]),
+                  "INJ_RANGE": math.exp(point[2])}
+        lag = math.exp(point[3]) * 1e-9
+        envelope = pa.staircase_envelope(amplitudes, dwell, times, lag)
+        return float(np.sum(((pa.injection(envelope, params) - injected) * 1e6) ** 2))
+
+    best = [static["DEAD"] * 1e2, math.log(static["INJ_GAIN"]), math.log(static["INJ_RANGE"]),
+            math.log(15.0)]
+    for _ in range(3):
+        best, _ = nelder_mead(finite(cost), best, [0.1, 0.2, 0.2, 0.3])
+    lag = math.exp(best[3]) * 1e-9
+    if not 0.5e-9 < lag < 500e-9:
+        raise FitError(f"lag of {lag * 1e9:.2f} ns is outside 0.5 to 500 ns")
+    rms = math.sqrt(cost(best) / injected.size)
+    if rms > INJECTION_RMS_UA:
+        raise FitError(f"bias-shift fit misses the injected current by {rms:.1f} uA rms")
+    return {"DEAD": float(best[0] * 1e-2), "INJ_GAIN": float(math.exp(best[1])),
+            "INJ_RANGE": float(math.exp(best[2])), "LAG": lag, "rms_ua": rms}

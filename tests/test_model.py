@@ -1,0 +1,212 @@
+# ==============================================================================
+# test_model.py    known-answer tests of the model fit and measurements
+# ==============================================================================
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+import deck  # noqa: E402
+import fit  # noqa: E402
+import icarus  # noqa: E402
+import measure  # noqa: E402
+import pa  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+ROOT = os.path.join(HERE, "..")
+
+PARAMS = {"GAIN": 7.9, "SAT": 0.134, "SMOOTH": 2.2, "PHASE": 168.4, "PM_ALPHA": 6.0,
+          "PM_BETA": 0.8, "ICC_IDLE": 6.0e-3, "ICC_SLOPE": 0.8, "ICC_ORDER": 2.0,
+          "LAG": 20e-9, "DEAD": 0.0077, "INJ_GAIN": 0.035, "INJ_RANGE": 0.9e-3,
+          "GAIN_INJ": 1.5e3, "SAT_INJ": 0.3e3, "ICC_INJ": 8.0}
+DRIVES = np.arange(-30.0, 4.01, 1.0)
+
+
+def rapp_dbm(drives, gain, saturation, smooth):
+    return pa.amplitude_to_dbm(pa.rapp(gain * pa.dbm_to_amplitude(drives), saturation, smooth))
+
+
+# ---------------------------------------------------------------- AM-AM and AM-PM
+
+def test_rapp_recovered():
+    pout = rapp_dbm(DRIVES, 7.9, 0.134, 2.2)
+    result = fit.fit_rapp(DRIVES, pout)
+    assert result["GAIN"] == pytest.approx(7.9, rel=1e-3)
+    assert result["SAT"] == pytest.approx(0.134, rel=1e-3)
+    assert result["SMOOTH"] == pytest.approx(2.2, rel=1e-2)
+    assert result["rms_db"] < 1e-3
+
+
+def test_rapp_without_compression_fails():
+    pout = DRIVES + 18.0
+    with pytest.raises(fit.FitError):
+        fit.fit_rapp(DRIVES, pout)
+
+
+def test_gain_twice_too_high_fails_comparison():
+    pout = rapp_dbm(DRIVES, 7.9, 0.134, 2.2)
+    result = fit.fit_rapp(DRIVES, pout)
+    doubled = rapp_dbm(DRIVES, 2.0 * result["GAIN"], result["SAT"], result["SMOOTH"])
+    phase = np.zeros_like(DRIVES)
+    measure.agreement(rapp_dbm(DRIVES, result["GAIN"], result["SAT"], result["SMOOTH"]), pout,
+                      phase, phase)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement(doubled, pout, phase, phase)
+
+
+def test_saleh_recovered_and_sign_slip_fails():
+    ratio = pa.dbm_to_amplitude(DRIVES) * 7.9 / 0.134
+    phase = 168.4 + pa.saleh(ratio, 6.0, 0.8)
+    result = fit.fit_saleh(ratio, phase)
+    assert result["PHASE"] == pytest.approx(168.4, abs=1e-6)
+    assert result["PM_ALPHA"] == pytest.approx(6.0, rel=1e-6)
+    assert result["PM_BETA"] == pytest.approx(0.8, rel=1e-6)
+    pout = rapp_dbm(DRIVES, 7.9, 0.134, 2.2)
+    slipped = 168.4 - pa.saleh(ratio, result["PM_ALPHA"], result["PM_BETA"])
+    measure.agreement(pout, pout, 168.4 + pa.saleh(ratio, result["PM_ALPHA"], result["PM_BETA"]), phase)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement(pout, pout, slipped, phase)
+
+
+def test_phase_wraps_through_180():
+    ratio = pa.dbm_to_amplitude(DRIVES) * 7.9 / 0.134
+    phase = (178.0 + pa.saleh(ratio, 6.0, 0.8) + 180.0) % 360.0 - 180.0
+    result = fit.fit_saleh(ratio, phase)
+    assert result["PM_ALPHA"] == pytest.approx(6.0, rel=1e-6)
+
+
+# ---------------------------------------------------------------- bias shift
+
+def staircase(params, drives, dwell, times):
+    amplitude = pa.dbm_to_amplitude(drives)
+    envelope = pa.staircase_envelope(amplitude, dwell, times, params["LAG"])
+    return amplitude, pa.injection(envelope, params)
+
+
+def test_bias_shift_recovered():
+    drives = np.array([-30.0, -15, -13, -12, -11, -10, -9, -8, -6, -4, -2])
+    times = np.array([8, 13, 18, 23, 28, 33, 38]) * 1e-9
+    amplitude, injected = staircase(PARAMS, drives, 40e-9, times)
+    result = fit.fit_bias_shift(amplitude, 40e-9, times, injected)
+    assert result["LAG"] == pytest.approx(20e-9, rel=2e-2)
+    assert result["DEAD"] == pytest.approx(0.0077, rel=2e-2)
+    assert result["INJ_GAIN"] == pytest.approx(0.035, rel=3e-2)
+    assert result["INJ_RANGE"] == pytest.approx(0.9e-3, rel=5e-2)
+
+
+def test_bias_shift_without_injection_fails():
+    drives = np.array([-30.0, -20, -18, -16, -15])
+    times = np.array([10e-9, 20e-9])
+    amplitude, injected = staircase(PARAMS, drives, 40e-9, times)
+    with pytest.raises(fit.FitError):
+        fit.fit_bias_shift(amplitude, 40e-9, times, injected)
+
+
+def test_injection_scales_with_range_bits():
+    top = pa.injection(1.0, PARAMS, 3)
+    assert top == pytest.approx(PARAMS["INJ_RANGE"] * 4 / 3, rel=1e-3)
+    assert pa.injection(1.0, PARAMS, 0) == pytest.approx(PARAMS["INJ_RANGE"] / 3, rel=1e-3)
+    assert pa.injection(PARAMS["DEAD"] * 0.99, PARAMS, 2) == 0.0
+
+
+# ---------------------------------------------------------------- figures
+
+def test_op1db_of_a_rapp_curve():
+    smooth, gain, saturation = 2.2, 7.9, 0.134
+    drives = np.arange(-30.0, 4.001, 0.05)
+    pout = rapp_dbm(drives, gain, saturation, smooth)
+    ratio = (10 ** (smooth / 10.0) - 1.0) ** (1.0 / (2.0 * smooth))
+    expected = float(pa.amplitude_to_dbm(saturation * ratio / 10 ** (1 / 20.0)))
+    output, _ = measure.op1db(drives, pout)
+    assert output == pytest.approx(expected, abs=0.01)
+
+
+def test_op1db_missing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.op1db(DRIVES, DRIVES + 18.0)
+
+
+def test_test_drive_of_a_line():
+    assert measure.test_drive(DRIVES, DRIVES + 18.0) == pytest.approx(-11.0, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.test_drive(DRIVES, DRIVES - 20.0)
+
+
+def two_tone_record(lower_im_dbc, upper_im_dbc, count=2000, step=1e-9, spacing=1e6):
+    time = np.arange(count) * step
+    tone = pa.dbm_to_amplitude(0.0)
+    tones = [(-0.5, tone), (0.5, tone), (-1.5, tone * 10 ** (lower_im_dbc / 20.0)),
+             (1.5, tone * 10 ** (upper_im_dbc / 20.0))]
+    return sum(level * np.exp(2j * math.pi * offset * spacing * time) for offset, level in tones)
+
+
+@pytest.mark.parametrize("lower,upper", [(-40.0, -35.0), (-35.0, -40.0)])
+def test_imd3_picks_the_worse_side(lower, upper):
+    worst, low_tone, high_tone = measure.imd3(two_tone_record(lower, upper), 1e-9, 1e6)
+    assert worst == pytest.approx(-35.0, abs=1e-6)
+    assert low_tone == pytest.approx(0.0, abs=1e-6)
+    assert high_tone == pytest.approx(0.0, abs=1e-6)
+
+
+def test_imd3_needs_whole_periods():
+    with pytest.raises(measure.MeasureError):
+        measure.imd3(two_tone_record(-40.0, -40.0, count=1500), 1e-9, 1e6)
+
+
+# ---------------------------------------------------------------- tables and files
+
+def test_missing_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_windows(os.path.join(CASES, "model_windows_absent.txt"))
+
+
+@pytest.mark.parametrize("name", ["model_windows_garbled.txt", "model_windows_short_row.txt"])
+def test_garbled_sweep_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_windows(os.path.join(CASES, name))
+
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "typ.svh"
+    pa.write_parameters(path, PARAMS, "generated by tests")
+    assert open(path).readline().startswith("// generated by tests")
+    assert pa.read_parameters(path) == PARAMS
+
+
+def test_garbled_parameters_fail():
+    with pytest.raises(pa.ParameterError):
+        pa.read_parameters(os.path.join(CASES, "model_params_garbled.svh"))
+
+
+def test_trim_search_is_taken_from_the_compression_deck():
+    block = deck.trim_search(ROOT)
+    assert block.startswith(deck.TRIM_START)
+    assert "if i(vq) < 6e-3" in block
+
+
+def test_deck_refuses_falling_drives():
+    with pytest.raises(deck.DeckError):
+        deck.sweep_deck(ROOT, "h", "n", [-10.0, -12.0, -8.0], 40e-9, 20e-12, True, [20e-9], "t")
+
+
+# ---------------------------------------------------------------- the SystemVerilog model
+
+def test_icarus_model_matches_the_equations(tmp_path):
+    params_path = tmp_path / "params_in.svh"
+    pa.write_parameters(params_path, PARAMS, "generated by tests")
+    binary = icarus.build(str(tmp_path / "build"), str(params_path))
+    drives = [-30.0, -12.0, -8.0, -4.0, 0.0]
+    for injection in (True, False):
+        _, level, phase, icc, current = icarus.sweep(binary, str(tmp_path), "sweep", drives,
+                                                     400e-9, injection)
+        expected_level, expected_phase, expected_icc, expected_current = pa.settled(
+            pa.dbm_to_amplitude(drives), PARAMS, injection)
+        assert np.allclose(level, expected_level, rtol=1e-6)
+        assert np.allclose(phase, expected_phase, atol=1e-4)
+        assert np.allclose(icc, expected_icc, rtol=1e-6)
+        assert np.allclose(current, expected_current, rtol=1e-6, atol=1e-12)
