@@ -850,3 +850,138 @@ core, ``signoff sim signoff/robias.toml bias_loop`` then gave 89.2, 101.3,
 bypass gave 40.2 deg (``signoff sim review/crossings.toml bias_loop
 --corner fast_slowrc_cold``, 06:07 UTC). The crossover at full injection
 rose from 53 to 99 MHz at fast_cold.
+
+7. Model
+========
+
+The real-number model (model/robias_pa.sv) gives chip simulations the
+driver's gain, AM-PM and bias shift against drive. Its baseband input and
+output are real I and Q in sqrt(W), so that I squared plus Q squared is the
+available power of the 50 ohm source at the input and the power into the
+50 ohm load at the output. Each rising edge of clk is one sample, and the
+time between edges sets the step of the lag. The ports are given below.
+
+=============  =========  ==================================================
+Port           Direction  Function
+=============  =========  ==================================================
+clk            input      baseband sample clock
+enable         input      supplies up and calibration done; low gives zero
+inj_en         input      injection enable, as the pin
+inj_rng[1:0]   input      injection range, as the pins
+in_i, in_q     real in    input, sqrt(W)
+out_i, out_q   real out   output into 50 ohm, sqrt(W)
+icc            real out   mean collector current, A
+inj            real out   current injected into the replica, A
+=============  =========  ==================================================
+
+The output level is a Rapp curve of the drive (small-signal gain GAIN,
+saturated output SAT, smoothness SMOOTH), and the AM-PM a Saleh curve of
+the drive over SAT (PM_ALPHA, PM_BETA) added to the insertion phase PHASE.
+The envelope of the input passes a first-order lag (LAG). The injected
+current is zero below the dead zone (DEAD) and rises above it with the gain
+INJ_GAIN towards INJ_RANGE (a tanh). It raises the gain by GAIN_INJ and the
+saturated output by SAT_INJ, each a relative rise per ampere. The
+collector current is the idle current, combined with the output current
+(ICC_SLOPE, ICC_ORDER), plus ICC_INJ times the injected current. With
+inj_en low the injected current is zero and the model is the stage with
+injection disabled. The range is fitted at inj_rng 2, the setting of the
+benches, and the other settings scale it by their vtoi tail units (1, 2, 3
+and 4 for inj_rng 0 to 3).
+
+One parameter file a corner, model/params/CORNER.svh, holds the named
+parameter list that a testbench includes in its instance
+(``robias_pa #(`include "typ.svh") dut (...)``). The model bench writes it
+into its run folder, and ``make model CORNER=X`` copies it into
+model/params. ``make model-records`` then writes doc/model_X.csv and
+doc/model_twotone_X.csv from the committed files alone.
+
+The model bench (``signoff sim signoff/robias.toml model``) trims the core
+by the search of the compression bench, sweeps it with injection disabled
+(6 steps of 20 ns, -30 to +1 dBm) and enabled (11 steps of 32 ns, -30 to
+-2 dBm, 1 dB apart from -13 to -6 dBm), all at a 20 ps step, and fits the
+model. Rapp is fitted on the last window of each injection-disabled step,
+and Saleh on the same steps up to the AM-PM peak. Dead zone, gain, range
+and lag are fitted together on the injected current in six windows of
+every injection-enabled step, with the model's lag run over the same
+staircase. The model is then run in Icarus on both staircases and on a
+settled sweep from -30 to +4 dBm in 0.25 dB steps, and the two-tone
+figure comes from tones 1 MHz apart at 0 dBm output each.
+
+7.1 Injection slower than the staircase near the dead zone
+----------------------------------------------------------
+
+The first staircase (steps of 60 ns at typ, 2026-12-23 06:26 UTC, a deck of
+the model bench run by hand on the extracted netlist) showed that the
+injected current does not follow a plain lag where it starts. From -14 to
+-11 dBm of drive it stayed under 0.01 uA for 30 ns and then grew by a factor
+of 2.8 every 5 ns, to 4.4 uA at the end of the step. A reference run with
+steps of 150 ns (06:37 UTC) gave, at -12 dBm after -30 dBm, 0.5 uA after
+100 ns and 11.9 uA, still rising, after 150 ns. Above the edge the current
+settles with a time constant near 17 ns (-11 dBm reached 42.1 uA within
+80 ns, -8 dBm 151.6 uA, -4 dBm 376 uA).
+
+Cause: in the dead zone out_gate of vtoi sits about 0.14 V below vcc, and
+the pair's small current just past the threshold must pull the gates of the
+output mirror down to the thick-oxide threshold before any current flows.
+
+The bench cannot afford steps that settle there (each extracted nanosecond
+costs about 1.2 CPU seconds). The lag is therefore fitted on six windows of
+every injection-enabled step, and the model is compared with the
+transistors on the same staircase. The first-order lag cannot show the late
+start, so the fitted lag (33 to 100 ns over the corners) is longer than the
+17 ns of the settled part, and the dead zone and gain compensate. Settled,
+the model at typ (parameters of 07:20 UTC) gives 0.35, 0.33, 0.12 and
+0.09 dB less output than the 150 ns reference at -11, -10, -8 and -4 dBm,
+and an injected current within 15% of the reference's (35.6 against
+42.1 uA at -11 dBm, 392 against 376 uA at -4 dBm). The transistors' output
+at the compression test drive depends on the dwell for the same reason
+(settling_7dbm in the open items).
+
+7.2 Operating point failed in the trim at slow_hot
+---------------------------------------------------
+
+The first injection-disabled deck set inj to 0 before the trim search. At
+slow_hot the first op of the search failed (source stepping failed, then
+"Transient op failed, timestep too small" on the extracted replica cascode,
+model bench, 2026-12-23 06:58 UTC), and the bench stopped on the error.
+The search itself is the compression bench's, run with injection enabled.
+Fix: both decks now trim with injection enabled, as the compression bench
+does, and the injection-disabled deck then sets inj to 0 and resets before
+its sweep. The calibrated current with and without injection differs by
+under 1% (iq_shift_injection), and both decks give the same code at every
+corner.
+
+7.3 AM-PM turns back above OP1dB
+--------------------------------
+
+The transistors' AM-PM rises to about 1.5 deg near OP1dB and then falls
+back by about 1 deg (typ, injection disabled). A Saleh curve only rises,
+so a fit over the whole sweep gave almost no AM-PM, 0.9 deg rms from the
+transistors, at the edge of the bench's own AM-PM check. The Saleh curve is
+now fitted up to the AM-PM peak, where it meets the transistors within
+0.06 deg rms at typ, and the check is made over the same steps. Above the
+peak the model keeps rising, 0.66 deg rms from the transistors over the
+whole injection-disabled sweep at typ.
+
+7.4 Range of the injection
+--------------------------
+
+The sweeps end at -2 dBm of drive, before vtoi saturates, so the fit had no
+bound on the range and returned 6562 A at slow_hot and 3e14 A at
+slow_cold. The model's tanh then lost every digit in Icarus and gave no
+injection at all at slow_cold, so its adaptive gain came out as 0 dB
+(model bench, 07:13 UTC). Fix: the range is held between once and twice
+the largest current measured, and the model's tanh uses a series for small
+arguments. A test now compares the Icarus model with the equations at a
+range of 1e9 A. Above -2 dBm of drive the records extrapolate the range.
+
+7.5 Bench time
+--------------
+
+The first sweeps (9 steps of 25 ns without injection, 11 of 40 ns with it)
+took about 15 CPU minutes at typ, against the 12 that the model bench may
+use. A 10 ps step costs only 10% more than 20 ps, since the step is mostly
+set by the error control, and 20 ps moves the output by -0.05 dB and the
+phase by 0.26 deg at small signal against 10 ps (typ, 06:26 UTC). A 40 ps
+step saves another 15% but moves the small-signal output by 0.13 dB, so
+20 ps is kept.

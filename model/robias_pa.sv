@@ -74,10 +74,13 @@ module robias_pa #(
         return top * tanh(INJ_GAIN * over / top);
     endfunction
 
+    // A series below 1e-3, where exp(2 x) - 1 would lose the digits.
     function automatic real tanh(input real value);
         real twice;
         if (value > 20.0)
             return 1.0;
+        if (value < 1.0e-3)
+            return value * (1.0 - value * value / 3.0);
         twice = $exp(2.0 * value);
         return (twice - 1.0) / (twice + 1.0);
     endfunction
