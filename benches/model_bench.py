@@ -23,7 +23,7 @@ import pa  # noqa: E402
 import twotone  # noqa: E402
 
 # ---------------------------------------------------------------- sweeps
-# Without injection each step settles within 0.03 dB in 20 ns. With
+# Without injection each step settles within 0.05 dB in 20 ns. With
 # injection the bias follows the envelope with a lag, and near the dead
 # zone's edge it starts only after 50 to 100 ns, so the staircase cannot
 # settle within the bench's time. The steps are 1 dB apart where injection
@@ -95,11 +95,12 @@ def fit_model(off, on):
     params.update(rapp)
     params["rapp_rms_db"] = rapp["rms_db"]
     drive_off = pa.dbm_to_amplitude(drives_off) * params["GAIN"]
-    # The transistors' AM-PM peaks near OP1dB and turns back by about 1 deg
-    # above it, which a Saleh curve cannot follow, so it is fitted up to the
-    # peak.
+    # The transistors' AM-PM peaks near OP1dB and turns back above it, at
+    # slow_hot past zero, which a Saleh curve cannot follow, so it is fitted
+    # up to the peak in the direction of its first rise.
     shift = measure.unwrap_from_first(phase_off[:, -1]) - phase_off[0, -1]
-    ampm_steps = max(int(np.argmax(np.abs(shift))) + 1, 4)
+    direction = 1.0 if shift[1] >= 0.0 else -1.0
+    ampm_steps = max(int(np.argmax(direction * shift)) + 1, 4)
     params.update(fit.fit_saleh(drive_off[:ampm_steps] / params["SAT"],
                                 measure.unwrap_from_first(phase_off[:ampm_steps, -1])))
     params["ampm_steps"] = ampm_steps
