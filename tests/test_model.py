@@ -213,3 +213,16 @@ def test_icarus_model_matches_the_equations(tmp_path, injection, wide):
     assert np.allclose(phase, expected_phase, atol=1e-4)
     assert np.allclose(icc, expected_icc, rtol=1e-6)
     assert np.allclose(current, expected_current, rtol=1e-6, atol=1e-12)
+
+
+# ---------------------------------------------------------------- bench helpers
+
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import model_bench  # noqa: E402
+
+
+@pytest.mark.parametrize("first,second", [(0.05, 0.2), (0.2, 0.05)])
+def test_settling_picks_the_larger_change(first, second):
+    ends = np.array([8e-9, 16e-9, 24e-9, 32e-9])
+    pout = np.array([[5.0, 5.0, 5.0, 5.0 + first], [9.0, 9.0, 9.0 - second, 9.0]])
+    assert model_bench.settle(pout, ends, 8e-9) == pytest.approx(max(first, second))
