@@ -1022,9 +1022,10 @@ the model meets it. One model bench run of a faulted copy at slow_hot
 (``signoff sim signoff/robias.toml model --corner slow_hot``, 2026-12-23
 07:33 to 07:42 UTC, extracted core) gave at most 0.02 uA of injection over
 the sweep, the same OP1dB of 5.49 dBm with injection enabled and disabled
-and so 0 dB of adaptive gain, against 4.96 dB without the fault. Both
-adaptive_gain and adaptive_gain_slow missed there. The fault's whole
-check, at both corners of the row, was not run.
+and so 0 dB of adaptive gain, against 4.96 dB without the fault. A second
+run at slow_cold (07:46 to 07:56 UTC) gave no injection and 0 dB, against
+1.93 dB. Both adaptive_gain and adaptive_gain_slow missed in both runs.
+The faults check of a whole sign-off run was not run.
 
 7.8 Results
 -----------
