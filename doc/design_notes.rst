@@ -901,7 +901,7 @@ by the search of the compression bench, sweeps it with injection disabled
 -2 dBm, 1 dB apart from -13 to -6 dBm), all at a 20 ps step, and fits the
 model. Rapp is fitted on the last window of each injection-disabled step,
 and Saleh on the same steps up to the AM-PM peak. Dead zone, gain, range
-and lag are fitted together on the injected current in six windows of
+and lag are fitted together on the injected current in seven windows of
 every injection-enabled step, with the model's lag run over the same
 staircase. The model is then run in Icarus on both staircases and on a
 settled sweep from -30 to +4 dBm in 0.25 dB steps, and the two-tone
@@ -925,7 +925,7 @@ the pair's small current just past the threshold must pull the gates of the
 output mirror down to the thick-oxide threshold before any current flows.
 
 The bench cannot afford steps that settle there (each extracted nanosecond
-costs about 1.2 CPU seconds). The lag is therefore fitted on six windows of
+costs about 1.2 CPU seconds). The lag is therefore fitted on seven windows of
 every injection-enabled step, and the model is compared with the
 transistors on the same staircase. The first-order lag cannot show the late
 start, so the fitted lag (33 to 100 ns over the corners) is longer than the
