@@ -10,6 +10,8 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all sar layout layout-png unit signoff test function adaptive bench sar-tb sar-reset sar-flow plots dac-records clean
 
+.PHONY: all sar layout layout-png unit signoff test function adaptive model model-records bench clean
+
 all: sar
 
 # ---- search logic for d_cosim
@@ -83,6 +85,15 @@ PLOTS ?=
 plots:
 	python3 -m pip install -q matplotlib
 	scripts/plots.py $(PLOTS)
+
+# ---- model bench at one corner; its fitted parameters go to model/params
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model_$(CORNER)
+	cp build/signoff/model_$(CORNER)/spec/model/$(CORNER)/$(CORNER).svh model/params/$(CORNER).svh
+
+# ---- model records from the committed parameters, into doc/
+model-records:
+	python3 model/records.py
 
 clean:
 	rm -rf build
