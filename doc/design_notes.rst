@@ -1298,6 +1298,7 @@ pin, against its 10 ns bound, and the least hold slack is on the path from
 inj_sync to inj_on. The sar_flow run took 1.4 minutes. The nominal search takes 86.8 cycles from a
 release 12 ns after a rising edge, against 86.2 cycles on transistors,
 where the release falls at another phase.
+
 9. Datasheet
 ============
 
