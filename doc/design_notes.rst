@@ -1077,15 +1077,17 @@ self-bias current) is the fix that these runs point to. It is not built.
 The planted fault joins the coupling capacitor of the detector's dummy
 diode to rfin (tests/faults/detector_dummy_coupling.patch), so both diodes
 rectify the drive. The locked adaptive_gain row misses at typ and
-fast_cold without it, so it cannot show a fault, and the project's own row
-adaptive_gain_slow holds the same figure at slow_hot and slow_cold, where
-the model meets it. One model bench run of a faulted copy at slow_hot
+fast_cold without it, so it cannot show a fault. The project's own row
+adaptive_gain_slow_cold holds the same figure at slow_cold, where the model
+meets it and follows the transistors. slow_hot is left out of that row,
+since the model's figure there is not the transistors' (7.6). One model bench run of a faulted copy at slow_hot
 (``signoff sim signoff/robias.toml model --corner slow_hot``, 2026-12-23
 07:33 to 07:42 UTC, extracted core) gave at most 0.02 uA of injection over
 the sweep, the same OP1dB of 5.49 dBm with injection enabled and disabled
 and so 0 dB of adaptive gain, against 4.96 dB without the fault. A second
 run at slow_cold (07:46 to 07:56 UTC) gave no injection and 0 dB, against
-1.93 dB. Both adaptive_gain and adaptive_gain_slow missed in both runs.
+1.93 dB. adaptive_gain missed in both runs, as did the project's row,
+which then covered both slow corners.
 The faults check of a whole sign-off run was not run.
 
 7.8 Results

@@ -119,7 +119,9 @@ bash .ci/run
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
 KLayout with the kit's PCells (for the drawn core), Icarus Verilog 13 (for
-the search in d_cosim), Python 3 with pytest, and the sign-off command
+the search in d_cosim, its bench and the model), OpenROAD and Yosys with
+OpenROAD-flow-scripts under `$FLOW_HOME` (for the search's flow), Python 3
+with numpy and pytest, and the sign-off command
 `signoff`, which the project uses as its sign-off. `make test` runs the
 tests of the project's own measurement code, prints the open items in
 `signoff/pending`, builds the layout and runs `signoff run` whole on each
@@ -137,6 +139,11 @@ Other targets are given below.
 | `make layout`            | draws output_stage and bias_driver into build/layout      |
 | `make layout-png`        | pictures of both drawn blocks in doc/                     |
 | `make adaptive CORNER=X` | compression with injection enabled and disabled, written to doc/adaptive_X.csv |
+| `make model CORNER=X`    | model bench at one corner; its fitted parameters go to model/params |
+| `make model-records`     | gain, AM-PM, current and two-tone spectrum of the model at every corner, in doc/model_X.csv |
+| `make dac-records`       | stage current at every DAC code, in doc/dac_X.csv          |
+| `make plots`             | the datasheet's pictures from the committed records (installs matplotlib) |
+| `make sar-tb`, `make sar-reset`, `make sar-flow` | the search's Icarus bench, reset test and OpenROAD flow |
 | `make unit`              | tests of the measurement scripts                          |
 
 ## 5. Files
@@ -148,10 +155,14 @@ The sources are arranged as follows.
 | cells/      | one SPICE subcircuit for each analog block                       |
 | top/        | analog core, search in d_cosim, and the macro that joins them    |
 | rtl/        | search logic (sar.sv)                                            |
+| tb/         | Icarus bench and reset test of the search                        |
+| flow/sar/   | OpenROAD flow of the search: configuration, constraints, script  |
+| model/      | real-number model, its fit and its fitted parameters             |
 | models/     | coil model (Q 10 at 2.4 GHz, with its own DC resistance)         |
 | layout/     | KLayout script of the drawn core and its picture script          |
 | benches/    | ngspice decks, fixtures and the drive-sweep measurement          |
 | signoff/    | sign-off configurations, locked limits and the open items        |
 | review/     | crossing corners and a fault check, run by hand outside CI       |
-| doc/        | design review, design notes, adaptive records, layout pictures   |
+| doc/        | datasheet, design review, design notes, records and pictures     |
+| scripts/    | record and plot generators, search build                         |
 | tests/      | tests of the measurement code, their inputs and planted faults   |
