@@ -155,7 +155,7 @@ Each figure in this datasheet names one of the runs below. "Extracted
 core" means that output_stage and bias_driver are simulated from their
 extracted layouts (capacitance only) and every other block from its
 schematic with estimated wire loads. "Schematic" means every block from its
-schematic. No figure comes from the model yet.
+schematic. "Model" means the real-number model of section 7.4.
 
 .. list-table::
    :header-rows: 1
@@ -208,8 +208,13 @@ schematic. No figure comes from the model yet.
        and 06:39 UTC, current design
      - extracted block
    * - M
-     - model records (doc/model_X.csv and doc/model_twotone_X.csv), not yet
-       made
+     - ``signoff sim signoff/robias.toml model --corner X``, the model bench,
+       2026-12-23, ended 07:30 (typ), 07:33 (slow_cold) and 07:41 UTC
+       (slow_hot and fast_cold), current design
+     - extracted core and model
+   * - R
+     - ``make model-records``, the model in Icarus from the parameter files
+       that run M fitted, 2026-12-23 07:45 UTC
      - model
 
 6. Results at every corner
@@ -470,11 +475,58 @@ swing limit, so injection adds less than 1.5 dB there.
 7.4 Model
 ---------
 
-The real-number model and its records (doc/model_X.csv and
-doc/model_twotone_X.csv) do not exist yet, so the model's gain, AM-PM,
-current and two-tone figures are not given. Four plots wait for those
-records: model_gain, model_current, model_ampm and model_twotone (section
-14). No record holds AM-PM with injection disabled.
+The real-number model (model/robias_pa.sv) has a Rapp curve for AM-AM, a
+Saleh curve for AM-PM, and a bias shift that follows the input envelope
+through a first-order lag and the injection's dead zone, gain and range.
+Its baseband I and Q are in sqrt(W), and inj_en and inj_rng are its
+inputs. The model bench fits it at every corner to its own short sweeps of
+the extracted core, with injection disabled and enabled, and then runs it
+in Icarus (run M). Its figures are given below. pout_err is the model's
+output against the transistors' at the drive that gives 7 dBm output.
+
+==========================  =========  =========  =========  =========
+Figure                      typ        slow_hot   slow_cold  fast_cold
+==========================  =========  =========  =========  =========
+OP1dB, injection off        11.69 dBm  5.44 dBm   10.33 dBm  13.61 dBm
+OP1dB, injection on         12.78 dBm  10.40 dBm  12.25 dBm  14.37 dBm
+adaptive gain (at least     1.09 dB    4.96 dB    1.93 dB    0.75 dB
+1.5 dB)
+pout_err (at most 0.5 dB)   0.14 dB    0.12 dB    0.28 dB    0.19 dB
+IMD3, 0 dBm a tone          -47.8 dBc  -30.6 dBc  -49.2 dBc  -55.5 dBc
+(stretch, at most -30)
+==========================  =========  =========  =========  =========
+
+The adaptive gain misses at typ and fast_cold. At slow_hot the model's
+figure is not the transistors': the stage with injection dips 1.04 dB in
+gain at -12 dBm of drive before injection lifts it, and the Rapp curve
+smooths the dip out, so the transistors give 0.39 dB there on the model
+bench's own staircase (section 12). The model's AM-PM is fitted up to its
+peak, since the transistors' phase turns back above it, and its injection
+range is held within twice the largest current measured, so records above
+-2 dBm of drive are extrapolated.
+
+The records of the model at every corner (doc/model_X.csv and
+doc/model_twotone_X.csv, ``make model-records`` from the fitted parameter
+files, run R) give gain, AM-PM and collector current against drive with
+injection disabled and enabled, and the two-tone spectrum with tones 1 MHz
+apart at 0 dBm output each.
+
+.. figure:: plot_model_gain.png
+
+   Gain and output power against drive with injection enabled (solid) and
+   disabled (dashed), model (run R).
+
+.. figure:: plot_model_current.png
+
+   Collector current and injected current against drive, model (run R).
+
+.. figure:: plot_model_ampm.png
+
+   AM-PM against drive with injection enabled and disabled, model (run R).
+
+.. figure:: plot_model_twotone.png
+
+   Two-tone spectrum at 0 dBm output a tone, model (run R).
 
 8. Calibration range and step
 =============================
@@ -718,9 +770,10 @@ specification's ranges (design review, section 4), on the schematic. Three
 cases missed there. The gain shift at 7 dBm output is 2.35 dB at fast,
 105 C and 1.71 V and 1.75 dB with slow transistors and fast passives at
 105 C and 1.71 V, as the gain expands where injection starts. The
-zero-drive injection of vtoi is 635 nA and 404 nA at those two crossings,
-against 100 nA, from the leakage of its output device. Both cases stay
-open. The bias-loop margin with fast transistors and slow passives at
+zero-drive injection of vtoi is 632 nA and 404 nA at those two crossings,
+against 100 nA. There the dead-zone current nearly vanishes, so vtoi's
+output gate sits 0.19 V below vcc and the output device conducts in weak
+inversion (design notes, section 4.9). Both cases stay open. The bias-loop margin with fast transistors and slow passives at
 -40 C and 1.89 V was 40.2 deg before the R_rep bypass and is 83.4 deg with
 it (extracted core).
 
@@ -729,21 +782,20 @@ it (extracted core).
 
 ``make plots`` installs matplotlib and runs scripts/plots.py, which draws
 the pictures below into doc/ from the committed records. A plot whose
-records are missing or garbled stops the run, so the plots that exist today
-are drawn with ``make plots PLOTS="adaptive_gain adaptive_current
-dac_code"``.
+records are missing or garbled stops the run. The pictures in doc/ were
+drawn with ``make plots`` on 2026-12-23 at 07:59 UTC.
 
-================  ==============================  ===============================  =========
-Plot              Content                         Records                          State
-================  ==============================  ===============================  =========
-adaptive_gain     gain and output power, off/on   doc/adaptive_X.csv (run A)       drawn
-adaptive_current  collector and injected current  doc/adaptive_X.csv (run A)       drawn
-dac_code          stage current against code      doc/dac_X.csv (run D)            drawn
-model_gain        gain and output power, off/on   doc/model_X.csv (run M)          waits
-model_current     collector and injected current  doc/model_X.csv (run M)          waits
-model_ampm        AM-PM, off/on                   doc/model_X.csv (run M)          waits
-model_twotone     two-tone spectrum               doc/model_twotone_X.csv (run M)  waits
-================  ==============================  ===============================  =========
+================  ==============================  =================================
+Plot              Content                         Records
+================  ==============================  =================================
+adaptive_gain     gain and output power, off/on   doc/adaptive_X.csv (run A)
+adaptive_current  collector and injected current  doc/adaptive_X.csv (run A)
+dac_code          stage current against code      doc/dac_X.csv (run D)
+model_gain        gain and output power, off/on   doc/model_X.csv (run R)
+model_current     collector and injected current  doc/model_X.csv (run R)
+model_ampm        AM-PM, off/on                   doc/model_X.csv (run R)
+model_twotone     two-tone spectrum               doc/model_twotone_X.csv (run R)
+================  ==============================  =================================
 
 Each picture is titled with its source (transistors, schematic or
 extracted, or model) and carries the first line of each record it was
