@@ -165,9 +165,14 @@ schematic. "Model" means the real-number model of section 7.4.
      - Command, time and design
      - Netlist
    * - W
-     - Whole sign-off run (``bash .ci/run`` on a clean clone), started
-       2026-12-23 03:52 UTC, commit "function: a 0 dBm step, since the
-       revised stage falls only 2.1 dB by -3 dBm", before the R_rep bypass
+     - Whole sign-off run (``bash .ci/run`` on a clean clone with an empty
+       HOME), started 2026-12-23 08:00 UTC, commit ".ci/run: numpy, which
+       the model bench imports", current design
+     - extracted core
+   * - V
+     - Whole sign-off run as W, started 2026-12-23 03:52 UTC, commit
+       "function: a 0 dBm step, since the revised stage falls only 2.1 dB
+       by -3 dBm", before the R_rep bypass
      - extracted core
    * - A
      - ``make adaptive CORNER=X``, compression bench with injection enabled
@@ -178,14 +183,6 @@ schematic. "Model" means the real-number model of section 7.4.
      - ``signoff sim signoff/robias.toml bias_loop --corner X``, 2026-12-23
        06:05 to 06:06 UTC, with the R_rep bypass
      - extracted core
-   * - C
-     - ``signoff sim signoff/robias.toml calibration --corner slow_cold``,
-       nominal, 2026-12-23 02:35 UTC, before the R_rep bypass
-     - schematic
-   * - F
-     - ``signoff sim signoff/robias.toml function --corner fast_cold
-       --schematic``, 2026-12-23 04:43 UTC, before the R_rep bypass
-     - schematic
    * - D
      - ``make -j2 dac-records``, dac_ratio bench at each corner, 2026-12-23
        06:24 to 06:36 UTC, current design
@@ -210,7 +207,8 @@ schematic. "Model" means the real-number model of section 7.4.
    * - M
      - ``signoff sim signoff/robias.toml model --corner X``, the model bench,
        2026-12-23, ended 07:30 (typ), 07:33 (slow_cold) and 07:41 UTC
-       (slow_hot and fast_cold), current design
+       (slow_hot and fast_cold), current design; the model bench of run W
+       gave the same figures
      - extracted core and model
    * - R
      - ``make model-records``, the model in Icarus from the parameter files
@@ -238,6 +236,11 @@ S11 at 2.4 GHz                         -8.89 dB  -8.20 dB  -7.96 dB   -9.82 dB  
 S22 at 2.4 GHz                         -4.29 dB  -4.23 dB  -5.14 dB   -4.57 dB   W
 =====================  ==============  ========  ========  =========  =========  ===
 
+At slow_hot one operating point of the bench's trim search failed in run
+W, which voids the run for the sign-off, although the bench went on to the
+figures given here. They equal those of run V and of the same deck run
+again with the schematic's selft=0 restored (section 12).
+
 6.2 Compression and device stress
 ---------------------------------
 
@@ -249,17 +252,17 @@ gain.
 =========================  ==============  ========  ========  =========  =========  ===
 Figure                     Limit           typ       slow_hot  slow_cold  fast_cold  Run
 =========================  ==============  ========  ========  =========  =========  ===
-gain shift at 7 dBm out    at most 1 dB    +0.47 dB  +0.35 dB  -0.76 dB   +0.89 dB   W
-OP1dB                                      12.86     10.62     11.81      14.31      W
+gain shift at 7 dBm out    at most 1 dB    +0.43 dB  +0.23 dB  -0.76 dB   +0.89 dB   W
+OP1dB                                      12.84     10.56     11.75      14.31      W
                                            dBm       dBm       dBm        dBm
-input at OP1dB (avail.)                    -4.01     -4.43     -6.62      -4.47      W
+input at OP1dB (avail.)                    -4.04     -4.49     -6.68      -4.48      W
                                            dBm       dBm       dBm        dBm
-PAE at OP1dB               at least 25%    42.4%     33.4%     40.0%      46.4%      W
+PAE at OP1dB               at least 25%    42.4%     33.2%     39.8%      46.4%      W
                            (stretch, typ)
 Vce of Q1 at 7 dBm out     at most 1.6 V   0.94 V    0.93 V    0.89 V     0.87 V     W
 Vce of Q2 at 7 dBm out     at most 1.6 V   1.43 V    1.36 V    1.38 V     1.57 V     W
 Vce of Q2c at 7 dBm out    at most 1.6 V   1.41 V    1.36 V    1.34 V     1.51 V     W
-Vce of Q2 at OP1dB                         1.88 V    1.63 V    1.73 V     2.19 V     W
+Vce of Q2 at OP1dB                         1.88 V    1.63 V    1.72 V     2.19 V     W
 Vcb of Q2 at OP1dB         at most 2.5 V   1.14 V    0.97 V    0.90 V     1.38 V     W
 =========================  ==============  ========  ========  =========  =========  ===
 
@@ -277,16 +280,15 @@ then steps a 2.4 GHz drive.
 ==================  ==============  ==========  ==========  ==========  ============  ========
 Figure              Limit           typ         slow_hot    slow_cold   fast_cold     Run
 ==================  ==============  ==========  ==========  ==========  ============  ========
-small-signal gain   at least 12 dB  17.91 dB    16.04 dB    19.41 dB    20.24 dB      W, F
-OP1dB               at least 7 dBm  12.67 dBm   10.38 dBm   11.14 dBm   13.87 dBm     W, F
+small-signal gain   at least 12 dB  17.91 dB    16.04 dB    19.41 dB    19.90 dB      W
+OP1dB               at least 7 dBm  12.61 dBm   10.21 dBm   10.97 dBm   14.12 dBm     W
                     (typ)
-Iq after search                     5.937 mA    5.987 mA    5.984 mA    5.92 mA       W, F
-search time                         86.2 cyc.   86.2 cyc.   86.2 cyc.   86.2 cyc.     W, F
+Iq after search                     5.937 mA    5.987 mA    5.984 mA    5.917 mA      W
+search time                         86.2 cyc.   86.2 cyc.   86.2 cyc.   86.2 cyc.     W
 ==================  ==============  ==========  ==========  ==========  ============  ========
 
-At fast_cold the extracted run of W stalled at 0.586 us during the supply
-ramp, and the fast_cold column is from the schematic (run F). The stall is
-listed in section 12.
+In run V, before the R_rep bypass, the extracted run at fast_cold stalled
+at 0.586 us during the supply ramp. In run W it finished.
 
 6.4 Calibration
 ---------------
@@ -298,19 +300,19 @@ at each corner, 32 in all.
 ===========================  ==============  ============  ============  ============  ============  ===
 Figure                       Limit           typ           slow_hot      slow_cold     fast_cold     Run
 ===========================  ==============  ============  ============  ============  ============  ===
-Iq after search, nominal     5.52 to         5.937 mA      5.987 mA      6.000 mA      5.917 mA      W, C
+Iq after search, nominal     5.52 to         5.937 mA      5.987 mA      5.984 mA      5.917 mA      W
                              6.48 mA
-Iq after search, mismatch    5.52 to         5.898 to      5.933 to      5.930 to      5.922 to      W
-                             6.48 mA         6.043 mA      6.007 mA      6.033 mA      6.039 mA
-search time, nominal         at most 128     86.2          86.2          86.2          86.2          W, C
+Iq after search, mismatch    5.52 to         5.890 to      5.922 to      5.936 to      5.930 to      W
+                             6.48 mA         6.040 mA      5.981 mA      6.013 mA      6.022 mA
+search time, nominal         at most 128     86.2          86.2          86.2          86.2          W
                              cycles
-final code, nominal                          20            22            22            18            W, C
-final code, mismatch                         15 to 23      18 to 24      17 to 25      13 to 22      W
+final code, nominal                          20            22            22            18            W
+final code, mismatch                         17 to 25      19 to 25      19 to 26      15 to 24      W
 ===========================  ==============  ============  ============  ============  ============  ===
 
-The nominal run at slow_cold stalled in W at 0.861 us (section 12), and the
-slow_cold nominal figures are from the schematic (run C). The eight
-slow_cold mismatch samples of W finished on the extracted core.
+In run V, before the R_rep bypass, the nominal run at slow_cold stalled at
+0.861 us. In run W every one of the 36 calibration runs finished on the
+extracted core.
 
 6.5 Power
 ---------
@@ -321,12 +323,12 @@ supplies, with injection enabled at inj_rng 3.
 ==========================  ===============  ========  ========  ============  =========  ===
 Figure                      Limit            typ       slow_hot  slow_cold     fast_cold  Run
 ==========================  ===============  ========  ========  ============  =========  ===
-quiescent power, nominal    under 26 mW      14.44 mW  13.61 mW  not measured  15.26 mW   W
+quiescent power, nominal    under 26 mW      14.44 mW  13.61 mW  13.69 mW      15.26 mW   W
                             (typ)
-quiescent power, mismatch                    14.34 to  13.50 to  13.56 to      15.28 to   W
-                                             14.61 mW  13.65 mW  13.79 mW      15.53 mW
-supply current at 7 dBm                      14.17 mA  14.25 mA  13.75 mA      14.45 mA   W
-collector current at 7 dBm                   12.14 mA  12.22 mA  11.82 mA      12.39 mA   W
+quiescent power, mismatch                    14.35 to  13.51 to  13.59 to      15.28 to   W
+                                             14.61 mW  13.62 mW  13.79 mW      15.45 mW
+supply current at 7 dBm                      14.13 mA  14.18 mA  13.75 mA      14.45 mA   W
+collector current at 7 dBm                   12.10 mA  12.15 mA  11.82 mA      12.39 mA   W
 ==========================  ===============  ========  ========  ============  =========  ===
 
 The supply current at 7 dBm output is drawn from vcc and holds the
@@ -351,8 +353,8 @@ comparator trip error       within 3 mV      +0.009 mV   -0.054 mV   +0.311 mV  
 trip current against 6 mA   within 0.7%      +0.03%      -0.02%      +0.15%      +0.08%      W
 same, 8 samples at typ      within 0.7%      -0.47 to                                        W
                                              +0.69%
-zero-drive injection,       within 100 nA    0.29 to     18.5 to     0.00 nA     0.00 nA     W
-calibration, mismatch                        0.37 nA     25.6 nA
+zero-drive injection,       within 100 nA    0.28 to     17.6 to     0.00 nA     0.00 nA     W
+calibration, mismatch                        0.35 nA     22.9 nA
 zero-drive injection,       within 100 nA    0.30 to                                         W
 env_zero, 8 samples                          0.36 nA
 ==========================  ===============  ==========  ==========  ==========  ==========  ===
@@ -419,7 +421,7 @@ Vce of Q2 at OP1dB          1.74 V             1.88 V
 Note that with injection the gain expands by up to 1.6 dB above its
 small-signal value between 7 and 12 dBm of output, where injection starts.
 The specification's row asks only at 7 dBm output. The injection-enabled
-sweep agrees with run W within 0.11 dB of output at every step.
+sweep agrees with run V within 0.11 dB of output at every step.
 
 7.2 Every corner, injection enabled
 -----------------------------------
@@ -431,10 +433,10 @@ injection enabled at inj_rng 2 (run W).
 Figure                         typ       slow_hot  slow_cold  fast_cold
 =============================  ========  ========  =========  =========
 small-signal gain              17.88 dB  16.05 dB  19.43 dB   19.78 dB
-largest AM-PM to OP1dB         2.57 deg  1.97 deg  1.44 deg   4.76 deg
+largest AM-PM to OP1dB         2.55 deg  1.93 deg  1.40 deg   4.75 deg
 collector current, idle        6.03 mA   6.03 mA   6.10 mA    6.09 mA
-injected current at 7 dBm out  27.2 uA   95.0 uA   0.0 uA     0.0 uA
-injected current at OP1dB      373 uA    292 uA    127 uA     337 uA
+injected current at 7 dBm out  29.0 uA   98.8 uA   0.0 uA     0.0 uA
+injected current at OP1dB      372 uA    290 uA    124 uA     337 uA
 =============================  ========  ========  =========  =========
 
 7.3 Injection disabled and enabled, schematic
@@ -566,7 +568,7 @@ The search keeps the highest code whose current is below 6 mA, so the
 trimmed current lies up to one step (1.6% at typ) below 6 mA, apart from the
 comparator's offset. The range trims a stage current from 0.58 to 1.54
 times its nominal value over the four corners (0.59 to 1.50 at typ). The 32
-mismatch samples of run W used codes 13 to 25.
+mismatch samples of run W used codes 15 to 26.
 
 .. figure:: plot_dac_code.png
 
@@ -582,14 +584,14 @@ The stage current at the reset code 32, before the search, is given below
 ==================================  ========  ========  ============  =========
 Figure                              typ       slow_hot  slow_cold     fast_cold
 ==================================  ========  ========  ============  =========
-Iq at code 32, nominal              7.10 mA   6.93 mA   6.94 mA (C)   7.32 mA
-Iq at code 32, mismatch             6.84 to   6.73 to   6.67 to       7.00 to
-                                    7.64 mA   7.29 mA   7.41 mA       8.04 mA
-sigma/mean over 8 samples           3.8%      2.8%      3.7%          4.7%
+Iq at code 32, nominal              7.10 mA   6.93 mA   6.93 mA       7.32 mA
+Iq at code 32, mismatch             6.63 to   6.59 to   6.48 to       6.72 to
+                                    7.49 mA   7.19 mA   7.29 mA       7.84 mA
+sigma/mean over 8 samples           4.4%      3.2%      4.2%          5.5%
 ==================================  ========  ========  ============  =========
 
-Over the 32 samples the untrimmed current spans 6.67 to 8.04 mA, and the
-trimmed current 5.90 to 6.04 mA.
+Over the 32 samples the untrimmed current spans 6.48 to 7.84 mA, and the
+trimmed current 5.89 to 6.04 mA.
 
 9. Stability
 ============
@@ -607,13 +609,13 @@ K, least, 0.5 to 20 GHz    above 1         1.55      1.73      1.35       1.39  
 abs(delta), largest        below 1         0.61      0.62      0.62       0.59       W
 bias-loop phase margin     at least 45     89.2 deg  101.3     90.2 deg   83.1 deg   B
                            deg                       deg
-same, before the bypass    at least 45     67.3 deg  80.6 deg  67.3 deg   44.5 deg   W
+same, before the bypass    at least 45     67.3 deg  80.6 deg  67.3 deg   44.5 deg   V
                            deg
 =========================  ==============  ========  ========  =========  =========  ===
 
 The least K lies between 3.0 and 4.6 GHz at every corner. Before the
 0.49 pF bypass across R_rep, the margin at fast_cold with the top of
-inj_rng 3 was 44.5 deg on the extracted core (run W), short of the 45 deg
+inj_rng 3 was 44.5 deg on the extracted core (run V), short of the 45 deg
 of the specification's row. With the bypass the crossover at full injection
 at fast_cold rose from 53 to 99 MHz and the margin to 83.1 deg (run B).
 
@@ -715,7 +717,7 @@ temperature. The matches, coils and search logic are not drawn.
 =======================
 
 The specification's rows below are not met, or have no value at some
-corner in the runs cited. Each is given with its best figure.
+corner in run W. Each is given with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -727,40 +729,36 @@ corner in the runs cited. Each is given with its best figure.
      - Reason
    * - adaptive_gain
      - at least 1.5 dB, model
-     - 1.28, 7.81, 1.63 and 0.80 dB on the schematic (run A), 1.26 dB at
-       typ on the extracted core (run S)
-     - The model is not built. On transistors typ and fast_cold miss after
-       three recorded attempts, because the dead zone follows temperature
-       while the need for injection follows the HBT current gain.
-   * - model_agreement
-     - at most 0.5 dB
-     - not measured
-     - The model is not built.
-   * - calibration_time
-     - at most 128 cycles
-     - 86.2 cycles at slow_cold on the schematic (run C)
-     - The nominal extracted run at slow_cold stalled (run W). The extracted
-       netlists lose selft=0, so self-heating returns in devices that carry
-       no current in one mode.
-   * - function_corners
-     - at least 12 dB
-     - 20.24 dB at fast_cold on the schematic (run F)
-     - The same stall, at fast_cold (run W).
-   * - mirror_ratio_low, _mid, _high
+     - 1.09, 4.96, 1.93 and 0.75 dB at typ, slow_hot, slow_cold and
+       fast_cold (run W)
+     - typ and fast_cold miss after three recorded attempts on the circuit,
+       because the dead zone follows temperature while the need for
+       injection follows the HBT current gain. At slow_hot the model smooths
+       out a class-A gain dip, and the transistors give 0.39 dB on the
+       model bench's own staircase (section 7.4).
+   * - s21, stability_k, stability_delta at slow_hot
+     - at least 12 dB, K above 1, abs(delta) below 1
+     - 16.08 dB, K 1.728, abs(delta) 0.616 (run W, as printed)
+     - One operating point of the trim search failed at slow_hot in run W,
+       which voids the run. The extracted netlists lose the selft=0 that the
+       schematic gives the replica cascode, Q2, Q2c and the vb2 diode, and
+       with it restored the same deck runs clean with the same figures
+       (design notes, section 6.6).
+   * - mirror_ratio_low, _mid, _high at slow_hot
      - 0.95 to 1.05
-     - 0.981, 0.990 and 0.993 at slow_hot on the schematic (run D)
-     - Operating points failed at slow_hot on the extracted core, at one
-       code of 64 in run W and at three in run D. The same loss of selft=0
-       is the cause. With selft=0 restored in the extracted netlists every
-       code converges (design notes, section 9.1).
-   * - sar_bench, sar_reset, sar_setup_*, sar_hold_*, sar_route
-     - no failure, no unknown output, no negative slack or violation
-     - not measured
-     - The search's bench, reset test and flow are not built.
-   * - imd3 (stretch)
-     - below -30 dBc, model
-     - not measured
-     - The model is not built.
+     - 0.981, 0.990 and 0.993 on the schematic (run D)
+     - Operating points failed at slow_hot on the extracted core, for the
+       same cause. With selft=0 restored in the extracted netlists every
+       code converges (design notes, sections 6.5 and 9.1).
+
+The sign-off's extraction cannot carry an instance parameter such as
+selft=0, so the three rows at slow_hot are open as tool items, with the
+runs named above standing in. Every other row of the specification is met
+at every corner in run W, and the search's bench, reset test and flow meet
+theirs: 0 failures in 608 cases, 0 unknown outputs, setup slack 8.66 and
+9.46 ns, hold slack 0.36 and 0.12 ns at the slow and fast corners, and no
+route violation. The stretch row imd3 is met at every corner, by 0.6 dB at
+slow_hot, and pae is 42.4% at typ.
 
 13. Outside the locked corners
 ==============================

@@ -857,7 +857,9 @@ so calibration_time stays open with a reason that names the tool, and the
 schematic run at slow_cold (86.2 cycles, 6.000 mA, 02:35 UTC) stands in.
 In the next whole run (03:52 UTC) the function bench at fast_cold stopped
 the same way, at 0.586 us during the supply ramp, so function_corners is
-open for the same reason.
+open for the same reason. After the R_rep bypass of 6.4 the whole run of
+08:00 UTC finished both runs on the extracted core, and both rows were met
+there (section 6.6 gives the run that failed instead).
 
 6.4 Bias-loop margin on the extracted core
 ------------------------------------------
@@ -911,6 +913,30 @@ with a reason that names the tool, and the schematic run stands in
 (``signoff sim ... dac_ratio --corner slow_hot --schematic``, 06:21 UTC):
 ratios 0.981, 0.990 and 0.993 at codes 0, 32 and 63, least step
 0.996 LSB.
+
+6.6 The sparam trim search at slow_hot
+--------------------------------------
+
+In the whole CI run of 2026-12-23 08:00 UTC (``bash .ci/run`` on a clean
+clone, 52.0 minutes) every row was met at every corner except s21, K and
+abs(delta) at slow_hot, which had no value. One of the seven operating
+points of the sparam bench's trim search failed there ("transient op
+failed, timestep too small" on Q_rep, after "the temperature limiting
+function received NaN"), and an ngspice error voids the run, although the
+bench went on and printed S21 16.08 dB, K 1.728 and abs(delta) 0.616. The
+same bench had passed in the runs of 02:55 and 03:52, before the bypass,
+while calibration at slow_cold and function at fast_cold had stalled. The
+bypass changed the extracted matrix, and the failure moved.
+
+The deck of the failed run was run again by hand in the CI environment
+(empty HOME, the sign-off's .spiceinit) and failed at the same operating
+point, so the failure repeats. With selft=0 restored in the extracted cells
+on the devices that carry it in the schematic (the replica cascode, Q2,
+Q2c and the vb2 diode), the same deck ran with no error (08:53 UTC): trim
+code 22, S21 16.08 dB, K at least 1.728 up to 20 GHz, abs(delta) at most
+0.616. The four rows are open with a reason that names the tool, as
+calibration_time was. No bench was changed, so that the whole run could be
+repeated on the same netlists.
 
 7. Model
 ========

@@ -136,7 +136,15 @@ covering test. Every case has had its run.
        0.9, calibration 3.7 (up to 4.6), cal_dip 5.0, cal_ramp 6.2,
        function 20.9 (up to 23.0), compression 24.7 (up to 26.2). The
        benches of the robias configuration took about 340 minutes of one
-       thread in all, and the whole run took 52.7 minutes.
+       thread in all, and the whole run took 52.7 minutes. With the model
+       bench, the search's benches and flow and the R_rep bypass, in the CI
+       run of 2026-12-23 08:00 UTC (same method): sparam 0.2 (up to 2.3),
+       bias_loop 0.7, dac_ratio 1.6 (up to 7.1), ready 0.0, env_zero 0.2,
+       comparator 0.7, calibration 2.9 (up to 3.2), cal_dip 4.1, cal_ramp
+       5.0, model 7.0 (up to 9.2), function 18.6 (up to 20.2), compression
+       17.2 (up to 23.6), sar_tb and sar_reset under 0.1, sar_flow 1.1. The
+       benches took about 316 minutes of one thread, the three faults
+       8 minutes of wall time, and the whole run 52.0 minutes.
    * - S1
      - ready rises near 1.6 V, below the 1.71 V supply minimum. With rst_n
        already released and a slow vcc ramp, the search runs and freezes a
