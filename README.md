@@ -67,8 +67,12 @@ smooths out, so the two disagree there (design notes 7.6).
 | slow_cold | 10.33 dBm  | 12.25 dBm | 1.93 dB    | 9.62 dBm         | 11.44 dBm       |
 | fast_cold | 13.61 dBm  | 14.36 dBm | 0.75 dB    | 13.50 dBm        | 14.30 dBm       |
 
-That run ended SIGNOFF FAIL on one item, which is now in signoff/pending:
-at slow_hot one operating point of the sparam bench's trim search failed,
+That run ended SIGNOFF FAIL on one item, which was then put in
+signoff/pending. The whole run was repeated with only that change
+(started 08:53 UTC, 51.7 minutes, commit "Pending: sparam at slow_hot
+joins the rows that the lost selft=0 voids ...") and ended SIGNOFF OPEN
+with the same figures. The item is the following. At slow_hot one
+operating point of the sparam bench's trim search failed,
 because the extracted netlists lose the selft=0 that the schematic gives
 the replica cascode, Q2, Q2c and the vb2 diode (a sign-off tool item,
 design notes 6.6), so S21, K and abs(delta) had no value there although the
