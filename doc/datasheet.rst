@@ -167,7 +167,8 @@ schematic. "Model" means the real-number model of section 7.4.
    * - W
      - Whole sign-off run (``bash .ci/run`` on a clean clone with an empty
        HOME), started 2026-12-23 08:00 UTC, commit ".ci/run: numpy, which
-       the model bench imports", current design
+       the model bench imports", current design; repeated from 08:53 UTC
+       after one row was listed as open, with the same figures
      - extracted core
    * - V
      - Whole sign-off run as W, started 2026-12-23 03:52 UTC, commit
