@@ -657,6 +657,38 @@ example a switch that holds out_gate at vcc until the envelope passes the
 threshold. crossing_zero_drive stays listed with these figures. The locked
 corners meet the rows (21.8 nA at slow_hot, design review section 4).
 
+4.10 The temperature term of the dead zone at the hot crossings
+---------------------------------------------------------------
+
+Both hot crossings that miss (gain expansion at B and C, zero-drive
+injection at B) have the dead zone of vtoi nearly gone, because the
+temperature term takes almost all of the 20 uA reference where rhigh is at
+its low corner and hot (sections 3.5 and 4.9). The resistor of that term
+was varied in copies of the design, and vtoi's benches were run with the
+drawn core (``signoff sim signoff/robias.toml env_zero`` and ``env_vtoi``,
+2026-12-23 09:46 to 10:02 UTC, --samples 0; B is fast_cold at 105 C and
+1.71 V). The table gives the zero-drive injection at B and the injected
+current at 100 mV of envelope (inj_100_ua) at typ, slow_hot and B.
+
+==============================  ========  ========  ========  ========
+variant                         B, zero   typ       slow_hot  B
+==============================  ========  ========  ========  ========
+rhigh 5.5 kohm (as built)       632 nA    12.5 uA   26.3 uA   78.5 uA
+rhigh 6.5 kohm                  402 nA    0.003 uA  0.17 uA   not run
+rhigh 7.9 kohm                  256 nA    0.001 uA  0.03 uA   59.8 uA
+rppd 5.5 kohm                   257 nA    18.5 uA   13.6 uA   60.1 uA
+==============================  ========  ========  ========  ========
+
+A larger rhigh moves the threshold up at every corner, which would cost the
+adaptive gain at typ. The rppd resistor, whose spread and temperature
+coefficient are smaller, halves the zero-drive injection at B and starts
+injection slightly earlier at typ, later at slow_hot, and later at B (11.4
+against 35.7 uA at 75 mV). It still misses the 100 nA at B. It was not
+taken into the design in this run, because adopting it means the
+compression, calibration and model benches at every corner and a new
+whole run, which did not fit in the time left. The compression bench was
+not run at the crossings on any of these variants.
+
 5. Layout
 =========
 
