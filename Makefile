@@ -8,9 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sar layout layout-png unit signoff test function adaptive bench sar-tb sar-reset sar-flow plots dac-records clean
-
-.PHONY: all sar layout layout-png unit signoff test function adaptive model model-records bench clean
+.PHONY: all sar layout layout-png unit signoff test function adaptive bench sar-tb sar-reset sar-flow \
+        plots dac-records model model-records clean
 
 all: sar
 

@@ -98,7 +98,7 @@ def fit_model(off, on):
     # The transistors' AM-PM peaks near OP1dB and turns back above it, at
     # slow_hot past zero, which a Saleh curve cannot follow, so it is fitted
     # up to the peak in the direction of its first rise.
-    shift = measure.unwrap_from_first(phase_off[:, -1]) - phase_off[0, -1]
+    shift = measure.phase_shift(phase_off[:, -1])
     direction = 1.0 if shift[1] >= 0.0 else -1.0
     ampm_steps = max(int(np.argmax(direction * shift)) + 1, 4)
     params.update(fit.fit_saleh(drive_off[:ampm_steps] / params["SAT"],
@@ -184,12 +184,12 @@ def main():
     phase_on_tr = measure.levels(on[2])[1][:, -1]
     _, figures["ampm_rms_off_deg"] = measure.agreement(
         model_off[:ampm_steps], pout_off[:ampm_steps], phase_off[:ampm_steps], phase_off_tr[:ampm_steps])
-    shift_off = measure.unwrap_from_first(phase_off) - phase_off[0]
-    shift_off_tr = measure.unwrap_from_first(phase_off_tr) - phase_off_tr[0]
+    shift_off = measure.phase_shift(phase_off)
+    shift_off_tr = measure.phase_shift(phase_off_tr)
     figures["ampm_rms_off_all_deg"] = float(np.sqrt(np.mean((shift_off - shift_off_tr) ** 2)))
     figures["ampm_fit_steps"] = ampm_steps
-    shift_on = measure.unwrap_from_first(phase_on) - phase_on[0]
-    shift_on_tr = measure.unwrap_from_first(phase_on_tr) - phase_on_tr[0]
+    shift_on = measure.phase_shift(phase_on)
+    shift_on_tr = measure.phase_shift(phase_on_tr)
     figures["ampm_rms_on_deg"] = float(np.sqrt(np.mean((shift_on - shift_on_tr) ** 2)))
     transistor_at_test = measure.at_drive(ON_DRIVES, pout_on, test_drive)
     model_at_test = measure.at_drive(ON_DRIVES, model_on, test_drive)

@@ -82,6 +82,11 @@ def unwrap_from_first(phase_deg):
     return phase[0] + (phase - phase[0] + 180.0) % 360.0 - 180.0
 
 
+def phase_shift(phase_deg):
+    """AM-PM: the phase against that of the first step, unwrapped."""
+    return unwrap_from_first(phase_deg) - np.asarray(phase_deg, dtype=float)[0]
+
+
 # ---------------------------------------------------------------- figures of a sweep
 
 def check_curve(pavail_dbm, pout_dbm):
@@ -170,8 +175,8 @@ def agreement(pout_model, pout_transistor, phase_model, phase_transistor,
     pout_model, pout_transistor = (np.asarray(value, dtype=float) for value in (pout_model, pout_transistor))
     if pout_model.shape != pout_transistor.shape:
         raise MeasureError("model and transistor tables differ in length")
-    shift_model = unwrap_from_first(phase_model) - np.asarray(phase_model, dtype=float)[0]
-    shift_transistor = unwrap_from_first(phase_transistor) - np.asarray(phase_transistor, dtype=float)[0]
+    shift_model = phase_shift(phase_model)
+    shift_transistor = phase_shift(phase_transistor)
     pout_rms = float(np.sqrt(np.mean((pout_model - pout_transistor) ** 2)))
     phase_rms = float(np.sqrt(np.mean((shift_model - shift_transistor) ** 2)))
     phase_limit = phase_floor_deg + phase_share * float(np.sqrt(np.mean(shift_transistor ** 2)))

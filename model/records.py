@@ -43,7 +43,7 @@ def record(corner, stamp):
                                                      DWELL_S, injection)
         pout = pa.amplitude_to_dbm(level)
         # rounded first, so that a tiny negative shift is not printed as -0.000
-        shift = np.round(measure.unwrap_from_first(phase) - phase[0], 3) + 0.0
+        shift = np.round(measure.phase_shift(phase), 3) + 0.0
         columns[name] = (pout, pout - np.array(DRIVES), shift, icc * 1e3, current * 1e6)
     op1db_off, _ = measure.op1db(DRIVES, columns["off"][0])
     op1db_on, _ = measure.op1db(DRIVES, columns["on"][0])
