@@ -38,6 +38,8 @@ ON_WINDOWS_S = [8e-9, 12e-9, 16e-9, 20e-9, 24e-9, 28e-9]
 STEP_S = 20e-12
 SPICE_TIMEOUT_S = 1800
 NO_INJECTION_A = 20e-6
+# The gain moves by GAIN_INJ times the current, about 0.02 dB at 2 uA.
+IDLE_INJECTION_A = 2e-6
 
 # ---------------------------------------------------------------- model runs
 DENSE_DRIVES = [round(-30.0 + 0.25 * index, 2) for index in range(137)]
@@ -84,17 +86,34 @@ def settle(pout, ends, span):
     return float(np.max(np.abs(pout[:, -1] - pout[:, earlier])))
 
 
+def idle_steps(drives_off, pout_off, drives_on, pout_on, injected_on):
+    """Drives and output levels of the injection-disabled staircase, with
+    the steps of the enabled one that injected under IDLE_INJECTION_A and
+    lie at drives the disabled one lacks."""
+    merged = {float(drive): float(level) for drive, level in zip(drives_off, pout_off)}
+    for drive, level, injected in zip(drives_on, pout_on, injected_on):
+        if injected < IDLE_INJECTION_A and float(drive) not in merged:
+            merged[float(drive)] = float(level)
+    drives = sorted(merged)
+    return np.array(drives), np.array([merged[drive] for drive in drives])
+
+
 def fit_model(off, on):
     (drives_off, ends_off, off_columns), (drives_on, ends_on, on_columns) = off, on
     pout_off, phase_off = measure.levels(off_columns)
     pout_on, _ = measure.levels(on_columns)
     params = {}
 
-    # AM-AM and AM-PM without injection
-    rapp = fit.fit_rapp(drives_off, pout_off[:, -1])
-    params.update(rapp)
-    params["rapp_rms_db"] = rapp["rms_db"]
-    drive_off = pa.dbm_to_amplitude(drives_off) * params["GAIN"]
+    # AM-AM without injection, on both staircases
+    drives_idle, pout_idle = idle_steps(drives_off, pout_off[:, -1], drives_on, pout_on[:, -1],
+                                        on_columns["inj_a"][:, -1])
+    amam = fit.fit_sag(drives_idle, pout_idle)
+    params.update(amam)
+    params["rapp_rms_db"] = amam["rms_db"]
+
+    # AM-PM without injection
+    amplitude_off = pa.dbm_to_amplitude(drives_off)
+    drive_off = amplitude_off * params["GAIN"] * (1.0 - params["BIAS_SAG"] * pa.sag(amplitude_off, params))
     # The transistors' AM-PM peaks near OP1dB and turns back above it, at
     # slow_hot past zero, which a Saleh curve cannot follow, so it is fitted
     # up to the peak in the direction of its first rise.

@@ -111,6 +111,55 @@ def fit_rapp(pavail_dbm, pout_dbm):
     return {"GAIN": gain, "SAT": saturation, "SMOOTH": smooth, "rms_db": rms}
 
 
+SAG_LIMIT = 0.5
+SAG_STARTS = (-0.1, 0.1)
+SAG_LEVEL_STARTS = (0.25, 0.5, 0.75)
+
+
+def bounded_sag_level(value, low_dbm, high_dbm):
+    """Half-sag input (sqrt(W)) held inside the drives of the sweep."""
+    dbm = low_dbm + (high_dbm - low_dbm) / (1.0 + math.exp(-value))
+    return float(pa.dbm_to_amplitude(dbm))
+
+
+def fit_sag(pavail_dbm, pout_dbm):
+    """Rapp curve times the class-A bias sag: GAIN, SAT, SMOOTH, BIAS_SAG and
+    SAG_LEVEL by least squares on the output level in dB. The Rapp fit
+    gives the start, and the sag starts from both signs and three levels."""
+    rapp_start = fit_rapp(pavail_dbm, pout_dbm)
+    pavail = np.asarray(pavail_dbm, dtype=float)
+    pout = np.asarray(pout_dbm, dtype=float)
+    drive = pa.dbm_to_amplitude(pavail)
+    low, high = float(pavail[0]), float(pavail[-1])
+
+    def unpack(point):
+        return {"GAIN": math.exp(point[0]), "SAT": math.exp(point[1]), "SMOOTH": math.exp(point[2]),
+                "BIAS_SAG": SAG_LIMIT * math.tanh(point[3]),
+                "SAG_LEVEL": bounded_sag_level(point[4], low, high)}
+
+    def cost(point):
+        params = unpack(point)
+        gain = params["GAIN"] * (1.0 - params["BIAS_SAG"] * pa.sag(drive, params))
+        model = pa.amplitude_to_dbm(pa.rapp(gain * drive, params["SAT"], params["SMOOTH"]))
+        return float(np.sum((model - pout) ** 2))
+
+    guarded = finite(cost)
+    best, best_value = None, math.inf
+    for depth in SAG_STARTS:
+        for share in SAG_LEVEL_STARTS:
+            point = [math.log(rapp_start["GAIN"]), math.log(rapp_start["SAT"]),
+                     math.log(rapp_start["SMOOTH"]), math.atanh(depth / SAG_LIMIT),
+                     math.log(share / (1.0 - share))]
+            for _ in range(3):
+                point, value = nelder_mead(guarded, point, [0.05, 0.1, 0.3, 0.3, 0.5])
+            if value < best_value:
+                best, best_value = point, value
+    rms = math.sqrt(best_value / len(pavail))
+    if rms > RAPP_RMS_DB:
+        raise FitError(f"sag and Rapp fit misses the sweep by {rms:.3f} dB rms")
+    return dict(unpack(best), rms_db=rms)
+
+
 def fit_saleh(ratio, phase_deg):
     """Insertion phase and Saleh AM-PM against the drive normalised to
     saturation, by linear least squares on the phase unwrapped against the

@@ -11,7 +11,7 @@ import numpy as np
 
 LOAD_OHM = 50.0
 
-NAMES = ("GAIN", "SAT", "SMOOTH", "PHASE", "PM_ALPHA", "PM_BETA",
+NAMES = ("GAIN", "SAT", "SMOOTH", "BIAS_SAG", "SAG_LEVEL", "PHASE", "PM_ALPHA", "PM_BETA",
          "ICC_IDLE", "ICC_SLOPE", "ICC_ORDER",
          "LAG", "DEAD", "INJ_GAIN", "INJ_RANGE", "GAIN_INJ", "SAT_INJ", "ICC_INJ")
 
@@ -40,6 +40,19 @@ def saleh(ratio, alpha, beta):
     return alpha * ratio ** 2 / (1.0 + beta * ratio ** 2)
 
 
+def sag(amplitude, params):
+    """Share of the full bias sag at an input amplitude, half at SAG_LEVEL."""
+    power = np.asarray(amplitude, dtype=float) ** 2
+    return power / (power + params["SAG_LEVEL"] ** 2)
+
+
+def stage_bias(amplitude, params, current):
+    """Bias of the class-A stage against its idle bias: it falls by up to
+    BIAS_SAG with the input power and rises with the injected current."""
+    return (1.0 - params["BIAS_SAG"] * sag(amplitude, params)
+            + params["GAIN_INJ"] * np.asarray(current, dtype=float))
+
+
 def injection(envelope, params, range_bits=2):
     units = 1 + (range_bits & 1) + 2 * ((range_bits >> 1) & 1)
     top = params["INJ_RANGE"] * units / 3.0
@@ -58,7 +71,7 @@ def response(amplitude, params, current):
     amplitude and one injected current, both arrays or scalars."""
     amplitude = np.asarray(amplitude, dtype=float)
     current = np.asarray(current, dtype=float)
-    gain = params["GAIN"] * (1.0 + params["GAIN_INJ"] * current)
+    gain = params["GAIN"] * stage_bias(amplitude, params, current)
     saturation = params["SAT"] * (1.0 + params["SAT_INJ"] * current)
     drive = gain * amplitude
     level = rapp(drive, saturation, params["SMOOTH"])

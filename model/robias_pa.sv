@@ -13,6 +13,10 @@ module robias_pa #(
     parameter real SAT       = 0.134,     // saturated output, sqrt(W)
     parameter real SMOOTH    = 2.0,       // Rapp p
 
+    // class-A bias sag with input power
+    parameter real BIAS_SAG  = 0.0,       // relative fall at full sag
+    parameter real SAG_LEVEL = 0.01,      // input at half sag, sqrt(W)
+
     // AM-PM, Saleh, on the drive normalised to saturation
     parameter real PHASE     = 0.0,       // insertion phase, deg
     parameter real PM_ALPHA  = 0.0,       // deg
@@ -85,6 +89,14 @@ module robias_pa #(
         return (twice - 1.0) / (twice + 1.0);
     endfunction
 
+    // Bias against the idle bias. A negative BIAS_SAG is a bias that rises
+    // with drive, as at fast_cold.
+    function automatic real stage_bias(input real level, input real current);
+        real power;
+        power = level * level;
+        return 1.0 - BIAS_SAG * power / (power + SAG_LEVEL * SAG_LEVEL) + GAIN_INJ * current;
+    endfunction
+
     // -------------------------------------------------------------------------
     // One sample
     // -------------------------------------------------------------------------
@@ -109,8 +121,8 @@ module robias_pa #(
             envelope = envelope + (1.0 - $exp(-step / LAG)) * (amplitude - envelope);
             current = inj_en ? injection(envelope, inj_rng) : 0.0;
 
-            // bias shift moves gain and saturation
-            gain = GAIN * (1.0 + GAIN_INJ * current);
+            // gain follows the stage bias, saturation the injection
+            gain = GAIN * stage_bias(amplitude, current);
             saturation = SAT * (1.0 + SAT_INJ * current);
             drive = gain * amplitude;
             output_level = rapp(drive, saturation);

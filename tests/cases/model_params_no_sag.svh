@@ -1,0 +1,17 @@
+// model/params/typ.svh as written before the bias sag, a case that must fail
+.GAIN      (7.76038988),
+.SAT       (0.13060595),
+.SMOOTH    (3.75724101),
+.PHASE     (168.377533),
+.PM_ALPHA  (7.1152588),
+.PM_BETA   (3.76565889),
+.ICC_IDLE  (0.00602996),
+.ICC_SLOPE (0.734437506),
+.ICC_ORDER (2.15139474),
+.LAG       (3.31325611e-08),
+.DEAD      (0.00790887906),
+.INJ_GAIN  (0.0346673982),
+.INJ_RANGE (0.000939444),
+.GAIN_INJ  (1733.16145),
+.SAT_INJ   (142.371741),
+.ICC_INJ   (3.29607031)
