@@ -996,10 +996,13 @@ inj            real out   current injected into the replica, A
 The output level is a Rapp curve of the drive (small-signal gain GAIN,
 saturated output SAT, smoothness SMOOTH), and the AM-PM a Saleh curve of
 the drive over SAT (PM_ALPHA, PM_BETA) added to the insertion phase PHASE.
+The small-signal gain follows the bias of the class-A stage against its
+idle bias, which falls by BIAS_SAG times P / (P + SAG_LEVEL^2), where P is
+the input power, and rises by GAIN_INJ per ampere injected (section 7.9).
 The envelope of the input passes a first-order lag (LAG). The injected
 current is zero below the dead zone (DEAD) and rises above it with the gain
-INJ_GAIN towards INJ_RANGE (a tanh). It raises the gain by GAIN_INJ and the
-saturated output by SAT_INJ, each a relative rise per ampere. The
+INJ_GAIN towards INJ_RANGE (a tanh). It raises the saturated output by
+SAT_INJ, a relative rise per ampere. The
 collector current is the idle current, combined with the output current
 (ICC_SLOPE, ICC_ORDER), plus ICC_INJ times the injected current. With
 inj_en low the injected current is zero and the model is the stage with
@@ -1018,8 +1021,10 @@ The model bench (``signoff sim signoff/robias.toml model``) trims the core
 by the search of the compression bench, sweeps it with injection disabled
 (6 steps of 20 ns, -30 to +1 dBm) and enabled (12 steps of 32 ns, -30 to
 -2 dBm, 1 dB apart from -13 to -6 dBm), all at a 20 ps step, and fits the
-model. Rapp is fitted on the last window of each injection-disabled step,
-and Saleh on the same steps up to the AM-PM peak. Dead zone, gain, range
+model. Rapp and the bias sag are fitted together on the last window of
+each injection-disabled step and of each injection-enabled step that
+injected under 2 uA, and Saleh on the injection-disabled steps up to the
+AM-PM peak. Dead zone, gain, range
 and lag are fitted together on the injected current in seven windows of
 every injection-enabled step, with the model's lag run over the same
 staircase. The model is then run in Icarus on both staircases and on a
@@ -1124,10 +1129,8 @@ At slow_hot the stage without injection loses 0.94 dB of gain by -13 dBm
 and then compresses slowly, and with injection its gain dips 1.04 dB at
 -12 dBm before the injection lifts it again. By the first 1 dB crossing the
 transistors' own staircases give an adaptive gain of 0.39 dB there (OP1dB
-2.75 against 2.36 dBm), while the fitted Rapp curve smooths the dip and the
-model gives 4.96 dB. The model's figure at slow_hot is therefore not the
-transistors', and a model of the class-A dip (a gain that follows the
-self-bias current) is the fix that these runs point to. It is not built.
+2.75 against 2.36 dBm), while the fitted Rapp curve smoothed the dip and the
+model gave 4.96 dB. Section 7.9 adds the class-A bias sag to the model.
 
 7.7 Fault in the adaptive path
 ------------------------------
@@ -1136,26 +1139,42 @@ The planted fault joins the coupling capacitor of the detector's dummy
 diode to rfin (tests/faults/detector_dummy_coupling.patch), so both diodes
 rectify the drive. The locked adaptive_gain row misses at typ and
 fast_cold without it, so it cannot show a fault. The project's own row
-adaptive_gain_slow_cold holds the same figure at slow_cold, where the model
-meets it and follows the transistors. slow_hot is left out of that row,
-since the model's figure there is not the transistors' (7.6). One model bench run of a faulted copy at slow_hot
-(``signoff sim signoff/robias.toml model --corner slow_hot``, 2026-12-23
-07:33 to 07:42 UTC, extracted core) gave at most 0.02 uA of injection over
-the sweep, the same OP1dB of 5.49 dBm with injection enabled and disabled
-and so 0 dB of adaptive gain, against 4.96 dB without the fault. A second
-run at slow_cold (07:46 to 07:56 UTC) gave no injection and 0 dB, against
-1.93 dB. adaptive_gain missed in both runs, as did the project's row,
-which then covered both slow corners.
-The faults check of a whole sign-off run was not run.
+adaptive_gain_slow_cold holds the same figure at slow_hot and slow_cold,
+where the model meets it and follows the transistors. slow_hot was left
+out of the row while the Rapp model smoothed the dip there (section 7.6),
+and it joined the row again once the model followed the dip (section 7.9)
+and a faulted run at slow_hot was caught. The row keeps its name. Note
+that its figure at slow_hot rests on a dip 0.1 dB short of 1 dB (section
+7.9), as does the locked row's.
+
+The faulted copies were made outside the repository with the patch
+applied, and each ran ``signoff sim signoff/robias.toml model --corner X``
+on the extracted core. The runs are given below with the figure of the
+same model without the fault.
+
+=============  =========  =========  ==============  ===============  ===============
+Model          Corner     Ended      Most injected   op1db_gain_db    Without fault
+=============  =========  =========  ==============  ===============  ===============
+Rapp           slow_hot   07:42 UTC  0.02 uA         0 dB             4.96 dB
+Rapp           slow_cold  07:56 UTC  0.00 uA         0 dB             1.93 dB
+bias sag       slow_cold  12:47 UTC  0.00 uA         0 dB             2.26 dB
+bias sag       slow_hot   12:48 UTC  0.02 uA         0 dB             7.93 dB
+=============  =========  =========  ==============  ===============  ===============
+
+In every faulted run the bench fitted the model without injection, OP1dB
+with injection enabled and disabled were the same, and adaptive_gain and
+adaptive_gain_slow_cold missed. With slow_hot in the row, the faults
+check of a whole sign-off run adds one faulted model bench (about 6.5 CPU
+minutes). That check was not run.
 
 7.8 Results
 -----------
 
 The figures below come from the model bench at each locked corner
 (``signoff sim signoff/robias.toml model --corner X``, 2026-12-23, output
-stage and bias driver extracted, the other blocks schematic). The runs
-ended at 07:30 (typ), 07:33 (slow_cold) and 07:41 UTC (fast_cold and
-slow_hot). OP1dB and the two-tone figure are the model's, the rest of the
+stage and bias driver extracted, the other blocks schematic), with the
+Rapp model before the bias sag of section 7.9. The runs ended at 07:30
+(typ), 07:33 (slow_cold) and 07:41 UTC (fast_cold and slow_hot). OP1dB and the two-tone figure are the model's, the rest of the
 transistor lines are the bench's own staircases.
 
 ==========================  =========  =========  =========  =========
@@ -1184,6 +1203,100 @@ at the steps where injection starts, and the model is compared with the
 transistors on the same staircase for that reason (section 7.1). The
 records from ``make model-records`` (07:45 UTC, the parameter files above)
 give the same OP1dB within 0.01 dB on their 0.5 dB grid.
+
+7.9 Class-A bias sag
+--------------------
+
+Without injection the stage at slow_hot loses 0.94 dB of gain by -13 dBm
+of drive, long before it compresses, and at slow_cold 0.66 dB, while at
+fast_cold it gains 1.3 dB (section 7.6). The mean collector current rises
+with drive at every corner because the stage rectifies (6.03 to 7.71 mA by
+-13 dBm at slow_hot), so the sag is not seen in icc. The model therefore
+carries the bias that sets the small-signal gain as a quantity of its own,
+relative to the idle bias::
+
+    bias = 1 - BIAS_SAG * P / (P + SAG_LEVEL^2) + GAIN_INJ * inj
+    gain = GAIN * bias
+
+P is the input power (in_i squared plus in_q squared) and inj the injected
+current. A negative BIAS_SAG is a bias that rises with drive. The sag
+follows the input without the injection's lag, because the transistors'
+gain settles within 12 ns of a step that injects nothing (0.26 dB between
+the 8 and 12 ns windows of the -15 dBm step at slow_hot, within 0.04 dB
+after that). The collector current and the saturated output keep their
+equations. With inj_en low the model is the injection-disabled stage.
+
+GAIN, SAT, SMOOTH, BIAS_SAG and SAG_LEVEL are fitted together by least
+squares on the output level in dB, from the Rapp fit and from both signs
+of the sag at three levels. Besides the six injection-disabled steps the
+fit takes the injection-enabled steps that injected under 2 uA and lie at
+other drives, which adds two to five steps between -15 and -8 dBm.
+BIAS_SAG is held within plus and minus 0.5 and SAG_LEVEL within the drives
+of the sweep. GAIN_INJ and SAT_INJ are then fitted as before, on the
+injection-enabled staircase with the sag in place. rapp_rms_db now reports
+the miss of this joint fit.
+
+Attempt 1 is this form. The figures below come from the model bench at
+each locked corner (``signoff sim signoff/robias.toml model --corner X
+--samples 0``, as ``make model CORNER=X`` runs it, 2026-12-23, extracted
+core). The runs ended at 12:31 (fast_cold), 12:32 (slow_cold), 12:37 (typ)
+and 12:42 UTC (slow_hot). The staircase lines are OP1dB by the first 1 dB
+crossing on the bench's own staircases, from its transistor tables and
+from its model tables of the same run.
+
+============================  ==========  ==========  ==========  ==========
+figure                        typ         slow_hot    slow_cold   fast_cold
+============================  ==========  ==========  ==========  ==========
+op1db_gain_db (model)         1.10 dB     7.93 dB     2.26 dB     0.60 dB
+OP1dB off (model)             11.68 dBm   2.55 dBm    9.89 dBm    13.86 dBm
+OP1dB on (model)              12.77 dBm   10.48 dBm   12.15 dBm   14.46 dBm
+staircase off, transistors    11.45 dBm   2.36 dBm    9.62 dBm    13.50 dBm
+staircase on, transistors     12.70 dBm   2.75 dBm    11.44 dBm   14.30 dBm
+staircase off, model          11.42 dBm   2.50 dBm    9.63 dBm    13.74 dBm
+staircase on, model           12.69 dBm   2.54 dBm    10.77 dBm   14.38 dBm
+pout_err_db                   0.13 dB     0.06 dB     0.03 dB     0.09 dB
+imd3_dbc (model)              -47.5 dBc   -32.6 dBc   -39.1 dBc   -32.1 dBc
+rapp_rms_db                   0.06 dB     0.02 dB     0.06 dB     0.13 dB
+BIAS_SAG                      0.009       0.297       0.096       -0.5
+SAG_LEVEL                     -30.0 dBm   -10.2 dBm   -19.1 dBm   -9.8 dBm
+SMOOTH                        3.82        4.36        3.36        1.95
+CPU time                      5.9 min     6.5 min     8.7 min     7.6 min
+============================  ==========  ==========  ==========  ==========
+
+The model follows the dip. On the bench's 32 ns staircase at slow_hot its
+gain is 15.09 and 14.93 dB at -13 and -12 dBm, against 15.11 and 14.95 dB
+on transistors, and it crosses 1 dB there as the transistors do. The
+staircase gives 0.04 dB of adaptive gain from the model and 0.39 dB from
+the transistors, a difference set by the 0.17 dB a dB slope of the gain
+near the crossing. Settled, the model dips 0.88 dB near -13 dBm, and
+injection lifts the gain before it falls 1 dB, so OP1dB with injection is
+10.48 dBm and op1db_gain_db 7.93 dB. The transistors do the same once the
+steps are long enough for injection to start. On the compression bench's
+own 70 ns staircase at slow_hot (whole sign-off run of 08:53 UTC, extracted
+core) they dip 0.89 dB at -12 dBm and reach OP1dB 10.56 dBm, and the model
+run in Icarus on the same drives and dwell dips 0.80 dB and gives
+10.44 dBm. The schematic sweep of ``make adaptive`` (02:07 UTC) dips
+0.79 dB and gives 7.81 dB. The 0.39 dB of section 7.6 is therefore the
+figure of the bench's short staircase, on which injection at -12 dBm has
+not started by the end of the step (section 7.1), and not that of the
+stage. Note that at slow_hot the adaptive gain rests on a dip about 0.1 dB
+short of the 1 dB that defines OP1dB, in the model and on transistors
+alike. A dip 0.12 dB deeper would put OP1dB with injection at the dip, and
+the figure would fall to about 0.4 dB.
+
+At slow_cold the sag lowers the model's OP1dB with injection disabled from
+10.33 to 9.89 dBm, nearer the transistors' 9.62 dBm, and the adaptive gain
+rises from 1.93 to 2.26 dB. At fast_cold the fit ends at the bound of
+BIAS_SAG with a softer Rapp curve, and misses the staircase by 0.13 dB rms
+against 0.44 dB for the Rapp curve alone. The expansion below -9 dBm is now
+in the model, so imd3 at fast_cold moves from -55.5 to -32.1 dBc, and at
+slow_hot from -30.6 to -32.6 dBc. No two-tone run on transistors checks
+these figures. With injection disabled the model gives -28.2 dBc at
+slow_hot (the parameter file of 12:42 UTC in Icarus), because injection at
+the tones' peaks no longer offsets the sag. The imd3 row is judged with
+injection enabled. model_agreement and imd3 are met at every corner, and
+adaptive_gain still misses at typ and fast_cold for the reason of section
+3.4. One attempt was made, and the form was kept.
 
 8. Search logic
 ===============

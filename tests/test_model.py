@@ -69,6 +69,13 @@ def sagged_dbm(drives, depth, level_dbm):
     return pa.amplitude_to_dbm(level)
 
 
+def test_stage_bias_of_a_known_drive():
+    # twice SAG_LEVEL is four times its power, so 4/5 of the full sag
+    params = dict(PARAMS, BIAS_SAG=0.1, SAG_LEVEL=0.005, GAIN_INJ=2e3)
+    assert pa.stage_bias(0.010, params, 0.0) == pytest.approx(1.0 - 0.1 * 0.8, rel=1e-12)
+    assert pa.stage_bias(0.005, params, 100e-6) == pytest.approx(1.0 - 0.05 + 0.2, rel=1e-12)
+
+
 @pytest.mark.parametrize("depth", [0.12, -0.12])
 def test_sag_recovered_with_its_sign(depth):
     result = fit.fit_sag(IDLE_DRIVES, sagged_dbm(IDLE_DRIVES, depth, -15.0))
