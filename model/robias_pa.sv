@@ -121,7 +121,8 @@ module robias_pa #(
             envelope = envelope + (1.0 - $exp(-step / LAG)) * (amplitude - envelope);
             current = inj_en ? injection(envelope, inj_rng) : 0.0;
 
-            // gain follows the stage bias, saturation the injection
+            // The sag takes the present amplitude, not the lagged envelope,
+            // because the stage's own sag settles within about 12 ns.
             gain = GAIN * stage_bias(amplitude, current);
             saturation = SAT * (1.0 + SAT_INJ * current);
             drive = gain * amplitude;
