@@ -1139,11 +1139,12 @@ The planted fault joins the coupling capacitor of the detector's dummy
 diode to rfin (tests/faults/detector_dummy_coupling.patch), so both diodes
 rectify the drive. The locked adaptive_gain row misses at typ and
 fast_cold without it, so it cannot show a fault. The project's own row
-adaptive_gain_slow_cold holds the same figure at slow_hot and slow_cold,
+adaptive_gain_slow holds the same figure at slow_hot and slow_cold,
 where the model meets it and follows the transistors. slow_hot was left
 out of the row while the Rapp model smoothed the dip there (section 7.6),
 and it joined the row again once the model followed the dip (section 7.9)
-and a faulted run at slow_hot was caught. The row keeps its name. Note
+and a faulted run at slow_hot was caught. The row was then renamed from
+adaptive_gain_slow_cold to adaptive_gain_slow. Note
 that its figure at slow_hot rests on a dip 0.1 dB short of 1 dB (section
 7.9), as does the locked row's.
 
@@ -1163,7 +1164,7 @@ bias sag       slow_hot   12:48 UTC  0.02 uA         0 dB             7.93 dB
 
 In every faulted run the bench fitted the model without injection, OP1dB
 with injection enabled and disabled were the same, and adaptive_gain and
-adaptive_gain_slow_cold missed. With slow_hot in the row, the faults
+adaptive_gain_slow missed. With slow_hot in the row, the faults
 check of a whole sign-off run adds one faulted model bench (about 6.5 CPU
 minutes). That check was not run.
 
