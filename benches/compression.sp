@@ -61,42 +61,50 @@ echo "c1_idle_v = $&c1_idle"
 
 *---- drive staircase, available power in dBm
 * Kept in the const plot, so that the sweep's plot can read it. A step of
-* 70 ns is about three time constants of the detector and the bias network.
+* 70 ns settles the detector and the bias network, except where injection
+* starts. There the bias loop follows the injected current with a tail of
+* about 40 ns, so the steps from -12 to -9 dBm, which hold 7 dBm of output
+* at typ and slow_hot, dwell 150 ns.
 setplot const
-let pdb = vector(17)
+let pdb = vector(13)
 let pdb[0] = -30
-let pdb[1] = -20
-let pdb[2] = -16
-let pdb[3] = -14
-let pdb[4] = -12
-let pdb[5] = -11
-let pdb[6] = -10
-let pdb[7] = -9
-let pdb[8] = -8
-let pdb[9] = -7
-let pdb[10] = -6
-let pdb[11] = -5
-let pdb[12] = -4
-let pdb[13] = -3
-let pdb[14] = -2
-let pdb[15] = 0
-let pdb[16] = 2
+let pdb[1] = -14
+let pdb[2] = -12
+let pdb[3] = -11
+let pdb[4] = -10
+let pdb[5] = -9
+let pdb[6] = -8
+let pdb[7] = -7
+let pdb[8] = -6
+let pdb[9] = -5
+let pdb[10] = -4
+let pdb[11] = 0
+let pdb[12] = 2
 let steps = length(pdb)
-let dwell = 70e-9
+let dwell = vector(steps)
+let start = vector(steps)
 let window = 10/2.4e9
 let points = vector(4*steps)
 let k = 0
 let previous = 0
+let tstop = 0
 while k < steps
+  let dwell[k] = 70e-9
+  if pdb[k] > -12.5
+    if pdb[k] < -8.5
+      let dwell[k] = 150e-9
+    end
+  end
+  let start[k] = tstop
   let emf = sqrt(8*50*1e-3*10^(pdb[k]/10))
-  let points[4*k] = k*dwell
+  let points[4*k] = tstop
   let points[4*k+1] = previous
-  let points[4*k+2] = k*dwell + 2e-9
+  let points[4*k+2] = tstop + 2e-9
   let points[4*k+3] = emf
   let previous = emf
+  let tstop = tstop + dwell[k]
   let k = k + 1
 end
-let tstop = steps*dwell
 let omega = 2*pi*2.4e9
 
 alter @vamp[pwl] = points
@@ -120,7 +128,7 @@ let vcb2 = v(rfout) - v(xdut.xstage.b2)
 echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v icoil_a inj_a vce1_max_v vce2_max_v vce2c_max_v vcb2_max_v" > steps.txt
 let k = 0
 while k < steps
-  let t2 = (k+1)*dwell
+  let t2 = start[k] + dwell[k]
   let t1 = t2 - window
   meas tran m_oc integ out_cos from=$&t1 to=$&t2
   meas tran m_os integ out_sin from=$&t1 to=$&t2

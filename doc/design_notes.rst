@@ -623,6 +623,8 @@ the CI time allows, so the figure at those two corners is known to about
 at slow_cold), as injection starts. The row compression_7dbm asks only at
 7 dBm.
 
+The compression bench now settles at that drive (section 4.12).
+
 4.9 Zero-drive injection at the fast, hot crossing
 --------------------------------------------------
 
@@ -688,6 +690,122 @@ taken into the design in this run, because adopting it means the
 compression, calibration and model benches at every corner and a new
 whole run, which did not fit in the time left. The compression bench was
 not run at the crossings on any of these variants.
+
+4.12 Settling of the 7 dBm step
+-------------------------------
+
+At typ and slow_hot the output passes 7 dBm in the steps of the drive
+staircase where injection starts, and with steps of 70 ns the gain shift
+that the compression bench printed there was not settled (section 4.8).
+The settled figure was taken from the deck that ``signoff sim
+signoff/robias.toml compression --corner C --samples 0`` writes for the
+extracted core, run by hand with ngspice in the sign-off's environment,
+with the five steps from -12 to -8 dBm lengthened to 300 ns (12:15 to
+12:41 UTC). Every run in this note is of 2026-12-23. Between 250 and 300 ns into those steps the gain
+moved by less than 0.01 dB. Both figures are given below, with the
+printed one from the whole run of 08:00 UTC.
+
+===========  =========================  ==================  ===============
+Corner       gain_dev_7dbm_db, 70 ns    Settled (300 ns)    OP1dB, settled
+===========  =========================  ==================  ===============
+typ          0.43 dB                    0.558 dB            12.84 dBm
+slow_hot     0.23 dB                    0.443 dB            10.56 dBm
+===========  =========================  ==================  ===============
+
+The waveforms of the reference show two lags. The first is the late start
+of injection at the dead-zone edge (section 7.1). At typ the -12 dBm step
+had 0.3 uA of injection after 70 ns, 4.4 uA after 100 ns and 14.4 uA after
+150 ns, where it settled. The second lag follows the injected current once
+it has settled. At slow_hot, -10 dBm, the injection was within 3% of its
+final 80 uA after 70 ns, while the gain was still 0.21 dB short, and it
+took another 100 ns to settle with a time constant near 40 ns. x and bias
+move in the same way. A short copy of the deck at slow_hot (steps of -30,
+-14 and -10 dBm, the last one 300 ns long) settled within 0.02 dB in
+70 ns with injection disabled, so the second lag is the response of the
+bias loop to the injected current. It is set outside vtoi, by R_rep and
+its 0.49 pF bypass in bias_driver (section 6.4). With the bypass doubled
+in the extracted netlist, the same short deck settled about half as fast
+(0.30 against 0.13 dB short of the final gain 150 ns into the step,
+13:15 UTC).
+
+Two attempts were recorded. The first made the output mirror of vtoi
+smaller and shorter, so that out_gate carries less gate charge: 60 and
+200 um at 0.4 um (the thick-oxide minimum) in place of 240 and 800 um at
+0.5 um, the same 1:3.3 ratio. The second left the circuit as it was and
+lengthened the steps of the compression bench from -12 to -9 dBm to
+150 ns. To keep the bench's time, the steps at -20, -16, -3 and -2 dBm
+were dropped, since they lie far from 7 dBm and OP1dB at every corner, and
+the gain still falls more than 3 dB by the 0 dBm step. The staircase is then
+1230 ns long against 1190 ns. The compression bench's figures are given
+below (``signoff sim signoff/robias.toml compression --corner C --samples
+0``, extracted core).
+
+==============================  =========  ================  ===============  ============
+Variant                         Corner     Printed           Settled          Run (UTC)
+==============================  =========  ================  ===============  ============
+as built, 70 ns steps           typ        0.43 dB           0.558 dB         08:00
+as built, 70 ns steps           slow_hot   0.23 dB           0.443 dB         08:00
+1: output mirror 60/200 um      typ        0.444 dB          0.54 dB          12:22
+1: output mirror 60/200 um      slow_hot   0.205 dB          not run          12:38
+2: 150 ns from -12 to -9 dBm    typ        0.544 dB          0.558 dB         12:57
+2: 150 ns from -12 to -9 dBm    slow_hot   0.414 dB          0.443 dB         12:57
+==============================  =========  ================  ===============  ============
+
+The settled figure of attempt 1 comes from its own deck run by hand with
+steps of 250 ns from -12 to -9 dBm (12:55 UTC). It was read from the
+waveform, which gives 0.009 dB more than rfsweep on the as-built
+reference. With attempt 1 the -12 dBm step at typ held 5.5 uA of
+injection after 70 ns in place of 0.3 uA, and OP1dB did not change
+(12.83 against 12.84 dBm at typ, 10.53 against 10.56 dBm at slow_hot).
+
+The start of injection was also measured on vtoi alone, with its
+ref_mirror, the detector's reference side and env driven through the
+detector's 10 kohm and 1 pF, at inj_rng 2 with x held at its idle voltage
+(ngspice by hand, schematic). The envelope was held where 0.1 uA flows and
+then stepped to the level that gives 12 uA settled. The injected current
+after the step and the current at zero drive are given below.
+
+===========  =========  ========  ========  =========  =========  ==========  =====
+Variant      Corner     50 ns     70 ns     100 ns     150 ns     zero drive  Run
+===========  =========  ========  ========  =========  =========  ==========  =====
+as built     typ        1.73 uA   5.63 uA   11.25 uA   12.29 uA   0.25 nA     13:21
+attempt 1    typ        9.54 uA   12.70 uA  12.61 uA   12.18 uA   0.10 nA     13:21
+as built     slow_hot   0.95 uA   2.90 uA   8.19 uA    12.11 uA   19.1 nA     13:21
+attempt 1    slow_hot   6.01 uA   11.61 uA  12.86 uA   12.36 uA   5.7 nA      13:21
+===========  =========  ========  ========  =========  =========  ==========  =====
+
+Attempt 1 starts injection about twice as fast, but the bench still
+printed 0.10 dB less than settled at typ, and 0.24 dB less at slow_hot
+than the as-built settled figure, because the bias loop's lag is
+untouched. It was not taken, and the
+output mirror stays as built. Attempt 2 brings the printed figure within
+0.015 dB of the settled one at typ and 0.029 dB at slow_hot, and was
+taken. Its cost is 3% more drive time in the compression bench (1230
+against 1190 ns), and each run took 14.8 minutes of wall time with other
+runs sharing the machine. The compression bench was then run at the other
+two locked corners, as given in the table below.
+
+==========  ================  ==========  ===================  ============
+Corner      gain_dev_7dbm_db  OP1dB       Whole run of 08:00   Run (UTC)
+==========  ================  ==========  ===================  ============
+typ         0.544 dB          12.84 dBm   0.43 dB, 12.84 dBm   12:57
+slow_hot    0.414 dB          10.56 dBm   0.23 dB, 10.56 dBm   12:57
+slow_cold   0.759 dB          11.75 dBm   0.76 dB, 11.75 dBm   13:15
+fast_cold   0.886 dB          14.31 dBm   0.89 dB, 14.31 dBm   13:15
+==========  ================  ==========  ===================  ============
+
+At slow_cold the gain falls at 7 dBm, and at both cold corners no
+injection flows there yet, so those figures do not move. No circuit
+changed, so env_zero, env_vtoi and bias_loop were rerun at typ and
+slow_hot only as a check. They gave the figures of the earlier runs:
+inj_zero_na of 0.33 and 21.8 nA (env_zero, 13:22 UTC), phase margins of
+89.2 and 101.3 deg (bias_loop, 13:24), and 12.5 uA at 100 mV of envelope
+at typ (env_vtoi, 13:34).
+
+The function bench was not changed. Its gain_dev_7dbm_db is printed but
+judged by no row, and it still carries both lags at typ and slow_hot.
+Settling it the same way would add about a third to that bench's drive
+time.
 
 5. Layout
 =========
