@@ -799,8 +799,8 @@ injection flows there yet, so those figures do not move. No circuit
 changed, so env_zero, env_vtoi and bias_loop were rerun at typ and
 slow_hot only as a check. They gave the figures of the earlier runs:
 inj_zero_na of 0.33 and 21.8 nA (env_zero, 13:22 UTC), phase margins of
-89.2 and 101.3 deg (bias_loop, 13:24), and 12.5 uA at 100 mV of envelope
-at typ (env_vtoi, 13:34).
+89.2 and 101.3 deg (bias_loop, 13:24), and 12.5 and 26.3 uA at 100 mV of
+envelope (env_vtoi, 13:34 and 13:39).
 
 The function bench was not changed. Its gain_dev_7dbm_db is printed but
 judged by no row, and it still carries both lags at typ and slow_hot.
