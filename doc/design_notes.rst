@@ -807,6 +807,36 @@ judged by no row, and it still carries both lags at typ and slow_hot.
 Settling it the same way would add about a third to that bench's drive
 time.
 
+A third attempt halved the bypass across R_rep (xcff in bias_driver, 13
+by 13 um, 0.25 pF in place of 0.49 pF), since the lag after the injected
+current follows R_rep with that capacitor. The drawn block passed DRC and
+LVS with an area of 40275 um2 (``signoff run signoff/bias_driver.toml``,
+13:45 UTC). The runs below are on the extracted core with ``signoff sim
+signoff/robias.toml BENCH --corner C --samples 0`` between 13:46 and
+14:07 UTC, against the whole run of 08:00 with the 0.49 pF bypass.
+
+==================================  ===============  ===============
+figure                              0.49 pF          0.25 pF
+==================================  ===============  ===============
+bias_loop_pm, least of four         83.1 deg         82.5 deg
+bias_loop_pm at crossing D          83.4 deg         84.9 deg
+function, typ, 7 dBm / 15 ns early  0.388 / 0.302    0.407 / 0.319
+function, slow_hot, same            0.120 / 0.013    0.196 / 0.059
+compression, slow_hot               0.414 dB         0.433 dB
+==================================  ===============  ===============
+
+The smaller bypass moves the printed figures toward the settled ones
+(0.443 dB at slow_hot) while keeping the margin. The calibration bench at
+slow_cold with its eight mismatch samples (14:07 UTC) then stopped in
+sample 2 with "timestep too small" at 0.61 us on a device of the extracted
+bias driver, the stall that the 0.49 pF bypass had removed (section 6.4),
+with self-heating on because the extraction drops selft=0 (section 6.3).
+The bypass therefore stays at 0.49 pF. With the start of injection at the
+dead-zone edge (attempt 1) and the bias loop's lag (this attempt) both
+left, the compression bench's longer steps (attempt 2) are the fix in the
+design, and the function bench's figure at typ and slow_hot stays an
+unsettled one.
+
 5. Layout
 =========
 
