@@ -689,6 +689,107 @@ compression, calibration and model benches at every corner and a new
 whole run, which did not fit in the time left. The compression bench was
 not run at the crossings on any of these variants.
 
+4.11 Gain shift at 7 dBm at the crossings
+-----------------------------------------
+
+The compression bench was run at the four crossings on the design as it
+stands, with the drawn core (``signoff sim signoff/robias.toml compression
+--corner C --at temp=T --at vdd=V --samples 0`` for A and B, ``signoff sim
+review/crossings.toml compression --corner C --samples 0`` for C and D,
+2026-12-23). A and D meet compression_7dbm and B and C miss, as the first
+table below shows. At A the stage compresses by 0.71 dB before any
+injection, and at D it expands by 0.86 dB on its own, also with none.
+
+The step tables of B and C give the cause. Injection begins at -20 to
+-16 dBm of drive, while the stage is still linear, and it reaches 84 uA at
+B and 154 uA at C where the output passes 7 dBm. The deck of the B run,
+rerun by hand with injection disabled (inj=0, started 12:56 UTC), gives
++0.70 dB at 7 dBm. At B the stage therefore takes 0.7 of the 1 dB by
+itself, and injection must stay under about 10 uA up to that drive. At
+slow_hot, the same temperature and supply, about 50 uA is needed by
+-11 dBm to hold the class-A dip above -1 dB. The dead zone must therefore
+be wide with fast HBTs and narrow with slow ones at 105 C, which a
+reference set by temperature and a resistor can't give. C differs from
+slow_hot only in its passives, and there the temperature term over rhigh
+at its low corner leaves almost no dead zone.
+
+Three variants of vtoi were run in copies of the design. They were sized
+from the static threshold (envelope difference for 1 uA into x, inj_rng 2,
+vtoi with ref_mirror and a detector in an op deck), given below in mV.
+
+====================================  =====  ========  =====  =====  ==========  =========
+variant                               typ    slow_hot  B      C      slow_cold   fast_cold
+====================================  =====  ========  =====  =====  ==========  =========
+as built                              44.1   31.4      5.7    1.5    79.2        58.7
+1: rppd 5.5 kohm for the temperature  44.3   38.3      20.8   19.1   63.7        59.1
+2: current-gain term                  44.6   34.4      54.5   33.2   40.4        87.5
+3: the same, retuned at slow_hot      43.9   31.5      56.1   30.8   not run     92.6
+====================================  =====  ========  =====  =====  ==========  =========
+
+Variant 1 is the rppd resistor of section 4.10 (w=0.5u l=10.6u). It keeps
+the typ threshold, but with its smaller spread the temperature term still
+takes 18 of the 20 uA at B and C. Variant 2 takes the temperature term out
+of the subtraction. A fixed NMOS copy of the tail reference (7.33 um)
+takes 18 uA from the lower diodes, and an npn13G2 (Nx=1) adds its
+collector current, divided by 83, to them. The base of that device is fed
+with the temperature term's current divided by 100, so the added current
+follows the HBT current gain (about 290 at slow_hot and C, 800 at typ, 950
+at B and 2700 at fast_cold, section 3.4) and rises with temperature. The
+collector current is 76, 206, 369 and 726 uA at slow_hot, typ, B and
+fast_cold. Variant 3 is variant 2 with the fixed copy at 7.52 um and the
+collector mirror at 1:71, which returns slow_hot to its present threshold.
+
+The gain shift at 7 dBm (gain_dev_7dbm_db, dB) of each run is given below
+with its UTC start time. The figures of the design as built at typ,
+slow_hot and slow_cold are those of the whole run of 08:00. D was not run
+for variants 2 and 3, because it had no injection before 7 dBm and their
+higher threshold at the fast, cold corners only moves injection later.
+
+====================  =============  =============  =============  =============  =============  =============  =============
+variant               A              B              C              D              typ            slow_hot       slow_cold
+====================  =============  =============  =============  =============  =============  =============  =============
+as built              0.714 (12:13)  2.370 (12:13)  1.738 (12:13)  0.857 (12:35)  0.43 (08:00)   0.23 (08:00)   0.76 (08:00)
+1                     not run        2.122 (12:35)  1.194 (12:48)  not run        not run        not run        not run
+2                     0.443 (13:29)  0.802 (13:08)  0.544 (13:11)  not run        0.396 (13:25)  0.105 (13:11)  0.333 (13:29)
+3                     not run        0.790 (13:48)  not finished          not run        not run        0.221 (13:41)  not run
+====================  =============  =============  =============  =============  =============  =============  =============
+
+Variant 1 starts injection later at B (8 uA at -14 dBm, 52 uA at -12 dBm)
+but not late enough, and at C it still reaches 127 uA at 7 dBm. Variant 2
+meets at B and C. At B injection now begins at -10 dBm, with 3.9 uA at
+7 dBm, and at C it begins at -12 dBm, as at slow_hot. The gain at B still
+rises to +1.9 dB at -8 dBm, above 7 dBm of output, where the row does not
+look. At typ the sweep is that of the design as built (OP1dB 12.83 dBm,
+28 uA at 7 dBm). At A and slow_cold injection now begins at -12 dBm and
+lifts the compression to 0.44 and 0.33 dB, with OP1dB 13.37 and
+12.33 dBm. At slow_hot the later start costs the dip, which reaches
+-1.02 dB at -12 dBm, so OP1dB (the first 1 dB crossing) falls from
+10.6 dBm to 2.88 dBm, and with it the adaptive gain at that corner. The
+higher threshold at fast_cold also starts injection later there, where the
+adaptive gain already misses. Variant 3 returns slow_hot to the design as
+built (0.22 dB at 7 dBm, a dip of -0.91 dB and OP1dB 10.56 dBm) and meets at B
+(0.79 dB). Its run at C was started at 13:51 and had not finished when
+these notes were written.
+
+In the run of variant 1 at C and those of variants 2 and 3 at slow_hot,
+one operating point of the bench's trim search failed ("Transient op failed,
+timestep too small" on a device of the extracted output stage), because
+the extracted netlist loses selft=0 (section 6.6), and the command gave no
+figure. The transient and its step table were complete, so the figure
+above was taken by running the bench's own rfsweep.py on that table. The
+search may have chosen its code without the failed step. It gave code 21
+and 5.86 mA at C, against 22 and 5.96 mA for the design as built, and
+code 22 at slow_hot.
+
+Variant 3 was not taken into the design. It was not run at A, typ,
+slow_cold and fast_cold, nor through env_zero, env_vtoi, calibration and
+the model bench, in the time of this work. Its threshold at fast_cold is
+92.6 against 58.7 mV, so injection starts later there and the adaptive
+gain at fast_cold, which already misses, is expected to fall. The next step
+is a sensor whose share falls faster at cold, or whose collector current is
+held between the 369 uA at B and the 726 uA at fast_cold. The design keeps
+the vtoi as built, and compression_7dbm stays open at B and C.
+
 5. Layout
 =========
 

@@ -370,8 +370,11 @@ of env_zero at B gave 55.3 to 65.6 nA (run of 01:14), within the 100 nA of
 the row but with the least margin of any case.
 
 The revised output stage, bias driver and vtoi were merged at 02:26 and
-their benches run at the crossings between 02:28 and 02:44. Compression and
-calibration were not run at A, and compression not at D, for lack of time.
+their benches run at the crossings between 02:28 and 02:44. Calibration was
+not run at A, for lack of time. The compression rows of the table below are
+from later runs on the drawn core (output stage and bias driver extracted),
+started at 12:13 UTC for A, B and C and at 12:35 for D. The earlier
+schematic runs had given 2.35 and 1.75 dB at B and C.
 
 =====================  =============  =========  =========  =========  =========
 figure                 limit          A          B          C          D
@@ -380,11 +383,11 @@ s21_db                 at least 12    19.55      16.30      15.39      20.67
 k_min_20ghz            at least 1     1.333      1.734      1.764      1.317
 delta_max              at most 1      0.617      0.595      0.587      0.622
 pm_deg                 at least 45    65.5       62.1       78.5       40.2
-gain_dev_7dbm_db       at most 1 dB   not run    2.35       1.75       not run
-op1db_dbm              (none)         not run    12.29      9.45       not run
-c1_idle_v              (none)         not run    0.671      0.637      not run
-c1_min_7dbm_v          (none)         not run    0.334      0.242      not run
-largest Vce, 7 dBm     at most 1.6 V  not run    1.393      1.471      not run
+gain_dev_7dbm_db       at most 1 dB   0.714      2.370      1.738      0.857
+op1db_dbm              (none)         12.94      12.39      9.47       15.03
+c1_idle_v              (none)         0.784      0.672      0.637      0.797
+c1_min_7dbm_v          (none)         0.463      0.340      0.246      0.511
+largest Vce, 7 dBm     at most 1.6 V  1.470      1.397      1.476      1.462
 iq_ma                  5.52 to 6.48   not run    5.918      5.963      5.943
 cal_cycles             at most 128    not run    86.2       86.2       86.2
 inj_zero_na, range 3   within 100 nA  not run    635        404        0.002
@@ -393,7 +396,8 @@ p_idle_mw              (none)         not run    13.60      13.63      15.33
 =====================  =============  =========  =========  =========  =========
 
 Three cases miss at the crossings and are listed as open: the gain shift at
-7 dBm at B and C (gain expansion as injection starts), the zero-drive
+7 dBm at B and C (gain expansion as injection starts, design notes 4.11),
+the zero-drive
 injection of the revised vtoi at B and C (env_zero at B gives 632 nA, where
 the first vtoi gave 62 nA, and 21.8 nA at slow_hot, run of 02:44), and the
 bias-loop phase margin at D (40.2 deg at full injection). They belong to
