@@ -751,7 +751,7 @@ variant               A              B              C              D            
 as built              0.714 (12:13)  2.370 (12:13)  1.738 (12:13)  0.857 (12:35)  0.43 (08:00)   0.23 (08:00)   0.76 (08:00)
 1                     not run        2.122 (12:35)  1.194 (12:48)  not run        not run        not run        not run
 2                     0.443 (13:29)  0.802 (13:08)  0.544 (13:11)  not run        0.396 (13:25)  0.105 (13:11)  0.333 (13:29)
-3                     not run        0.790 (13:48)  not finished          not run        not run        0.221 (13:41)  not run
+3                     not run        0.790 (13:48)  not finished   not run        not run        0.221 (13:41)  not run
 ====================  =============  =============  =============  =============  =============  =============  =============
 
 Variant 1 starts injection later at B (8 uA at -14 dBm, 52 uA at -12 dBm)
