@@ -751,7 +751,7 @@ variant               A              B              C              D            
 as built              0.714 (12:13)  2.370 (12:13)  1.738 (12:13)  0.857 (12:35)  0.43 (08:00)   0.23 (08:00)   0.76 (08:00)
 1                     not run        2.122 (12:35)  1.194 (12:48)  not run        not run        not run        not run
 2                     0.443 (13:29)  0.802 (13:08)  0.544 (13:11)  not run        0.396 (13:25)  0.105 (13:11)  0.333 (13:29)
-3                     not run        0.790 (13:48)  not finished   not run        not run        0.221 (13:41)  not run
+3                     not run        0.790 (13:48)  0.645 (13:51)  not run        not run        0.221 (13:41)  not run
 ====================  =============  =============  =============  =============  =============  =============  =============
 
 Variant 1 starts injection later at B (8 uA at -14 dBm, 52 uA at -12 dBm)
@@ -767,9 +767,8 @@ lifts the compression to 0.44 and 0.33 dB, with OP1dB 13.37 and
 10.6 dBm to 2.88 dBm, and with it the adaptive gain at that corner. The
 higher threshold at fast_cold also starts injection later there, where the
 adaptive gain already misses. Variant 3 returns slow_hot to the design as
-built (0.22 dB at 7 dBm, a dip of -0.91 dB and OP1dB 10.56 dBm) and meets at B
-(0.79 dB). Its run at C was started at 13:51 and had not finished when
-these notes were written.
+built (0.22 dB at 7 dBm, a dip of -0.91 dB and OP1dB 10.56 dBm), and it
+meets at B and C (0.79 and 0.64 dB).
 
 In the run of variant 1 at C and those of variants 2 and 3 at slow_hot,
 one operating point of the bench's trim search failed ("Transient op failed,
