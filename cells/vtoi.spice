@@ -52,18 +52,28 @@ xndzcas    isrc_dz   isrc_dz   dz_gate  gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36
 xndzdiode1 dz_gate   dz_gate   gnd      gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xndzdiode2 dz_gate   dz_gate   gnd      gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* The lower diodes get 20 uA less a current that rises with temperature, so
-* the dead zone falls with it. Without this the threshold in drive rises
-* with temperature (the pair's is proportional to kT/q, the detector's gain
-* falls), and at slow_hot the stage compressed before injection began.
-* The current is the Vgs difference of a 1:4 pair in weak inversion over
-* rhigh, whose TC adds to the slope: about 15 uA at 27 C.
-xndzptat   dz_gate   isrc_tail  ptat_src gnd sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=49.7u pd=33.2u
-xrptat     ptat_src  gnd        gnd  rhigh w=0.5u l=1.6u b=0      ; 5.5 kohm
+* The lower diodes get 20 uA less a fixed 18 uA, plus a current that follows
+* the HBT current gain. The stage needs injection early where the gain is low
+* (slow_hot) and none before 7 dBm out where it is high (fast at 105 C), so a
+* dead zone set by temperature alone could not serve both.
+xndzfix    dz_gate    isrc_tail  gnd       gnd  sg13_lv_nmos w=7.52u l=1u ng=1 as=2.56p ad=2.56p ps=15.7u pd=15.7u  ; sets the typ threshold, 44 mV
 
-* Each 100 uA tail unit gets a dead-zone unit, about 18 uA at 27 C. With the
-* pair's degeneration that puts the threshold near 44 mV of envelope at typ
-* and 31 mV at slow_hot.
+* The base current of the gain sensor is the Vgs difference of a 1:4 pair in
+* weak inversion over rhigh, divided by 100, so the sensor's share also rises
+* with temperature and falls with the resistor corner.
+xndzptat   ptat_drain isrc_tail  ptat_src  gnd  sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=49.7u pd=33.2u
+xrptat     ptat_src   gnd        gnd       rhigh w=0.5u l=1.6u b=0                                               ; 5.5 kohm, about 18 uA at 27 C
+xpptdiode  ptat_drain ptat_drain vcc       vcc  sg13_lv_pmos w=20u l=1u ng=2 as=4p ad=2.4p ps=38u pd=19.6u
+xpptcopy   beta_base  ptat_drain vcc       vcc  sg13_lv_pmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 1:100
+
+* one Nx=1 device at 75 to 730 uA, near the density of Q1, so its current gain follows the stage
+xqbeta     beta_coll  beta_base  gnd       gnd  npn13G2 Nx=1 selft=0
+xpcdiode   beta_coll  beta_coll  vcc       vcc  sg13_lv_pmos w=71u l=1u ng=8 as=14.8p ad=13.5p ps=83u pd=74u
+xpccopy    dz_gate    beta_coll  vcc       vcc  sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; 1:71, about 3 uA at typ
+
+* Each 100 uA tail unit gets a dead-zone unit, about 11 uA at 27 C. With the
+* pair's degeneration that puts the threshold near 44 mV of envelope at typ,
+* 31 mV at slow_hot and 56 mV at fast, 105 C.
 xndzbase   load      dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
 xndzbit0   dz_bit0   dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
 xndzbit1a  dz_bit1   dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
@@ -104,5 +114,8 @@ cw_srce    src_env   gnd  10f
 cw_load    load      gnd  30f
 cw_gate    out_gate  gnd  40f
 cw_x       x         gnd  40f
+cw_ptat    ptat_drain gnd 10f
+cw_base    beta_base gnd  10f
+cw_coll    beta_coll gnd  10f
 
 .ends vtoi
