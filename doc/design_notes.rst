@@ -782,14 +782,56 @@ search may have chosen its code without the failed step. It gave code 21
 and 5.86 mA at C, against 22 and 5.96 mA for the design as built, and
 code 22 at slow_hot.
 
-Variant 3 was not taken into the design. It was not run at A, typ,
-slow_cold and fast_cold, nor through env_zero, env_vtoi, calibration and
-the model bench, in the time of this work. Its threshold at fast_cold is
-92.6 against 58.7 mV, so injection starts later there and the adaptive
-gain at fast_cold, which already misses, is expected to fall. The next step
-is a sensor whose share falls faster at cold, or whose collector current is
-held between the 369 uA at B and the 726 uA at fast_cold. The design keeps
-the vtoi as built, and compression_7dbm stays open at B and C.
+Variant 3 was then run at the other corners and crossings, and it is now
+the design (cells/vtoi.spice). The table below gives its figures from
+``signoff sim ... --corner C`` on the drawn core, started 14:16 UTC, with
+the figure of the design before it. The compression bench has the 150 ns
+steps of section 4.12. env_zero ran with its eight mismatch samples at the
+locked corners and without them at B. The model bench at slow_cold ended at
+14:26 UTC.
+
+=======================================  ==================  ==================
+figure                                   variant 3           before
+=======================================  ==================  ==================
+gain_dev_7dbm_db, typ                    0.548 dB            0.544 dB
+gain_dev_7dbm_db, slow_cold              0.017 dB            0.759 dB
+gain_dev_7dbm_db, fast_cold              0.887 dB            0.886 dB
+gain_dev_7dbm_db, A / B / C / D          0.032 / 0.790 /     0.714 / 2.370 /
+                                         0.645 / 0.884 dB    1.738 / 0.857 dB
+OP1dB, typ / slow_cold / fast_cold       12.84 / 12.35 /     12.84 / 11.75 /
+                                         14.09 dBm           14.31 dBm
+inj_zero_na, largest of 8 samples        0.43, 27.3, 0.0001  0.33, 21.8 nA
+(typ, slow_hot, slow_cold, fast_cold)    and 0.002 nA        (typ, slow_hot)
+inj_zero_na at B                         121 nA              632 nA
+inj_100_ua, typ / slow_hot / slow_cold   13.3 / 25.6 /       12.5 / 26.3 uA
+                                         52.5 uA             (typ, slow_hot)
+inj_150_ua, fast_cold                    2.9 uA              not run
+model op1db_gain_db, slow_cold           2.72 dB             2.26 dB
+model pout_err_db, slow_cold             0.23 dB             0.03 dB
+=======================================  ==================  ==================
+
+compression_7dbm is met at every locked corner and at the four crossings.
+At slow_cold injection now starts before 7 dBm of output and holds the gain
+there, and at fast_cold it starts only above 150 mV of envelope, so the
+stage there runs without injection up to its own OP1dB. The adaptive gain
+at fast_cold, which already missed, falls with it. The zero-drive injection
+at B falls from 632 to 121 nA, still above 100 nA (section 4.9).
+
+The model bench at slow_hot (14:16 to 14:21 UTC) stopped in the first
+operating point of its injection-disabled trim, with "the temperature
+limiting function received NaN", a singular matrix on nodes of the
+extracted bias driver and "Transient op failed, timestep too small". This
+is the failure of section 6.6, from the self-heating that the extraction
+turns on. With the earlier vtoi the same bench ran at slow_hot (section
+7.9). The rows that the bench prints at slow_hot are listed in
+signoff/pending with that reason, and the project's row adaptive_gain_slow
+is back at slow_cold only. The bench's own script was then run by hand
+on that corner's netlist with selft=0 restored on the devices that carry it
+in the schematic (Q2, Q2c, the vb2 diode and the replica cascode), in the
+sign-off's environment (15:06 to 15:18 UTC). It ran clean and gave
+pout_err_db 0.058 dB, imd3_dbc -32.6 dBc and op1db_gain_db 7.93 dB (OP1dB
+10.48 dBm with injection against 2.55 dBm without), the figures of section
+7.9 within 0.01 dB.
 
 4.12 Settling of the 7 dBm step
 -------------------------------
@@ -1387,14 +1429,16 @@ The planted fault joins the coupling capacitor of the detector's dummy
 diode to rfin (tests/faults/detector_dummy_coupling.patch), so both diodes
 rectify the drive. The locked adaptive_gain row misses at typ and
 fast_cold without it, so it cannot show a fault. The project's own row
-adaptive_gain_slow holds the same figure at slow_hot and slow_cold,
-where the model meets it and follows the transistors. slow_hot was left
+adaptive_gain_slow holds the same figure at slow_cold, where the model
+meets it and follows the transistors. slow_hot was left
 out of the row while the Rapp model smoothed the dip there (section 7.6),
 and it joined the row again once the model followed the dip (section 7.9)
 and a faulted run at slow_hot was caught. The row was then renamed from
 adaptive_gain_slow_cold to adaptive_gain_slow. Note
 that its figure at slow_hot rests on a dip 0.1 dB short of 1 dB (section
-7.9), as does the locked row's.
+7.9), as does the locked row's. Since the change of vtoi in section 4.11
+the model bench stops at slow_hot on the extracted core, and the row holds
+slow_cold only again.
 
 The faulted copies were made outside the repository with the patch
 applied, and each ran ``signoff sim signoff/robias.toml model --corner X``

@@ -407,3 +407,10 @@ bypass across R_rep (design notes 6.4): 83.4 deg on the extracted core
 2026-12-23 06:07 UTC). The sparam runs at slow_cold and fast_cold for
 R8 finished (S21 19.59 and 19.89 dB, K at least 1.320, run of 02:41), each
 in under a minute.
+
+The vtoi was later given a dead-zone term that follows the HBT current
+gain (design notes 4.11). With it the compression bench on the drawn core
+(started 14:16 UTC) gives 0.032, 0.790, 0.645 and 0.884 dB at A, B, C and
+D, so compression_7dbm is met at every crossing, and env_zero at B gives
+121 nA (14:19 UTC), which still misses the 100 nA. The table above keeps
+the figures of the design before that change.
