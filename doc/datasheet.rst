@@ -44,8 +44,11 @@ their currents into x, so the loop forces the replica to carry their sum.
 
 The adaptive bias consists of the envelope detector (eight interleaved Nx=1
 diodes on rfin, and a matched dummy) and vtoi. vtoi compares the envelope
-with the dummy, and its output stays at zero below a dead zone that falls
-with temperature. Its tail is 100 uA, plus 100 uA for inj_rng[0] and 200 uA
+with the dummy, and its output stays at zero below a dead zone. The dead
+zone follows the current gain of a sensing npn13G2, so it is narrow where
+the HBT current gain is low (slow transistors, hot) and wide where it is
+high (fast transistors), because the stage without injection compresses
+early in the first case and expands in the second. Its tail is 100 uA, plus 100 uA for inj_rng[0] and 200 uA
 for inj_rng[1], and the top of range 3 gives about 800 uA into x at typ.
 
 ref_mirror takes the 20 uA iref and feeds every bias current. It also
@@ -479,8 +482,9 @@ swing limit, so injection adds less than 1.5 dB there.
 ---------
 
 The real-number model (model/robias_pa.sv) has a Rapp curve for AM-AM, a
-Saleh curve for AM-PM, and a bias shift that follows the input envelope
-through a first-order lag and the injection's dead zone, gain and range.
+Saleh curve for AM-PM, a class-A bias sag that lowers the small-signal gain
+with input power, and a bias shift that follows the input envelope through
+a first-order lag and the injection's dead zone, gain and range.
 Its baseband I and Q are in sqrt(W), and inj_en and inj_rng are its
 inputs. The model bench fits it at every corner to its own short sweeps of
 the extracted core, with injection disabled and enabled, and then runs it
@@ -765,16 +769,22 @@ slow_hot, and pae is 42.4% at typ.
 ==============================
 
 Each block's shortest bench has been run once at the crossings of the
-specification's ranges (design review, section 4), on the schematic. Three
-cases missed there. The gain shift at 7 dBm output is 2.35 dB at fast,
-105 C and 1.71 V and 1.75 dB with slow transistors and fast passives at
-105 C and 1.71 V, as the gain expands where injection starts. The
-zero-drive injection of vtoi is 632 nA and 404 nA at those two crossings,
-against 100 nA. There the dead-zone current nearly vanishes, so vtoi's
-output gate sits 0.19 V below vcc and the output device conducts in weak
-inversion (design notes, section 4.9). Both cases stay open. The bias-loop margin with fast transistors and slow passives at
--40 C and 1.89 V was 40.2 deg before the R_rep bypass and is 83.4 deg with
-it (extracted core).
+specification's ranges (design review, section 4), on the schematic, and
+the compression bench on the extracted core. With the dead zone that
+follows the HBT current gain, the gain shift at 7 dBm output is 0.032,
+0.790, 0.645 and 0.884 dB at the four crossings (slow, -40 C, 1.89 V; fast,
+105 C, 1.71 V; slow transistors and fast passives at 105 C, 1.71 V; fast
+transistors and slow passives at -40 C, 1.89 V), within the 1 dB of the
+row (design notes, section 4.11, runs started at 14:16 UTC). Before it the
+gain expanded by 2.37 and 1.74 dB at the two hot crossings, where
+injection started at zero drive.
+
+The zero-drive injection of vtoi at fast, 105 C and 1.71 V is 121 nA
+(design notes 4.11, 14:19 UTC), against the 100 nA of the locked corners'
+rows, and stays open. There the output device of vtoi conducts in weak
+inversion at 105 C (design notes, section 4.9). The bias-loop margin with
+fast transistors and slow passives at -40 C and 1.89 V was 40.2 deg before
+the R_rep bypass and is 83.4 deg with it (extracted core).
 
 14. Plots
 =========
