@@ -170,8 +170,18 @@ schematic. "Model" means the real-number model of section 7.4.
    * - W
      - Whole sign-off run (``bash .ci/run`` on a clean clone with an empty
        HOME), started 2026-12-23 08:00 UTC, commit ".ci/run: numpy, which
-       the model bench imports", current design; repeated from 08:53 UTC
-       after one row was listed as open, with the same figures
+       the model bench imports", with the earlier vtoi (dead zone set by
+       temperature), 70 ns compression steps and the model without its bias
+       sag; repeated from 08:53 UTC after one row was listed as open, with
+       the same figures
+     - extracted core
+   * - X
+     - Whole sign-off run as W, started 2026-12-23 15:02 UTC (59 minutes),
+       commit "vtoi: a dead-zone term that follows the HBT current gain in
+       place of the temperature term alone", current design. It ended
+       SIGNOFF FAIL because three benches lost an operating point to the
+       self-heating that the extraction turns on (section 12); those rows
+       were then listed
      - extracted core
    * - V
      - Whole sign-off run as W, started 2026-12-23 03:52 UTC, commit
@@ -211,12 +221,15 @@ schematic. "Model" means the real-number model of section 7.4.
    * - M
      - ``signoff sim signoff/robias.toml model --corner X``, the model bench,
        2026-12-23, ended 07:30 (typ), 07:33 (slow_cold) and 07:41 UTC
-       (slow_hot and fast_cold), current design; the model bench of run W
-       gave the same figures
+       (slow_hot and fast_cold), with the Rapp model before its bias sag
+       and the earlier vtoi; the model bench of run W gave the same figures
      - extracted core and model
    * - R
-     - ``make model-records``, the model in Icarus from the parameter files
-       that run M fitted, 2026-12-23 07:45 UTC
+     - ``make model-records``, the model in Icarus from the committed
+       parameter files, 2026-12-23 12:43 UTC. The files were fitted by the
+       model bench (``make model CORNER=X``, 12:31 to 12:42 UTC) with the
+       bias sag, before vtoi's dead zone was set to follow the HBT current
+       gain, and have not been refitted since
      - model
 
 6. Results at every corner
@@ -225,6 +238,29 @@ schematic. "Model" means the real-number model of section 7.4.
 The tables below hold one topic each. Where four values are given they are
 at typ, slow_hot, slow_cold and fast_cold. Rows named in the specification
 carry its limit.
+
+Most tables below are from run W, made before vtoi's dead zone was set to
+follow the HBT current gain (design notes, section 4.11). The figures of
+run X, on the current design, that differ from them are given first.
+
+===============================  ==============  ========  ============  =========  =========
+Figure (run X)                   Limit           typ       slow_hot      slow_cold  fast_cold
+===============================  ==============  ========  ============  =========  =========
+gain shift at 7 dBm out          at most 1 dB    +0.55 dB  no value      +0.02 dB   +0.89 dB
+OP1dB, compression bench                         12.84     no value      12.35      14.09
+                                                 dBm                     dBm        dBm
+OP1dB, function bench            at least 7 dBm  12.61     10.20 dBm     12.21      13.86
+                                 (typ)           dBm                     dBm        dBm
+Iq after search, nominal         5.52 to         5.937 mA  5.987 mA      5.984 mA   5.917 mA
+                                 6.48 mA
+quiescent power, nominal         under 26 mW     14.85 mW  13.78 mW      13.85 mW   16.83 mW
+                                 (typ)
+===============================  ==============  ========  ============  =========  =========
+
+The compression bench at slow_hot and one mismatch sample of the
+calibration bench at slow_cold gave no value in run X (section 12). The
+quiescent power includes the sensing npn13G2 of vtoi's dead zone, about
+0.2 mA at typ and 0.7 mA at fast_cold.
 
 6.1 Small-signal gain and match
 -------------------------------
@@ -488,26 +524,27 @@ a first-order lag and the injection's dead zone, gain and range.
 Its baseband I and Q are in sqrt(W), and inj_en and inj_rng are its
 inputs. The model bench fits it at every corner to its own short sweeps of
 the extracted core, with injection disabled and enabled, and then runs it
-in Icarus (run M). Its figures are given below. pout_err is the model's
+in Icarus. Its figures from run X are given below, with slow_hot from the
+same bench run by hand with the schematic's selft=0 restored, since the
+command's run there stopped (section 12). pout_err is the model's
 output against the transistors' at the drive that gives 7 dBm output.
 
 ==========================  =========  =========  =========  =========
 Figure                      typ        slow_hot   slow_cold  fast_cold
 ==========================  =========  =========  =========  =========
-OP1dB, injection off        11.69 dBm  5.44 dBm   10.33 dBm  13.61 dBm
-OP1dB, injection on         12.78 dBm  10.40 dBm  12.25 dBm  14.37 dBm
-adaptive gain (at least     1.09 dB    4.96 dB    1.93 dB    0.75 dB
+OP1dB, injection off        11.68 dBm  2.55 dBm   9.66 dBm   13.83 dBm
+OP1dB, injection on         12.78 dBm  10.48 dBm  12.39 dBm  14.47 dBm
+adaptive gain (at least     1.10 dB    7.93 dB    2.72 dB    0.64 dB
 1.5 dB)
-pout_err (at most 0.5 dB)   0.14 dB    0.12 dB    0.28 dB    0.19 dB
-IMD3, 0 dBm a tone          -47.8 dBc  -30.6 dBc  -49.2 dBc  -55.5 dBc
+pout_err (at most 0.5 dB)   0.13 dB    0.06 dB    0.23 dB    0.09 dB
+IMD3, 0 dBm a tone          -47.3 dBc  -32.6 dBc  -46.6 dBc  -32.1 dBc
 (stretch, at most -30)
 ==========================  =========  =========  =========  =========
 
-The adaptive gain misses at typ and fast_cold. At slow_hot the model's
-figure is not the transistors': the stage with injection dips 1.04 dB in
-gain at -12 dBm of drive before injection lifts it, and the Rapp curve
-smooths the dip out, so the transistors give 0.39 dB there on the model
-bench's own staircase (section 12). The model's AM-PM is fitted up to its
+The adaptive gain misses at typ and fast_cold. At slow_hot the stage
+without injection compresses in class A, and the model's bias sag follows
+the 0.9 dB gain dip that the stage with injection shows before injection
+lifts it (design notes, section 7.9). The model's AM-PM is fitted up to its
 peak, since the transistors' phase turns back above it, and its injection
 range is held within twice the largest current measured, so records above
 -2 dBm of drive are extrapolated.
@@ -722,7 +759,7 @@ temperature. The matches, coils and search logic are not drawn.
 =======================
 
 The specification's rows below are not met, or have no value at some
-corner in run W. Each is given with its best figure.
+corner in run W or run X. Each is given with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -734,13 +771,23 @@ corner in run W. Each is given with its best figure.
      - Reason
    * - adaptive_gain
      - at least 1.5 dB, model
-     - 1.09, 4.96, 1.93 and 0.75 dB at typ, slow_hot, slow_cold and
-       fast_cold (run W)
-     - typ and fast_cold miss after three recorded attempts on the circuit,
-       because the dead zone follows temperature while the need for
-       injection follows the HBT current gain. At slow_hot the model smooths
-       out a class-A gain dip, and the transistors give 0.39 dB on the
-       model bench's own staircase (section 7.4).
+     - 1.10, 7.93, 2.72 and 0.64 dB at typ, slow_hot, slow_cold and
+       fast_cold (run X, slow_hot by hand as in section 7.4); 0.75 dB at
+       fast_cold before the dead zone that follows the HBT current gain
+       (run M)
+     - typ and fast_cold miss after three recorded attempts on the circuit
+       (design notes, section 3.4). At fast_cold the stage without
+       injection holds its gain up to its own OP1dB of 13.8 dBm.
+   * - compression_7dbm and the device-stress rows at slow_hot;
+       iq_calibrated, inj_zero_drive and iq_shift_injection at slow_cold
+     - as in section 6
+     - no value at slow_hot in run X, 0.017 to 0.887 dB at the other
+       corners; 31 of 32 calibration runs met in run X, and the failed
+       sample run by hand with selft=0 restored gave 5.968 mA
+     - The compression bench at slow_hot and mismatch sample 1 of the
+       calibration bench at slow_cold lost an operating point in run X, for
+       the cause of the next row (design notes, section 4.11). These rows
+       are listed as tool items.
    * - s21, stability_k, stability_delta at slow_hot
      - at least 12 dB, K above 1, abs(delta) below 1
      - 16.08 dB, K 1.728, abs(delta) 0.616 (run W, as printed)
@@ -757,13 +804,14 @@ corner in run W. Each is given with its best figure.
        code converges (design notes, sections 6.5 and 9.1).
 
 The sign-off's extraction cannot carry an instance parameter such as
-selft=0, so the three rows at slow_hot are open as tool items, with the
-runs named above standing in. Every other row of the specification is met
-at every corner in run W, and the search's bench, reset test and flow meet
+selft=0, so the rows above that lost a run are open as tool items, with the
+runs named above standing in. The model bench at slow_hot also stopped in
+run X, so model_agreement and imd3 are listed the same way. Every other row
+of the specification is met at every corner in run W, and the search's bench, reset test and flow meet
 theirs: 0 failures in 608 cases, 0 unknown outputs, setup slack 8.66 and
 9.46 ns, hold slack 0.36 and 0.12 ns at the slow and fast corners, and no
-route violation. The stretch row imd3 is met at every corner, by 0.6 dB at
-slow_hot, and pae is 42.4% at typ.
+route violation. The stretch row imd3 is met at every corner, by 2.1 dB at
+slow_hot and fast_cold, and pae is 42.4% at typ.
 
 13. Outside the locked corners
 ==============================

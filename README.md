@@ -29,58 +29,43 @@ with the run that made it, and the curves against drive (section 7), the
 calibration range and step (section 8), harmonics (section 10), the layout
 (section 11) and the open rows (section 12). The short table below comes
 from the whole sign-off run of 2026-12-23 on a clean clone with an empty
-HOME (`bash .ci/run`, started 08:00 UTC, commit ".ci/run: numpy, which the
-model bench imports"). output_stage and bias_driver are simulated from
-their extracted layouts (capacitance only) and every other block from its
-schematic with estimated wire loads. Where four values are given they are
-typ, slow_hot, slow_cold and fast_cold.
+HOME (`bash .ci/run`, started 15:02 UTC, commit "vtoi: a dead-zone term
+that follows the HBT current gain in place of the temperature term alone").
+output_stage and bias_driver are simulated from their extracted layouts
+(capacitance only) and every other block from its schematic with estimated
+wire loads. Where four values are given they are typ, slow_hot, slow_cold
+and fast_cold.
 
 | Row                      | Limit            | Result                              | Bench       |
 |--------------------------|------------------|-------------------------------------|-------------|
-| S21 at 2.4 GHz           | at least 12 dB   | 17.9, 16.1 (open), 19.5, 19.8 dB    | sparam      |
-| K, least 0.5 to 20 GHz   | above 1          | 1.55, 1.73 (open), 1.35, 1.39       | sparam      |
-| gain shift at 7 dBm out  | at most 1 dB     | 0.43, 0.23, 0.76, 0.89 dB           | compression |
-| OP1dB, trimmed core      | (7 dBm)          | 12.8, 10.6, 11.8, 14.3 dBm          | compression |
-| Iq after calibration     | 5.52 to 6.48 mA  | 5.89 to 6.04 mA over 32 mismatch runs | calibration |
+| gain shift at 7 dBm out  | at most 1 dB     | 0.55, no value (open), 0.02, 0.89 dB | compression |
+| OP1dB, trimmed core      | (7 dBm)          | 12.8, no value, 12.3, 14.1 dBm      | compression |
+| Iq after calibration     | 5.52 to 6.48 mA  | 5.917 to 5.987 mA nominal; 31 of 32 mismatch runs (open) | calibration |
 | calibration time         | at most 128      | 86.2 cycles at every corner         | calibration |
-| quiescent power          | under 26 mW      | 14.4 mW at typ                      | calibration |
+| quiescent power          | under 26 mW      | 14.9 mW at typ                      | calibration |
 | OP1dB, live calibration  | at least 7 dBm   | 12.61 dBm at typ                    | function    |
 | gain, live calibration   | at least 12 dB   | 17.9, 16.0, 19.4, 19.9 dB           | function    |
-| bias-loop phase margin   | at least 45 deg  | 89.2, 101.3, 90.2, 83.1 deg         | bias_loop   |
-| adaptive gain, model     | at least 1.5 dB  | 1.09, 4.96, 1.93, 0.75 dB (open)    | model       |
-| model against transistors | at most 0.5 dB  | 0.14, 0.12, 0.28, 0.19 dB           | model       |
-| IMD3, model (stretch)    | below -30 dBc    | -47.8, -30.6, -49.2, -55.5 dBc      | model       |
+| adaptive gain, model     | at least 1.5 dB  | 1.10, no value, 2.72, 0.64 dB (open) | model      |
+| model against transistors | at most 0.5 dB  | 0.13, no value (open), 0.23, 0.09 dB | model      |
+| IMD3, model (stretch)    | below -30 dBc    | -47.3, no value, -46.6, -32.1 dBc   | model       |
 | search bench, reset test | no failure       | 0 failures in 608 cases, 0 unknown outputs | sar_tb, sar_reset |
 | search flow slack        | not negative     | setup 8.66 / 9.46 ns, hold 0.36 / 0.12 ns (slow / fast), 0 route violations | sar_flow |
 
-OP1dB with injection disabled and enabled is given below for each corner,
-from the model bench of the same run. The model is fitted to that bench's
-own sweeps of the extracted core, and the transistor figures are from the
-same sweeps (its op1db_*_tr_dbm lines). At slow_hot the stage with
-injection dips 1.04 dB in gain before injection lifts it, which the model
-smooths out, so the two disagree there (design notes 7.6).
-
-| Corner    | Model, off | Model, on | Model gain | Transistors, off | Transistors, on |
-|-----------|------------|-----------|------------|------------------|-----------------|
-| typ       | 11.68 dBm  | 12.78 dBm | 1.09 dB    | 11.45 dBm        | 12.70 dBm       |
-| slow_hot  | 5.44 dBm   | 10.40 dBm | 4.96 dB    | 2.36 dBm         | 2.75 dBm        |
-| slow_cold | 10.33 dBm  | 12.25 dBm | 1.93 dB    | 9.62 dBm         | 11.44 dBm       |
-| fast_cold | 13.61 dBm  | 14.36 dBm | 0.75 dB    | 13.50 dBm        | 14.30 dBm       |
-
-That run ended SIGNOFF FAIL on one item, which was then put in
-signoff/pending. The whole run was repeated with only that change
-(started 08:53 UTC, 51.7 minutes, commit "Pending: sparam at slow_hot
-joins the rows that the lost selft=0 voids ...") and ended SIGNOFF OPEN
-with the same figures. The item is the following. At slow_hot one
-operating point of the sparam bench's trim search failed,
-because the extracted netlists lose the selft=0 that the schematic gives
-the replica cascode, Q2, Q2c and the vb2 diode (a sign-off tool item,
-design notes 6.6), so S21, K and abs(delta) had no value there although the
-bench printed them. The three planted faults were caught. The adaptive gain
-misses at typ and fast_cold after three recorded attempts (design notes
-3.4). Injection raises OP1dB there, but by less than 1.5 dB, since the
-stage without injection is already near its swing limit. The run took 52.0
-minutes on 8 cores, against the 30 that the specification aims at.
+The run ended SIGNOFF FAIL. Three benches lost an operating point to the
+self-heating that the extraction turns on, because it drops the selft=0
+that the schematic gives the replica cascode, Q2, Q2c and the vb2 diode:
+compression and model at slow_hot, and one mismatch sample of calibration
+at slow_cold (design notes 4.11). The rows that they voided are now in
+signoff/pending as tool items, where runs of the same decks by hand with
+selft=0 restored stand in. The whole run has not been repeated with that
+list. The S-parameter rows at slow_hot are listed the same way since the
+run of 08:00 UTC (design notes 6.6), when S21 was 17.9, 16.1, 19.5 and
+19.8 dB and the least K 1.55, 1.73, 1.35 and 1.39. The four planted faults
+were caught. The adaptive gain misses at typ and fast_cold after three
+recorded attempts (design notes 3.4). Injection raises OP1dB there, but by
+less than 1.5 dB, since the stage without injection is already near its
+swing limit. The run took 59 minutes on 8 cores, against the 30 that the
+specification aims at.
 
 ## 3. Pins
 
