@@ -259,6 +259,9 @@ quiescent power, nominal         under 26 mW     14.85 mW  13.78 mW      13.85 m
 
 The compression bench at slow_hot and one mismatch sample of the
 calibration bench at slow_cold gave no value in run X (section 12). The
+same compression deck run by hand with the schematic's selft=0 restored
+gave a gain shift of +0.40 dB and OP1dB of 10.56 dBm at slow_hot
+(2026-12-23 15:58 to 16:13 UTC, extracted core). The
 quiescent power includes the sensing npn13G2 of vtoi's dead zone, about
 0.2 mA at typ and 0.7 mA at fast_cold.
 

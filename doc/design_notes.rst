@@ -836,6 +836,19 @@ pout_err_db 0.058 dB, imd3_dbc -32.6 dBc and op1db_gain_db 7.93 dB (OP1dB
 10.48 dBm with injection against 2.55 dBm without), the figures of section
 7.9 within 0.01 dB.
 
+The whole run of 15:02 UTC (59 minutes) met every row that it measured,
+caught the four planted faults, and ended SIGNOFF FAIL because three
+benches lost an operating point in the same way: the compression bench at
+slow_hot (trim search), the model bench at slow_hot, and mismatch sample 1
+of the calibration bench at slow_cold (0.785 us, on the extracted replica
+cascode). Their decks were run again by hand in the sign-off's environment
+with selft=0 restored on the devices that carry it in the schematic. Both
+ran clean: the compression bench at slow_hot gave a gain shift of 0.403 dB
+at 7 dBm out, OP1dB 10.56 dBm and a largest Vce of 1.37 V at 7 dBm out
+(15:58 to 16:13 UTC), and the calibration sample gave 5.968 mA after 86.2
+cycles (16:04 UTC). The voided rows are listed as tool items with these
+figures. The whole run has not been repeated with that list.
+
 4.12 Settling of the 7 dBm step
 -------------------------------
 
