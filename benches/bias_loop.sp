@@ -38,14 +38,14 @@ rdet2   vcc snk_det2 10k
 rcref2  vcc snk_cref2 10k
 * envelope levels: a detector diode at its 1.25 uA, and the same less delta
 idiode  vcc anode 10u
-xqd1    anode anode 0 0 npn13G2 Nx=1 selft=0
-xqd2    anode anode 0 0 npn13G2 Nx=1 selft=0
-xqd3    anode anode 0 0 npn13G2 Nx=1 selft=0
-xqd4    anode anode 0 0 npn13G2 Nx=1 selft=0
-xqd5    anode anode 0 0 npn13G2 Nx=1 selft=0
-xqd6    anode anode 0 0 npn13G2 Nx=1 selft=0
-xqd7    anode anode 0 0 npn13G2 Nx=1 selft=0
-xqd8    anode anode 0 0 npn13G2 Nx=1 selft=0
+xqd1    anode anode 0 0 npn13G2 Nx=1
+xqd2    anode anode 0 0 npn13G2 Nx=1
+xqd3    anode anode 0 0 npn13G2 Nx=1
+xqd4    anode anode 0 0 npn13G2 Nx=1
+xqd5    anode anode 0 0 npn13G2 Nx=1
+xqd6    anode anode 0 0 npn13G2 Nx=1
+xqd7    anode anode 0 0 npn13G2 Nx=1
+xqd8    anode anode 0 0 npn13G2 Nx=1
 vdelta  anode env_src {delta}
 renv2   env_src env2 10k
 cenv2   env2 0 1p

@@ -10,8 +10,8 @@
 * and heat alike.
 xqrep   cr rb gnd gnd npn13G2 Nx=1                  ; 1/64 of Q1
 xqrepb  cr rb gnd gnd npn13G2 Nx=1                  ; 1/64 of Q1
-xqcas   x vb2 cr gnd npn13G2 Nx=1 selft=0           ; Q2's density, so its emitter sits at c1
-xqcasb  x vb2 cr gnd npn13G2 Nx=1 selft=0
+xqcas   x vb2 cr gnd npn13G2 Nx=1                  ; Q2's density, so its emitter sits at c1
+xqcasb  x vb2 cr gnd npn13G2 Nx=1
 * A bleed of 1.4 to 1.7 uA (c1 at 0.36 to 0.42 V), so the cascode never
 * runs at zero current while vb2 and x come up; the search trims out the
 * current it takes from the replica. It was added against a slow_cold

@@ -30,22 +30,22 @@ xccdummy   gnd    anode_dummy  cap_cmim w=14u l=14u   ; same anode loading as th
 * 8 instances a side average the 10% area mismatch of each HBT. Self-heating
 * is off because each carries only 1.25 uA, and a cold start at zero current
 * stalls the solver.
-xqsense1   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1 selft=0
-xqdummy1   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1 selft=0
-xqsense2   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1 selft=0
-xqdummy2   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1 selft=0
-xqsense3   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1 selft=0
-xqdummy3   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1 selft=0
-xqsense4   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1 selft=0
-xqdummy4   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1 selft=0
-xqsense5   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1 selft=0
-xqdummy5   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1 selft=0
-xqsense6   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1 selft=0
-xqdummy6   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1 selft=0
-xqsense7   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1 selft=0
-xqdummy7   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1 selft=0
-xqsense8   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1 selft=0
-xqdummy8   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1 selft=0
+xqsense1   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1
+xqdummy1   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1
+xqsense2   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1
+xqdummy2   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1
+xqsense3   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1
+xqdummy3   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1
+xqsense4   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1
+xqdummy4   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1
+xqsense5   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1
+xqdummy5   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1
+xqsense6   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1
+xqdummy6   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1
+xqsense7   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1
+xqdummy7   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1
+xqsense8   anode_sense  anode_sense  gnd  gnd  npn13G2 Nx=1
+xqdummy8   anode_dummy  anode_dummy  gnd  gnd  npn13G2 Nx=1
 
 *-------------------------------------------------------------------------------
 * Envelope filters

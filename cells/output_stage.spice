@@ -35,28 +35,26 @@ xq1o    c1 b1 gnd gnd npn13G2 Nx=4
 xq1p    c1 b1 gnd gnd npn13G2 Nx=4
 
 *---- cascode Q2, 16 x Nx=4, and sense cascode Q2c, 4 x Nx=4
-* Each of Q2 and Q2c is off in one mode, so self-heating is off on both to
-* avoid the zero-current stall.
-xq2a    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2b    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2c    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2d    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2e    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2f    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2g    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2h    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2i    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2j    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2k    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2l    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2m    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2n    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2o    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2p    rfout b2 c1 gnd npn13G2 Nx=4 selft=0
-xq2ca   isense b2c c1 gnd npn13G2 Nx=4 selft=0
-xq2cb   isense b2c c1 gnd npn13G2 Nx=4 selft=0
-xq2cc   isense b2c c1 gnd npn13G2 Nx=4 selft=0
-xq2cd   isense b2c c1 gnd npn13G2 Nx=4 selft=0
+xq2a    rfout b2 c1 gnd npn13G2 Nx=4
+xq2b    rfout b2 c1 gnd npn13G2 Nx=4
+xq2c    rfout b2 c1 gnd npn13G2 Nx=4
+xq2d    rfout b2 c1 gnd npn13G2 Nx=4
+xq2e    rfout b2 c1 gnd npn13G2 Nx=4
+xq2f    rfout b2 c1 gnd npn13G2 Nx=4
+xq2g    rfout b2 c1 gnd npn13G2 Nx=4
+xq2h    rfout b2 c1 gnd npn13G2 Nx=4
+xq2i    rfout b2 c1 gnd npn13G2 Nx=4
+xq2j    rfout b2 c1 gnd npn13G2 Nx=4
+xq2k    rfout b2 c1 gnd npn13G2 Nx=4
+xq2l    rfout b2 c1 gnd npn13G2 Nx=4
+xq2m    rfout b2 c1 gnd npn13G2 Nx=4
+xq2n    rfout b2 c1 gnd npn13G2 Nx=4
+xq2o    rfout b2 c1 gnd npn13G2 Nx=4
+xq2p    rfout b2 c1 gnd npn13G2 Nx=4
+xq2ca   isense b2c c1 gnd npn13G2 Nx=4
+xq2cb   isense b2c c1 gnd npn13G2 Nx=4
+xq2cc   isense b2c c1 gnd npn13G2 Nx=4
+xq2cd   isense b2c c1 gnd npn13G2 Nx=4
 
 *---- vb2 Vbe reference
 * The diode runs at Q2's density (0.09 mA an emitter), so c1 = I_vb2 x R_vb2
@@ -67,7 +65,7 @@ xmv1    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps
 xmv2    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps=252.96u pd=252.96u  ; x12, 240 uA
 xmv3    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps=252.96u pd=252.96u  ; x12, 240 uA
 xmv4    vb2 isnk_vb2 vcc vcc sg13_lv_pmos w=120u l=2u ng=24 as=32.4p ad=32.4p ps=252.96u pd=252.96u  ; x12, 240 uA
-xqvb    vb2 vb2 nve gnd npn13G2 Nx=10 selft=0        ; 0.96 mA at Q2's density; no self-heating, like Q2, as it starts from zero current
+xqvb    vb2 vb2 nve gnd npn13G2 Nx=10                 ; 0.96 mA at Q2's density
 xrvb1   nve gnd gnd rppd w=2u l=18.3u b=0             ; R_vb2 about 800 ohm with the next two in parallel, c1 near 0.7 V
 xrvb2   nve gnd gnd rppd w=2u l=18.3u b=0
 xrvb3   nve gnd gnd rppd w=2u l=18.3u b=0

@@ -67,7 +67,7 @@ xpptdiode  ptat_drain ptat_drain vcc       vcc  sg13_lv_pmos w=20u l=1u ng=2 as=
 xpptcopy   beta_base  ptat_drain vcc       vcc  sg13_lv_pmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 1:100
 
 * one Nx=1 device at 75 to 730 uA, near the density of Q1, so its current gain follows the stage
-xqbeta     beta_coll  beta_base  gnd       gnd  npn13G2 Nx=1 selft=0
+xqbeta     beta_coll  beta_base  gnd       gnd  npn13G2 Nx=1
 xpcdiode   beta_coll  beta_coll  vcc       vcc  sg13_lv_pmos w=71u l=1u ng=8 as=14.8p ad=13.5p ps=83u pd=74u
 xpccopy    dz_gate    beta_coll  vcc       vcc  sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; 1:71, about 3 uA at typ
 
