@@ -15,7 +15,7 @@ r2      p2 out 50
 .control
 set noaskquit
 
-*---- trim: binary search on the output-stage current, as the search does
+*---- trim: binary search on the coil current i(vq), not the search's sense path
 let code = 0
 let weight = 32
 while weight >= 1

@@ -28,7 +28,7 @@ xnenv      drain_env  env     src_env  gnd  sg13_lv_nmos w=160u l=1u ng=16 as=33
 * Degeneration spreads the output over about 140 mV of envelope, 8 dB of
 * drive. Undegenerated, the pair went from 10 to 250 uA within 4 dB of drive
 * and the gain rose 2.4 dB above its small-signal value at slow_hot.
-xrdegref   src_ref    tail    gnd  rppd w=2u l=3.5u b=0      ; 470 ohm
+xrdegref   src_ref    tail    gnd  rppd w=2u l=3.5u b=0      ; 490 ohm
 xrdegenv   src_env    tail    gnd  rppd w=2u l=3.5u b=0
 
 * Cascodes hold both pair drains equal. Without them out_gate rises to vcc in
@@ -62,16 +62,16 @@ xndzfix    dz_gate    isrc_tail  gnd       gnd  sg13_lv_nmos w=7.52u l=1u ng=1 a
 * weak inversion over rhigh, divided by 100, so the sensor's share also rises
 * with temperature and falls with the resistor corner.
 xndzptat   ptat_drain isrc_tail  ptat_src  gnd  sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=49.7u pd=33.2u
-xrptat     ptat_src   gnd        gnd       rhigh w=0.5u l=1.6u b=0                                               ; 5.5 kohm, about 18 uA at 27 C
+xrptat     ptat_src   gnd        gnd       rhigh w=0.5u l=1.6u b=0                                               ; 5.05 kohm, 18 uA at typ
 xpptdiode  ptat_drain ptat_drain vcc       vcc  sg13_lv_pmos w=20u l=1u ng=2 as=4p ad=2.4p ps=38u pd=19.6u
 xpptcopy   beta_base  ptat_drain vcc       vcc  sg13_lv_pmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 1:100
 
 * one Nx=1 device at 75 to 730 uA, near the density of Q1, so its current gain follows the stage
 xqbeta     beta_coll  beta_base  gnd       gnd  npn13G2 Nx=1
 xpcdiode   beta_coll  beta_coll  vcc       vcc  sg13_lv_pmos w=71u l=1u ng=8 as=14.8p ad=13.5p ps=83u pd=74u
-xpccopy    dz_gate    beta_coll  vcc       vcc  sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; 1:71, about 3 uA at typ
+xpccopy    dz_gate    beta_coll  vcc       vcc  sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; 1:71, 3.3 uA at typ
 
-* Each 100 uA tail unit gets a dead-zone unit, about 11 uA at 27 C. With the
+* Each 100 uA tail unit gets a dead-zone unit, 17 uA at typ. With the
 * pair's degeneration that puts the threshold near 44 mV of envelope at typ,
 * 31 mV at slow_hot and 56 mV at fast, 105 C.
 xndzbase   load      dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
