@@ -109,7 +109,7 @@ let omega = 2*pi*2.4e9
 
 alter @vamp[pwl] = points
 save v(out) v(src) v(rfout) i(vcc) i(vddl) i(vq) v(xdut.isense)
-save v(xdut.xstage.c1) v(xdut.xstage.b2) @n.xdut.xvtoi.xpout.nsg13_hv_pmos[ids]
+save v(xdut.xstage.c1) v(xdut.xstage.b2) v(xdut.xstage.b2c) @n.xdut.xvtoi.xpout.nsg13_hv_pmos[ids]
 tran 10p $&tstop 0 10p
 
 *---- one table line a step, over the last ten carrier periods
@@ -125,7 +125,8 @@ let vce1 = v(xdut.xstage.c1)
 let vce2 = v(rfout) - v(xdut.xstage.c1)
 let vce2c = v(xdut.isense) - v(xdut.xstage.c1)
 let vcb2 = v(rfout) - v(xdut.xstage.b2)
-echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v icoil_a inj_a vce1_max_v vce2_max_v vce2c_max_v vcb2_max_v" > steps.txt
+let veb2c = v(xdut.xstage.c1) - v(xdut.xstage.b2c)
+echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v icoil_a inj_a vce1_max_v vce2_max_v vce2c_max_v vcb2_max_v veb2c_max_v" > steps.txt
 let k = 0
 while k < steps
   let t2 = start[k] + dwell[k]
@@ -144,13 +145,14 @@ while k < steps
   meas tran m_vce2 max vce2 from=$&t1 to=$&t2
   meas tran m_vce2c max vce2c from=$&t1 to=$&t2
   meas tran m_vcb2 max vcb2 from=$&t1 to=$&t2
+  meas tran m_veb2c max veb2c from=$&t1 to=$&t2
   let scale = 2/window
   let r_oc = scale*m_oc
   let r_os = scale*m_os
   let r_sc = scale*m_sc
   let r_ss = scale*m_ss
   let p = pdb[k]
-  echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1 $&m_icoil $&m_inj $&m_vce1 $&m_vce2 $&m_vce2c $&m_vcb2" >> steps.txt
+  echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1 $&m_icoil $&m_inj $&m_vce1 $&m_vce2 $&m_vce2c $&m_vcb2 $&m_veb2c" >> steps.txt
   let k = k + 1
 end
 .endc

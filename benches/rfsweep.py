@@ -15,6 +15,9 @@ add, all together:
     icoil_a inj_a vce1_max_v vce2_max_v vce2c_max_v vcb2_max_v
 the mean collector current through the output coil, the mean injected bias
 current, and the largest Vce of Q1, Q2 and Q2c and Vcb of Q2 in the window.
+A table with those may also hold
+    veb2c_max_v
+the largest reverse emitter-base voltage of the idle sense cascode Q2c.
 """
 
 import math
@@ -28,6 +31,7 @@ FAIL_LOW = -99.0
 BASE_COLUMNS = ("pavail_dbm", "out_cos", "out_sin", "src_cos", "src_sin", "icc_a", "iddl_a",
                 "rfout_min_v", "c1_min_v")
 STAGE_COLUMNS = ("icoil_a", "inj_a", "vce1_max_v", "vce2_max_v", "vce2c_max_v", "vcb2_max_v")
+SENSE_COLUMNS = ("veb2c_max_v",)
 
 
 class SweepError(Exception):
@@ -70,7 +74,7 @@ def read_steps(path):
 def check_columns(path, names):
     if len(set(names)) != len(names):
         raise SweepError(f"{path}: a column is named twice")
-    known = set(BASE_COLUMNS) | set(STAGE_COLUMNS)
+    known = set(BASE_COLUMNS) | set(STAGE_COLUMNS) | set(SENSE_COLUMNS)
     unknown = [name for name in names if name not in known]
     if unknown:
         raise SweepError(f"{path}: unknown columns {' '.join(unknown)}")
@@ -79,6 +83,8 @@ def check_columns(path, names):
         raise SweepError(f"{path}: missing columns {' '.join(missing)}")
     stage = [name for name in STAGE_COLUMNS if name in names]
     if stage and len(stage) != len(STAGE_COLUMNS):
+        raise SweepError(f"{path}: stage columns incomplete")
+    if not stage and any(name in names for name in SENSE_COLUMNS):
         raise SweepError(f"{path}: stage columns incomplete")
     return names
 
@@ -90,6 +96,7 @@ def interpolate(first, second, share, keys):
 def analyse(steps, vdd, vddl):
     rows = []
     stage = STAGE_COLUMNS[0] in steps[0]
+    sense = SENSE_COLUMNS[0] in steps[0]
     for step in steps:
         amplitude = math.hypot(step["out_cos"], step["out_sin"])
         if amplitude <= 0.0:
@@ -107,6 +114,8 @@ def analyse(steps, vdd, vddl):
                         "vce2c": step["vce2c_max_v"], "vcb2": step["vcb2_max_v"]})
         else:
             row["icc"] = row["isup"]
+        if sense:
+            row["veb2c"] = step["veb2c_max_v"]
         rows.append(row)
     for first, second in zip(rows, rows[1:]):
         if second["pin"] <= first["pin"]:
@@ -123,6 +132,7 @@ def analyse(steps, vdd, vddl):
 
     figures = {"gain_db": small_signal, "icc_idle_ma": rows[0]["icc"]}
     stress = ("inj", "vce1", "vce2", "vce2c", "vcb2") if stage else ()
+    stress += ("veb2c",) if sense else ()
     figures["sweep_ok"] = 1.0 if min(row["dev"] for row in rows) <= -3.0 else 0.0
 
     # 1-dB compression, first crossing
@@ -161,7 +171,7 @@ def analyse(steps, vdd, vddl):
 
     # device stress and injection, at 7 dBm output and at OP1dB
     names = {"inj": "inj_{}_ua", "vce1": "vce_q1_{}_v", "vce2": "vce_q2_{}_v",
-             "vce2c": "vce_q2c_{}_v", "vcb2": "vcb_q2_{}_v"}
+             "vce2c": "vce_q2c_{}_v", "vcb2": "vcb_q2_{}_v", "veb2c": "veb_q2c_{}_v"}
     for key in stress:
         figures[names[key].format("7dbm")] = at7[key]
         figures[names[key].format("op1db")] = at_op1db[key]
@@ -233,7 +243,8 @@ def main(argv):
                   f"gain {row['gain']:6.2f} dev {row['dev']:6.2f} ampm {row['ampm']:6.2f} "
                   f"icc {row['icc']:6.2f} pdc {row['pdc']:6.2f}"
                   + (f" inj {row['inj']:7.2f} vce1 {row['vce1']:5.3f} vce2 {row['vce2']:5.3f}"
-                     f" vce2c {row['vce2c']:5.3f} vcb2 {row['vcb2']:5.3f}" if "inj" in row else ""))
+                     f" vce2c {row['vce2c']:5.3f} vcb2 {row['vcb2']:5.3f}" if "inj" in row else "")
+                  + (f" veb2c {row['veb2c']:5.3f}" if "veb2c" in row else ""))
         for name, value in figures.items():
             print(f"{name}{suffix} = {value:.4f}")
         if figures["sweep_ok"] < 1.0:

@@ -81,12 +81,16 @@ xmlp1   calh_n calh vcc vcc sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u 
 xmlp2   calh calh_n vcc vcc sg13_hv_pmos w=0.6u l=0.5u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
 *---- base steering
-* Normal mode: b2 on vb2, b2c grounded. Calibration: b2 grounded, b2c on vb2,
+* Normal mode: b2 on vb2, b2c on nve. Calibration: b2 grounded, b2c on vb2,
 * so Q1's whole current leaves through Q2c into isense.
+* b2c is held at nve, c1's own DC level, rather than grounded. A grounded base
+* took c1's whole swing as reverse Veb on Q2c (0.9 V at 7 dBm output against
+* BVebo of 1.0 V), while at nve Q2c sees only the swing and stays off at its
+* trough.
 xms2    b2s calh vb2 vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=5.4p ad=5.4p ps=42.7u pd=42.7u      ; small against R_b2
 xmd2    b2 cal gnd gnd sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xms2c   b2c calh_n vb2 vcc sg13_hv_pmos w=20u l=0.45u ng=4 as=5.4p ad=5.4p ps=42.7u pd=42.7u
-xmd2c   b2c calb gnd gnd sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmh2c   b2c calh_n nve gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; HV, gate at vcc; carries only leakage
 xcb2c   b2c gnd cap_cmim w=25u l=25u                  ; 0.94 pF
 
 *---- Q2 base divider

@@ -51,6 +51,7 @@ M_LP   = ("pmosHV", "0.6u", "0.5u",  1)
 M_S2   = ("pmosHV", "20u",  "0.45u", 4)
 M_D2   = ("nmos",   "4u",   "0.13u", 1)
 M_S2C  = ("pmosHV", "20u",  "0.45u", 4)
+M_H2C  = ("nmosHV", "4u",   "0.45u", 1)
 M_F    = ("nmos",   "40u",  "1u",    8)
 M_SD   = ("nmos",   "2u",   "2u",    1)
 M_S    = ("nmos",   "10u",  "2u",    2)
@@ -571,8 +572,9 @@ def output_stage():
         ([M_S2, M_S2C, M_LP, M_LP], [("b2s", "calh", "vb2"), ("b2c", "calh_n", "vb2"),
                                    ("calh_n", "calh", "vcc"), ("calh", "calh_n", "vcc")], "vcc thick"),
         ([M_LIP], [("calb", "cal", "vddl")], "vddl"),
-        ([M_LI, M_D2, M_D2], [("calb", "cal", "gnd"), ("b2", "cal", "gnd"), ("b2c", "calb", "gnd")], "sub"),
-        ([M_LN, M_LN], [("calh_n", "cal", "gnd"), ("calh", "calb", "gnd")], "sub thick"),
+        ([M_LI, M_D2], [("calb", "cal", "gnd"), ("b2", "cal", "gnd")], "sub"),
+        ([M_LN, M_LN, M_H2C], [("calh_n", "cal", "gnd"), ("calh", "calb", "gnd"), ("b2c", "calh_n", "nve")],
+         "sub thick"),
     ]
     shelf_left = max(c["box"].right for c in caps[-2:]) + 6.0
     shelf_right = rf["box"].left - 4.0

@@ -18,11 +18,12 @@ CASES = os.path.join(HERE, "cases")
 
 
 def rapp_table(gain_db=18.0, vsat=1.2, smooth=2.0, shift_deg=0.0, icc=0.01,
-               start=-30.0, stop=-2.0, step=0.5, expand_db=0.0, stage=False):
+               start=-30.0, stop=-2.0, step=0.5, expand_db=0.0, stage=False, sense=None):
     """Steps of a Rapp amplifier into 50 ohm, as the deck writes them. With
     stage, the coil current is half the supply current, the injected current
     is 1 uA for each dBm of drive above -20 dBm, and each device's stress
-    voltage rises linearly with the output amplitude."""
+    voltage rises linearly with the output amplitude. sense, a function of the
+    output amplitude, adds Q2c's reverse Veb."""
     rows = []
     gain = 10 ** (gain_db / 20.0)
     pin = start
@@ -37,14 +38,25 @@ def rapp_table(gain_db=18.0, vsat=1.2, smooth=2.0, shift_deg=0.0, icc=0.01,
         if stage:
             row += [icc / 2, max(pin + 20.0, 0.0) * 1e-6, 0.4 + 0.5 * amplitude,
                     1.3 + 0.5 * amplitude, 1.4 + 0.2 * amplitude, 1.0 + amplitude]
+        if sense:
+            row.append(sense(amplitude))
         rows.append(row)
         pin += step
     return rows
 
 
+def column_names(row):
+    names = rfsweep.BASE_COLUMNS
+    if len(row) > len(names):
+        names += rfsweep.STAGE_COLUMNS
+    if len(row) > len(names):
+        names += rfsweep.SENSE_COLUMNS
+    return names
+
+
 def steps(rows):
     """Table rows as read_steps returns them."""
-    names = rfsweep.BASE_COLUMNS + (rfsweep.STAGE_COLUMNS if len(rows[0]) > 9 else ())
+    names = column_names(rows[0])
     return [dict(zip(names, row)) for row in rows]
 
 
@@ -62,7 +74,7 @@ def rapp_op1db(gain_db=18.0, vsat=1.2, smooth=2.0):
 
 def write(path, rows, names=None, header=True):
     if names is None:
-        names = rfsweep.BASE_COLUMNS + (rfsweep.STAGE_COLUMNS if len(rows[0]) > 9 else ())
+        names = column_names(rows[0])
     with open(path, "w") as table:
         if header:
             table.write("# " + " ".join(names) + "\n")
@@ -307,3 +319,63 @@ def test_compare_refuses_tables_without_stage_columns(tmp_path):
     result = run_script("--compare", on, off)
     assert result.returncode != 0
     assert "injected" in result.stderr
+
+
+# ---- reverse Veb of the sense cascode
+
+def test_sense_cascode_veb_read_at_op1db():
+    figures = rfsweep.analyse(steps(rapp_table(step=0.25, stage=True,
+                                               sense=lambda a: 0.1 + 0.4 * a)), 1.8, 1.2)[1]
+    assert figures["veb_q2c_op1db_v"] == pytest.approx(
+        0.1 + 0.4 * output_amplitude(figures["op1db_dbm"]), abs=0.01)
+    assert figures["veb_q2c_7dbm_v"] == pytest.approx(0.1 + 0.4 * output_amplitude(7.0), abs=0.01)
+
+
+def test_sense_cascode_veb_is_the_step_value_not_the_largest():
+    rising = rfsweep.analyse(steps(rapp_table(step=0.25, stage=True,
+                                              sense=lambda a: 0.2 + 0.3 * a)), 1.8, 1.2)[1]
+    falling = rfsweep.analyse(steps(rapp_table(step=0.25, stage=True,
+                                               sense=lambda a: 0.9 - 0.3 * a)), 1.8, 1.2)[1]
+    at_op1db = output_amplitude(rising["op1db_dbm"])
+    assert rising["veb_q2c_op1db_v"] == pytest.approx(0.2 + 0.3 * at_op1db, abs=0.01)
+    assert falling["veb_q2c_op1db_v"] == pytest.approx(0.9 - 0.3 * at_op1db, abs=0.01)
+    assert falling["veb_q2c_op1db_v"] < falling["veb_q2c_7dbm_v"]
+
+
+def test_forward_biased_sense_cascode_keeps_its_sign():
+    figures = rfsweep.analyse(steps(rapp_table(step=0.25, stage=True,
+                                               sense=lambda a: -0.25)), 1.8, 1.2)[1]
+    assert figures["veb_q2c_op1db_v"] == pytest.approx(-0.25)
+
+
+def test_sweep_without_op1db_fails_the_veb_figure():
+    figures = rfsweep.analyse(steps(rapp_table(vsat=3.0, stop=-16.0, stage=True,
+                                               sense=lambda a: 0.3)), 1.8, 1.2)[1]
+    assert figures["veb_q2c_op1db_v"] == rfsweep.FAIL_HIGH
+
+
+def test_table_without_sense_column_prints_no_veb():
+    figures = rfsweep.analyse(steps(rapp_table(step=0.25, stage=True)), 1.8, 1.2)[1]
+    assert "veb_q2c_op1db_v" not in figures
+
+
+def test_whole_sweep_prints_the_veb_figure(tmp_path):
+    path = tmp_path / "sense.txt"
+    write(path, rapp_table(stage=True, sense=lambda a: 0.1 + 0.4 * a))
+    result = run_script(str(path))
+    assert result.returncode == 0
+    values = dict(line.split(" = ") for line in result.stdout.splitlines()
+                  if " = " in line and not line.startswith("#"))
+    assert 0.3 < float(values["veb_q2c_op1db_v"]) < 1.0
+
+
+def test_sense_column_without_stage_columns_fails():
+    result = run_script(os.path.join(CASES, "steps_sense_without_stage.txt"))
+    assert result.returncode != 0
+    assert "incomplete" in result.stderr
+
+
+def test_garbled_sense_column_fails():
+    result = run_script(os.path.join(CASES, "steps_sense_garbled.txt"))
+    assert result.returncode != 0
+    assert "unparsed" in result.stderr
