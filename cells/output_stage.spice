@@ -6,13 +6,13 @@
 
 *---- input termination, coupling and ballast
 * The shunt resistor damps the stage below the band, so K stays above 1 down
-* to 0.5 GHz. At 124 ohm it takes less of the input power than the 62 ohm of
+* to 0.5 GHz. At 116 ohm it takes less of the input power than the 62 ohm of
 * the first cut: 1.8 dB more gain for S11 near -9 dB.
-xrsh1   rfin gnd gnd rppd w=4u l=3.3u b=0      ; 248 ohm, two in parallel give 124 ohm
+xrsh1   rfin gnd gnd rppd w=4u l=3.3u b=0      ; 232 ohm, two in parallel give 116 ohm
 xrsh2   rfin gnd gnd rppd w=4u l=3.3u b=0
 * C_in sets the lower corner near 70 MHz against the ballast.
 xcin    rfin b1 cap_cmim w=40u l=40u          ; 2.4 pF, 28 ohm at 2.4 GHz
-xrb     bias b1 gnd rppd w=1u l=6.6u b=0      ; R_b 1.75 kohm, ballast against thermal runaway and rectified-current rise
+xrb     bias b1 gnd rppd w=1u l=6.6u b=0      ; R_b 1.79 kohm, ballast against thermal runaway and rectified-current rise
 
 *---- lower device Q1, 16 x Nx=4
 * 0.09 mA an emitter at idle. The area is set by the knee at the current
@@ -101,7 +101,7 @@ xcb2c   b2c gnd cap_cmim w=25u l=25u                  ; 0.94 pF
 * R_f damps the loop that C_f closes around Q2. Without it K fell to 0.9
 * between 6 and 16 GHz.
 xrb2    b2s b2 gnd rppd w=2u l=1.7u b=0               ; R_b2 0.25 kohm, 5 times C_b2's reactance at 2.4 GHz
-xrf2    rfout nf gnd rppd w=10u l=1u b=0              ; R_f 30 ohm
+xrf2    rfout nf gnd rppd w=10u l=1u b=0              ; R_f 33 ohm
 xcf2    nf b2 cap_cmim w=17u l=17u                    ; C_f 0.43 pF
 xcb2a   b2 gnd cap_cmim w=21u l=21u                   ; C_b2 0.66 pF
 xcb2b   b2 gnd cap_cmim w=21u l=21u                   ; 0.66 pF, 1.32 pF in all

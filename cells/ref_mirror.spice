@@ -50,7 +50,7 @@ xmth    nth nrd gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=5.36u p
 xmtl    nth npd vcc vcc sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=6.36u pd=6.36u    ; 5 uA load
 
 * iref sense. The pull-up is a resistor, so that it holds nir high from a
-* vcc of about 1 V with no iref at all. 200 kohm passes 5 to 9 uA, under
+* vcc of about 1 V with no iref at all. 219 kohm passes 5 to 8 uA, under
 * half of the 20 uA copy.
 xrir0   vcc nir1 gnd rhigh w=0.5u l=37u b=0
 xrir1   nir1 nir gnd rhigh w=0.5u l=37u b=0

@@ -25,7 +25,7 @@ cycles.
 ================
 
 The RF path runs from rfin through C_in to the base of Q1. Q1's base is fed
-by the bias driver through the ballast R_b (1.75 kohm). Q2 sits on Q1 as a
+by the bias driver through the ballast R_b (1.79 kohm). Q2 sits on Q1 as a
 cascode with its collector at rfout. Q2's base (b2) is held by the vb2
 reference at DC and by a divider of C_f (with R_f of 30 ohm, from rfout)
 against C_b2 at RF, so c1 follows about 0.41 of the collector swing and the
