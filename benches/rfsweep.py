@@ -18,6 +18,9 @@ current, and the largest Vce of Q1, Q2 and Q2c and Vcb of Q2 in the window.
 A table with those may also hold
     veb2c_max_v
 the largest reverse emitter-base voltage of the idle sense cascode Q2c.
+
+A table of one step is a small-signal table: it gives the gain and the idle
+current alone.
 """
 
 import math
@@ -66,8 +69,8 @@ def read_steps(path):
             if not all(math.isfinite(value) for value in values):
                 raise SweepError(f"{path}:{number}: value not finite: {text}")
             steps.append(dict(zip(columns, values)))
-    if len(steps) < 3:
-        raise SweepError(f"{path}: {len(steps)} steps, at least 3 needed")
+    if len(steps) == 2 or not steps:
+        raise SweepError(f"{path}: {len(steps)} steps, one or at least 3 needed")
     return steps
 
 
@@ -131,6 +134,9 @@ def analyse(steps, vdd, vddl):
         row["dev"] = row["gain"] - small_signal
 
     figures = {"gain_db": small_signal, "icc_idle_ma": rows[0]["icc"]}
+    if len(rows) == 1:
+        return rows, figures
+
     stress = ("inj", "vce1", "vce2", "vce2c", "vcb2") if stage else ()
     stress += ("veb2c",) if sense else ()
     figures["sweep_ok"] = 1.0 if min(row["dev"] for row in rows) <= -3.0 else 0.0
@@ -196,6 +202,8 @@ def compare(path_on, path_off, vdd, vddl):
     with injection enabled and disabled, on one drive grid."""
     rows_on, figures_on = analyse(read_steps(path_on), vdd, vddl)
     rows_off, figures_off = analyse(read_steps(path_off), vdd, vddl)
+    if len(rows_on) == 1 or len(rows_off) == 1:
+        raise SweepError("a small-signal table has no compression to compare")
     if [row["pin"] for row in rows_on] != [row["pin"] for row in rows_off]:
         raise SweepError("the two tables have different drive steps")
     if "inj" not in rows_on[0] or "inj" not in rows_off[0]:
@@ -247,7 +255,7 @@ def main(argv):
                   + (f" veb2c {row['veb2c']:5.3f}" if "veb2c" in row else ""))
         for name, value in figures.items():
             print(f"{name}{suffix} = {value:.4f}")
-        if figures["sweep_ok"] < 1.0:
+        if figures.get("sweep_ok", 1.0) < 1.0:
             print(f"rfsweep: {path}: the gain never fell 3 dB, so the sweep is too short",
                   file=sys.stderr)
             status = 3

@@ -379,3 +379,64 @@ def test_garbled_sense_column_fails():
     result = run_script(os.path.join(CASES, "steps_sense_garbled.txt"))
     assert result.returncode != 0
     assert "unparsed" in result.stderr
+
+
+# ---- small-signal table of one step
+
+def figures_of(stdout):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in stdout.splitlines()
+             if " = " in line and not line.startswith("#"))}
+
+
+def test_small_signal_table_gives_gain_alone(tmp_path):
+    path = tmp_path / "small.txt"
+    write(path, rapp_table(gain_db=12.0, icc=0.008, start=-25.0, stop=-25.0))
+    result = run_script(str(path))
+    assert result.returncode == 0
+    figures = figures_of(result.stdout)
+    assert figures["gain_db"] == pytest.approx(12.0, abs=0.01)
+    assert figures["icc_idle_ma"] == pytest.approx(8.0, abs=1e-6)
+    assert "op1db_dbm" not in figures
+    assert "sweep_ok" not in figures
+
+
+def test_small_signal_gain_equals_first_step_of_the_staircase():
+    whole = rfsweep.analyse(steps(rapp_table(gain_db=18.0)), 1.8, 1.2)[1]
+    single = rfsweep.analyse(steps(rapp_table(gain_db=18.0, stop=-30.0)), 1.8, 1.2)[1]
+    assert single["gain_db"] == pytest.approx(whole["gain_db"], abs=1e-9)
+    assert set(single) == {"gain_db", "icc_idle_ma"}
+
+
+def test_small_signal_tables_keep_their_suffix(tmp_path):
+    first, second = two_tables(tmp_path, rapp_table(gain_db=18.0, stop=-25.0, start=-25.0),
+                               rapp_table(gain_db=17.5, stop=-25.0, start=-25.0))
+    result = run_script(first, f"{second}=_early")
+    assert result.returncode == 0
+    figures = figures_of(result.stdout)
+    assert figures["gain_db"] == pytest.approx(18.0, abs=0.01)
+    assert figures["gain_db_early"] == pytest.approx(17.5, abs=0.01)
+
+
+def test_table_of_two_steps_fails(tmp_path):
+    path = tmp_path / "two.txt"
+    write(path, rapp_table(start=-30.0, stop=-29.0, step=1.0))
+    result = run_script(str(path))
+    assert result.returncode != 0
+    assert "one or at least 3" in result.stderr
+
+
+def test_table_without_steps_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("# " + " ".join(rfsweep.BASE_COLUMNS) + "\n")
+    result = run_script(str(path))
+    assert result.returncode != 0
+    assert "0 steps" in result.stderr
+
+
+def test_compare_refuses_small_signal_tables(tmp_path):
+    on, off = two_tables(tmp_path, rapp_table(stop=-30.0, stage=True),
+                         rapp_table(stop=-30.0, stage=True))
+    result = run_script("--compare", on, off)
+    assert result.returncode != 0
+    assert "small-signal" in result.stderr
