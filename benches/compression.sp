@@ -59,14 +59,17 @@ echo "iq_trim_ma = $&iq"
 let c1_idle = v(xdut.xstage.c1)
 echo "c1_idle_v = $&c1_idle"
 
-*---- drive staircase, available power in dBm
-* Kept in the const plot, so that the sweep's plot can read it. A step of
-* 70 ns settles the detector and the bias network, except where injection
-* starts. There the bias loop follows the injected current with a tail of
-* about 40 ns, so the steps from -12 to -9 dBm, which hold 7 dBm of output
-* at typ and slow_hot, dwell 150 ns.
+*---- drive staircase: available power in dBm and dwell of each step
+* Kept in the const plot, so that the sweep's plot can read it. Where
+* injection starts, the bias loop follows the injected current with a tail
+* of about 40 ns, so the steps from -12 to -9 dBm, which hold 7 dBm of output
+* at typ, slow_hot and slow_cold, dwell 150 ns. Through compression a step
+* dwells 70 ns. The first step settles within 0.002 dB in 20 ns and the
+* -14 dBm step, below injection, within 0.01 dB in 50 ns. The 0 dBm step only
+* shows that the gain has fallen 3 dB.
 setplot const
-let pdb = vector(13)
+let pdb = vector(12)
+let dwell = vector(12)
 let pdb[0] = -30
 let pdb[1] = -14
 let pdb[2] = -12
@@ -79,9 +82,19 @@ let pdb[8] = -6
 let pdb[9] = -5
 let pdb[10] = -4
 let pdb[11] = 0
-let pdb[12] = 2
+let dwell[0] = 25e-9
+let dwell[1] = 50e-9
+let dwell[2] = 150e-9
+let dwell[3] = 150e-9
+let dwell[4] = 150e-9
+let dwell[5] = 150e-9
+let dwell[6] = 70e-9
+let dwell[7] = 70e-9
+let dwell[8] = 70e-9
+let dwell[9] = 70e-9
+let dwell[10] = 70e-9
+let dwell[11] = 30e-9
 let steps = length(pdb)
-let dwell = vector(steps)
 let start = vector(steps)
 let window = 10/2.4e9
 let points = vector(4*steps)
@@ -89,12 +102,6 @@ let k = 0
 let previous = 0
 let tstop = 0
 while k < steps
-  let dwell[k] = 70e-9
-  if pdb[k] > -12.5
-    if pdb[k] < -8.5
-      let dwell[k] = 150e-9
-    end
-  end
   let start[k] = tstop
   let emf = sqrt(8*50*1e-3*10^(pdb[k]/10))
   let points[4*k] = tstop
