@@ -15,16 +15,16 @@ set noaskquit
 
 let tstart = 6.5u
 
-*---- drive staircase, available power in dBm
+*---- drive staircase: available power in dBm and dwell of each step
 * function_typ reads OP1dB at the typ corner alone, and function_corners
 * reads the small-signal gain at every corner. The whole staircase therefore
 * runs only at the nominal 1.8 V supply, which no other corner has, and
-* elsewhere the first step runs alone.
-* Above -12 dBm the steps follow the start of injection into compression,
-* and the deepest step, 0 dBm, shows that the gain has fallen 3 dB. The
-* first step settles within 0.002 dB in 30 ns, so it dwells 45 ns. The others
-* dwell 63 ns, where injection and the bias loop still move the gain.
+* elsewhere the first step runs alone. The first step settles within
+* 0.002 dB in 30 ns. From -12 dBm injection starts and the bias loop still
+* moves the gain at the end of each 63 ns step. The 0 dBm step only shows
+* that the gain has fallen 3 dB.
 let pdb = vector(8)
+let dwell = vector(8)
 let pdb[0] = -25
 let pdb[1] = -12
 let pdb[2] = -11
@@ -33,12 +33,19 @@ let pdb[4] = -8
 let pdb[5] = -6
 let pdb[6] = -3
 let pdb[7] = 0
+let dwell[0] = 45e-9
+let dwell[1] = 63e-9
+let dwell[2] = 63e-9
+let dwell[3] = 63e-9
+let dwell[4] = 63e-9
+let dwell[5] = 63e-9
+let dwell[6] = 63e-9
+let dwell[7] = 30e-9
 let supply = @vcc[pwl]
 let steps = 1
 if abs(supply[3] - 1.8) < 1e-3
   let steps = length(pdb)
 end
-let dwell = vector(length(pdb))
 let start = vector(length(pdb))
 
 * The second table, from a window 15 ns earlier in each step, shows the
@@ -50,10 +57,6 @@ let k = 0
 let previous = 0
 let tstop = tstart
 while k < steps
-  let dwell[k] = 63e-9
-  if k = 0
-    let dwell[k] = 45e-9
-  end
   let start[k] = tstop
   let emf = sqrt(8*50*1e-3*10^(pdb[k]/10))
   let points[4*k] = tstop
