@@ -21,18 +21,21 @@ let tstart = 6.5u
 * runs only at the nominal 1.8 V supply, which no other corner has, and
 * elsewhere the first step runs alone. The first step settles within
 * 0.002 dB in 30 ns. From -12 dBm injection starts and the bias loop still
-* moves the gain at the end of each 63 ns step. The 0 dBm step only shows
-* that the gain has fallen 3 dB.
-let pdb = vector(8)
-let dwell = vector(8)
+* moves the gain at the end of each 63 ns step. Without the -13 dBm step
+* injection started later in the -11 dBm step, and the unsettled gain shift
+* at 7 dBm fell from 0.40 to 0.32 dB at typ. The 0 dBm step only shows that
+* the gain has fallen 3 dB.
+let pdb = vector(9)
+let dwell = vector(9)
 let pdb[0] = -25
-let pdb[1] = -12
-let pdb[2] = -11
-let pdb[3] = -10
-let pdb[4] = -8
-let pdb[5] = -6
-let pdb[6] = -3
-let pdb[7] = 0
+let pdb[1] = -13
+let pdb[2] = -12
+let pdb[3] = -11
+let pdb[4] = -10
+let pdb[5] = -8
+let pdb[6] = -6
+let pdb[7] = -3
+let pdb[8] = 0
 let dwell[0] = 45e-9
 let dwell[1] = 63e-9
 let dwell[2] = 63e-9
@@ -40,7 +43,8 @@ let dwell[3] = 63e-9
 let dwell[4] = 63e-9
 let dwell[5] = 63e-9
 let dwell[6] = 63e-9
-let dwell[7] = 30e-9
+let dwell[7] = 63e-9
+let dwell[8] = 30e-9
 let supply = @vcc[pwl]
 let steps = 1
 if abs(supply[3] - 1.8) < 1e-3
