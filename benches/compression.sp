@@ -117,6 +117,8 @@ let omega = 2*pi*2.4e9
 alter @vamp[pwl] = points
 save v(out) v(src) v(rfout) i(vcc) i(vddl) i(vq) v(xdut.isense)
 save v(xdut.xstage.c1) v(xdut.xstage.b2) v(xdut.xstage.b2c) @n.xdut.xvtoi.xpout.nsg13_hv_pmos[ids]
+* Keep the 10 ps maximum step. With 20 ps the small-signal gain fell by
+* 0.05 dB and the gain shift at 7 dBm rose by 0.04 dB, for a sixth less time.
 tran 10p $&tstop 0 10p
 
 *---- one table line a step, over the last ten carrier periods
