@@ -99,8 +99,11 @@ covering test. Every case has had its run.
      - Q2 carries no current during the search and Q2c none in normal mode.
        With self-heating on, ngspice stalls at -40 C.
      - risks every row at the cold corners
-     - Q2, Q2c, the replica's cascode and the vb2 diode run with
-       self-heating off.
+     - Withdrawn. Q2, Q2c, the replica's cascode and the vb2 diode first
+       ran with self-heating off. selft is a switch of the kit's model and
+       not of the layout, so the extraction carried self-heating on and
+       the sign-off judged another circuit. Every device now runs with
+       self-heating on (section 5, D1).
      - calibration and sparam at slow_cold and fast_cold, with their CPU time
        from the CI run. In the run of 2026-12-22 16:02 the replica's cascode
        (no self-heating) still stalled during the supply ramp in three
