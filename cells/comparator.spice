@@ -7,49 +7,49 @@
 *-------------------------------------------------------------------------------
 * Sense and reference resistors
 *-------------------------------------------------------------------------------
-* R_s (20 in parallel, 50 ohm) and R_ref (15 in series, 15 kohm) are built from
-* one rppd unit of about 1 kohm, so the contact term and TC cancel in the ratio.
-* The 2 um width keeps R_s near 0.15 mA/um at 6 mA and the ratio near 0.15%
-* sigma.
+* R_s (20 in parallel, 49.6 ohm) and R_ref (15 in series, 14.9 kohm) are built
+* from one rppd unit of 992 ohm, so the contact term and TC cancel in the ratio.
+* The 4 x 15 um unit has 0.21% mismatch sigma (the kit's rsh, w and l terms),
+* which puts the ratio at 0.07% sigma, and R_s carries 0.075 mA/um at 6 mA.
 
 *---- R_s
-xrs00   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs01   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs02   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs03   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs04   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs05   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs06   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs07   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs08   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs09   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs10   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs11   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs12   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs13   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs14   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs15   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs16   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs17   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs18   vcc     isense  gnd rppd w=2u l=7.5u b=0
-xrs19   vcc     isense  gnd rppd w=2u l=7.5u b=0
+xrs00   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs01   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs02   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs03   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs04   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs05   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs06   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs07   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs08   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs09   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs10   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs11   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs12   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs13   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs14   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs15   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs16   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs17   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs18   vcc     isense  gnd rppd w=4u l=15u b=0
+xrs19   vcc     isense  gnd rppd w=4u l=15u b=0
 
 *---- R_ref
-xrr00   vcc     ref1    gnd rppd w=2u l=7.5u b=0
-xrr01   ref1    ref2    gnd rppd w=2u l=7.5u b=0
-xrr02   ref2    ref3    gnd rppd w=2u l=7.5u b=0
-xrr03   ref3    ref4    gnd rppd w=2u l=7.5u b=0
-xrr04   ref4    ref5    gnd rppd w=2u l=7.5u b=0
-xrr05   ref5    ref6    gnd rppd w=2u l=7.5u b=0
-xrr06   ref6    ref7    gnd rppd w=2u l=7.5u b=0
-xrr07   ref7    ref8    gnd rppd w=2u l=7.5u b=0
-xrr08   ref8    ref9    gnd rppd w=2u l=7.5u b=0
-xrr09   ref9    ref10   gnd rppd w=2u l=7.5u b=0
-xrr10   ref10   ref11   gnd rppd w=2u l=7.5u b=0
-xrr11   ref11   ref12   gnd rppd w=2u l=7.5u b=0
-xrr12   ref12   ref13   gnd rppd w=2u l=7.5u b=0
-xrr13   ref13   ref14   gnd rppd w=2u l=7.5u b=0
-xrr14   ref14   cref    gnd rppd w=2u l=7.5u b=0
+xrr00   vcc     ref1    gnd rppd w=4u l=15u b=0
+xrr01   ref1    ref2    gnd rppd w=4u l=15u b=0
+xrr02   ref2    ref3    gnd rppd w=4u l=15u b=0
+xrr03   ref3    ref4    gnd rppd w=4u l=15u b=0
+xrr04   ref4    ref5    gnd rppd w=4u l=15u b=0
+xrr05   ref5    ref6    gnd rppd w=4u l=15u b=0
+xrr06   ref6    ref7    gnd rppd w=4u l=15u b=0
+xrr07   ref7    ref8    gnd rppd w=4u l=15u b=0
+xrr08   ref8    ref9    gnd rppd w=4u l=15u b=0
+xrr09   ref9    ref10   gnd rppd w=4u l=15u b=0
+xrr10   ref10   ref11   gnd rppd w=4u l=15u b=0
+xrr11   ref11   ref12   gnd rppd w=4u l=15u b=0
+xrr12   ref12   ref13   gnd rppd w=4u l=15u b=0
+xrr13   ref13   ref14   gnd rppd w=4u l=15u b=0
+xrr14   ref14   cref    gnd rppd w=4u l=15u b=0
 
 *-------------------------------------------------------------------------------
 * Enable and bias
@@ -69,42 +69,44 @@ xmlp2   calh    calh_n  vcc     vcc     sg13_hv_pmos w=0.6u l=0.5u  ng=1 as=0.20
 xmbsw   isrc_cmp calh   bias    gnd     sg13_hv_nmos w=4u   l=0.45u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 xmbd    bias    bias    gnd     gnd     sg13_lv_nmos w=8u   l=4u    ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u   ; 20 uA diode
 xmboff  bias    cal_n   gnd     gnd     sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u    ; holds the tails off
-xmt1    tail1   bias    gnd     gnd     sg13_lv_nmos w=8u   l=4u    ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u   ; 20 uA
+xmt1a   tail1   bias    gnd     gnd     sg13_lv_nmos w=8u   l=4u    ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u   ; 40 uA with xmt1b
+xmt1b   tail1   bias    gnd     gnd     sg13_lv_nmos w=8u   l=4u    ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 xmt2    tail2   bias    gnd     gnd     sg13_lv_nmos w=8u   l=4u    ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u   ; 20 uA
+xmt3    tail3   bias    gnd     gnd     sg13_lv_nmos w=8u   l=4u    ng=1 as=2.72p  ad=2.72p  ps=16.68u pd=16.68u   ; 20 uA
 
 *-------------------------------------------------------------------------------
 * Preamplifier
 *-------------------------------------------------------------------------------
-* Two resistor-loaded HV pairs, gain about 50 in all. HV inputs, because
-* isense rises to vcc with cal low and the stage outputs sit near vcc.
+* Three resistor-loaded HV pairs with a gain of 300 to 640 over the corners,
+* so the latch's own offset (about 27 mV sigma at its input) refers to under
+* 0.1 mV. HV inputs, because isense rises to vcc with cal low and the stage
+* outputs sit near vcc.
 
 *---- stage 1, input pair
-xmi1s   out1_n  isense  tail1   gnd     sg13_hv_nmos w=192u l=2u    ng=16 as=42.8p ad=39.2p ps=241.6u pd=217.0u  ; 384 um2, 0.5 mV sigma
-xmi1r   out1_p  cref    tail1   gnd     sg13_hv_nmos w=192u l=2u    ng=16 as=42.8p ad=39.2p ps=241.6u pd=217.0u
+* The pair sets the offset, 7 mV um over 1024 um2 or 0.31 mV sigma (0.10% of
+* the 298 mV across R_s). It is no larger because its gate capacitance hangs
+* on cref, which only R_ref holds, and each further ns of delay moves the trip
+* on a ramped input by 0.01 mV.
+xmi1s   out1_n  isense  tail1   gnd     sg13_hv_nmos w=512u l=2u    ng=32 as=102p ad=97.3p ps=556.8u pd=524.2u
+xmi1r   out1_p  cref    tail1   gnd     sg13_hv_nmos w=512u l=2u    ng=32 as=102p ad=97.3p ps=556.8u pd=524.2u
 
-*---- stage 1 loads, 40 kohm
-* Wide units, because their mismatch refers to the input divided only by
-* gm/Id of the pair.
+*---- stage 1 loads, 20 kohm
+* 20 uA a side into 20 kohm, half the time constant of 10 uA into 40 kohm at
+* the same gain. Wide units, because their mismatch refers to the input
+* divided only by gm/Id of the pair.
 xrl1p0  vcc     load1p1 gnd rppd w=2u l=38u b=0
 xrl1p1  load1p1 load1p2 gnd rppd w=2u l=38u b=0
 xrl1p2  load1p2 load1p3 gnd rppd w=2u l=38u b=0
-xrl1p3  load1p3 load1p4 gnd rppd w=2u l=38u b=0
-xrl1p4  load1p4 load1p5 gnd rppd w=2u l=38u b=0
-xrl1p5  load1p5 load1p6 gnd rppd w=2u l=38u b=0
-xrl1p6  load1p6 load1p7 gnd rppd w=2u l=38u b=0
-xrl1p7  load1p7 out1_p  gnd rppd w=2u l=38u b=0
+xrl1p3  load1p3 out1_p  gnd rppd w=2u l=38u b=0
 xrl1n0  vcc     load1n1 gnd rppd w=2u l=38u b=0
 xrl1n1  load1n1 load1n2 gnd rppd w=2u l=38u b=0
 xrl1n2  load1n2 load1n3 gnd rppd w=2u l=38u b=0
-xrl1n3  load1n3 load1n4 gnd rppd w=2u l=38u b=0
-xrl1n4  load1n4 load1n5 gnd rppd w=2u l=38u b=0
-xrl1n5  load1n5 load1n6 gnd rppd w=2u l=38u b=0
-xrl1n6  load1n6 load1n7 gnd rppd w=2u l=38u b=0
-xrl1n7  load1n7 out1_n  gnd rppd w=2u l=38u b=0
+xrl1n3  load1n3 out1_n  gnd rppd w=2u l=38u b=0
 
 *---- stage 2
-xmi2p   out2_n  out1_p  tail2   gnd     sg13_hv_nmos w=32u  l=1u    ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
-xmi2n   out2_p  out1_n  tail2   gnd     sg13_hv_nmos w=32u  l=1u    ng=4 as=8.48p  ad=6.08p  ps=50.12u pd=33.52u
+* 64 um2, 1.2 mV sigma, divided by stage 1's gain of about 10
+xmi2p   out2_n  out1_p  tail2   gnd     sg13_hv_nmos w=64u  l=1u    ng=8  as=14.6p ad=12.2p ps=83.64u pd=67.04u
+xmi2n   out2_p  out1_n  tail2   gnd     sg13_hv_nmos w=64u  l=1u    ng=8  as=14.6p ad=12.2p ps=83.64u pd=67.04u
 
 *---- stage 2 loads, 40 kohm
 xrl2p0  vcc     load2p1 gnd rppd w=1u l=38u b=0
@@ -115,6 +117,20 @@ xrl2n0  vcc     load2n1 gnd rppd w=1u l=38u b=0
 xrl2n1  load2n1 load2n2 gnd rppd w=1u l=38u b=0
 xrl2n2  load2n2 load2n3 gnd rppd w=1u l=38u b=0
 xrl2n3  load2n3 out2_n  gnd rppd w=1u l=38u b=0
+
+*---- stage 3
+xmi3p   out3_n  out2_p  tail3   gnd     sg13_hv_nmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmi3n   out3_p  out2_n  tail3   gnd     sg13_hv_nmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.36u pd=16.76u
+
+*---- stage 3 loads, 40 kohm
+xrl3p0  vcc     load3p1 gnd rppd w=1u l=38u b=0
+xrl3p1  load3p1 load3p2 gnd rppd w=1u l=38u b=0
+xrl3p2  load3p2 load3p3 gnd rppd w=1u l=38u b=0
+xrl3p3  load3p3 out3_p  gnd rppd w=1u l=38u b=0
+xrl3n0  vcc     load3n1 gnd rppd w=1u l=38u b=0
+xrl3n1  load3n1 load3n2 gnd rppd w=1u l=38u b=0
+xrl3n2  load3n2 load3n3 gnd rppd w=1u l=38u b=0
+xrl3n3  load3n3 out3_n  gnd rppd w=1u l=38u b=0
 
 *-------------------------------------------------------------------------------
 * Latch and output, vddl
@@ -130,8 +146,8 @@ xmen2   eval    cal_n   gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17
 * The input devices are HV, because their gates sit near vcc - 0.4 V and reach
 * vcc with cal low.
 xmlt    common  eval    gnd     gnd     sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-xmlip   drain_p out2_p  common  gnd     sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-xmlin   drain_n out2_n  common  gnd     sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmlip   drain_p out3_p  common  gnd     sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+xmlin   drain_n out3_n  common  gnd     sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 xmlnp   latch_n latch_p drain_p gnd     sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmlnn   latch_p latch_n drain_n gnd     sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 xmlpp   latch_n latch_p vddl    vddl    sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
@@ -174,5 +190,7 @@ cw_out1p  out1_p  gnd 10f
 cw_out1n  out1_n  gnd 10f
 cw_out2p  out2_p  gnd 10f
 cw_out2n  out2_n  gnd 10f
+cw_out3p  out3_p  gnd 10f
+cw_out3n  out3_n  gnd 10f
 
 .ends comparator
