@@ -3,7 +3,9 @@ robias comparator: trip current through the real sources, ramped up and down
 * comparator.sp    trip point, hysteresis and supply current of the comparator
 *-------------------------------------------------------------------------------
 * The sensed current is ramped through 6 mA in 60 clock cycles, up and then
-* down, so each decision moves the input by about 0.5 mV.
+* down, so each decision moves the input by about 0.5 mV. isense moves by
+* 10 uV/ns, so each ns of delay in the preamplifier or on cref adds 0.01 mV
+* to the trip error on the up ramp and takes it from the down ramp.
 
 .param t_cal=200n t_up=450n t_top=3450n t_down=3550n t_bottom=6550n t_off=6600n
 .param i_low=5.7m i_high=6.3m
@@ -59,7 +61,7 @@ xdut    vcc_cmp vddl_cmp 0 isense cref isrc_cmp clk cal comp comparator
 
 .control
 set noaskquit
-save v(comp) v(isense) v(cref) i(vmsense) i(vmref) i(vmcc) i(vmdl)
+save v(comp) v(isense) v(cref) i(vmsense) i(vmref) i(vmcc) i(vmdl) v(vcc) v(xdut.out1_p) v(xdut.out1_n) v(xdut.out3_p) v(xdut.out3_n)
 * With a 1 ns or 0.5 ns maximum step ngspice stalls at a falling clk edge
 * at slow_cold (timestep too small, reported on iref).
 tran 0.2n 7.2u 0 0.25n
@@ -130,6 +132,9 @@ while pass < 2
         let now = floor((fall0 + k*period)/dt + 0.5)
         let before = floor((fall0 + (k - 1)*period)/dt + 0.5)
         let trips[pass] = (i(vmsense)[now] + i(vmsense)[before])/2
+        if pass = 0
+          let trip_at = fall0 + k*period
+        end
         let errors[pass] = ((v(cref)[now] - v(isense)[now]) + (v(cref)[before] - v(isense)[before]))/2
         let found = 1
       end
@@ -154,6 +159,82 @@ echo "trip_err_pct = $&trip_err_pct"
 echo "trip_dn_ma = $&trip_dn_ma"
 echo "trip_dn_err_mv = $&trip_dn_err_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
+
+*---- decision time at the trip
+* From the falling clk edge of the trip decision to comp crossing mid-rail,
+* the decision with the least overdrive on the up ramp.
+let k = floor((trip_at - fall0)/period + 0.5)
+let edge = floor(trip_at/dt + 0.5)
+let read = floor((fall0 + k*period + period/2 - 1n)/dt + 0.5)
+let index = edge
+let crossed = 0
+while index < read
+  if crossed = 0
+    if v(comp)[index] lt threshold
+      let crossed = index
+    end
+  end
+  let index = index + 1
+end
+if crossed = 0
+  echo "Error: no decision found at the trip"
+end
+let decision_ns = (crossed - edge)*dt*1e9
+echo "decision_ns = $&decision_ns"
+
+*---- parts of the trip error
+* ratio_err_pct is R_ref/R_s against 300, from means over one clock period at
+* the top of the ramp, so the latch's kick currents average out. cref_err_pct
+* is the reference current against 20 uA. pair_os_mv and preamp_os_mv are
+* v(cref) - v(isense) where the outputs of stage 1 and of stage 3 cross on the
+* up ramp, read 1 ns before each decision. trip_err_pct is close to
+* cref_err_pct + ratio_err_pct + trip_err_mv/3.
+let first = floor(3485.5n/dt + 0.5)
+let last = floor(3535.5n/dt + 0.5)
+let r_s = mean(v(vcc)[first,last] - v(isense)[first,last])/mean(i(vmsense)[first,last])
+let r_ref = mean(v(vcc)[first,last] - v(cref)[first,last])/mean(i(vmref)[first,last])
+let ratio_err_pct = (r_ref/r_s/300 - 1)*100
+let cref_err_pct = (cref_ua/20 - 1)*100
+echo "ratio_err_pct = $&ratio_err_pct"
+echo "cref_err_pct = $&cref_err_pct"
+
+let stage = 1
+let offsets = vector(2)
+while stage < 3
+  let k = floor((t_up - fall0)/period) + 1
+  let stop = k + cycles
+  let found = 0
+  let before_out = 0
+  let before_in = 0
+  while k < stop
+    let at = floor((fall0 + k*period - 1n)/dt + 0.5)
+    if stage = 1
+      let out = v(xdut.out1_p)[at] - v(xdut.out1_n)[at]
+    else
+      let out = v(xdut.out3_p)[at] - v(xdut.out3_n)[at]
+    end
+    let input = v(cref)[at] - v(isense)[at]
+    if found = 0
+      if out lt 0
+        if before_out > 0
+          let offsets[stage - 1] = before_in + (input - before_in)*before_out/(before_out - out)
+          let found = 1
+        end
+      end
+    end
+    let before_out = out
+    let before_in = input
+    let k = k + 1
+  end
+  if found = 0
+    echo "Error: preamplifier output did not cross during the up ramp"
+  end
+  let stage = stage + 1
+end
+let pair_os_mv = offsets[0]*1e3
+let preamp_os_mv = offsets[1]*1e3
+echo "pair_os_mv = $&pair_os_mv"
+echo "preamp_os_mv = $&preamp_os_mv"
 
 *---- cal low: leakage and output
 let first = floor(7.0u/dt + 0.5)
