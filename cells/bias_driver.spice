@@ -12,12 +12,19 @@ xqrep   cr rb gnd gnd npn13G2 Nx=1                  ; 1/64 of Q1
 xqrepb  cr rb gnd gnd npn13G2 Nx=1                  ; 1/64 of Q1
 xqcas   x vb2 cr gnd npn13G2 Nx=1                  ; Q2's density, so its emitter sits at c1
 xqcasb  x vb2 cr gnd npn13G2 Nx=1
-* A bleed of 1.4 to 1.7 uA (c1 at 0.36 to 0.42 V), so the cascode never
-* runs at zero current while vb2 and x come up; the search trims out the
-* current it takes from the replica. It was added against a slow_cold
-* power-up stall that later proved numerical and came back with it; the
-* sign-off's trapezoidal integration is what removed it (design notes 2.12).
-xrbleed cr  gnd  gnd rhigh w=0.5u l=92u b=0       ; 250 kohm
+* The bleed keeps about 2.7 uA in the cascode at typ (cr at 0.73 V), and
+* the search trims out what it takes from the replica.
+xrbleed cr  gnd  gnd rhigh w=0.5u l=92u b=0       ; 272 kohm
+
+*---- start-up path for x
+* While vcc ramps the DAC has no headroom, and vb2 alone would charge Cx
+* through the cascode's base-collector junction, holding the cascode in deep
+* saturation (Vce near 6 mV), where clock edges stalled the extracted core at
+* slow_cold. This follower charges x from vcc instead, about 0.5 V below vb2,
+* so the cascode stays forward-active on the bleed current. Once x has
+* settled 0.12 to 0.23 V below vb2 it leaks 2 pA to 76 nA, which the search
+* trims out with the replica current.
+xmsu    vcc vb2 x gnd sg13_lv_nmos w=10u l=1u ng=2 as=2.7p ad=2.7p ps=21.08u pd=21.08u   ; 45 uA into Cx at the 1.7 V/us ramp
 
 *---- R_rep, 32 units of R_b in series
 * Built from the same unit as R_b, so the ratio holds over corners and the

@@ -55,6 +55,7 @@ M_H2C  = ("nmosHV", "4u",   "0.45u", 1)
 M_F    = ("nmos",   "40u",  "1u",    8)
 M_SD   = ("nmos",   "2u",   "2u",    1)
 M_S    = ("nmos",   "10u",  "2u",    2)
+M_SU   = ("nmos",   "10u",  "1u",    2)
 
 # ---- floor plan
 Y_ROW  = 6.0           # Q1 and Q_rep row centre, equal in both cells
@@ -660,11 +661,11 @@ def bias_driver():
     blk.term("gnd", 1, z.right + 0.5, z.right + 3.0, z.center().y)
     blk.low = y_bleed + 2.0
 
-    # ---- follower and its sink
+    # ---- follower, its sink and the start-up path for x
     y_mos = y_bleed + 6.0
     nets = [("vcc", "xg", "bias"), ("isrc_fol", "isrc_fol", "gnd")] + \
-           [("bias", "isrc_fol", "gnd")] * N_MS_FOL
-    devices, x = mos_row(blk, EDGE + 2.0, y_mos, [M_F, M_SD] + [M_S] * N_MS_FOL, nets)
+           [("bias", "isrc_fol", "gnd")] * N_MS_FOL + [("vcc", "vb2", "x")]
+    devices, x = mos_row(blk, EDGE + 2.0, y_mos, [M_F, M_SD] + [M_S] * N_MS_FOL + [M_SU], nets)
     substrate(blk, devices)
 
     # ---- Cx, the bias capacitor and R_rep's bypass
