@@ -13,7 +13,11 @@ vcc     vcc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.2u 1.2 4.2u 1.2 4.4u {vdd})
 
 .control
 set noaskquit
-tran 0.2n 13u 0 1n
+* The logic's XSPICE bridges make ngspice cut trtol to 1. xtrtol gives the
+* analog part SPICE's default of 7 back, and the step is held to a tenth of
+* the 50 ns clock period; every clock and logic edge is a breakpoint anyway.
+set xtrtol=7
+tran 0.2n 13u 0 5n
 
 *---- parked after the dip, before the second pulse
 meas tran t_fall when v(xdut.ready)=0.6 fall=1

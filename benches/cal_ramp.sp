@@ -13,7 +13,11 @@ vcc     vcc 0 pwl(0 0 1.5u 0 21.5u {vdd})
 
 .control
 set noaskquit
-tran 0.5n 28u 0 2n
+* The logic's XSPICE bridges make ngspice cut trtol to 1. xtrtol gives the
+* analog part SPICE's default of 7 back, and the step is held to a tenth of
+* the 50 ns clock period; every clock and logic edge is a breakpoint anyway.
+set xtrtol=7
+tran 0.5n 28u 0 5n
 
 meas tran t_rel when v(rst_n)=0.6 rise=1
 meas tran t_ready when v(xdut.ready)=0.6 rise=1

@@ -18,7 +18,11 @@ set noaskquit
 
 * vtoi output device; its ids is the current injected into x
 save all @n.xdut.xcore.xvtoi.xpout.nsg13_hv_pmos[ids]
-tran 0.2n 8.6u 0 1n
+* The logic's XSPICE bridges make ngspice cut trtol to 1. xtrtol gives the
+* analog part SPICE's default of 7 back, and the step is held to a tenth of
+* the 50 ns clock period; every clock and logic edge is a breakpoint anyway.
+set xtrtol=7
+tran 0.2n 8.6u 0 5n
 
 meas tran t_rel when v(rst_n)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1
