@@ -55,7 +55,7 @@ M_H2C  = ("nmosHV", "4u",   "0.45u", 1)
 M_F    = ("nmos",   "40u",  "1u",    8)
 M_SD   = ("nmos",   "2u",   "2u",    1)
 M_S    = ("nmos",   "10u",  "2u",    2)
-M_SU   = ("nmos",   "10u",  "1u",    2)
+M_SU   = ("nmos",   "10u",  "0.13u", 2)
 
 # ---- floor plan
 Y_ROW  = 6.0           # Q1 and Q_rep row centre, equal in both cells
