@@ -18,13 +18,10 @@ xrbleed cr  gnd  gnd rhigh w=0.5u l=92u b=0       ; 272 kohm
 
 *---- start-up path for x
 * While vcc ramps the DAC has no headroom, and vb2 alone would charge Cx
-* through the cascode's base-collector junction, holding the cascode in deep
-* saturation (Vce near 6 mV), where clock edges stalled the extracted core at
-* slow_cold. This follower charges x from vcc instead, 0.5 to 0.6 V below
-* vb2, so the cascode stays forward-active on the bleed current. Short
-* channel for its higher threshold: once x has settled 0.12 to 0.23 V below
-* vb2 it leaks under 5 nA, which the search trims out with the replica
-* current.
+* through the cascode's base-collector junction, holding it in deep
+* saturation, where the extracted core stalled at slow_cold. This follower
+* charges x instead, so the cascode stays forward-active. The short channel's
+* higher threshold keeps it under 5 nA once x settles 0.12 to 0.23 V below vb2.
 xmsu    vcc vb2 x gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.7p ad=2.7p ps=21.08u pd=21.08u  ; 45 uA into Cx at the 1.7 V/us ramp
 
 *---- R_rep, 32 units of R_b in series
