@@ -13,7 +13,11 @@ vcc     vcc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.2u 1.2 4.2u 1.2 4.4u {vdd})
 
 .control
 set noaskquit
-tran 0.2n 13u 0 1n
+* The step is held to a tenth of the 50 ns clock period, since every clock
+* and logic edge is a breakpoint anyway. Keep the trtol of 1 that the XSPICE
+* bridges impose: with xtrtol=7 each run took half the time, but vtoi's gain
+* sensor then stalled in some mismatch runs at typ and slow_cold.
+tran 0.2n 13u 0 5n
 
 *---- parked after the dip, before the second pulse
 meas tran t_fall when v(xdut.ready)=0.6 fall=1
