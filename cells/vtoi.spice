@@ -68,6 +68,10 @@ xpptcopy   beta_base  ptat_drain vcc       vcc  sg13_lv_pmos w=0.5u l=2.5u ng=1 
 
 * one Nx=1 device at 75 to 730 uA, near the density of Q1, so its current gain follows the stage
 xqbeta     beta_coll  beta_base  gnd       gnd  npn13G2 Nx=1
+* The sensor's base is fed by a 0.2 uA copy alone, so only its junctions
+* held it. Without the bypass a calibration run at slow_cold stalled on the
+* self-heated sensor during the search.
+xcbeta     beta_base  gnd       cap_cmim w=13u l=13u                                                                  ; 0.25 pF
 xpcdiode   beta_coll  beta_coll  vcc       vcc  sg13_lv_pmos w=71u l=1u ng=8 as=14.8p ad=13.5p ps=83u pd=74u
 xpccopy    dz_gate    beta_coll  vcc       vcc  sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; 1:71, 3.3 uA at typ
 

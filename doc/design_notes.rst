@@ -1825,3 +1825,238 @@ the drive, as expected. The output match (series C_out, shunt coil at the
 port) is a high-pass section, and only the collector tank of Q 10 stands
 against 4.8 GHz. Open. A trap at 4.8 GHz or a low-pass output match would
 lower it, and the specification has no row for it.
+
+10. Self-heating on every device
+================================
+
+10.1 Operating points at slow_hot
+---------------------------------
+
+Every npn13G2 of the schematic now runs with the kit's self-heating, as
+the extracted netlists always did. The selft=0 of design review R8 was a
+switch of the model and not of the layout, so the sign-off judged the
+extraction with self-heating on while the schematic ran without it (notes
+6.3, 6.5 and 9.1). The same holds for the current-gain sensor in vtoi,
+which dissipates 0.09 to 0.9 mW.
+
+At slow_hot the operating points then fell through gmin and source
+stepping to a transient operating point, which failed on the shorted
+dummies beside Q_rep (singular at their internal base). ``noopiter`` in
+the sign-off's ngspice options goes straight to gmin stepping and
+converges every one of them. Through the command on the extracted core
+at slow_hot, sparam found trim code 22 with S21 16.08 dB and K 1.728
+(2026-12-23 22:21 UTC), and dac_ratio solved all 64 codes in 3.0 CPU
+minutes against 10.8 before, with ratios 0.981, 0.990 and 0.993 and a
+least step of 0.996 LSB (22:22 UTC). sparam, bias_loop, env_zero with
+its 8 samples and env_vtoi converged at all four corners (22:38 to
+23:15 UTC), and so did compression and the model bench at slow_hot
+(2026-12-24 00:14 to 00:26 UTC, section 11.1). sparam at typ prints the
+same figures as before to every digit.
+
+10.2 Replica cascode saturated during the supply ramp
+----------------------------------------------------
+
+With self-heating on every device the calibration bench still stopped at
+slow_cold in some runs with "timestep too small" on a replica cascode
+(x54 of the extracted bias driver), 0.66 to 0.89 us into the run while
+vcc ramped. Draw 1010002 of seed 101 stopped at 0.661 us (2026-12-23
+22:51 UTC), while the nominal run and CI's eight draws finished (22:38 to
+23:09 UTC), so the stall moves with small changes.
+
+Cause: until vcc reaches about 1.6 V the DAC has no headroom, so only the
+cascode's base-collector junction charges Cx from vb2. From 0.55 to 0.9 us
+each cascode carried -21 to -24 uA of collector current, with x 0.96 V
+below vb2 and cr 6 mV below x, in deep saturation. It warmed by only
+0.3 K and its thermal node did not move at the stall, so self-heating was
+not the cause. At each clock edge cr moved 0.4 mV and the cascode's
+collector current swung to +1.1 mA within 0.15 ps.
+
+Fix: an LV NMOS follower from vcc to x with its gate on vb2 (xmsu,
+10/0.13 um, two fingers) carries the 45 uA that Cx needs on the ramp. It
+holds x 0.52 V (typ) to 0.61 V (slow_cold) below vb2, so the cascode runs
+forward-active on the bleed (Vce 0.14 V at 0.7 us, slow_cold). After the
+ramp x settles 0.12 to 0.23 V below vb2, where the follower passes 29 fA
+at slow_cold and 4.7 nA at typ (2026-12-24 01:17 UTC). A 1 um channel
+leaked 76 nA at typ and 62 nA at slow_hot, which raised Iq by 2.5 uA, and
+was not taken. The drawn bias driver passes DRC, LVS and its replica row
+at the same area (``signoff run signoff/bias_driver.toml``).
+
+With the change every calibration run gave a value: the nominal runs and
+CI's eight draws at each of the four corners, and sixteen draws of seed
+101 at slow_cold (``signoff sim ... calibration --corner slow_cold
+--samples 16 --seed 101``, 2026-12-24 00:29 to 00:51 UTC). Those sixteen
+give 5.928 to 6.031 mA, 86.232 to 86.235 cycles, at most 1.1e-4 nA of
+zero-drive injection and a shift with injection of at most 0.00045%.
+CI's eight draws give 5.913 to 6.006 mA at slow_cold, 5.938 to 5.995 mA at
+fast_cold, 5.934 to 6.010 mA at slow_hot and 5.914 to 6.018 mA at typ
+(00:13 to 01:37 UTC). Against the design before it, sparam, dac_ratio and
+bias_loop at typ and slow_hot moved by at most 0.0002 dB of S21, 3e-5 of
+K, 1e-4 of a mirror ratio and 0.03 deg of phase margin (K and the margin
+fell by those amounts), and Iq by 0.2 uA.
+
+10.3 Values beside the devices
+------------------------------
+
+Several values stated beside devices did not follow from the kit. They
+were recomputed with rppd at 260 l/w + 70/w ohm and rhigh at
+1360 l/(w - 0.04) + 160/w ohm, and the currents from a typ run of env_zero
+(schematic, 2026-12-23 22:10 UTC). The input shunt pair is 116 ohm (232
+ohm each), R_b 1.79 kohm, R_f 33 ohm, ref_mirror's iref pull-up 219 kohm,
+the replica bleed 272 kohm at about 2.7 uA, vtoi's degeneration 490 ohm
+and its PTAT resistor 5.05 kohm at 18 uA, and the dead-zone unit 17 uA at
+typ. The sparam and compression decks trim on
+the coil current by a binary search of their own, not on the search's
+sense path, and now say so.
+
+11. Sign-off time
+=================
+
+11.1 Cost of the RF benches
+---------------------------
+
+The compression, function and model benches took about 180 CPU minutes
+of a sign-off run. Each was first run unchanged with ngspice's statistics
+and waveforms written out (``signoff sim``, extracted core, 2026-12-23
+22:40 to 23:38 UTC). A time point costs about 7.4 ms, 80% of it in device
+evaluation, so the time follows the number of points.
+
+In the compression bench the 10 ps maximum step sets the points. At typ,
+106592 of the 132197 accepted steps were 10 ps, so a nanosecond of drive
+costs about 100 points and the bench's time is its 1230 ns staircase. The
+function bench has a 1 ns maximum step, and the truncation error holds
+its steps at 5 to 22 ps in each carrier period. Its staircase took 85% of
+its 127641 accepted points, and the live search alone costs about 3 CPU
+minutes.
+
+The waveforms show that the small-signal step settles within 0.002 dB in
+20 ns and the -14 dBm step within 0.01 dB in 50 ns. The steps from -12 to
+-9 dBm still move by 0.02 to 0.09 dB between 100 and 150 ns, and the
+compression steps by 0.003 to 0.02 dB in their last 10 ns. The 0 dBm step
+is read only for the 3 dB fall of the gain, and no row reads the 2 dBm
+step.
+
+The compression bench therefore keeps its 150 ns and 70 ns steps,
+shortens the small-signal, -14 dBm and 0 dBm steps to 25, 50 and 30 ns,
+and drops the 2 dBm step. The function bench runs its staircase at typ
+alone, where function_typ reads OP1dB, and elsewhere only the
+small-signal step. Decks get no corner name, so the deck takes the
+staircase when its supply is 1.8 V. The -13 dBm step stays, because
+without it injection started later at -11 dBm and the bench's unsettled
+gain shift at 7 dBm fell from 0.40 to 0.32 dB. The model bench's sweeps
+are unchanged, since every step feeds the fit. A 20 ps maximum step in
+the compression bench saved a sixth of the time but moved the
+small-signal gain by 0.05 dB, so it was not taken.
+
+The CPU minutes of each run before and after are given below (one
+thread, runs of 2026-12-23 22:40 to 2026-12-24 01:07 UTC).
+
+===================  ======  ========  =========  =========
+Bench                typ     slow_hot  slow_cold  fast_cold
+===================  ======  ========  =========  =========
+compression, before  17.8    17.0      18.1       19.0
+compression, after   13.3    12.1      14.1       14.2
+function, before     21.0    not run   not run    not run
+function, after      13.9    2.9       3.3        3.4
+model, unchanged     6.3     6.4       not run    not run
+===================  ======  ========  =========  =========
+
+Every figure that a row reads moved by at most 0.002 dB or 0.1 mV. At
+typ, compression gives 17.875 dB of gain, a gain shift of 0.566 dB at
+7 dBm output and OP1dB 12.85 dBm, and function gives OP1dB 12.63 dBm.
+
+11.2 Step control of the calibration benches
+--------------------------------------------
+
+A nominal calibration run at slow_cold took 196 s, with 24155 accepted and
+5603 rejected time points. About 50 points of each 50 ns clock cycle fall
+within 2 ns of the four edge breakpoints, and the 1 ns maximum step set
+about 45 more between the edges. The calibration, cal_ramp and cal_dip
+benches now take a 5 ns maximum step, a tenth of the clock period. Their
+figures are unchanged to every printed digit, except that the search time
+reads up to 0.002 cycles longer, because cal_done's edge is interpolated
+over fewer points. A calibration run now takes 2.5 CPU minutes at
+slow_cold against 3.7, and cal_ramp and cal_dip take 4.6 and 3.5 against
+5.8 and 4.5 at typ. The logic's XSPICE bridges make ngspice run these
+benches with trtol 1. Setting it back to 7 (``set xtrtol=7``) halved each
+run, but vtoi's gain sensor xqbeta then stopped one typ draw and two or
+three slow_cold draws, so trtol stays at 1.
+
+12. Sense cascode and comparator
+================================
+
+12.1 Reverse bias on Q2c
+------------------------
+
+In normal mode b2c was grounded, so c1 reverse-biased Q2c's emitter-base
+junction by 0.87 to 0.94 V at the 7 dBm drive and by more at OP1dB,
+against the kit's BVebo of 1.0 V minimum. No bench printed it.
+
+b2c is now held at nve, the vb2 diode's emitter, through an HV NMOS whose
+gate is on calh_n, so at c1's own DC level. Q2c sees only the swing and
+stays off in normal mode. In calibration the switch is off and b2c goes
+to vb2 as before. The compression bench prints the largest reverse Veb of
+Q2c at 7 dBm output and at OP1dB, and the row veb_q2c_op1db holds it at
+most 0.8 V. It is 0.17 to 0.20 V at 7 dBm output and 0.21 to 0.35 V at
+OP1dB over the four corners, with every other figure unchanged (compression
+through the command, extracted core, 2026-12-23 23:59 to 2026-12-24
+00:54 UTC). The drawn output stage passes DRC and LVS with the switch
+(``signoff run signoff/output_stage.toml``, 2026-12-23 22:37 UTC).
+
+12.2 Comparator trip spread
+---------------------------
+
+Sixteen mismatch draws (seed 7331) beside CI's eight showed a trip spread
+of 0.31 to 0.37% sigma at the locked corners, and one draw at 0.747%
+against the 0.7% of comparator_trip_current. Rerun on the present core
+before the change, CI's own eight samples peaked at 0.816% at slow_cold
+and 0.913% at fast_cold. The ramp of the comparator bench resolves 10 uA (0.167%),
+so a small change in the deck moves one sample by a whole step. The bench
+now prints the parts of the trip error. The reference current from
+ref_mirror spread 0.18 to 0.27%, the resistor ratio 0.11%, and the offset
+0.70 to 0.78 mV, from the input pair (0.54 mV), the second stage (0.2 to
+0.3 mV) and the latch (0.4 mV behind a preamplifier gain of about 60).
+
+The resistor units are now 4 x 15 um (ratio 0.05% sigma), the pair is
+1024 um2 a side at 20 uA into 20 kohm, and a third stage raises the gain
+to 300 to 640. The pair is no larger because its gate capacitance loads
+cref through R_ref alone, and on the bench's ramp each ns of delay adds
+0.01 mV of trip error. The comparator draws 87 uA while cal is high,
+against 43 uA before. Its own part of the spread is now 0.11 to 0.13%
+sigma, the offset 0.27 to 0.36 mV, and the decision takes 0.4 to 1.0 ns.
+
+The table below gives sigma and the worst sample of trip_err_pct in % for
+CI's eight samples (default seed) and for the sixteen further draws,
+before and after (comparator through the command, schematic, 2026-12-23
+22:45 to 2026-12-24 00:36 UTC).
+
+=========  ==============  ===============  ==============  ===============
+Corner     8, before       16, before       8, after        16, after
+=========  ==============  ===============  ==============  ===============
+typ        0.391 / +0.695  0.343 / +0.695   0.207 / +0.537  0.302 / -0.624
+slow_hot   0.329 / +0.639  0.309 / +0.639   0.213 / +0.481  0.257 / -0.515
+slow_cold  0.381 / +0.816  0.343 / +0.816   0.216 / +0.493  0.320 / -0.668
+fast_cold  0.429 / +0.913  0.358 / +0.747   0.224 / +0.421  0.334 / -0.740
+=========  ==============  ===============  ==============  ===============
+
+The calibration at typ still lands in 86.23 cycles at code 20 (5.937 mA),
+and its eight samples give 5.920 to 6.005 mA (extracted core, 00:44 UTC).
+Open: over 24 draws the spread is 0.25 to 0.30%, set by the reference
+copy, and the further draw at fast_cold that reaches -0.740% owes
+-0.733% to that copy alone (signoff/pending).
+
+12.3 Larger reference copy
+--------------------------
+
+The diode of ref_mirror and its copy into isnk_cref were drawn at 16/40 um
+(640 um2 each) in place of 8/20 um, at the same W/L. On the comparator
+bench the reference spread fell from 0.22 to 0.09% sigma at typ, the trip
+spread of CI's eight samples from 0.207 to 0.126%, and at fast_cold the
+sixteen further draws went from 0.334 to 0.225% sigma with the worst at
+0.421% (schematic, 2026-12-24 01:02 to 01:18 UTC). But the longer diode
+also moved every other copy, whose devices stayed at 8/20 um. The ready
+threshold at typ fell from 1.493 to 1.405 V and its hysteresis from 68 to
+60 mV (ready, 01:10 and 01:21 UTC), which shows the copies' currents
+shifted. The change was not kept. A cure needs every copy at the diode's
+geometry, or a separate matched pair for the reference, with the start-up
+time of the larger gate capacitance on n0 checked against the ready and
+cal_ramp rows.

@@ -417,3 +417,118 @@ gain (design notes 4.11). With it the compression bench on the drawn core
 D, so compression_7dbm is met at every crossing, and env_zero at B gives
 121 nA (14:19 UTC), which still misses the 100 nA. The table above keeps
 the figures of the design before that change.
+
+5. Review of the drawn core
+===========================
+
+The drawn and extracted core was read again as a design review: netlists,
+benches, layout script, sign-off configuration, open items and the
+adaptive records. A clean clone was signed off with an empty HOME, the
+calibration and comparator benches were run on further mismatch draws,
+the operating-point failures at slow_hot were reproduced, and the
+injection law was tried with an ideal current into x in a scratch copy
+outside the product. The table below lists the cases found, the fix and
+the run that covers each. D2, D3, D6 and D9 to D12 belong to a revision of
+the injection law that is not built yet, and stand in the open items under
+injection_law.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The open items that blamed the sign-off tool were not true. selft is
+       a switch of the kit's model, and the device with self-heating is the
+       physical one, so the extraction was right and R8's fix was wrong. In
+       the clean-clone run 17 of 40 items gave no value at slow_hot and in
+       one calibration sample at slow_cold: operating points at slow_hot
+       failed on the shorted dummies beside Q_rep, and the vcc ramp at
+       slow_cold stalled on the extracted replica cascode.
+     - blocks 17 items at slow_hot and slow_cold
+     - selft=0 removed from every device, vtoi's gain sensor too.
+       ``noopiter`` in the sign-off's ngspice options. A start-up follower
+       from vcc to x keeps the replica cascode out of saturation on the
+       ramp (design notes 10.1 and 10.2).
+     - sparam, dac_ratio, bias_loop, env_zero and env_vtoi at the four
+       corners, compression and model at slow_hot, all through the command
+       on the extracted core (2026-12-23 22:21 to 2026-12-24 00:26 UTC).
+       Calibration at slow_cold with sixteen draws of seed 101 outside CI:
+       every run gave a value, 5.928 to 6.031 mA (00:29 to 00:51 UTC).
+       The whole CI run of section 5.1 has no open item that names the
+       tool.
+   * - D2
+     - The injection law cannot give 1.5 dB of adaptive gain at every
+       corner: a dead zone then a steep rise dips at slow_hot and expands
+       at typ and fast_cold, and at fast_cold the stage without injection
+       is nearly voltage-biased.
+     - blocks adaptive_gain
+     - An injection from near zero drive whose gain follows the HBT current
+       gain, with R_b chosen by runs at every corner. Not built yet.
+     - open (injection_law, adaptive_gain)
+   * - D3
+     - The gain expands by 1.25 to 1.5 dB before it compresses, and no row
+       sees it.
+     - degrades linearity
+     - The injection law of D2, with a row on the largest gain rise. Not
+       built yet.
+     - open (injection_law)
+   * - D4
+     - In normal mode b2c was grounded, so c1 reverse-biased Q2c's
+       emitter-base junction by 0.87 to 0.94 V at the 7 dBm drive, against
+       BVebo of 1.0 V minimum.
+     - device stress
+     - b2c held at the vb2 diode's emitter, c1's own DC level, through an
+       HV NMOS switch in normal mode (design notes 12.1).
+     - compression prints Q2c's largest reverse Veb. The row veb_q2c_op1db
+       (at most 0.8 V) reads 0.21 to 0.35 V at OP1dB over the four corners
+       (2026-12-23 23:59 to 2026-12-24 00:54 UTC), and section 5.1 gives
+       the whole run.
+   * - D5
+     - comparator_trip_current had no margin. The trip's sigma was 0.29 to
+       0.35%, and a further draw at fast_cold reached 0.747%.
+     - degrades iq_calibrated margin
+     - Larger resistor units, a 1024 um2 input pair and a third
+       preamplifier stage (design notes 12.2). The comparator's own part of
+       the spread fell from 0.27 to 0.34% to 0.11 to 0.13% sigma.
+     - comparator with CI's eight samples and sixteen draws of seed 7331 at
+       each corner: sigma 0.21 to 0.22% on the eight, 0.25 to 0.30% over
+       all 24 (2026-12-23 22:45 to 2026-12-24 00:36 UTC). Open: the
+       reference copy in ref_mirror sets the rest, and one further draw at
+       fast_cold trips at -0.740% (comparator_reference_copy).
+   * - D6
+     - vtoi's dead-zone current is a small difference of two large
+       currents, and at slow_hot its spread moves OP1dB by several dB. No
+       sampled run drives the stage.
+     - breaks adaptive_gain and OP1dB in a share of parts
+     - Moot once D2 removes the dead zone; the new law's offset and gain
+       spread must be budgeted. Not built yet.
+     - open (injection_law)
+   * - D7
+     - Values stated beside devices disagreed with the kit's formulas, and
+       benches that trim on the coil current said they trim as the search
+       does.
+     - misleading
+     - Values recomputed from the kit's rppd and rhigh formulas and a typ
+       run; bench comments corrected (design notes 10.3).
+     - read of every changed comment against the formulas
+   * - D8
+     - CI cost 369 CPU minutes and 60.5 minutes on 8 cores, past CI's limit
+       on a smaller machine.
+     - blocks landing on a smaller machine
+     - Compression steps shortened where they settle, the function
+       staircase at typ alone, a 5 ns maximum step in the calibration
+       benches (design notes 11.1 and 11.2).
+     - CPU minutes of each bench from the whole run in section 5.1.
+   * - D9 to D12
+     - Reviews of the D2 fix before it is built: the residual threshold
+       against the detector's offset, vtoi's output leakage at zero drive,
+       x's headroom as the bound on R_b, and an injection gain that must
+       fall with the current gain.
+     - block the zero-drive rows, OP1dB with injection and adaptive_gain
+     - Part of the injection law. Not built yet.
+     - open (injection_law)
