@@ -69,9 +69,8 @@ sar-flow:
 
 # ---- stage current at every DAC code, doc/dac_CORNER.csv (make -j2 dac-records)
 DAC_CORNERS   ?= typ slow_hot slow_cold fast_cold
-# At slow_hot the operating point fails at some codes on the extracted core,
-# where self-heating is back on, so that corner runs on the schematic.
-DAC_SCHEMATIC ?= slow_hot
+# Corners listed here run on the schematic instead of the extracted core.
+DAC_SCHEMATIC ?=
 
 dac-records: $(DAC_CORNERS:%=dac-record-%)
 

@@ -27,11 +27,13 @@ cycles.
 The RF path runs from rfin through C_in to the base of Q1. Q1's base is fed
 by the bias driver through the ballast R_b (1.79 kohm). Q2 sits on Q1 as a
 cascode with its collector at rfout. Q2's base (b2) is held by the vb2
-reference at DC and by a divider of C_f (with R_f of 30 ohm, from rfout)
+reference at DC and by a divider of C_f (with R_f of 33 ohm, from rfout)
 against C_b2 at RF, so c1 follows about 0.41 of the collector swing and the
 two devices share it. In calibration mode Q2 is turned off, and a second
 cascode Q2c carries the whole stage current into the sense resistor of the
-comparator.
+comparator. In normal mode Q2c's base is held at the emitter of the vb2
+diode, near c1's DC level, so Q2c stays off and its emitter-base junction
+sees only the swing.
 
 The bias loop sets Q1's current as 32 times the replica current. The
 replica Q_rep runs under a cascode on vb2, at Q1's collector voltage and
@@ -39,7 +41,9 @@ current density, and the cascode's collector is node x. A long-channel NMOS
 follower with its gate on x drives the bias node, which feeds Q1's base
 through R_b and the replica's base through R_rep (32 units of R_b in
 series), with a 0.49 pF bypass across R_rep. Cx (30 pF) on x is the loop's
-dominant pole. The DAC (idac) and the V-to-I converter (vtoi) both source
+dominant pole. During the supply ramp an NMOS follower from vcc, with its
+gate on vb2, charges x, so the replica's cascode never saturates. Once x
+has settled the follower passes under 5 nA. The DAC (idac) and the V-to-I converter (vtoi) both source
 their currents into x, so the loop forces the replica to carry their sum.
 
 The adaptive bias consists of the envelope detector (eight interleaved Nx=1
@@ -167,9 +171,19 @@ schematic. "Model" means the real-number model of section 7.4.
    * - Run
      - Command, time and design
      - Netlist
-   * - W
+   * - Y
      - Whole sign-off run (``bash .ci/run`` on a clean clone with an empty
-       HOME), started 2026-12-23 08:00 UTC, commit ".ci/run: numpy, which
+       HOME), started 2026-12-24 02:21 UTC, commit "vtoi: a 0.25 pF bypass
+       on the gain sensor's base", current design, self-heating on every
+       device. The wiring capacitance of section 11 is the sum of the
+       capacitors in its extracted netlists
+     - extracted core
+   * - D2
+     - ``make dac-record-slow_hot``, dac_ratio at slow_hot, 2026-12-24
+       02:25 UTC, current design
+     - extracted core
+   * - W
+     - Whole sign-off run as Y, started 2026-12-23 08:00 UTC, commit ".ci/run: numpy, which
        the model bench imports", with the earlier vtoi (dead zone set by
        temperature), 70 ns compression steps and the model without its bias
        sag; repeated from 08:53 UTC after one row was listed as open, with
@@ -180,8 +194,8 @@ schematic. "Model" means the real-number model of section 7.4.
        commit "vtoi: a dead-zone term that follows the HBT current gain in
        place of the temperature term alone", current design. It ended
        SIGNOFF FAIL because three benches lost an operating point to the
-       self-heating that the extraction turns on (section 12); those rows
-       were then listed
+       self-heating that the extraction turns on (design notes, section
+       10.1)
      - extracted core
    * - V
      - Whole sign-off run as W, started 2026-12-23 03:52 UTC, commit
@@ -200,7 +214,7 @@ schematic. "Model" means the real-number model of section 7.4.
    * - D
      - ``make -j2 dac-records``, dac_ratio bench at each corner, 2026-12-23
        06:24 to 06:36 UTC, current design
-     - extracted core, schematic at slow_hot
+     - extracted core, schematic at slow_hot (replaced by run D2)
    * - H
      - the compression deck with five drive steps and the load voltage also
        resolved at two and three times the carrier, injection enabled, at
@@ -237,33 +251,8 @@ schematic. "Model" means the real-number model of section 7.4.
 
 The tables below hold one topic each. Where four values are given they are
 at typ, slow_hot, slow_cold and fast_cold. Rows named in the specification
-carry its limit.
-
-Most tables below are from run W, made before vtoi's dead zone was set to
-follow the HBT current gain (design notes, section 4.11). The figures of
-run X, on the current design, that differ from them are given first.
-
-===============================  ==============  ========  ============  =========  =========
-Figure (run X)                   Limit           typ       slow_hot      slow_cold  fast_cold
-===============================  ==============  ========  ============  =========  =========
-gain shift at 7 dBm out          at most 1 dB    +0.55 dB  no value      +0.02 dB   +0.89 dB
-OP1dB, compression bench                         12.84     no value      12.35      14.09
-                                                 dBm                     dBm        dBm
-OP1dB, function bench            at least 7 dBm  12.61     10.20 dBm     12.21      13.86
-                                 (typ)           dBm                     dBm        dBm
-Iq after search, nominal         5.52 to         5.937 mA  5.987 mA      5.984 mA   5.917 mA
-                                 6.48 mA
-quiescent power, nominal         under 26 mW     14.85 mW  13.78 mW      13.85 mW   16.83 mW
-                                 (typ)
-===============================  ==============  ========  ============  =========  =========
-
-The compression bench at slow_hot and one mismatch sample of the
-calibration bench at slow_cold gave no value in run X (section 12). The
-same compression deck run by hand with the schematic's selft=0 restored
-gave a gain shift of +0.40 dB and OP1dB of 10.56 dBm at slow_hot
-(2026-12-23 15:58 to 16:13 UTC, extracted core). The
-quiescent power includes the sensing npn13G2 of vtoi's dead zone, about
-0.2 mA at typ and 0.7 mA at fast_cold.
+carry its limit. Every figure of this section is from run Y, the whole
+sign-off on the current design, unless the table names another run.
 
 6.1 Small-signal gain and match
 -------------------------------
@@ -271,67 +260,68 @@ quiescent power includes the sensing npn13G2 of vtoi's dead zone, about
 The S-parameter bench trims the core by a search in the deck and sweeps it
 between 50 ohm ports.
 
-=====================  ==============  ========  ========  =========  =========  ===
-Figure                 Limit           typ       slow_hot  slow_cold  fast_cold  Run
-=====================  ==============  ========  ========  =========  =========  ===
-S21 at 2.4 GHz         at least 12 dB  17.88 dB  16.08 dB  19.46 dB   19.75 dB   W
-S11 at 2.4 GHz                         -8.89 dB  -8.20 dB  -7.96 dB   -9.82 dB   W
-S22 at 2.4 GHz                         -4.29 dB  -4.23 dB  -5.14 dB   -4.57 dB   W
-=====================  ==============  ========  ========  =========  =========  ===
-
-At slow_hot one operating point of the bench's trim search failed in run
-W, which voids the run for the sign-off, although the bench went on to the
-figures given here. They equal those of run V and of the same deck run
-again with the schematic's selft=0 restored (section 12).
+=====================  ==============  ========  ========  =========  =========
+Figure                 Limit           typ       slow_hot  slow_cold  fast_cold
+=====================  ==============  ========  ========  =========  =========
+S21 at 2.4 GHz         at least 12 dB  17.88 dB  16.08 dB  19.47 dB   19.75 dB
+S11 at 2.4 GHz                         -8.90 dB  -8.21 dB  -7.96 dB   -9.82 dB
+S22 at 2.4 GHz                         -4.29 dB  -4.23 dB  -5.14 dB   -4.57 dB
+trim code                              20        22        22         18
+=====================  ==============  ========  ========  =========  =========
 
 6.2 Compression and device stress
 ---------------------------------
 
 The compression bench trims the core and steps a 2.4 GHz drive from -30 to
-+2 dBm of available power, with injection enabled at inj_rng 2. The gain
-shift is the gain at the drive giving 7 dBm output less the small-signal
-gain.
+0 dBm of available power, with injection enabled at inj_rng 2. The steps
+that rows read dwell until they settle (design notes, section 11.1). The
+gain shift is the gain at the drive giving 7 dBm output less the
+small-signal gain.
 
-=========================  ==============  ========  ========  =========  =========  ===
-Figure                     Limit           typ       slow_hot  slow_cold  fast_cold  Run
-=========================  ==============  ========  ========  =========  =========  ===
-gain shift at 7 dBm out    at most 1 dB    +0.43 dB  +0.23 dB  -0.76 dB   +0.89 dB   W
-OP1dB                                      12.84     10.56     11.75      14.31      W
+=========================  ==============  ========  ========  =========  =========
+Figure                     Limit           typ       slow_hot  slow_cold  fast_cold
+=========================  ==============  ========  ========  =========  =========
+small-signal gain                          17.88 dB  16.05 dB  19.43 dB   19.78 dB
+gain shift at 7 dBm out    at most 1 dB    +0.57 dB  +0.41 dB  +0.02 dB   +0.89 dB
+OP1dB                                      12.85     10.57     12.36      14.14
                                            dBm       dBm       dBm        dBm
-input at OP1dB (avail.)                    -4.04     -4.49     -6.68      -4.48      W
+input at OP1dB (avail.)                    -4.03     -4.48     -6.07      -4.65
                                            dBm       dBm       dBm        dBm
-PAE at OP1dB               at least 25%    42.4%     33.2%     39.8%      46.4%      W
+PAE at OP1dB               at least 25%    42.0%     33.1%     41.6%      45.1%
                            (stretch, typ)
-Vce of Q1 at 7 dBm out     at most 1.6 V   0.94 V    0.93 V    0.89 V     0.87 V     W
-Vce of Q2 at 7 dBm out     at most 1.6 V   1.43 V    1.36 V    1.38 V     1.57 V     W
-Vce of Q2c at 7 dBm out    at most 1.6 V   1.41 V    1.36 V    1.34 V     1.51 V     W
-Vce of Q2 at OP1dB                         1.88 V    1.63 V    1.72 V     2.19 V     W
-Vcb of Q2 at OP1dB         at most 2.5 V   1.14 V    0.97 V    0.90 V     1.38 V     W
-=========================  ==============  ========  ========  =========  =========  ===
+Vce of Q1 at 7 dBm out     at most 1.6 V   0.93 V    0.93 V    0.89 V     0.87 V
+Vce of Q2 at 7 dBm out     at most 1.6 V   1.43 V    1.37 V    1.39 V     1.57 V
+Vce of Q2c at 7 dBm out    at most 1.6 V   1.40 V    1.36 V    1.33 V     1.51 V
+Vce of Q2 at OP1dB                         1.88 V    1.63 V    1.79 V     2.16 V
+Vcb of Q2 at OP1dB         at most 2.5 V   1.14 V    0.96 V    0.97 V     1.35 V
+reverse Veb of Q2c,        at most 0.8 V   0.30 V    0.21 V    0.27 V     0.35 V
+OP1dB
+injected current at 7 dBm                  31 uA     95 uA     42 uA      0 uA
+=========================  ==============  ========  ========  =========  =========
 
-The limits on Vce at 7 dBm output are the project's own, set by the 1.6 V
-vce_max that the kit's model flags. Above 7 dBm output Q2 passes that flag
-at every corner, by up to 0.59 V at fast_cold, while its Vcb stays under
-1.4 V against a BVcbo of 3.8 V.
+The limits on Vce at 7 dBm output, on Q2's Vcb and on Q2c's reverse Veb
+are the project's own, set by the 1.6 V vce_max that the kit's model flags
+and by BVcbo of 3.8 V and BVebo of 1.0 V. Above 7 dBm output Q2 passes the
+vce_max flag at every corner, by up to 0.56 V at fast_cold. In normal mode
+Q2c's base is held at c1's DC level, so Q2c sees only the swing.
 
 6.3 Whole circuit from power-up
 -------------------------------
 
 The function bench powers the macro up with a live search in d_cosim and
-then steps a 2.4 GHz drive.
+then steps a 2.4 GHz drive. The whole drive staircase runs at typ, where
+function_typ reads OP1dB. At the other corners the bench reads the
+small-signal gain alone, and the compression bench holds OP1dB there.
 
-==================  ==============  ==========  ==========  ==========  ============  ========
-Figure              Limit           typ         slow_hot    slow_cold   fast_cold     Run
-==================  ==============  ==========  ==========  ==========  ============  ========
-small-signal gain   at least 12 dB  17.91 dB    16.04 dB    19.41 dB    19.90 dB      W
-OP1dB               at least 7 dBm  12.61 dBm   10.21 dBm   10.97 dBm   14.12 dBm     W
+==================  ==============  ==========  ==========  ==========  ============
+Figure              Limit           typ         slow_hot    slow_cold   fast_cold
+==================  ==============  ==========  ==========  ==========  ============
+small-signal gain   at least 12 dB  17.90 dB    16.03 dB    19.40 dB    19.89 dB
+OP1dB               at least 7 dBm  12.63 dBm   not run     not run     not run
                     (typ)
-Iq after search                     5.937 mA    5.987 mA    5.984 mA    5.917 mA      W
-search time                         86.2 cyc.   86.2 cyc.   86.2 cyc.   86.2 cyc.     W
-==================  ==============  ==========  ==========  ==========  ============  ========
-
-In run V, before the R_rep bypass, the extracted run at fast_cold stalled
-at 0.586 us during the supply ramp. In run W it finished.
+Iq after search                     5.937 mA    5.987 mA    5.984 mA    5.917 mA
+search time                         86.2 cyc.   86.2 cyc.   86.2 cyc.   86.2 cyc.
+==================  ==============  ==========  ==========  ==========  ============
 
 6.4 Calibration
 ---------------
@@ -340,22 +330,21 @@ The calibration bench powers the core up, runs the search in d_cosim and
 reads the stage current after cal_done. Mismatch figures are over 8 samples
 at each corner, 32 in all.
 
-===========================  ==============  ============  ============  ============  ============  ===
-Figure                       Limit           typ           slow_hot      slow_cold     fast_cold     Run
-===========================  ==============  ============  ============  ============  ============  ===
-Iq after search, nominal     5.52 to         5.937 mA      5.987 mA      5.984 mA      5.917 mA      W
+===========================  ==============  ============  ============  ============  ============
+Figure                       Limit           typ           slow_hot      slow_cold     fast_cold
+===========================  ==============  ============  ============  ============  ============
+Iq after search, nominal     5.52 to         5.937 mA      5.987 mA      5.984 mA      5.917 mA
                              6.48 mA
-Iq after search, mismatch    5.52 to         5.890 to      5.922 to      5.936 to      5.930 to      W
-                             6.48 mA         6.040 mA      5.981 mA      6.013 mA      6.022 mA
-search time, nominal         at most 128     86.2          86.2          86.2          86.2          W
+Iq after search, mismatch    5.52 to         5.923 to      5.916 to      5.913 to      5.938 to
+                             6.48 mA         6.010 mA      5.985 mA      6.006 mA      6.036 mA
+search time, nominal         at most 128     86.2          86.2          86.2          86.2
                              cycles
-final code, nominal                          20            22            22            18            W
-final code, mismatch                         17 to 25      19 to 25      19 to 26      15 to 24      W
-===========================  ==============  ============  ============  ============  ============  ===
+final code, nominal                          20            22            22            18
+final code, mismatch                         15 to 24      18 to 24      17 to 25      12 to 22
+===========================  ==============  ============  ============  ============  ============
 
-In run V, before the R_rep bypass, the nominal run at slow_cold stalled at
-0.861 us. In run W every one of the 36 calibration runs finished on the
-extracted core.
+Every one of the 36 calibration runs finished on the extracted core, with
+self-heating on every device.
 
 6.5 Power
 ---------
@@ -363,19 +352,21 @@ extracted core.
 The quiescent power is taken after calibration with no drive, from both
 supplies, with injection enabled at inj_rng 3.
 
-==========================  ===============  ========  ========  ============  =========  ===
-Figure                      Limit            typ       slow_hot  slow_cold     fast_cold  Run
-==========================  ===============  ========  ========  ============  =========  ===
-quiescent power, nominal    under 26 mW      14.44 mW  13.61 mW  13.69 mW      15.26 mW   W
+==========================  ===============  ========  ========  ============  =========
+Figure                      Limit            typ       slow_hot  slow_cold     fast_cold
+==========================  ===============  ========  ========  ============  =========
+quiescent power, nominal    under 26 mW      14.84 mW  13.78 mW  13.84 mW      16.72 mW
                             (typ)
-quiescent power, mismatch                    14.35 to  13.51 to  13.59 to      15.28 to   W
-                                             14.61 mW  13.62 mW  13.79 mW      15.45 mW
-supply current at 7 dBm                      14.13 mA  14.18 mA  13.75 mA      14.45 mA   W
-collector current at 7 dBm                   12.10 mA  12.15 mA  11.82 mA      12.39 mA   W
-==========================  ===============  ========  ========  ============  =========  ===
+quiescent power, mismatch                    14.75 to  13.65 to  13.69 to      16.63 to
+                                             15.01 mW  13.76 mW  13.84 mW      16.92 mW
+supply current at 7 dBm                      14.43 mA  14.38 mA  14.39 mA      15.19 mA
+collector current at 7 dBm                   12.17 mA  12.25 mA  12.31 mA      12.38 mA
+==========================  ===============  ========  ========  ============  =========
 
 The supply current at 7 dBm output is drawn from vcc and holds the
-collector current, the vtoi tail and the bias branches.
+collector current, the vtoi tail and the bias branches. The quiescent
+power includes the sensing npn13G2 of vtoi's dead zone, about 0.2 mA at
+typ and 0.7 mA at fast_cold.
 
 6.6 Supply ready, comparator and zero-drive injection
 -----------------------------------------------------
@@ -385,28 +376,29 @@ with vcc absent. The comparator bench ramps the sensed current through
 6 mA at 20 MHz with both inputs on their real sources. The zero-drive
 injection is vtoi's output into x with no drive at the top of inj_rng 3.
 
-==========================  ===============  ==========  ==========  ==========  ==========  ===
-Figure                      Limit            typ         slow_hot    slow_cold   fast_cold   Run
-==========================  ===============  ==========  ==========  ==========  ==========  ===
-ready rising, vcc           1.3 to 1.68 V    1.493 V     1.583 V     1.625 V     1.393 V     W
-ready hysteresis                             68 mV       74 mV       76 mV       62 mV       W
-ready, iref absent          at most 0.1 V    0.0 V       0.0 V       0.0 V       0.0 V       W
-ready, vcc absent           at most 0.4 V    0.204 V     0.115 V     0.207 V     0.273 V     W
-comparator trip error       within 3 mV      +0.009 mV   -0.054 mV   +0.311 mV   -0.071 mV   W
-trip current against 6 mA   within 0.7%      +0.03%      -0.02%      +0.15%      +0.08%      W
-same, 8 samples at typ      within 0.7%      -0.47 to                                        W
-                                             +0.69%
-zero-drive injection,       within 100 nA    0.28 to     17.6 to     0.00 nA     0.00 nA     W
-calibration, mismatch                        0.35 nA     22.9 nA
-zero-drive injection,       within 100 nA    0.30 to                                         W
-env_zero, 8 samples                          0.36 nA
-==========================  ===============  ==========  ==========  ==========  ==========  ===
+==========================  ===============  ==========  ==========  ==========  ==========
+Figure                      Limit            typ         slow_hot    slow_cold   fast_cold
+==========================  ===============  ==========  ==========  ==========  ==========
+ready rising, vcc           1.3 to 1.68 V    1.493 V     1.583 V     1.625 V     1.393 V
+ready hysteresis                             68 mV       74 mV       76 mV       62 mV
+ready, iref absent          at most 0.1 V    0.0 V       0.0 V       0.0 V       0.0 V
+ready, vcc absent           at most 0.4 V    0.204 V     0.115 V     0.207 V     0.273 V
+comparator trip error       within 3 mV      +0.405 mV   +0.400 mV   +0.183 mV   -0.070 mV
+trip current against 6 mA   within 0.7%      +0.21%      +0.15%      +0.16%      +0.09%
+same, 8 samples at typ      within 0.7%      -0.13 to
+                                             +0.54%
+zero-drive injection,       within 100 nA    0.30 to     20.5 to     0.00 nA     0.00 nA
+calibration, mismatch                        0.42 nA     26.9 nA
+zero-drive injection,       within 100 nA    0.32 to
+env_zero, 8 samples                          0.43 nA
+==========================  ===============  ==========  ==========  ==========  ==========
 
-The largest trip current over the eight samples at typ, +0.69%, leaves
-0.01% to the limit of the project's row. With vcc ramped over 20 us after
-reset release (cal_ramp) the search lands at 5.937 mA, and after a vcc dip
-in mid-search (cal_dip) cal_done stays low until a new rst_n pulse, after
-which the search lands at 5.937 mA (both at typ, run W).
+The comparator's trip spread is 0.21 to 0.22% sigma on the eight samples
+of each corner and 0.25 to 0.30% over 24 draws, against the 0.2% aimed at
+(design notes, section 12.2). With vcc ramped over 20 us after reset
+release (cal_ramp) the search lands at 5.937 mA, and after a vcc dip in
+mid-search (cal_dip) cal_done stays low until a new rst_n pulse, after
+which the search lands at 5.937 mA (both at typ).
 
 7. Gain, compression, AM-PM and current against drive
 =====================================================
@@ -527,20 +519,18 @@ a first-order lag and the injection's dead zone, gain and range.
 Its baseband I and Q are in sqrt(W), and inj_en and inj_rng are its
 inputs. The model bench fits it at every corner to its own short sweeps of
 the extracted core, with injection disabled and enabled, and then runs it
-in Icarus. Its figures from run X are given below, with slow_hot from the
-same bench run by hand with the schematic's selft=0 restored, since the
-command's run there stopped (section 12). pout_err is the model's
+in Icarus. Its figures from run Y are given below. pout_err is the model's
 output against the transistors' at the drive that gives 7 dBm output.
 
 ==========================  =========  =========  =========  =========
 Figure                      typ        slow_hot   slow_cold  fast_cold
 ==========================  =========  =========  =========  =========
-OP1dB, injection off        11.68 dBm  2.55 dBm   9.66 dBm   13.83 dBm
-OP1dB, injection on         12.78 dBm  10.48 dBm  12.39 dBm  14.47 dBm
-adaptive gain (at least     1.10 dB    7.93 dB    2.72 dB    0.64 dB
+OP1dB, injection off        11.69 dBm  2.54 dBm   9.72 dBm   13.87 dBm
+OP1dB, injection on         12.79 dBm  10.48 dBm  12.39 dBm  14.47 dBm
+adaptive gain (at least     1.10 dB    7.95 dB    2.68 dB    0.60 dB
 1.5 dB)
-pout_err (at most 0.5 dB)   0.13 dB    0.06 dB    0.23 dB    0.09 dB
-IMD3, 0 dBm a tone          -47.3 dBc  -32.6 dBc  -46.6 dBc  -32.1 dBc
+pout_err (at most 0.5 dB)   0.15 dB    0.06 dB    0.23 dB    0.08 dB
+IMD3, 0 dBm a tone          -46.8 dBc  -32.7 dBc  -46.3 dBc  -32.2 dBc
 (stretch, at most -30)
 ==========================  =========  =========  =========  =========
 
@@ -582,7 +572,7 @@ apart at 0 dBm output each.
 --------------------
 
 doc/dac_X.csv records the stage current at every code of the DAC at each
-corner (run D), from one operating point a code at no drive, with the code
+corner (run D, and at slow_hot run D2), from one operating point a code at no drive, with the code
 bits set by the bench. The step is the rise of the stage current for one
 code on the line through codes 0 and 63 (one LSB). The ratio is
 the stage current against 32 times the DAC's output current into x, which
@@ -591,10 +581,10 @@ includes the bleed and base current of the replica cascode.
 =======================  ==============  ==========  ============  ==========  ==========
 Figure                   Limit           typ         slow_hot      slow_cold   fast_cold
 =======================  ==============  ==========  ============  ==========  ==========
-netlist                                  extracted   schematic     extracted   extracted
+netlist                                  extracted   extracted     extracted   extracted
 Iq at code 0                             3.994 mA    3.903 mA      3.909 mA    4.112 mA
 Iq at code 63                            10.110 mA   9.861 mA      9.843 mA    10.432 mA
-step (LSB)                               97.07 uA    94.59 uA      94.18 uA    100.31 uA
+step (LSB)                               97.07 uA    94.58 uA      94.18 uA    100.31 uA
 least step               at least 0.5    0.999 LSB   0.996 LSB     0.997 LSB   0.999 LSB
                          LSB (typ)
 largest step                             1.001 LSB   1.002 LSB     1.002 LSB   1.001 LSB
@@ -604,21 +594,22 @@ ratio at code 63         0.95 to 1.05    0.995       0.993         0.997       0
 highest code below 6 mA                  20          22            22          18
 =======================  ==============  ==========  ============  ==========  ==========
 
-At slow_hot the extracted run failed its operating point at codes 3, 15 and
-49 ("timestep too small" after gmin and source stepping), because the
-extracted netlists run four kinds of device with self-heating on (design
-notes, section 9.1). The slow_hot column is therefore from the schematic.
+In run D the extracted run at slow_hot failed its operating point at codes
+3, 15 and 49 (design notes, section 9.1). With self-heating on every
+device and ``noopiter`` in the sign-off's options the extracted core
+converges at every code there (run D2), with the figures that the
+schematic had given.
 
 The search keeps the highest code whose current is below 6 mA, so the
 trimmed current lies up to one step (1.6% at typ) below 6 mA, apart from the
 comparator's offset. The range trims a stage current from 0.58 to 1.54
 times its nominal value over the four corners (0.59 to 1.50 at typ). The 32
-mismatch samples of run W used codes 15 to 26.
+mismatch samples of run Y used codes 12 to 25.
 
 .. figure:: plot_dac_code.png
 
    Stage current against code at the four corners, transistors, extracted
-   core and schematic at slow_hot (run D).
+   core (runs D and D2).
 
 8.2 Untrimmed spread
 --------------------
@@ -649,10 +640,10 @@ injection (300 uA and the top of inj_rng 3).
 =========================  ==============  ========  ========  =========  =========  ===
 Figure                     Limit           typ       slow_hot  slow_cold  fast_cold  Run
 =========================  ==============  ========  ========  =========  =========  ===
-K, least, 0.5 to 10 GHz    above 1         1.55      1.73      1.35       1.39       W
-K, least, 0.5 to 20 GHz    above 1         1.55      1.73      1.35       1.39       W
-abs(delta), largest        below 1         0.61      0.62      0.62       0.59       W
-bias-loop phase margin     at least 45     89.2 deg  101.3     90.2 deg   83.1 deg   B
+K, least, 0.5 to 10 GHz    above 1         1.55      1.73      1.35       1.39       Y
+K, least, 0.5 to 20 GHz    above 1         1.55      1.73      1.35       1.39       Y
+abs(delta), largest        below 1         0.61      0.62      0.62       0.59       Y
+bias-loop phase margin     at least 45     89.2 deg  101.3     90.2 deg   83.3 deg   Y
                            deg                       deg
 same, before the bypass    at least 45     67.3 deg  80.6 deg  67.3 deg   44.5 deg   V
                            deg
@@ -662,7 +653,8 @@ The least K lies between 3.0 and 4.6 GHz at every corner. Before the
 0.49 pF bypass across R_rep, the margin at fast_cold with the top of
 inj_rng 3 was 44.5 deg on the extracted core (run V), short of the 45 deg
 of the specification's row. With the bypass the crossover at full injection
-at fast_cold rose from 53 to 99 MHz and the margin to 83.1 deg (run B).
+at fast_cold rose from 53 to 99 MHz and the margin to 83.1 deg (run B),
+and 83.3 deg with the start-up follower of the bias driver (run Y).
 
 10. Harmonics
 =============
@@ -723,18 +715,18 @@ drive that was run there.
 output_stage and bias_driver are drawn with the kit's PCells by
 layout/draw.py (``make layout``), and ``make layout-png`` draws their
 pictures. Both blocks pass DRC with no error and match their schematics in
-LVS (run L). Their areas and the wiring capacitance of the extraction are
+LVS (run Y). Their areas and the wiring capacitance of the extraction are
 given below.
 
 ============  ==========  ==================  ===
 Block         Area        Wiring capacitance  Run
 ============  ==========  ==================  ===
-output_stage  44647 um2   1024 fF             L
-bias_driver   40861 um2   418 fF              L
+output_stage  44647 um2   1044 fF             Y
+bias_driver   40861 um2   445 fF              Y
 ============  ==========  ==================  ===
 
 Each block also has one row of its own, simulated on its extracted netlist
-alone at the four corners (run L). stage_idle holds Q1 at 6.0 mA and reads
+alone at the four corners (run Y). stage_idle holds Q1 at 6.0 mA and reads
 c1, and replica reads Q1's current against 32 times the replica's.
 
 ============================  ===============  =======  ========  =========  =========
@@ -761,8 +753,8 @@ temperature. The matches, coils and search logic are not drawn.
 12. Unmet and open rows
 =======================
 
-The specification's rows below are not met, or have no value at some
-corner in run W or run X. Each is given with its best figure.
+One row of the specification is not met in run Y. It is given with its
+best figure.
 
 .. list-table::
    :header-rows: 1
@@ -774,47 +766,22 @@ corner in run W or run X. Each is given with its best figure.
      - Reason
    * - adaptive_gain
      - at least 1.5 dB, model
-     - 1.10, 7.93, 2.72 and 0.64 dB at typ, slow_hot, slow_cold and
-       fast_cold (run X, slow_hot by hand as in section 7.4); 0.75 dB at
-       fast_cold before the dead zone that follows the HBT current gain
-       (run M)
+     - 1.10, 7.95, 2.68 and 0.60 dB at typ, slow_hot, slow_cold and
+       fast_cold (run Y); 0.75 dB at fast_cold before the dead zone that
+       follows the HBT current gain (run M)
      - typ and fast_cold miss after three recorded attempts on the circuit
        (design notes, section 3.4). At fast_cold the stage without
-       injection holds its gain up to its own OP1dB of 13.8 dBm.
-   * - compression_7dbm and the device-stress rows at slow_hot;
-       iq_calibrated, inj_zero_drive and iq_shift_injection at slow_cold
-     - as in section 6
-     - no value at slow_hot in run X, 0.017 to 0.887 dB at the other
-       corners; 31 of 32 calibration runs met in run X, and the failed
-       sample run by hand with selft=0 restored gave 5.968 mA
-     - The compression bench at slow_hot and mismatch sample 1 of the
-       calibration bench at slow_cold lost an operating point in run X, for
-       the cause of the next row (design notes, section 4.11). These rows
-       are listed as tool items.
-   * - s21, stability_k, stability_delta at slow_hot
-     - at least 12 dB, K above 1, abs(delta) below 1
-     - 16.08 dB, K 1.728, abs(delta) 0.616 (run W, as printed)
-     - One operating point of the trim search failed at slow_hot in run W,
-       which voids the run. The extracted netlists lose the selft=0 that the
-       schematic gives the replica cascode, Q2, Q2c and the vb2 diode, and
-       with it restored the same deck runs clean with the same figures
-       (design notes, section 6.6).
-   * - mirror_ratio_low, _mid, _high at slow_hot
-     - 0.95 to 1.05
-     - 0.981, 0.990 and 0.993 on the schematic (run D)
-     - Operating points failed at slow_hot on the extracted core, for the
-       same cause. With selft=0 restored in the extracted netlists every
-       code converges (design notes, sections 6.5 and 9.1).
+       injection holds its gain up to its own OP1dB of 13.9 dBm. A new
+       injection law is planned (design review, section 5, D2).
 
-The sign-off's extraction cannot carry an instance parameter such as
-selft=0, so the rows above that lost a run are open as tool items, with the
-runs named above standing in. The model bench at slow_hot also stopped in
-run X, so model_agreement and imd3 are listed the same way. Every other row
-of the specification is met at every corner in run W, and the search's bench, reset test and flow meet
-theirs: 0 failures in 608 cases, 0 unknown outputs, setup slack 8.66 and
-9.46 ns, hold slack 0.36 and 0.12 ns at the slow and fast corners, and no
-route violation. The stretch row imd3 is met at every corner, by 2.1 dB at
-slow_hot and fast_cold, and pae is 42.4% at typ.
+Every other row of the specification is met at every corner and sample in
+run Y, with self-heating on every device of the extracted core, and the
+search's bench, reset test and flow meet theirs. The stretch row imd3 is
+met at every corner, by 2.2 dB at fast_cold, and pae is 42.0% at typ.
+signoff/pending also lists the sign-off time, the settling of the function
+bench's 7 dBm step, the zero-drive injection at the fast, hot crossing,
+the comparator's reference copy and the injection law, none of which is a
+row of the specification.
 
 13. Outside the locked corners
 ==============================
@@ -843,14 +810,15 @@ the R_rep bypass and is 83.4 deg with it (extracted core).
 ``make plots`` installs matplotlib and runs scripts/plots.py, which draws
 the pictures below into doc/ from the committed records. A plot whose
 records are missing or garbled stops the run. The pictures in doc/ were
-drawn with ``make plots`` on 2026-12-23 at 07:59 UTC.
+drawn with ``make plots`` on 2026-12-23 at 07:59 UTC, and plot_dac_code.png
+again on 2026-12-24 at 02:28 UTC.
 
 ================  ==============================  =================================
 Plot              Content                         Records
 ================  ==============================  =================================
 adaptive_gain     gain and output power, off/on   doc/adaptive_X.csv (run A)
 adaptive_current  collector and injected current  doc/adaptive_X.csv (run A)
-dac_code          stage current against code      doc/dac_X.csv (run D)
+dac_code          stage current against code      doc/dac_X.csv (runs D, D2)
 model_gain        gain and output power, off/on   doc/model_X.csv (run R)
 model_current     collector and injected current  doc/model_X.csv (run R)
 model_ampm        AM-PM, off/on                   doc/model_X.csv (run R)

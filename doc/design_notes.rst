@@ -1908,6 +1908,30 @@ typ. The sparam and compression decks trim on
 the coil current by a binary search of their own, not on the search's
 sense path, and now say so.
 
+10.4 Gain sensor stall during the search
+----------------------------------------
+
+In the whole sign-off run of 2026-12-24 01:32 UTC (section 11.3) mismatch
+sample 6 of the calibration bench at slow_cold stopped at 6.34 us, during
+the search, with "timestep too small" on vtoi's gain sensor xqbeta, so
+iq_calibrated, inj_zero_drive and iq_shift_injection had no value there.
+``signoff sim ... calibration --corner slow_cold --samples 8`` stopped the
+same way (02:06 UTC). The same draws had finished before the comparator
+of section 12.2 was taken in (00:51 to 01:15 UTC), so this stall, like
+that of section 10.2, moves with small changes elsewhere in the circuit.
+
+Cause: the sensor's base is fed only by a 0.2 uA copy from the PTAT
+branch, so its own junction capacitance alone held that node, and with
+self-heating on the device the solution became stiff there.
+
+Fix: a MIM bypass from beta_base to ground. With 1.0 pF the stall went,
+but the quiescent power read up to 0.1 mW low at slow_cold, because the
+base still charged from the 0.2 uA copy when it was measured. 0.1 and
+0.25 pF both finished all nine runs at slow_cold with Iq, the zero-drive
+injection and the quiescent power within 1e-5 mA, 1e-8 nA and 0.001 mW
+of the runs without the bypass (02:15 to 02:21 UTC), and 0.25 pF was
+taken.
+
 11. Sign-off time
 =================
 
@@ -1980,6 +2004,43 @@ slow_cold against 3.7, and cal_ramp and cal_dip take 4.6 and 3.5 against
 benches with trtol 1. Setting it back to 7 (``set xtrtol=7``) halved each
 run, but vtoi's gain sensor xqbeta then stopped one typ draw and two or
 three slow_cold draws, so trtol stays at 1.
+
+11.3 Whole runs
+---------------
+
+The whole sign-off was run twice on a clean clone with an empty HOME
+(``time bash .ci/run``). The run of 2026-12-24 01:32 UTC took 40.2 minutes
+on 8 cores and 227.7 CPU minutes, and ended SIGNOFF FAIL on the stall of
+section 10.4. The run of 02:21 UTC, with the bypass of that section, took
+38.9 minutes and 229.8 CPU minutes and ended SIGNOFF OPEN. The CPU
+minutes of each bench in that run are given below, from the times of each
+run's deck and log (one thread a run, eight runs at once).
+
+===========  ====  ===========  ======  =======
+Bench        Runs  CPU minutes  Median  Longest
+===========  ====  ===========  ======  =======
+calibration  36    91.7         2.5     2.8
+compression  4     56.5         14.3    15.5
+model        4     26.1         6.7     7.4
+function     4     23.6         3.4     13.8
+comparator   12    9.5          0.8     0.8
+dac_ratio    4     5.7          1.4     1.5
+cal_ramp     1     4.3          4.3     4.3
+cal_dip      1     3.3          3.3     3.3
+bias_loop    4     2.8          0.7     1.0
+env_zero     8     1.8          0.2     0.2
+sparam       4     0.9          0.2     0.3
+ready        4     0.1          0.0     0.0
+===========  ====  ===========  ======  =======
+
+The benches took about 226 minutes of one thread. env_vtoi is not run,
+since no row reads it. The three planted faults of robias.toml took
+6.3 minutes of wall time, most of it the model bench at slow_cold.
+
+The sign-off time is still open (signoff/pending). The 36 calibration
+runs cost most, since each powers the core up and runs the whole search,
+and the rows ask for eight samples at every corner. trtol 7 would halve
+them once vtoi's gain sensor no longer stalls under it.
 
 12. Sense cascode and comparator
 ================================

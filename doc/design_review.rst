@@ -147,7 +147,8 @@ covering test. Every case has had its run.
        5.0, model 7.0 (up to 9.2), function 18.6 (up to 20.2), compression
        17.2 (up to 23.6), sar_tb and sar_reset under 0.1, sar_flow 1.1. The
        benches took about 316 minutes of one thread, the three faults
-       8 minutes of wall time, and the whole run 52.0 minutes.
+       8 minutes of wall time, and the whole run 52.0 minutes. The CPU
+       minutes of the final whole run on the drawn core are in section 5.1.
    * - S1
      - ready rises near 1.6 V, below the 1.71 V supply minimum. With rst_n
        already released and a slow vcc ramp, the search runs and freezes a
@@ -532,3 +533,18 @@ injection_law.
      - block the zero-drive rows, OP1dB with injection and adaptive_gain
      - Part of the injection law. Not built yet.
      - open (injection_law)
+
+5.1 Whole run
+-------------
+
+The whole sign-off was run on a clean clone with an empty HOME (``time
+bash .ci/run``), started 2026-12-24 02:21 UTC. It ended SIGNOFF OPEN with
+no open item that names the tool: every locked row was measured at every
+corner and sample, and the only row of the specification that misses is
+adaptive_gain at typ and fast_cold (D2). The run took 38.9 minutes on
+8 cores and 229.8 CPU minutes, against the 60.5 minutes and 369 CPU
+minutes of the review run. The CPU minutes of each bench are given in the
+design notes, section 11.3. An earlier run of the same day (01:32 UTC,
+40.2 minutes, 227.7 CPU minutes) ended SIGNOFF FAIL on a stall of vtoi's
+gain sensor in one calibration sample at slow_cold, which the bypass of
+the design notes, section 10.4, cured.

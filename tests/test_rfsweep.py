@@ -153,16 +153,16 @@ def test_missing_table_fails(tmp_path):
     assert "no step table" in result.stderr
 
 
-def test_garbled_table_fails():
-    result = run_script(os.path.join(CASES, "steps_garbled.txt"))
+@pytest.mark.parametrize("case, message", [
+    ("steps_garbled.txt", "unparsed"),
+    ("steps_short_row.txt", "fields"),
+    ("steps_sense_without_stage.txt", "incomplete"),
+    ("steps_sense_garbled.txt", "unparsed"),
+])
+def test_bad_table_fails(case, message):
+    result = run_script(os.path.join(CASES, case))
     assert result.returncode != 0
-    assert "unparsed" in result.stderr
-
-
-def test_short_row_fails():
-    result = run_script(os.path.join(CASES, "steps_short_row.txt"))
-    assert result.returncode != 0
-    assert "fields" in result.stderr
+    assert message in result.stderr
 
 
 def test_sweep_that_stops_early_fails(tmp_path):
@@ -367,18 +367,6 @@ def test_whole_sweep_prints_the_veb_figure(tmp_path):
     values = dict(line.split(" = ") for line in result.stdout.splitlines()
                   if " = " in line and not line.startswith("#"))
     assert 0.3 < float(values["veb_q2c_op1db_v"]) < 1.0
-
-
-def test_sense_column_without_stage_columns_fails():
-    result = run_script(os.path.join(CASES, "steps_sense_without_stage.txt"))
-    assert result.returncode != 0
-    assert "incomplete" in result.stderr
-
-
-def test_garbled_sense_column_fails():
-    result = run_script(os.path.join(CASES, "steps_sense_garbled.txt"))
-    assert result.returncode != 0
-    assert "unparsed" in result.stderr
 
 
 # ---- small-signal table of one step

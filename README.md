@@ -28,44 +28,38 @@ The robias datasheet gives every figure at every corner
 with the run that made it, and the curves against drive (section 7), the
 calibration range and step (section 8), harmonics (section 10), the layout
 (section 11) and the open rows (section 12). The short table below comes
-from the whole sign-off run of 2026-12-23 on a clean clone with an empty
-HOME (`bash .ci/run`, started 15:02 UTC, commit "vtoi: a dead-zone term
-that follows the HBT current gain in place of the temperature term alone").
-output_stage and bias_driver are simulated from their extracted layouts
-(capacitance only) and every other block from its schematic with estimated
-wire loads. Where four values are given they are typ, slow_hot, slow_cold
-and fast_cold.
+from the whole sign-off run of 2026-12-24 on a clean clone with an empty
+HOME (`bash .ci/run`, started 02:21 UTC, commit "vtoi: a 0.25 pF bypass on
+the gain sensor's base"). output_stage and bias_driver are simulated from
+their extracted layouts (capacitance only) and every other block from its
+schematic with estimated wire loads, with self-heating on every device.
+Where four values are given they are typ, slow_hot, slow_cold and
+fast_cold.
 
 | Row                      | Limit            | Result                              | Bench       |
 |--------------------------|------------------|-------------------------------------|-------------|
-| gain shift at 7 dBm out  | at most 1 dB     | 0.55, no value (open), 0.02, 0.89 dB | compression |
-| OP1dB, trimmed core      | (7 dBm)          | 12.8, no value, 12.3, 14.1 dBm      | compression |
-| Iq after calibration     | 5.52 to 6.48 mA  | 5.917 to 5.987 mA nominal; 31 of 32 mismatch runs (open) | calibration |
+| S21, trimmed core        | at least 12 dB   | 17.9, 16.1, 19.5, 19.8 dB           | sparam      |
+| gain shift at 7 dBm out  | at most 1 dB     | 0.57, 0.41, 0.02, 0.89 dB           | compression |
+| OP1dB, trimmed core      | (7 dBm)          | 12.8, 10.6, 12.4, 14.1 dBm          | compression |
+| Iq after calibration     | 5.52 to 6.48 mA  | 5.917 to 5.987 mA nominal, 5.913 to 6.036 mA over 32 mismatch runs | calibration |
 | calibration time         | at most 128      | 86.2 cycles at every corner         | calibration |
-| quiescent power          | under 26 mW      | 14.9 mW at typ                      | calibration |
-| OP1dB, live calibration  | at least 7 dBm   | 12.61 dBm at typ                    | function    |
+| quiescent power          | under 26 mW      | 14.8 mW at typ                      | calibration |
+| OP1dB, live calibration  | at least 7 dBm   | 12.63 dBm at typ                    | function    |
 | gain, live calibration   | at least 12 dB   | 17.9, 16.0, 19.4, 19.9 dB           | function    |
-| adaptive gain, model     | at least 1.5 dB  | 1.10, no value, 2.72, 0.64 dB (open) | model      |
-| model against transistors | at most 0.5 dB  | 0.13, no value (open), 0.23, 0.09 dB | model      |
-| IMD3, model (stretch)    | below -30 dBc    | -47.3, no value, -46.6, -32.1 dBc   | model       |
+| adaptive gain, model     | at least 1.5 dB  | 1.10, 7.95, 2.68, 0.60 dB (open)    | model       |
+| model against transistors | at most 0.5 dB  | 0.15, 0.06, 0.23, 0.08 dB           | model       |
+| IMD3, model (stretch)    | below -30 dBc    | -46.8, -32.7, -46.3, -32.2 dBc      | model       |
 | search bench, reset test | no failure       | 0 failures in 608 cases, 0 unknown outputs | sar_tb, sar_reset |
 | search flow slack        | not negative     | setup 8.66 / 9.46 ns, hold 0.36 / 0.12 ns (slow / fast), 0 route violations | sar_flow |
 
-The run ended SIGNOFF FAIL. Three benches lost an operating point to the
-self-heating that the extraction turns on, because it drops the selft=0
-that the schematic gives the replica cascode, Q2, Q2c and the vb2 diode:
-compression and model at slow_hot, and one mismatch sample of calibration
-at slow_cold (design notes 4.11). The rows that they voided are now in
-signoff/pending as tool items, where runs of the same decks by hand with
-selft=0 restored stand in. The whole run has not been repeated with that
-list. The S-parameter rows at slow_hot are listed the same way since the
-run of 08:00 UTC (design notes 6.6), when S21 was 17.9, 16.1, 19.5 and
-19.8 dB and the least K 1.55, 1.73, 1.35 and 1.39. The four planted faults
-were caught. The adaptive gain misses at typ and fast_cold after three
-recorded attempts (design notes 3.4). Injection raises OP1dB there, but by
-less than 1.5 dB, since the stage without injection is already near its
-swing limit. The run took 59 minutes on 8 cores, against the 30 that the
-specification aims at.
+The run ended SIGNOFF OPEN. Every row is measured at every corner and
+sample, and the only row of the specification that misses is the adaptive
+gain at typ and fast_cold, after three recorded attempts (design notes
+3.4). Injection raises OP1dB there, but by less than 1.5 dB, since the
+stage without injection is already near its swing limit. A new injection
+law is planned (design review, section 5). The planted faults were caught.
+The run took 38.9 minutes on 8 cores (229.8 CPU minutes), against the
+30 minutes and 180 CPU minutes aimed at, so the sign-off time stays open.
 
 ## 3. Pins
 
