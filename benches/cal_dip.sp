@@ -13,10 +13,7 @@ vcc     vcc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.2u 1.2 4.2u 1.2 4.4u {vdd})
 
 .control
 set noaskquit
-* The step is held to a tenth of the 50 ns clock period, since every clock
-* and logic edge is a breakpoint anyway. Keep the trtol of 1 that the XSPICE
-* bridges impose: with xtrtol=7 each run took half the time, but vtoi's gain
-* sensor then stalled in some mismatch runs at typ and slow_cold.
+* Step control as in the calibration bench.
 tran 0.2n 13u 0 5n
 
 *---- parked after the dip, before the second pulse

@@ -13,10 +13,7 @@ vcc     vcc 0 pwl(0 0 1.5u 0 21.5u {vdd})
 
 .control
 set noaskquit
-* The step is held to a tenth of the 50 ns clock period, since every clock
-* and logic edge is a breakpoint anyway. Keep the trtol of 1 that the XSPICE
-* bridges impose: with xtrtol=7 each run took half the time, but vtoi's gain
-* sensor then stalled in some mismatch runs at typ and slow_cold.
+* Step control as in the calibration bench.
 tran 0.5n 28u 0 5n
 
 meas tran t_rel when v(rst_n)=0.6 rise=1
