@@ -116,7 +116,7 @@ let omega = 2*pi*2.4e9
 
 alter @vamp[pwl] = points
 save v(out) v(src) v(rfout) i(vcc) i(vddl) i(vq) v(xdut.isense)
-save v(xdut.xstage.c1) v(xdut.xstage.b2) v(xdut.xstage.b2c) @n.xdut.xvtoi.xpout.nsg13_hv_pmos[ids]
+save v(xdut.xstage.c1) v(xdut.xstage.b2) v(xdut.xstage.b2c) v(x) @n.xdut.xvtoi.xpout.nsg13_hv_pmos[ids]
 * Keep the 10 ps maximum step. With 20 ps the small-signal gain fell by
 * 0.05 dB and the gain shift at 7 dBm rose by 0.04 dB, for a sixth less time.
 tran 10p $&tstop 0 10p
@@ -135,7 +135,7 @@ let vce2 = v(rfout) - v(xdut.xstage.c1)
 let vce2c = v(xdut.isense) - v(xdut.xstage.c1)
 let vcb2 = v(rfout) - v(xdut.xstage.b2)
 let veb2c = v(xdut.xstage.c1) - v(xdut.xstage.b2c)
-echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v icoil_a inj_a vce1_max_v vce2_max_v vce2c_max_v vcb2_max_v veb2c_max_v" > steps.txt
+echo "# pavail_dbm out_cos out_sin src_cos src_sin icc_a iddl_a rfout_min_v c1_min_v icoil_a inj_a vce1_max_v vce2_max_v vce2c_max_v vcb2_max_v veb2c_max_v x_v" > steps.txt
 let k = 0
 while k < steps
   let t2 = start[k] + dwell[k]
@@ -155,13 +155,14 @@ while k < steps
   meas tran m_vce2c max vce2c from=$&t1 to=$&t2
   meas tran m_vcb2 max vcb2 from=$&t1 to=$&t2
   meas tran m_veb2c max veb2c from=$&t1 to=$&t2
+  meas tran m_x avg v(x) from=$&t1 to=$&t2
   let scale = 2/window
   let r_oc = scale*m_oc
   let r_os = scale*m_os
   let r_sc = scale*m_sc
   let r_ss = scale*m_ss
   let p = pdb[k]
-  echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1 $&m_icoil $&m_inj $&m_vce1 $&m_vce2 $&m_vce2c $&m_vcb2 $&m_veb2c" >> steps.txt
+  echo "$&p $&r_oc $&r_os $&r_sc $&r_ss $&m_icc $&m_iddl $&m_vout $&m_vc1 $&m_icoil $&m_inj $&m_vce1 $&m_vce2 $&m_vce2c $&m_vcb2 $&m_veb2c $&m_x" >> steps.txt
   let k = k + 1
 end
 .endc

@@ -17,7 +17,10 @@ the mean collector current through the output coil, the mean injected bias
 current, and the largest Vce of Q1, Q2 and Q2c and Vcb of Q2 in the window.
 A table with those may also hold
     veb2c_max_v
-the largest reverse emitter-base voltage of the idle sense cascode Q2c.
+the largest reverse emitter-base voltage of the idle sense cascode Q2c, and
+    x_v
+the mean of the bias driver's gate node x, whose headroom under vcc the
+DAC's output cascode needs.
 
 A table of one step is a small-signal table: it gives the gain and the idle
 current alone.
@@ -35,6 +38,7 @@ BASE_COLUMNS = ("pavail_dbm", "out_cos", "out_sin", "src_cos", "src_sin", "icc_a
                 "rfout_min_v", "c1_min_v")
 STAGE_COLUMNS = ("icoil_a", "inj_a", "vce1_max_v", "vce2_max_v", "vce2c_max_v", "vcb2_max_v")
 SENSE_COLUMNS = ("veb2c_max_v",)
+BIAS_COLUMNS = ("x_v",)
 
 
 class SweepError(Exception):
@@ -77,7 +81,7 @@ def read_steps(path):
 def check_columns(path, names):
     if len(set(names)) != len(names):
         raise SweepError(f"{path}: a column is named twice")
-    known = set(BASE_COLUMNS) | set(STAGE_COLUMNS) | set(SENSE_COLUMNS)
+    known = set(BASE_COLUMNS) | set(STAGE_COLUMNS) | set(SENSE_COLUMNS) | set(BIAS_COLUMNS)
     unknown = [name for name in names if name not in known]
     if unknown:
         raise SweepError(f"{path}: unknown columns {' '.join(unknown)}")
@@ -87,7 +91,7 @@ def check_columns(path, names):
     stage = [name for name in STAGE_COLUMNS if name in names]
     if stage and len(stage) != len(STAGE_COLUMNS):
         raise SweepError(f"{path}: stage columns incomplete")
-    if not stage and any(name in names for name in SENSE_COLUMNS):
+    if not stage and any(name in names for name in SENSE_COLUMNS + BIAS_COLUMNS):
         raise SweepError(f"{path}: stage columns incomplete")
     return names
 
@@ -100,6 +104,7 @@ def analyse(steps, vdd, vddl):
     rows = []
     stage = STAGE_COLUMNS[0] in steps[0]
     sense = SENSE_COLUMNS[0] in steps[0]
+    bias = BIAS_COLUMNS[0] in steps[0]
     for step in steps:
         amplitude = math.hypot(step["out_cos"], step["out_sin"])
         if amplitude <= 0.0:
@@ -119,6 +124,8 @@ def analyse(steps, vdd, vddl):
             row["icc"] = row["isup"]
         if sense:
             row["veb2c"] = step["veb2c_max_v"]
+        if bias:
+            row["x"] = step["x_v"]
         rows.append(row)
     for first, second in zip(rows, rows[1:]):
         if second["pin"] <= first["pin"]:
@@ -139,13 +146,16 @@ def analyse(steps, vdd, vddl):
 
     stress = ("inj", "vce1", "vce2", "vce2c", "vcb2") if stage else ()
     stress += ("veb2c",) if sense else ()
+    stress += ("x",) if bias else ()
     figures["sweep_ok"] = 1.0 if min(row["dev"] for row in rows) <= -3.0 else 0.0
 
     # 1-dB compression, first crossing
     op1db = pae = ip1db = None
     at_op1db = {key: FAIL_HIGH for key in stress}
-    for first, second in zip(rows, rows[1:]):
+    rise = FAIL_HIGH
+    for index, (first, second) in enumerate(zip(rows, rows[1:])):
         if second["dev"] <= -1.0 < first["dev"]:
+            rise = max(row["dev"] for row in rows[:index + 1])
             share = (-1.0 - first["dev"]) / (second["dev"] - first["dev"])
             ip1db = first["pin"] + share * (second["pin"] - first["pin"])
             op1db = first["pout"] + share * (second["pout"] - first["pout"])
@@ -156,6 +166,8 @@ def analyse(steps, vdd, vddl):
     figures["op1db_dbm"] = op1db if op1db is not None else FAIL_LOW
     figures["ip1db_dbm"] = ip1db if ip1db is not None else FAIL_LOW
     figures["pae_op1db_pct"] = pae if pae is not None else FAIL_LOW
+    # largest gain above small signal on the way to OP1dB
+    figures["gain_rise_db"] = rise
 
     # gain, current and headroom at the 7 dBm output
     at7 = None
@@ -177,10 +189,14 @@ def analyse(steps, vdd, vddl):
 
     # device stress and injection, at 7 dBm output and at OP1dB
     names = {"inj": "inj_{}_ua", "vce1": "vce_q1_{}_v", "vce2": "vce_q2_{}_v",
-             "vce2c": "vce_q2c_{}_v", "vcb2": "vcb_q2_{}_v", "veb2c": "veb_q2c_{}_v"}
+             "vce2c": "vce_q2c_{}_v", "vcb2": "vcb_q2_{}_v", "veb2c": "veb_q2c_{}_v",
+             "x": "x_{}_v"}
     for key in stress:
         figures[names[key].format("7dbm")] = at7[key]
         figures[names[key].format("op1db")] = at_op1db[key]
+    if bias:
+        figures["x_headroom_op1db_v"] = (vdd - at_op1db["x"] if op1db is not None
+                                         else FAIL_LOW)
     figures["ampm_max_deg"] = max((abs(row["ampm"]) for row in rows
                                    if op1db is None or row["pout"] <= op1db + 0.5), default=0.0)
     return rows, figures
@@ -217,6 +233,7 @@ def compare(path_on, path_off, vdd, vddl):
     lines.append(f"# op1db_on_dbm,{figures_on['op1db_dbm']:.3f}")
     lines.append(f"# op1db_off_dbm,{figures_off['op1db_dbm']:.3f}")
     lines.append(f"# op1db_gain_db,{figures_on['op1db_dbm'] - figures_off['op1db_dbm']:.3f}")
+    lines.append(f"# gain_rise_on_db,{figures_on['gain_rise_db']:.3f}")
     return lines
 
 
@@ -252,7 +269,8 @@ def main(argv):
                   f"icc {row['icc']:6.2f} pdc {row['pdc']:6.2f}"
                   + (f" inj {row['inj']:7.2f} vce1 {row['vce1']:5.3f} vce2 {row['vce2']:5.3f}"
                      f" vce2c {row['vce2c']:5.3f} vcb2 {row['vcb2']:5.3f}" if "inj" in row else "")
-                  + (f" veb2c {row['veb2c']:5.3f}" if "veb2c" in row else ""))
+                  + (f" veb2c {row['veb2c']:5.3f}" if "veb2c" in row else "")
+                  + (f" x {row['x']:5.3f}" if "x" in row else ""))
         for name, value in figures.items():
             print(f"{name}{suffix} = {value:.4f}")
         if figures.get("sweep_ok", 1.0) < 1.0:

@@ -18,12 +18,14 @@ CASES = os.path.join(HERE, "cases")
 
 
 def rapp_table(gain_db=18.0, vsat=1.2, smooth=2.0, shift_deg=0.0, icc=0.01,
-               start=-30.0, stop=-2.0, step=0.5, expand_db=0.0, stage=False, sense=None):
+               start=-30.0, stop=-2.0, step=0.5, expand_db=0.0, stage=False, sense=None,
+               bias=None):
     """Steps of a Rapp amplifier into 50 ohm, as the deck writes them. With
     stage, the coil current is half the supply current, the injected current
     is 1 uA for each dBm of drive above -20 dBm, and each device's stress
     voltage rises linearly with the output amplitude. sense, a function of the
-    output amplitude, adds Q2c's reverse Veb."""
+    output amplitude, adds Q2c's reverse Veb, and bias, another, the mean of
+    x."""
     rows = []
     gain = 10 ** (gain_db / 20.0)
     pin = start
@@ -40,6 +42,8 @@ def rapp_table(gain_db=18.0, vsat=1.2, smooth=2.0, shift_deg=0.0, icc=0.01,
                     1.3 + 0.5 * amplitude, 1.4 + 0.2 * amplitude, 1.0 + amplitude]
         if sense:
             row.append(sense(amplitude))
+        if bias:
+            row.append(bias(amplitude))
         rows.append(row)
         pin += step
     return rows
@@ -51,6 +55,8 @@ def column_names(row):
         names += rfsweep.STAGE_COLUMNS
     if len(row) > len(names):
         names += rfsweep.SENSE_COLUMNS
+    if len(row) > len(names):
+        names += rfsweep.BIAS_COLUMNS
     return names
 
 
@@ -308,7 +314,7 @@ def test_compare_writes_coil_and_injected_current(tmp_path):
     lines = run_script("--compare", on, off).stdout.splitlines()
     assert lines[0] == ("pin_dbm,pout_on_dbm,gain_on_db,icoil_on_ma,inj_on_ua,"
                         "pout_off_dbm,gain_off_db,icoil_off_ma,inj_off_ua")
-    last = [float(value) for value in lines[-4].split(",")]
+    last = [float(value) for value in lines[-5].split(",")]
     assert last[3] == pytest.approx(10.0)
     assert last[7] == pytest.approx(5.0)
     assert last[4] == pytest.approx(18.0)
@@ -428,3 +434,92 @@ def test_compare_refuses_small_signal_tables(tmp_path):
     result = run_script("--compare", on, off)
     assert result.returncode != 0
     assert "small-signal" in result.stderr
+
+
+# ---- gain rise up to OP1dB
+
+def gain_table(gains, start=-30.0, step=1.0, stage=False):
+    """Steps with the given gains in dB and no phase shift, one a dBm."""
+    rows = []
+    for index, gain_db in enumerate(gains):
+        pin = start + index * step
+        emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
+        amplitude = emf / 2.0 * 10 ** (gain_db / 20.0)
+        row = [pin, amplitude, 0.0, emf, 0.0, 0.01, 1e-6, 1.0, 0.4]
+        if stage:
+            row += [0.005, 0.0, 0.5, 1.3, 1.4, 1.0]
+        rows.append(row)
+    return rows
+
+
+def test_gain_rise_is_the_largest_step_before_op1db():
+    figures = rfsweep.analyse(steps(gain_table([18.0, 18.3, 18.45, 18.2, 17.5, 16.5, 14.8])), 1.8, 1.2)[1]
+    assert figures["gain_rise_db"] == pytest.approx(0.45, abs=1e-6)
+
+
+def test_gain_rise_does_not_depend_on_the_order_of_the_steps():
+    early = rfsweep.analyse(steps(gain_table([18.0, 18.45, 18.2, 17.5, 16.5, 14.8])), 1.8, 1.2)[1]
+    late = rfsweep.analyse(steps(gain_table([18.0, 18.2, 18.45, 17.5, 16.5, 14.8])), 1.8, 1.2)[1]
+    assert early["gain_rise_db"] == pytest.approx(0.45, abs=1e-6)
+    assert late["gain_rise_db"] == pytest.approx(0.45, abs=1e-6)
+
+
+def test_gain_rise_ignores_steps_past_op1db():
+    figures = rfsweep.analyse(steps(gain_table([18.0, 18.1, 17.5, 16.5, 18.9, 14.0])), 1.8, 1.2)[1]
+    assert figures["gain_rise_db"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_compressing_stage_has_no_gain_rise():
+    figures = rfsweep.analyse(steps(rapp_table(step=0.25)), 1.8, 1.2)[1]
+    assert figures["gain_rise_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sweep_without_op1db_fails_the_gain_rise():
+    figures = rfsweep.analyse(steps(gain_table([18.0, 18.2, 18.1, 17.8])), 1.8, 1.2)[1]
+    assert figures["gain_rise_db"] == rfsweep.FAIL_HIGH
+
+
+def test_compare_writes_the_gain_rise_of_the_enabled_table(tmp_path):
+    rising = gain_table([18.0, 18.4, 18.3, 17.5, 16.5, 14.8], stage=True)
+    flat = gain_table([18.0, 18.0, 17.9, 17.5, 16.5, 14.8], stage=True)
+    pick = lambda text: float([line for line in text.splitlines()
+                               if line.startswith("# gain_rise_on_db")][0].split(",")[1])
+    forward, backward = two_tables(tmp_path, rising, flat)
+    assert pick(run_script("--compare", forward, backward).stdout) == pytest.approx(0.4, abs=1e-3)
+    assert pick(run_script("--compare", backward, forward).stdout) == pytest.approx(0.0, abs=1e-3)
+
+
+# ---- bias driver's gate node x
+
+def test_x_and_its_headroom_read_at_op1db():
+    figures = rfsweep.analyse(steps(rapp_table(step=0.25, stage=True, sense=lambda a: 0.3,
+                                               bias=lambda a: 1.2 + 0.1 * a)), 1.71, 1.14)[1]
+    x = 1.2 + 0.1 * output_amplitude(figures["op1db_dbm"])
+    assert figures["x_op1db_v"] == pytest.approx(x, abs=0.005)
+    assert figures["x_headroom_op1db_v"] == pytest.approx(1.71 - x, abs=0.005)
+    assert figures["x_7dbm_v"] == pytest.approx(1.2 + 0.1 * output_amplitude(7.0), abs=0.005)
+
+
+def test_x_headroom_falls_as_x_rises_both_ways():
+    rising = rfsweep.analyse(steps(rapp_table(step=0.25, stage=True, sense=lambda a: 0.3,
+                                              bias=lambda a: 1.2 + 0.2 * a)), 1.71, 1.14)[1]
+    falling = rfsweep.analyse(steps(rapp_table(step=0.25, stage=True, sense=lambda a: 0.3,
+                                               bias=lambda a: 1.5 - 0.2 * a)), 1.71, 1.14)[1]
+    assert rising["x_headroom_op1db_v"] < 1.71 - 1.2
+    assert falling["x_headroom_op1db_v"] > 1.71 - 1.5
+    assert rising["x_headroom_op1db_v"] == pytest.approx(1.71 - rising["x_op1db_v"])
+    assert falling["x_headroom_op1db_v"] == pytest.approx(1.71 - falling["x_op1db_v"])
+
+
+def test_sweep_without_op1db_fails_the_x_headroom():
+    figures = rfsweep.analyse(steps(rapp_table(vsat=3.0, stop=-16.0, stage=True, sense=lambda a: 0.3,
+                                               bias=lambda a: 1.3)), 1.71, 1.14)[1]
+    assert figures["x_headroom_op1db_v"] == rfsweep.FAIL_LOW
+
+
+def test_x_column_without_stage_columns_fails(tmp_path):
+    path = tmp_path / "bias.txt"
+    write(path, [row + [1.3] for row in rapp_table()], names=rfsweep.BASE_COLUMNS + rfsweep.BIAS_COLUMNS)
+    result = run_script(str(path))
+    assert result.returncode != 0
+    assert "stage columns incomplete" in result.stderr
