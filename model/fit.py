@@ -13,6 +13,7 @@ import pa
 RAPP_RMS_DB = 0.5
 SALEH_RMS_DEG = 2.0
 INJECTION_RMS_UA = 40.0
+DETECTOR_RMS_MV = 5.0
 GAIN_SHIFT_RMS_DB = 0.5
 
 
@@ -61,8 +62,11 @@ def nelder_mead(cost, start, scales, iterations=600):
 
 def finite(cost):
     def guarded(point):
-        with np.errstate(all="ignore"):
-            value = cost(point)
+        try:
+            with np.errstate(all="ignore"):
+                value = cost(point)
+        except (OverflowError, ValueError, ZeroDivisionError):
+            return 1e30
         return value if math.isfinite(value) else 1e30
     return guarded
 
@@ -209,40 +213,131 @@ def fit_self_bias(output_level, icc_a):
 
 # ---------------------------------------------------------------- bias shift
 
-def fit_injection(amplitude, injected_a):
-    """Dead zone (sqrt(W)), gain (A per sqrt(W)) and range (A) of the
-    injected current against the settled input amplitude."""
-    amplitude = np.asarray(amplitude, dtype=float)
-    injected = np.asarray(injected_a, dtype=float)
-    if injected.max() < 20e-6:
-        raise FitError("injection never rises above 20 uA, so its gain is not defined")
-    live = injected > 0.05 * injected.max()
-    first = int(np.argmax(live))
-    dead = amplitude[max(first - 1, 0)]
-    slope = (injected[-1] - injected[first]) / max(amplitude[-1] - amplitude[first], 1e-12)
-
-    largest = float(injected.max())
-
-    def cost(point):
-        params = {"DEAD": point[0] * 1e-2, "INJ_GAIN": math.exp(point[1]),
-                  "INJ_RANGE": bounded_range(point[2], largest)}
-        return float(np.sum(((pa.injection(amplitude, params) - injected) * 1e6) ** 2))
-
-    best = [dead * 1e2, math.log(max(slope, 1e-6)), 0.0]
-    for _ in range(3):
-        best, _ = nelder_mead(finite(cost), best, [0.2, 0.3, 0.5])
-    rms = math.sqrt(cost(best) / len(amplitude))
-    if rms > INJECTION_RMS_UA:
-        raise FitError(f"injection fit misses by {rms:.1f} uA rms")
-    return {"DEAD": float(best[0] * 1e-2), "INJ_GAIN": float(math.exp(best[1])),
-            "INJ_RANGE": bounded_range(best[2], largest), "range_point": float(best[2]),
-            "rms_ua": rms}
-
-
 def bounded_range(value, largest):
     """Range between once and twice the largest current measured. The sweeps
     end before vtoi saturates, so the range is otherwise not defined."""
     return largest * (1.0 + 1.0 / (1.0 + math.exp(-value)))
+
+
+LAG_LOW_S = 5e-9
+LAG_HIGH_S = 100e-9
+DETECTOR_LAG_LOW_S = 1e-9
+KNEE_LOW_V = 1e-3
+KNEE_HIGH_V = 0.5
+THRESHOLD_SCALE_V = 0.01
+SMALLEST_DETECTOR_V = 5e-3
+SMALLEST_INJECTION_A = 20e-6
+
+
+def bounded_lag(value, low=LAG_LOW_S):
+    return low + (LAG_HIGH_S - low) / (1.0 + math.exp(-value))
+
+
+def bounded_knee(value):
+    return KNEE_LOW_V + (KNEE_HIGH_V - KNEE_LOW_V) / (1.0 + math.exp(-value))
+
+
+def check_windows(amplitudes, times, table):
+    table = np.asarray(table, dtype=float)
+    if table.shape != (len(amplitudes), len(times)):
+        raise FitError("the window table does not match the steps and times")
+    if not np.all(np.isfinite(table)):
+        raise FitError("the window table holds a value that is not finite")
+    return table
+
+
+def fit_detector(amplitudes, dwell, times, detector_v):
+    """DET_GAIN and DET_KNEE on the detector difference in every window of
+    the injection-enabled staircase. The difference follows the drive through
+    the detector's own filter, a lag of its own that the fit drops."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    times = np.asarray(times, dtype=float)
+    measured = check_windows(amplitudes, times, detector_v)
+    if measured.max() < SMALLEST_DETECTOR_V:
+        raise FitError(f"the detector difference never rises above {SMALLEST_DETECTOR_V * 1e3:.0f} mV")
+
+    def unpack(point):
+        return {"DET_GAIN": math.exp(point[0]), "DET_KNEE": bounded_knee(point[1])}
+
+    def cost(point):
+        envelope = pa.staircase_envelope(amplitudes, dwell, times,
+                                         bounded_lag(point[2], DETECTOR_LAG_LOW_S))
+        return float(np.sum(((pa.detector(envelope, unpack(point)) - measured) * 1e3) ** 2))
+
+    # Well above the knee the difference is DET_GAIN A less DET_KNEE, so the
+    # largest step gives the gain's start.
+    largest = int(np.argmax(measured[:, -1]))
+    guarded = finite(cost)
+    best, best_value = None, math.inf
+    for knee in (0.02, 0.06):
+        gain = (measured[largest, -1] + knee) / amplitudes[largest]
+        point = [math.log(gain), math.log((knee - KNEE_LOW_V) / (KNEE_HIGH_V - knee)), -1.0]
+        for _ in range(3):
+            point, value = nelder_mead(guarded, point, [0.1, 0.5, 0.5])
+        if value < best_value:
+            best, best_value = point, value
+    rms = math.sqrt(best_value / measured.size)
+    if rms > DETECTOR_RMS_MV:
+        raise FitError(f"detector fit misses the difference by {rms:.2f} mV rms")
+    return dict(unpack(best), detector_lag=bounded_lag(best[2], DETECTOR_LAG_LOW_S), rms_mv=rms)
+
+
+def injection_start(difference, injected):
+    """Threshold (V) and gain (A/V) of a line through the steps that inject
+    between 2% and 60% of the largest current, for the fit's start. The
+    threshold is held at zero or above."""
+    difference = np.asarray(difference, dtype=float)
+    injected = np.asarray(injected, dtype=float)
+    largest = float(injected.max())
+    rising = (injected > 0.02 * largest) & (injected < 0.6 * largest)
+    if np.count_nonzero(rising) >= 2 and np.ptp(difference[rising]) > 0.0:
+        slope, intercept = np.polyfit(difference[rising], injected[rising], 1)
+        if slope > 0.0:
+            return float(np.clip(-intercept / slope, 0.0, difference.max())), float(slope)
+    return 0.0, largest / max(float(difference.max()), 1e-6)
+
+
+def fit_bias_shift(amplitudes, dwell, times, injected_a, detector_params):
+    """Threshold, gain, range and lag together, on the injected current in
+    every window of an injection-enabled staircase, with the detector fitted
+    before. The lag is held between 5 and 100 ns, and the threshold at zero
+    or above, so that no current flows at zero drive."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    times = np.asarray(times, dtype=float)
+    injected = check_windows(amplitudes, times, injected_a)
+    largest = float(injected.max())
+    if largest < SMALLEST_INJECTION_A:
+        raise FitError(f"injection never rises above {SMALLEST_INJECTION_A * 1e6:.0f} uA, "
+                       "so its gain is not defined")
+
+    def unpack(point):
+        return dict(detector_params, INJ_THRESHOLD=THRESHOLD_SCALE_V * point[0] ** 2,
+                    INJ_GAIN=math.exp(point[1]), INJ_RANGE=bounded_range(point[2], largest),
+                    LAG=bounded_lag(point[3]))
+
+    def cost(point):
+        params = unpack(point)
+        envelope = pa.staircase_envelope(amplitudes, dwell, times, params["LAG"])
+        return float(np.sum(((pa.injection(envelope, params) - injected) * 1e6) ** 2))
+
+    # Starts from the line through the last windows and from no threshold,
+    # each with a short and a long lag.
+    threshold, gain = injection_start(pa.detector(amplitudes, detector_params), injected[:, -1])
+    guarded = finite(cost)
+    best, best_value = None, math.inf
+    for start in sorted({threshold, 0.0}):
+        for lag in (-2.5, 0.0):
+            point = [math.sqrt(start / THRESHOLD_SCALE_V), math.log(gain), 0.0, lag]
+            for _ in range(3):
+                point, value = nelder_mead(guarded, point, [0.3, 0.2, 0.5, 0.5])
+            if value < best_value:
+                best, best_value = point, value
+    rms = math.sqrt(best_value / injected.size)
+    if rms > INJECTION_RMS_UA:
+        raise FitError(f"bias-shift fit misses the injected current by {rms:.1f} uA rms")
+    result = {name: value for name, value in unpack(best).items() if name not in detector_params}
+    result["rms_ua"] = rms
+    return result
 
 
 def fit_gain_shift(pavail_dbm, pout_dbm, current_a, params):
@@ -274,41 +369,3 @@ def fit_icc_injection(icc_a, self_bias_a, current_a):
     if np.dot(current, current) <= 0.0:
         raise FitError("no injected current to fit the collector current to")
     return {"ICC_INJ": float(np.dot(current, extra) / np.dot(current, current))}
-
-
-LAG_LOW_S = 5e-9
-LAG_HIGH_S = 100e-9
-
-
-def bounded_lag(value):
-    return LAG_LOW_S + (LAG_HIGH_S - LAG_LOW_S) / (1.0 + math.exp(-value))
-
-
-def fit_bias_shift(amplitudes, dwell, times, injected_a):
-    """Dead zone, gain, range and lag together, on the injected current in
-    every window of an injection-enabled staircase. The static fit on the
-    last window of each step gives the start, and the lag is held between
-    5 and 100 ns."""
-    injected = np.asarray(injected_a, dtype=float)
-    times = np.asarray(times, dtype=float)
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    if injected.shape != (len(amplitudes), len(times)):
-        raise FitError("the window table does not match the steps and times")
-    static = fit_injection(amplitudes, injected[:, -1])
-
-    largest = float(injected.max())
-
-    def cost(point):
-        params = {"DEAD": point[0] * 1e-2, "INJ_GAIN": math.exp(point[1]),
-                  "INJ_RANGE": bounded_range(point[2], largest)}
-        envelope = pa.staircase_envelope(amplitudes, dwell, times, bounded_lag(point[3]))
-        return float(np.sum(((pa.injection(envelope, params) - injected) * 1e6) ** 2))
-
-    best = [static["DEAD"] * 1e2, math.log(static["INJ_GAIN"]), static["range_point"], -2.5]
-    for _ in range(3):
-        best, _ = nelder_mead(finite(cost), best, [0.1, 0.2, 0.5, 0.5])
-    rms = math.sqrt(cost(best) / injected.size)
-    if rms > INJECTION_RMS_UA:
-        raise FitError(f"bias-shift fit misses the injected current by {rms:.1f} uA rms")
-    return {"DEAD": float(best[0] * 1e-2), "INJ_GAIN": float(math.exp(best[1])),
-            "INJ_RANGE": bounded_range(best[2], largest), "LAG": bounded_lag(best[3]), "rms_ua": rms}

@@ -13,7 +13,8 @@ LOAD_OHM = 50.0
 
 NAMES = ("GAIN", "SAT", "SMOOTH", "BIAS_SAG", "SAG_LEVEL", "PHASE", "PM_ALPHA", "PM_BETA",
          "ICC_IDLE", "ICC_SLOPE", "ICC_ORDER",
-         "LAG", "DEAD", "INJ_GAIN", "INJ_RANGE", "GAIN_INJ", "SAT_INJ", "ICC_INJ")
+         "LAG", "DET_GAIN", "DET_KNEE", "INJ_THRESHOLD", "INJ_GAIN", "INJ_RANGE",
+         "GAIN_INJ", "SAT_INJ", "ICC_INJ")
 
 
 class ParameterError(Exception):
@@ -53,10 +54,19 @@ def stage_bias(amplitude, params, current):
             + params["GAIN_INJ"] * np.asarray(current, dtype=float))
 
 
+def detector(amplitude, params):
+    """Detector difference envref - env (V) at an input amplitude: square-law
+    below the knee, where it is (DET_GAIN A)^2 / (2 DET_KNEE), and DET_GAIN A
+    less DET_KNEE well above it."""
+    swing = params["DET_GAIN"] * np.asarray(amplitude, dtype=float)
+    knee = params["DET_KNEE"]
+    return swing ** 2 / (np.sqrt(knee ** 2 + swing ** 2) + knee)
+
+
 def injection(envelope, params, range_bits=2):
     units = 1 + (range_bits & 1) + 2 * ((range_bits >> 1) & 1)
     top = params["INJ_RANGE"] * units / 3.0
-    over = np.maximum(np.asarray(envelope, dtype=float) - params["DEAD"], 0.0)
+    over = np.maximum(detector(envelope, params) - params["INJ_THRESHOLD"], 0.0)
     return top * np.tanh(params["INJ_GAIN"] * over / top)
 
 

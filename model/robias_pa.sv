@@ -9,32 +9,34 @@
 
 module robias_pa #(
     // AM-AM, Rapp
-    parameter real GAIN      = 7.9,       // small-signal voltage gain
-    parameter real SAT       = 0.134,     // saturated output, sqrt(W)
-    parameter real SMOOTH    = 2.0,       // Rapp p
+    parameter real GAIN          = 7.9,     // small-signal voltage gain
+    parameter real SAT           = 0.134,   // saturated output, sqrt(W)
+    parameter real SMOOTH        = 2.0,     // Rapp p
 
     // class-A bias sag with input power
-    parameter real BIAS_SAG  = 0.0,       // relative fall at full sag
-    parameter real SAG_LEVEL = 0.01,      // input at half sag, sqrt(W)
+    parameter real BIAS_SAG      = 0.0,     // relative fall at full sag
+    parameter real SAG_LEVEL     = 0.01,    // input at half sag, sqrt(W)
 
     // AM-PM, Saleh, on the drive normalised to saturation
-    parameter real PHASE     = 0.0,       // insertion phase, deg
-    parameter real PM_ALPHA  = 0.0,       // deg
-    parameter real PM_BETA   = 1.0,
+    parameter real PHASE         = 0.0,     // insertion phase, deg
+    parameter real PM_ALPHA      = 0.0,     // deg
+    parameter real PM_BETA       = 1.0,
 
     // collector current without injection
-    parameter real ICC_IDLE  = 6.0e-3,    // A
-    parameter real ICC_SLOPE = 0.8,       // A per A of output current
-    parameter real ICC_ORDER = 2.0,
+    parameter real ICC_IDLE      = 6.0e-3,  // A
+    parameter real ICC_SLOPE     = 0.8,     // A per A of output current
+    parameter real ICC_ORDER     = 2.0,
 
-    // bias shift: lag, dead zone, gain and range of the injection
-    parameter real LAG       = 20.0e-9,   // s
-    parameter real DEAD      = 0.0077,    // envelope threshold, sqrt(W)
-    parameter real INJ_GAIN  = 0.030,     // A per sqrt(W)
-    parameter real INJ_RANGE = 1.0e-3,    // A at inj_rng 2
-    parameter real GAIN_INJ  = 1.9e3,     // relative gain rise per A
-    parameter real SAT_INJ   = 0.3e3,     // relative saturation rise per A
-    parameter real ICC_INJ   = 8.0        // collector current per A injected
+    // bias shift: lag, detector, threshold, gain and range of the injection
+    parameter real LAG           = 20.0e-9, // s
+    parameter real DET_GAIN      = 8.5,     // V per sqrt(W), well above the knee
+    parameter real DET_KNEE      = 0.05,    // V, near 2 V_T of the detector diode
+    parameter real INJ_THRESHOLD = 0.008,   // detector difference, V
+    parameter real INJ_GAIN      = 3.4e-3,  // A/V
+    parameter real INJ_RANGE     = 1.0e-3,  // A at inj_rng 2
+    parameter real GAIN_INJ      = 1.9e3,   // relative gain rise per A
+    parameter real SAT_INJ       = 0.3e3,   // relative saturation rise per A
+    parameter real ICC_INJ       = 8.0      // collector current per A injected
 ) (
     input  wire        clk,               // baseband sample clock
     input  wire        enable,            // supplies up and calibration done
@@ -67,12 +69,22 @@ module robias_pa #(
         return PM_ALPHA * ratio * ratio / (1.0 + PM_BETA * ratio * ratio);
     endfunction
 
+    // Written as swing^2 / (sqrt(knee^2 + swing^2) + knee), which equals
+    // sqrt(knee^2 + swing^2) - knee but keeps its digits far below the knee.
+    function automatic real detector(input real level);
+        real swing;
+        swing = DET_GAIN * level;
+        if (swing == 0.0)
+            return 0.0;
+        return swing * swing / ($sqrt(DET_KNEE * DET_KNEE + swing * swing) + DET_KNEE);
+    endfunction
+
     // The range scales with the vtoi tail, in units of 100 uA: one, plus one
     // for inj_rng[0] and two for inj_rng[1]. The fit is made at inj_rng 2.
     function automatic real injection(input real level, input [1:0] range_bits);
         real top, over;
         top  = INJ_RANGE * (1.0 + range_bits[0] + 2.0 * range_bits[1]) / 3.0;
-        over = level - DEAD;
+        over = detector(level) - INJ_THRESHOLD;
         if (over <= 0.0)
             return 0.0;
         return top * tanh(INJ_GAIN * over / top);

@@ -23,8 +23,9 @@ ROOT = os.path.join(HERE, "..")
 PARAMS = {"GAIN": 7.9, "SAT": 0.134, "SMOOTH": 2.2, "BIAS_SAG": 0.08, "SAG_LEVEL": 0.0056,
           "PHASE": 168.4, "PM_ALPHA": 6.0,
           "PM_BETA": 0.8, "ICC_IDLE": 6.0e-3, "ICC_SLOPE": 0.8, "ICC_ORDER": 2.0,
-          "LAG": 20e-9, "DEAD": 0.0077, "INJ_GAIN": 0.035, "INJ_RANGE": 0.9e-3,
-          "GAIN_INJ": 1.5e3, "SAT_INJ": 0.3e3, "ICC_INJ": 8.0}
+          "LAG": 20e-9, "DET_GAIN": 8.5, "DET_KNEE": 0.05, "INJ_THRESHOLD": 0.008,
+          "INJ_GAIN": 3.4e-3, "INJ_RANGE": 0.9e-3, "GAIN_INJ": 1.5e3, "SAT_INJ": 0.3e3,
+          "ICC_INJ": 8.0}
 DRIVES = np.arange(-30.0, 4.01, 1.0)
 
 
@@ -130,38 +131,128 @@ def test_phase_wraps_through_180():
     assert result["PM_ALPHA"] == pytest.approx(6.0, rel=1e-6)
 
 
-# ---------------------------------------------------------------- bias shift
+# ---------------------------------------------------------------- detector and injection
 
-def staircase(params, drives, dwell, times):
-    amplitude = pa.dbm_to_amplitude(drives)
-    envelope = pa.staircase_envelope(amplitude, dwell, times, params["LAG"])
-    return amplitude, pa.injection(envelope, params)
-
-
-def test_bias_shift_recovered():
-    drives = np.array([-30.0, -15, -13, -12, -11, -10, -9, -8, -6, -4, -2])
-    times = np.array([8, 13, 18, 23, 28, 33, 38]) * 1e-9
-    amplitude, injected = staircase(PARAMS, drives, 40e-9, times)
-    result = fit.fit_bias_shift(amplitude, 40e-9, times, injected)
-    assert result["LAG"] == pytest.approx(20e-9, rel=2e-2)
-    assert result["DEAD"] == pytest.approx(0.0077, rel=2e-2)
-    assert result["INJ_GAIN"] == pytest.approx(0.035, rel=3e-2)
-    assert result["INJ_RANGE"] == pytest.approx(0.9e-3, rel=5e-2)
+def test_detector_of_a_known_drive():
+    # knee 50 mV and a 120 mV swing: sqrt(50^2 + 120^2) - 50 = 80 mV
+    params = dict(PARAMS, DET_GAIN=8.0, DET_KNEE=0.05)
+    assert pa.detector(0.12 / 8.0, params) == pytest.approx(0.080, rel=1e-12)
+    assert pa.detector(0.0, params) == 0.0
 
 
-def test_bias_shift_without_injection_fails():
-    drives = np.array([-30.0, -20, -18, -16, -15])
-    times = np.array([10e-9, 20e-9])
-    amplitude, injected = staircase(PARAMS, drives, 40e-9, times)
-    with pytest.raises(fit.FitError):
-        fit.fit_bias_shift(amplitude, 40e-9, times, injected)
+def test_detector_is_square_law_below_the_knee_and_linear_above():
+    small = 1e-5
+    assert pa.detector(small, PARAMS) == pytest.approx(
+        (PARAMS["DET_GAIN"] * small) ** 2 / (2.0 * PARAMS["DET_KNEE"]), rel=1e-6)
+    assert pa.detector(2.0 * small, PARAMS) / pa.detector(small, PARAMS) == pytest.approx(4.0, rel=1e-4)
+    large = 10.0
+    assert pa.detector(large, PARAMS) == pytest.approx(
+        PARAMS["DET_GAIN"] * large - PARAMS["DET_KNEE"], rel=1e-6)
+
+
+def test_injection_of_a_known_difference():
+    # 80 mV of difference, 8 mV threshold, 3.4 mA/V: 244.8 uA on a range so
+    # wide that the tanh is a line, and none just below the threshold
+    params = dict(PARAMS, DET_GAIN=8.0, DET_KNEE=0.05, INJ_RANGE=1e9)
+    assert pa.injection(0.12 / 8.0, params) == pytest.approx(244.8e-6, rel=1e-9)
+    below = dict(params, INJ_THRESHOLD=0.0801)
+    assert pa.injection(0.12 / 8.0, below) == 0.0
+    assert pa.injection(0.0, dict(params, INJ_THRESHOLD=0.0)) == 0.0
 
 
 def test_injection_scales_with_range_bits():
     top = pa.injection(1.0, PARAMS, 3)
     assert top == pytest.approx(PARAMS["INJ_RANGE"] * 4 / 3, rel=1e-3)
     assert pa.injection(1.0, PARAMS, 0) == pytest.approx(PARAMS["INJ_RANGE"] / 3, rel=1e-3)
-    assert pa.injection(PARAMS["DEAD"] * 0.99, PARAMS, 2) == 0.0
+
+
+ON_DRIVES = np.array([-30.0, -20, -16, -13, -11, -9, -7, -5, -3, -1])
+ON_TIMES = np.array([8, 12, 16, 20, 24, 32]) * 1e-9
+ON_DWELL = 34e-9
+DETECTOR_LAG = 6e-9
+
+
+def staircase(params, drives=ON_DRIVES):
+    """Detector difference and injected current in every window of a
+    staircase, the detector behind a lag of its own."""
+    amplitude = pa.dbm_to_amplitude(drives)
+    envelope = pa.staircase_envelope(amplitude, ON_DWELL, ON_TIMES, params["LAG"])
+    detector = pa.detector(pa.staircase_envelope(amplitude, ON_DWELL, ON_TIMES, DETECTOR_LAG), params)
+    return amplitude, detector, pa.injection(envelope, params)
+
+
+def fit_both(amplitude, detector, injected):
+    found = fit.fit_detector(amplitude, ON_DWELL, ON_TIMES, detector)
+    shift = fit.fit_bias_shift(amplitude, ON_DWELL, ON_TIMES, injected,
+                               {"DET_GAIN": found["DET_GAIN"], "DET_KNEE": found["DET_KNEE"]})
+    return found, shift
+
+
+@pytest.mark.parametrize("threshold", [0.008, 0.0, 0.04])
+def test_bias_shift_recovered(threshold):
+    # 0 is a law without a dead zone, which injects about 6 uA at -20 dBm
+    params = dict(PARAMS, INJ_THRESHOLD=threshold)
+    amplitude, detector, injected = staircase(params)
+    found, shift = fit_both(amplitude, detector, injected)
+    assert found["DET_GAIN"] == pytest.approx(8.5, rel=1e-3)
+    assert found["DET_KNEE"] == pytest.approx(0.05, rel=1e-3)
+    assert found["detector_lag"] == pytest.approx(DETECTOR_LAG, rel=1e-2)
+    assert shift["INJ_THRESHOLD"] == pytest.approx(threshold, abs=2e-4)
+    assert shift["INJ_GAIN"] == pytest.approx(3.4e-3, rel=1e-2)
+    assert shift["INJ_RANGE"] == pytest.approx(0.9e-3, rel=2e-2)
+    assert shift["LAG"] == pytest.approx(20e-9, rel=1e-2)
+    assert shift["rms_ua"] < 0.5
+
+
+def test_bias_shift_recovered_from_a_few_microamperes_at_the_first_step():
+    params = dict(PARAMS, INJ_THRESHOLD=0.0)
+    amplitude, detector, injected = staircase(params, ON_DRIVES[1:])
+    assert 2e-6 < injected[0, 0] < injected[0, -1] < 20e-6
+    _, shift = fit_both(amplitude, detector, injected)
+    assert shift["INJ_THRESHOLD"] == pytest.approx(0.0, abs=2e-4)
+    assert shift["INJ_GAIN"] == pytest.approx(3.4e-3, rel=1e-2)
+    assert shift["LAG"] == pytest.approx(20e-9, rel=1e-2)
+
+
+def test_bias_shift_without_injection_fails():
+    amplitude, detector, _ = staircase(PARAMS)
+    with pytest.raises(fit.FitError):
+        fit.fit_bias_shift(amplitude, ON_DWELL, ON_TIMES, np.full(detector.shape, 5e-6),
+                           {"DET_GAIN": 8.5, "DET_KNEE": 0.05})
+
+
+def test_injection_falling_with_drive_fails():
+    # the current of a swapped difference: largest at the smallest drive
+    amplitude, detector, injected = staircase(PARAMS)
+    with pytest.raises(fit.FitError, match="misses"):
+        fit_both(amplitude, detector, injected[::-1])
+
+
+def test_detector_without_a_difference_fails():
+    amplitude, detector, _ = staircase(PARAMS)
+    with pytest.raises(fit.FitError):
+        fit.fit_detector(amplitude, ON_DWELL, ON_TIMES, np.full(detector.shape, 1e-3))
+
+
+def test_detector_of_the_wrong_shape_fails():
+    # a difference that falls with drive cannot be a detector's
+    amplitude, detector, _ = staircase(PARAMS)
+    with pytest.raises(fit.FitError, match="misses"):
+        fit.fit_detector(amplitude, ON_DWELL, ON_TIMES, detector[::-1])
+
+
+@pytest.mark.parametrize("change", ["not finite", "short"])
+def test_bias_shift_refuses_bad_tables(change):
+    amplitude, detector, injected = staircase(PARAMS)
+    if change == "not finite":
+        detector[3, 2] = float("nan")
+        injected[3, 2] = float("nan")
+    else:
+        detector, injected = detector[:, :-1], injected[:, :-1]
+    with pytest.raises(fit.FitError):
+        fit.fit_detector(amplitude, ON_DWELL, ON_TIMES, detector)
+    with pytest.raises(fit.FitError):
+        fit.fit_bias_shift(amplitude, ON_DWELL, ON_TIMES, injected, {"DET_GAIN": 8.5, "DET_KNEE": 0.05})
 
 
 # ---------------------------------------------------------------- figures
@@ -179,6 +270,40 @@ def test_op1db_of_a_rapp_curve():
 def test_op1db_missing_fails():
     with pytest.raises(measure.MeasureError):
         measure.op1db(DRIVES, DRIVES + 18.0)
+
+
+def gain_curve(drives, corners):
+    """Output levels of a gain that is linear between (drive, gain) corners."""
+    corners = np.array(corners)
+    return drives + np.interp(drives, corners[:, 0], corners[:, 1])
+
+
+GAIN_DRIVES = np.arange(-30.0, 0.01, 0.5)
+
+
+def test_gain_rise_of_a_known_bump():
+    pout = gain_curve(GAIN_DRIVES, [(-30, 18), (-14, 18), (-12, 18.6), (-10, 18), (-6, 17), (0, 14)])
+    assert measure.gain_rise(GAIN_DRIVES, pout) == pytest.approx(0.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("first,second", [(0.4, 0.7), (0.7, 0.4)])
+def test_gain_rise_picks_the_larger_bump(first, second):
+    pout = gain_curve(GAIN_DRIVES, [(-30, 18), (-22, 18), (-20, 18 + first), (-18, 18), (-14, 18),
+                                    (-12, 18 + second), (-10, 18), (-6, 17), (0, 14)])
+    assert measure.gain_rise(GAIN_DRIVES, pout) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_gain_rise_stops_at_op1db():
+    # a gain that only falls gives zero, and a rise past OP1dB is not counted
+    falling = gain_curve(GAIN_DRIVES, [(-30, 18), (-10, 17.8), (-6, 17), (0, 14)])
+    assert measure.gain_rise(GAIN_DRIVES, falling) == 0.0
+    late = gain_curve(GAIN_DRIVES, [(-30, 18), (-10, 18), (-6, 17), (-4, 16.5), (-2, 19.5), (0, 14)])
+    assert measure.gain_rise(GAIN_DRIVES, late) == 0.0
+
+
+def test_gain_rise_without_op1db_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_rise(DRIVES, DRIVES + 18.0)
 
 
 def test_test_drive_of_a_line():
@@ -215,7 +340,8 @@ def test_missing_sweep_fails():
         measure.read_windows(os.path.join(CASES, "model_windows_absent.txt"))
 
 
-@pytest.mark.parametrize("name", ["model_windows_garbled.txt", "model_windows_short_row.txt"])
+@pytest.mark.parametrize("name", ["model_windows_garbled.txt", "model_windows_short_row.txt",
+                                  "model_windows_no_detector.txt"])
 def test_garbled_sweep_fails(name):
     with pytest.raises(measure.MeasureError):
         measure.read_windows(os.path.join(CASES, name))
@@ -231,6 +357,11 @@ def test_parameters_round_trip(tmp_path):
 def test_parameters_without_the_sag_fail():
     with pytest.raises(pa.ParameterError, match="BIAS_SAG SAG_LEVEL"):
         pa.read_parameters(os.path.join(CASES, "model_params_no_sag.svh"))
+
+
+def test_parameters_of_the_dead_zone_law_fail():
+    with pytest.raises(pa.ParameterError, match="DEAD"):
+        pa.read_parameters(os.path.join(CASES, "model_params_dead_zone.svh"))
 
 
 def test_garbled_parameters_fail():
