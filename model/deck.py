@@ -10,6 +10,9 @@ EDGE_S = 2e-9
 WINDOW_PERIODS = 10
 TRIM_START = "*---- trim"
 TRIM_END = "*---- drive staircase"
+INJECTED_PROBE = "@n.xdut.xvtoi.xpout.nsg13_hv_pmos[ids]"
+ENV_NODE = "xdut.env"
+ENVREF_NODE = "xdut.envref"
 
 
 class DeckError(Exception):
@@ -45,8 +48,9 @@ def window_ends(dwell, offsets):
 
 def sweep_deck(root, header, netlist, drives, dwell, step, injection, offsets, table):
     """Deck of one drive staircase. Every step writes one line of table with
-    the quadrature amplitudes of load voltage and EMF and the mean coil and
-    injected currents over each window of ten carrier periods."""
+    the quadrature amplitudes of load voltage and EMF, the mean coil and
+    injected currents and the mean detector difference (envref - env) over
+    each window of ten carrier periods."""
     if len(drives) < 3 or any(b <= a for a, b in zip(drives, drives[1:])):
         raise DeckError("drives must be three or more, rising")
     ends = window_ends(dwell, offsets)
@@ -86,7 +90,7 @@ def sweep_deck(root, header, netlist, drives, dwell, step, injection, offsets, t
     tstop = len(drives) * dwell
     lines += [
         "alter @vamp[pwl] = points",
-        "save v(out) v(src) i(vq) @n.xdut.xvtoi.xpout.nsg13_hv_pmos[ids]",
+        f"save v(out) v(src) i(vq) {INJECTED_PROBE} v({ENV_NODE}) v({ENVREF_NODE})",
         f"tran {step:g} {tstop:.9e} 0 {step:g}",
         "",
         f"let omega = 2*pi*{CARRIER_HZ:g}",
@@ -95,9 +99,10 @@ def sweep_deck(root, header, netlist, drives, dwell, step, injection, offsets, t
         "let src_cos = v(src)*cos(omega*time)",
         "let src_sin = v(src)*sin(omega*time)",
         "let icoil = i(vq)",
-        "let injected = @n.xdut.xvtoi.xpout.nsg13_hv_pmos[ids]",
+        f"let injected = {INJECTED_PROBE}",
+        f"let difference = v({ENVREF_NODE}) - v({ENV_NODE})",
         f"let scale = {2 / window:.9e}",
-        f"echo \"# pavail_dbm window_end_s out_cos out_sin src_cos src_sin icoil_a inj_a\" > {table}",
+        f"echo \"# pavail_dbm window_end_s out_cos out_sin src_cos src_sin icoil_a inj_a det_v\" > {table}",
     ]
     for number, pavail in enumerate(drives):
         for end in ends:
@@ -110,11 +115,12 @@ def sweep_deck(root, header, netlist, drives, dwell, step, injection, offsets, t
                 f"meas tran m_ss integ src_sin from={t1:.9e} to={t2:.9e}",
                 f"meas tran m_icoil avg icoil from={t1:.9e} to={t2:.9e}",
                 f"meas tran m_inj avg injected from={t1:.9e} to={t2:.9e}",
+                f"meas tran m_det avg difference from={t1:.9e} to={t2:.9e}",
                 "let r_oc = scale*m_oc",
                 "let r_os = scale*m_os",
                 "let r_sc = scale*m_sc",
                 "let r_ss = scale*m_ss",
-                f"echo \"{pavail:g} {end:.6e} $&r_oc $&r_os $&r_sc $&r_ss $&m_icoil $&m_inj\" >> {table}",
+                f"echo \"{pavail:g} {end:.6e} $&r_oc $&r_os $&r_sc $&r_ss $&m_icoil $&m_inj $&m_det\" >> {table}",
             ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

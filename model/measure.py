@@ -9,7 +9,7 @@ import numpy as np
 
 TARGET_DBM = 7.0
 TABLE_COLUMNS = ("pavail_dbm", "window_end_s", "out_cos", "out_sin", "src_cos", "src_sin",
-                 "icoil_a", "inj_a")
+                 "icoil_a", "inj_a", "det_v")
 LOAD_OHM = 50.0
 
 
@@ -113,6 +113,15 @@ def op1db(pavail_dbm, pout_dbm):
             drive = pavail[index] + share * (pavail[index + 1] - pavail[index])
             return float(output), float(drive)
     raise MeasureError("the gain never falls 1 dB, so there is no OP1dB")
+
+
+def gain_rise(pavail_dbm, pout_dbm):
+    """Largest rise of the gain above that of the first drive, at the drives
+    up to that of OP1dB. A gain that only falls gives zero."""
+    pavail, pout = check_curve(pavail_dbm, pout_dbm)
+    _, drive = op1db(pavail, pout)
+    rise = (pout - pavail) - (pout[0] - pavail[0])
+    return float(rise[pavail <= drive].max())
 
 
 def test_drive(pavail_dbm, pout_dbm, target_dbm=TARGET_DBM):
