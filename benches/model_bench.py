@@ -24,17 +24,20 @@ import twotone  # noqa: E402
 
 # ---------------------------------------------------------------- sweeps
 # Without injection each step settles within 0.05 dB in 20 ns, and the steps
-# from -16 to -9 dBm hold the class-A sag that the steps with injection no
-# longer show. With injection the bias follows the envelope with a lag, so
-# the lag is fitted on every window and the model is compared with the
-# transistors on the same staircase. Injection grows from small drive, so the
-# steps are 2 dB apart from -20 dBm to past OP1dB, where the gain rise is read.
-OFF_DRIVES = [-30.0, -16.0, -13.0, -11.0, -9.0, -6.0, -3.0, 1.0]
+# from -16 to -10 dBm hold the class-A sag, which injection from small drive
+# would hide in the other staircase. With injection the bias follows the
+# envelope with a lag, so the lag is fitted on every window and the model is
+# compared with the transistors on the same staircase. The steps with
+# injection run from -20 dBm to past OP1dB, where the gain rise is read, and
+# are 1 dB apart from -12 to -8 dBm. Where a dead zone ends inside a wider
+# step the fit trades threshold against lag: 2 dB steps there put the
+# threshold 13 mV low at typ and the two-tone IMD3 14 dB high.
+OFF_DRIVES = [-30.0, -16.0, -13.0, -10.0, -7.0, -3.0, 1.0]
 OFF_DWELL_S = 20e-9
 OFF_WINDOWS_S = [15e-9]
-ON_DRIVES = [-30.0, -20.0, -16.0, -13.0, -11.0, -9.0, -7.0, -5.0, -3.0, -1.0]
-ON_DWELL_S = 34e-9
-ON_WINDOWS_S = [10e-9, 14e-9, 18e-9, 22e-9, 26e-9]
+ON_DRIVES = [-30.0, -20.0, -16.0, -12.0, -11.0, -10.0, -9.0, -8.0, -6.0, -4.0, -2.0]
+ON_DWELL_S = 30e-9
+ON_WINDOWS_S = [10e-9, 14e-9, 18e-9, 22e-9]
 STEP_S = 20e-12
 SPICE_TIMEOUT_S = 1800
 NO_INJECTION_A = 20e-6

@@ -382,12 +382,14 @@ def test_deck_refuses_falling_drives():
 
 # ---------------------------------------------------------------- the SystemVerilog model
 
-@pytest.mark.parametrize("injection,wide,depth", [(True, False, 0.08), (False, False, 0.08),
-                                                  (True, True, 0.08), (True, False, -0.15)])
-def test_icarus_model_matches_the_equations(tmp_path, injection, wide, depth):
+@pytest.mark.parametrize("injection,wide,depth,threshold", [
+    (True, False, 0.08, 0.008), (False, False, 0.08, 0.008), (True, True, 0.08, 0.008),
+    (True, False, -0.15, 0.008), (True, True, 0.08, 0.0)])
+def test_icarus_model_matches_the_equations(tmp_path, injection, wide, depth, threshold):
     # wide: a range so large that the injection is nearly linear, where a
-    # careless tanh loses every digit
-    params = dict(PARAMS, BIAS_SAG=depth)
+    # careless tanh loses every digit; with no threshold the -30 dBm step
+    # injects about 2 uA from far below the detector's knee
+    params = dict(PARAMS, BIAS_SAG=depth, INJ_THRESHOLD=threshold)
     if wide:
         params["INJ_RANGE"] = 1e9
     params_path = tmp_path / "params_in.svh"
