@@ -27,11 +27,10 @@ import twotone  # noqa: E402
 # from -16 to -10 dBm hold the class-A sag, which injection from small drive
 # would hide in the other staircase. With injection the bias follows the
 # envelope with a lag, so the lag is fitted on every window and the model is
-# compared with the transistors on the same staircase. The steps with
-# injection run from -20 dBm to past OP1dB, where the gain rise is read, and
-# are 1 dB apart from -12 to -8 dBm. Where a dead zone ends inside a wider
-# step the fit trades threshold against lag: 2 dB steps there put the
-# threshold 13 mV low at typ and the two-tone IMD3 14 dB high.
+# compared with the transistors on the same staircase. Those steps run from
+# -20 dBm to past OP1dB, where the gain rise is read. Where a dead zone ends
+# inside a 2 dB step the fit trades threshold against lag, which moved the
+# model's IMD3 by 14 dB at typ, so the steps are 1 dB apart from -12 to -8 dBm.
 OFF_DRIVES = [-30.0, -16.0, -13.0, -10.0, -7.0, -3.0, 1.0]
 OFF_DWELL_S = 20e-9
 OFF_WINDOWS_S = [15e-9]

@@ -342,24 +342,25 @@ def fit_bias_shift(amplitudes, dwell, times, injected_a, detector_params):
 
 def fit_gain_shift(pavail_dbm, pout_dbm, current_a, params):
     """Rise of gain and saturation per ampere injected, on the output level
-    of the injection-enabled sweep."""
+    of the injection-enabled sweep. The gain rise is held at zero or above,
+    since more bias never lowers the small-signal gain."""
     pavail = check_sweep(pavail_dbm, pout_dbm, current_a)
     pout = np.asarray(pout_dbm, dtype=float)
     current = np.asarray(current_a, dtype=float)
     drive = pa.dbm_to_amplitude(pavail)
 
     def cost(point):
-        trial = dict(params, GAIN_INJ=point[0] * 1e3, SAT_INJ=point[1] * 1e3, ICC_INJ=0.0)
+        trial = dict(params, GAIN_INJ=point[0] ** 2 * 1e3, SAT_INJ=point[1] * 1e3, ICC_INJ=0.0)
         level, _, _ = pa.response(drive, trial, current)
         return float(np.sum((pa.amplitude_to_dbm(level) - pout) ** 2))
 
-    best = [0.0, 0.0]
+    best = [1.0, 0.0]
     for _ in range(3):
         best, _ = nelder_mead(finite(cost), best, [0.5, 0.5])
     rms = math.sqrt(cost(best) / len(pavail))
     if rms > GAIN_SHIFT_RMS_DB:
         raise FitError(f"gain-shift fit misses the injection-enabled sweep by {rms:.3f} dB rms")
-    return {"GAIN_INJ": float(best[0] * 1e3), "SAT_INJ": float(best[1] * 1e3), "rms_db": rms}
+    return {"GAIN_INJ": float(best[0] ** 2 * 1e3), "SAT_INJ": float(best[1] * 1e3), "rms_db": rms}
 
 
 def fit_icc_injection(icc_a, self_bias_a, current_a):

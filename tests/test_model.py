@@ -241,6 +241,35 @@ def test_detector_of_the_wrong_shape_fails():
         fit.fit_detector(amplitude, ON_DWELL, ON_TIMES, detector[::-1])
 
 
+GAIN_SHIFT_DRIVES = np.array([-30.0, -20, -16, -12, -10, -8, -6, -4, -2])
+
+
+def gain_shifted_dbm(gain_injection):
+    amplitude = pa.dbm_to_amplitude(GAIN_SHIFT_DRIVES)
+    current = pa.injection(amplitude, PARAMS)
+    params = dict(PARAMS, GAIN_INJ=gain_injection)
+    return pa.amplitude_to_dbm(pa.response(amplitude, params, current)[0]), current
+
+
+def test_gain_shift_recovered():
+    pout, current = gain_shifted_dbm(1500.0)
+    result = fit.fit_gain_shift(GAIN_SHIFT_DRIVES, pout, current, PARAMS)
+    assert result["GAIN_INJ"] == pytest.approx(1500.0, rel=1e-3)
+    assert result["SAT_INJ"] == pytest.approx(300.0, rel=1e-2)
+    assert result["rms_db"] < 1e-3
+
+
+def test_gain_shift_is_never_negative():
+    # a gain that falls with injection is a fit of something else
+    pout, current = gain_shifted_dbm(-200.0)
+    result = fit.fit_gain_shift(GAIN_SHIFT_DRIVES, pout, current, PARAMS)
+    assert 0.0 <= result["GAIN_INJ"] < 1.0
+    assert result["rms_db"] > 0.1
+    pout, current = gain_shifted_dbm(-600.0)
+    with pytest.raises(fit.FitError, match="misses"):
+        fit.fit_gain_shift(GAIN_SHIFT_DRIVES, pout, current, PARAMS)
+
+
 @pytest.mark.parametrize("change", ["not finite", "short"])
 def test_bias_shift_refuses_bad_tables(change):
     amplitude, detector, injected = staircase(PARAMS)
