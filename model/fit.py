@@ -335,7 +335,8 @@ def fit_bias_shift(amplitudes, dwell, times, injected_a, detector_params):
     rms = math.sqrt(best_value / injected.size)
     if rms > INJECTION_RMS_UA:
         raise FitError(f"bias-shift fit misses the injected current by {rms:.1f} uA rms")
-    result = {name: value for name, value in unpack(best).items() if name not in detector_params}
+    result = {name: float(value) for name, value in unpack(best).items()
+              if name not in detector_params}
     result["rms_ua"] = rms
     return result
 

@@ -30,7 +30,7 @@ module robias_pa #(
     // bias shift: lag, detector, threshold, gain and range of the injection
     parameter real LAG           = 20.0e-9, // s
     parameter real DET_GAIN      = 8.5,     // V per sqrt(W), well above the knee
-    parameter real DET_KNEE      = 0.05,    // V, near 2 V_T of the detector diode
+    parameter real DET_KNEE      = 0.05,    // V, where the square law turns linear
     parameter real INJ_THRESHOLD = 0.008,   // detector difference, V
     parameter real INJ_GAIN      = 3.4e-3,  // A/V
     parameter real INJ_RANGE     = 1.0e-3,  // A at inj_rng 2
