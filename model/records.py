@@ -57,6 +57,7 @@ def record(corner, stamp):
     lines.append(f"# op1db_off_dbm,{op1db_off:.3f}")
     lines.append(f"# op1db_on_dbm,{op1db_on:.3f}")
     lines.append(f"# op1db_gain_db,{op1db_on - op1db_off:.3f}")
+    lines.append(f"# gain_rise_db,{measure.gain_rise(DRIVES, columns['on'][0]):.3f}")
     write(os.path.join(ROOT, "doc", f"model_{corner}.csv"), lines)
 
     # two-tone spectrum, injection on

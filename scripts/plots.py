@@ -29,7 +29,7 @@ MODEL = {
     "pattern": "model_{corner}.csv",
     "columns": ("pavail_dbm", "pout_off_dbm", "gain_off_db", "ampm_off_deg", "icc_off_ma",
                 "pout_on_dbm", "gain_on_db", "ampm_on_deg", "icc_on_ma", "inj_on_ua"),
-    "figures": ("op1db_off_dbm", "op1db_on_dbm", "op1db_gain_db"),
+    "figures": ("op1db_off_dbm", "op1db_on_dbm", "op1db_gain_db", "gain_rise_db"),
     "rising": True,
 }
 TWOTONE = {

@@ -87,7 +87,17 @@ def test_model_known_answer():
     assert record["icc_off_ma"] == [6.0, 12.5, 18.0]
     assert record["icc_on_ma"] == [6.01, 14.25, 22.0]
     assert record["inj_on_ua"] == [0.0, 70.0, 510.0]
-    assert record.figures == {"op1db_off_dbm": 11.2, "op1db_on_dbm": 12.8, "op1db_gain_db": 1.6}
+    assert record.figures == {"op1db_off_dbm": 11.2, "op1db_on_dbm": 12.8, "op1db_gain_db": 1.6,
+                              "gain_rise_db": 0.1}
+
+
+def test_model_record_without_the_gain_rise_fails(tmp_path):
+    # a record written before records.py printed the gain rise
+    lines = open(case("plots_model_known.csv")).read().splitlines()
+    path = tmp_path / "model_typ.csv"
+    path.write_text("\n".join(line for line in lines if not line.startswith("# gain_rise_db")) + "\n")
+    with pytest.raises(plots.RecordError, match="missing figure gain_rise_db"):
+        plots.read_record(str(path), plots.MODEL["columns"], plots.MODEL["figures"], plots.MODEL["rising"])
 
 
 def test_twotone_known_answer():
