@@ -29,8 +29,8 @@ import twotone  # noqa: E402
 # envelope with a lag, so the lag is fitted on every window and the model is
 # compared with the transistors on the same staircase. Those steps run from
 # -20 dBm to past OP1dB, where the gain rise is read. Where a dead zone ends
-# inside a 2 dB step the fit trades threshold against lag, which moved the
-# model's IMD3 by 14 dB at typ, so the steps are 1 dB apart from -12 to -8 dBm.
+# inside a 2 dB step the fit trades threshold against lag, and the model's
+# IMD3 follows the threshold, so the steps are 1 dB apart from -12 to -8 dBm.
 OFF_DRIVES = [-30.0, -16.0, -13.0, -10.0, -7.0, -3.0, 1.0]
 OFF_DWELL_S = 20e-9
 OFF_WINDOWS_S = [15e-9]
