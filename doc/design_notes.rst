@@ -1305,9 +1305,12 @@ the drive over SAT (PM_ALPHA, PM_BETA) added to the insertion phase PHASE.
 The small-signal gain follows the bias of the class-A stage against its
 idle bias, which falls by BIAS_SAG times P / (P + SAG_LEVEL^2), where P is
 the input power, and rises by GAIN_INJ per ampere injected (section 7.9).
-The envelope of the input passes a first-order lag (LAG). The injected
-current is zero below the dead zone (DEAD) and rises above it with the gain
-INJ_GAIN towards INJ_RANGE (a tanh). It raises the saturated output by
+The envelope of the input passes a first-order lag (LAG). The detector
+difference d, envref less env, of the lagged amplitude A is
+sqrt(DET_KNEE^2 + (DET_GAIN A)^2) - DET_KNEE, which is square-law below the
+knee and DET_GAIN A less DET_KNEE well above it. The injected current is
+zero for d below INJ_THRESHOLD and rises above it with the gain INJ_GAIN,
+in A/V, towards INJ_RANGE (a tanh). It raises the saturated output by
 SAT_INJ, a relative rise per ampere. The
 collector current is the idle current, combined with the output current
 (ICC_SLOPE, ICC_ORDER), plus ICC_INJ times the injected current. With
@@ -1325,17 +1328,20 @@ doc/model_twotone_X.csv from the committed files alone.
 
 The model bench (``signoff sim signoff/robias.toml model``) trims the core
 by the search of the compression bench, sweeps it with injection disabled
-(6 steps of 20 ns, -30 to +1 dBm) and enabled (12 steps of 32 ns, -30 to
--2 dBm, 1 dB apart from -13 to -6 dBm), all at a 20 ps step, and fits the
+(7 steps of 20 ns, -30 to +1 dBm) and enabled (11 steps of 30 ns, -30 to
+-2 dBm, 1 dB apart from -12 to -8 dBm), all at a 20 ps step, and fits the
 model. Rapp and the bias sag are fitted together on the last window of
 each injection-disabled step and of each injection-enabled step that
 injected under 2 uA, and Saleh on the injection-disabled steps up to the
-AM-PM peak. Dead zone, gain, range
-and lag are fitted together on the injected current in seven windows of
-every injection-enabled step, with the model's lag run over the same
-staircase. The model is then run in Icarus on both staircases and on a
-settled sweep from -30 to +4 dBm in 0.25 dB steps, and the two-tone
-figure comes from tones 1 MHz apart at 0 dBm output each.
+AM-PM peak. DET_GAIN and DET_KNEE are fitted on the detector difference in
+the five windows of every injection-enabled step. Threshold, gain, range
+and lag are then fitted together on the injected current in the same
+windows, with the model's lag run over the same staircase. The model is
+run in Icarus on both staircases and on a settled sweep from -30 to +4 dBm
+in 0.25 dB steps, which gives OP1dB with injection enabled and disabled and
+the largest rise of the gain above its small-signal value up to OP1dB with
+injection enabled (gain_rise_db). The two-tone figure comes from tones
+1 MHz apart at 0 dBm output each.
 
 7.1 Injection slower than the staircase near the dead zone
 ----------------------------------------------------------
@@ -1606,6 +1612,97 @@ the tones' peaks no longer offsets the sag. The imd3 row is judged with
 injection enabled. model_agreement and imd3 are met at every corner, and
 adaptive_gain still misses at typ and fast_cold for the reason of section
 3.4. One attempt was made, and the form was kept.
+
+7.10 Injection law of the detector difference
+---------------------------------------------
+
+The dead zone of vtoi is replaced by a current linear in the detector
+difference above a small residual threshold (design review, cases D2 and
+D3). The model took that law first and was fitted to the circuit as it
+stood, whose vtoi still had its dead zone. The injection is::
+
+    d   = sqrt(DET_KNEE^2 + (DET_GAIN A)^2) - DET_KNEE
+    inj = top tanh(INJ_GAIN max(d - INJ_THRESHOLD, 0) / top)
+
+A is the lagged input amplitude in sqrt(W), and top is INJ_RANGE scaled by
+the range bits. Below the knee d is (DET_GAIN A)^2 / (2 DET_KNEE), so the
+injection follows the input power at small drive (Bias effect on the
+linearity of RF linear power amplifiers, section 3). The diode's own law,
+V_T ln I0(a / V_T) for an RF amplitude a at the anode, has the same two
+limits. Both the Python equations and the SystemVerilog model compute d as
+(DET_GAIN A)^2 / (sqrt(DET_KNEE^2 + (DET_GAIN A)^2) + DET_KNEE), which
+keeps its digits far below the knee. The dead-zone law of the earlier
+sections is the limit of a knee of zero.
+
+The sweep deck writes the mean of envref less env in each window, so the
+detector is fitted on its own difference, and INJ_THRESHOLD and INJ_GAIN are
+in volts and A/V, as in vtoi. The detector's fit carries a lag of its own
+(18 to 24 ns), which the model does not keep. The injection's fit starts
+from a line through the last windows and from no threshold, each with two
+lags. The threshold is held at zero or above, so that nothing is injected
+at zero drive. A threshold of zero, or a few microamperes at the first
+step, is fitted like any other value. The bench stops when the detector
+misses by more than 5 mV rms or the injection by more than 40 uA rms.
+
+On the circuit with the dead zone, the detector difference at the end of
+the 30 ns steps and the fitted detector are given below (model bench runs
+of 2026-12-24 04:22 and 04:41 UTC). The difference is not settled, since
+the detector's lag is near 20 ns. The knee follows temperature, at 0.61 to
+0.67 of 2 V_T at every corner.
+
+===========  ========  ========  ========  =========  ==============
+Corner       -12 dBm   -8 dBm    -2 dBm    DET_KNEE   DET_GAIN
+===========  ========  ========  ========  =========  ==============
+typ          41.6 mV   86.4 mV   194.3 mV  34.9 mV    9.54 V/sqrt(W)
+slow_hot     35.3 mV   80.0 mV   184.1 mV  43.9 mV    9.61 V/sqrt(W)
+slow_cold    46.2 mV   93.2 mV   201.0 mV  25.9 mV    9.59 V/sqrt(W)
+fast_cold    46.9 mV   91.7 mV   196.9 mV  24.4 mV    9.27 V/sqrt(W)
+===========  ========  ========  ========  =========  ==============
+
+Both laws were fitted to the same transistor tables of that circuit, on the
+final staircase and on the staircase of section 7.9 (12 steps of 32 ns).
+For the earlier tables, which lack the detector column, the new law takes
+the detector of the final run at the same corner. The rms misses of the
+injected current are given below.
+
+===========  ==============  ==============  ==============  ==============
+Corner       final, dead     final,          earlier, dead   earlier,
+             zone            detector law    zone            detector law
+===========  ==============  ==============  ==============  ==============
+typ          6.13 uA         6.02 uA         5.71 uA         5.66 uA
+slow_hot     4.87 uA         4.79 uA         4.41 uA         4.46 uA
+slow_cold    8.40 uA         8.53 uA         6.98 uA         7.05 uA
+fast_cold    5.18 uA         5.23 uA         4.22 uA         4.23 uA
+===========  ==============  ==============  ==============  ==============
+
+The two laws fit that circuit within 0.13 uA rms of each other. 48 starts
+of each fit found no lower minimum. With the knee also free, the fit takes
+the knee to its lower bound and misses exactly as the dead-zone law does,
+because a vtoi with a dead zone turns on only where the detector is already
+linear.
+
+A first staircase with 2 dB steps from -20 dBm (10 steps of 34 ns,
+2026-12-24 04:00 UTC) left the end of the dead zone inside one step. The
+fit then traded threshold against lag. At typ it gave 33.3 mV and 78 ns,
+against 46.4 mV and 37 ns on the earlier staircase, and the model's IMD3 at
+typ rose from -44.5 to -30.6 dBc. The steps from -12 to -8 dBm are
+therefore 1 dB apart.
+
+7.11 Gain rise per ampere injected
+----------------------------------
+
+On the final staircase at fast_cold, with the dead-zone vtoi, injection
+started at -6 dBm, and the gain-shift fit returned GAIN_INJ of -676 per A
+and SAT_INJ of 188 per A (model bench, 2026-12-24 04:11 UTC). OP1dB with
+injection enabled was then 13.71 dBm, 0.20 dB below the 13.91 dBm with it
+disabled, while the model met the transistors' staircases within 0.08 dB
+rms. The small-signal gain of the stage rises with its bias, so a negative
+GAIN_INJ comes from the fit of the stage without injection. At fast_cold
+that fit holds BIAS_SAG at its bound of -0.5 and has no step between -7
+and -3 dBm. GAIN_INJ is now held at zero or above. At fast_cold it ended at
+zero, with SAT_INJ at 115 per A, a staircase miss of 0.089 dB rms and an
+adaptive gain of 0.42 dB (04:41 UTC), against 0.49 dB on the transistors'
+own staircases.
 
 8. Search logic
 ===============
