@@ -16,11 +16,11 @@ xdac    vcc vddl gnd isrc_dac code0 code1 code2 code3 code4 code5 x idac
 xbias   vcc gnd x xg bias vb2 isrc_fol bias_driver
 
 *---- RF path
-xstage  vcc vddl gnd rfin rfout bias isnk_vb2 isense cal vb2 output_stage
+xstage  vcc vddl gnd rfin rfout bias isnk_vb2 isense cal vb2 inj output_stage
 
-*---- adaptive bias
+*---- adaptive bias, injected into Q1's base
 xdet    vcc gnd rfin isnk_det env envref env_detector
-xvtoi   vcc vddl gnd env envref isrc_tail isrc_dz inj_on inj_rng0 inj_rng1 x vtoi
+xvtoi   vcc vddl gnd env envref isrc_tail isrc_dz inj_on inj_rng0 inj_rng1 inj vtoi
 
 *---- calibration sense
 xcmp    vcc vddl gnd isense isnk_cref isrc_cmp clk cal comp comparator
