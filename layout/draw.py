@@ -9,7 +9,7 @@ import pya
 OUT = os.environ.get("LAYOUT_DIR", "build/layout")
 
 # ---- ports and device sizes, as in cells/output_stage.spice and cells/bias_driver.spice
-PORTS_STAGE  = "vcc vddl gnd rfin rfout bias isnk_vb2 isense cal vb2"
+PORTS_STAGE  = "vcc vddl gnd rfin rfout bias isnk_vb2 isense cal vb2 inj"
 PORTS_DRIVER = "vcc gnd x xg bias vb2 isrc_fol"
 
 N_Q1      = 16         # Q1 instances, npn13G2 Nx=4
@@ -27,7 +27,8 @@ N_RSH     = 2
 N_CX      = 4          # Cx split in four: one MIM is at most 5625 um2 (MIM.g)
 N_MS_FOL  = 2          # follower sink outputs
 
-R_B    = dict(w="1u", l="6.6u")
+R_B    = dict(w="1u", l="26.6u")
+R_ISO  = dict(w="1u", l="7.4u")
 R_SH   = dict(w="4u", l="3.3u")
 R_VB   = dict(w="2u", l="18.3u")
 R_B2   = dict(w="2u", l="1.7u")
@@ -52,7 +53,7 @@ M_S2   = ("pmosHV", "20u",  "0.45u", 4)
 M_D2   = ("nmos",   "4u",   "0.13u", 1)
 M_S2C  = ("pmosHV", "20u",  "0.45u", 4)
 M_H2C  = ("nmosHV", "4u",   "0.45u", 1)
-M_F    = ("nmos",   "40u",  "1u",    8)
+M_F    = ("nmos",   "80u",  "1u",   16)
 M_SD   = ("nmos",   "2u",   "2u",    1)
 M_S    = ("nmos",   "10u",  "2u",    2)
 M_SU   = ("nmos",   "10u",  "0.13u", 2)
@@ -412,14 +413,15 @@ def output_stage():
     width, offset = npn_width(NX_CORE)
     step = width + GAP
 
-    # ---- input network: shunts, R_b, then C_in beside the Q1 row
+    # ---- input network: shunts, R_b and R_iso, then C_in beside the Q1 row
     x = 0.6
     rsh = []
     for i in range(N_RSH):
         rsh.append(resistor(blk, "rppd", R_SH, x + 0.2, Y_ROW + 8.0, None, "gnd"))
         x += um(R_SH["w"]) + 1.6
     rb = resistor(blk, "rppd", R_B, x + 1.0, Y_ROW - 2.0, "bias", None)
-    cin_x, cin_y = rb["box"].right + 3.0, 0.6
+    riso = resistor(blk, "rppd", R_ISO, rb["box"].right + 1.0, Y_ROW - 2.0, "inj", None)
+    cin_x, cin_y = riso["box"].right + 3.0, 0.6
     cap(blk, C_IN, cin_x, cin_y, None, None)
 
     # rfin on TopMetal1 from C_in's top plate over the shunt tops
@@ -430,7 +432,8 @@ def output_stage():
     blk.metal(6, rsh[0]["top"].left - 0.3, y_rf - 1.0, cin_x + 10.0, y_rf + 1.0)
     blk.port("rfin", 6, cin_x + 2.0, y_rf - 1.0, cin_x + 10.0, y_rf + 1.0)
 
-    # R_b's lower end on C_in's bottom plate
+    # lower ends of R_b and R_iso on C_in's bottom plate
+    blk.stack(1, 5, riso["bottom"].left, riso["bottom"].bottom, riso["bottom"].right, riso["bottom"].top, "b1")
     e = rb["bottom"]
     blk.stack(1, 5, e.left, e.bottom, e.right, e.top, "b1")
     blk.metal(5, e.left - 0.2, e.bottom - 0.2, cin_x, e.top + 0.2)
