@@ -1,11 +1,13 @@
 env_vtoi testbench: envelope detector and vtoi under stepped 2.4 GHz drive
 *-------------------------------------------------------------------------------
-* env_vtoi.sp    detector and vtoi under stepped RF drive
+* env_vtoi.sp    injection law of vtoi on its detector and loads
 *-------------------------------------------------------------------------------
 * vtoi drives the real x: the bias driver with the DAC at code 20 and the
 * output stage on its bias node, all fed from ref_mirror. Only the detector
 * sees the RF drive. The stage input is terminated and quiet, so the run
 * stays short, and x still moves with the injected current as in the macro.
+* The steps map the injected current against the detector difference d from
+* zero to past 300 mV at typ, at the top range.
 
 *-------------------------------------------------------------------------------
 * Supplies and reference
@@ -23,10 +25,12 @@ riref      vcc   iref  500meg
 * RF drive
 *-------------------------------------------------------------------------------
 * amp is the peak voltage at rfin. The matched source is open-circuit at twice
-* that. Steps of 0, 25, 50, 75, 100 and 150 mV, 200 ns each, then 100 mV with
-* injection off. The injection settles within 2% in 100 ns of a step.
-vamp       amp      0  pwl(0 0  200n 0  220n 25m  400n 25m  420n 50m  600n 50m  620n 75m
-+                         800n 75m  820n 100m  1000n 100m  1020n 150m  1200n 150m  1220n 100m  1400n 100m)
+* that. Steps of 150 ns from 0 to 400 mV, then 100 mV with injection off.
+vamp       amp      0  pwl(0 0  150n 0m  152n 20m  300n 20m  302n 40m  450n 40m
++                         452n 60m  600n 60m  602n 80m  750n 80m  752n 100m  900n 100m
++                         902n 130m  1050n 130m  1052n 160m  1200n 160m
++                         1202n 200m  1350n 200m  1352n 250m  1500n 250m
++                         1502n 320m  1650n 320m  1652n 400m  1800n 400m  1802n 100m)
 vcarrier   carrier  0  sin(0 1 2.4g)
 bsource    src_int  0  v = 2*v(amp)*v(carrier)
 vsmall     src      src_int  dc 0 ac 1
@@ -39,9 +43,9 @@ vprobe     rfin     rfin_det  0
 *-------------------------------------------------------------------------------
 * Logic
 *-------------------------------------------------------------------------------
-* range 2, injection on at 10 ns and off at 1.2 us; DAC code 20, cal low
-von        on_drive    0  pwl(0 0  10n 0  11n {vddl}  1200n {vddl}  1201n 0)
-vrange0    rng0_drive  0  0
+* top range, injection on at 10 ns and off with the last step; DAC code 20, cal low
+von        on_drive    0  pwl(0 0  10n 0  11n {vddl}  1800n {vddl}  1801n 0)
+vrange0    rng0_drive  0  pwl(0 0  10n 0  11n {vddl})
 vrange1    rng1_drive  0  pwl(0 0  10n 0  11n {vddl})
 ron        on_drive    inj_on    1k
 rrange0    rng0_drive  inj_rng0  1k
@@ -87,47 +91,150 @@ ac lin 1 2.4g 2.4g
 let cin_ff = imag(i(vprobe)/v(rfin_det))/(2*pi*2.4e9)*1e15
 echo "cin_ff = $&cin_ff"
 
-tran 20p 1400n 0 20p
+tran 20p 1950n 0 20p
 
 * ids of the vtoi output device is the current it injects into x
 let envelope = v(envref) - v(env)
 let inj = @n.xvtoi.xpout.nsg13_hv_pmos[ids]
-meas tran inj_0     avg inj       from=150n  to=200n
-meas tran inj_25    avg inj       from=350n  to=400n
-meas tran inj_50    avg inj       from=550n  to=600n
-meas tran inj_75    avg inj       from=750n  to=800n
-meas tran inj_100   avg inj       from=950n  to=1000n
-meas tran inj_150   avg inj       from=1150n to=1200n
-meas tran inj_off   avg inj       from=1350n to=1400n
-meas tran inj_t100  avg inj       from=915n  to=920n
-meas tran env_100   avg envelope  from=950n  to=1000n
-meas tran env_150   avg envelope  from=1150n to=1200n
-meas tran x_0       avg v(x)      from=150n  to=200n
-meas tran x_150     avg v(x)      from=1150n to=1200n
+meas tran inj00  avg inj       from=110n to=150n
+meas tran env00  avg envelope  from=110n to=150n
+meas tran inj01  avg inj       from=260n to=300n
+meas tran env01  avg envelope  from=260n to=300n
+meas tran inj02  avg inj       from=410n to=450n
+meas tran env02  avg envelope  from=410n to=450n
+meas tran inj03  avg inj       from=560n to=600n
+meas tran env03  avg envelope  from=560n to=600n
+meas tran inj04  avg inj       from=710n to=750n
+meas tran env04  avg envelope  from=710n to=750n
+meas tran inj05  avg inj       from=860n to=900n
+meas tran env05  avg envelope  from=860n to=900n
+meas tran inj06  avg inj       from=1010n to=1050n
+meas tran env06  avg envelope  from=1010n to=1050n
+meas tran inj07  avg inj       from=1160n to=1200n
+meas tran env07  avg envelope  from=1160n to=1200n
+meas tran inj08  avg inj       from=1310n to=1350n
+meas tran env08  avg envelope  from=1310n to=1350n
+meas tran inj09  avg inj       from=1460n to=1500n
+meas tran env09  avg envelope  from=1460n to=1500n
+meas tran inj10  avg inj       from=1610n to=1650n
+meas tran env10  avg envelope  from=1610n to=1650n
+meas tran inj11  avg inj       from=1760n to=1800n
+meas tran env11  avg envelope  from=1760n to=1800n
+meas tran inj_off   avg inj       from=1910n to=1950n
+meas tran x_0       avg v(x)      from=110n to=150n
+meas tran x_top     avg v(x)      from=1760n to=1800n
 
-* inj_100_100ns_ua is taken 100 ns after the 75 to 100 mV step
-let inj_zero_na      = inj_0*1e9
-let env_mv_100       = env_100*1e3
-let env_mv_150       = env_150*1e3
-let inj_25_ua        = inj_25*1e6
-let inj_50_ua        = inj_50*1e6
-let inj_75_ua        = inj_75*1e6
-let inj_100_ua       = inj_100*1e6
-let inj_100_100ns_ua = inj_t100*1e6
-let inj_150_ua       = inj_150*1e6
-let inj_off_na       = inj_off*1e9
+*---- step response, 20 ns after the 130 to 160 mV edge
+meas tran inj_edge  avg inj       from=1046n to=1050n
+meas tran inj_20ns  avg inj       from=1070n to=1074n
+meas tran env_edge  avg envelope  from=1046n to=1050n
+meas tran env_20ns  avg envelope  from=1070n to=1074n
+
+*---- law: straight line through the steps between 15 mV and the knee
+let drive = vector(12)
+let current = vector(12)
+let drive[0] = env00
+let current[0] = inj00
+let drive[1] = env01
+let current[1] = inj01
+let drive[2] = env02
+let current[2] = inj02
+let drive[3] = env03
+let current[3] = inj03
+let drive[4] = env04
+let current[4] = inj04
+let drive[5] = env05
+let current[5] = inj05
+let drive[6] = env06
+let current[6] = inj06
+let drive[7] = env07
+let current[7] = inj07
+let drive[8] = env08
+let current[8] = inj08
+let drive[9] = env09
+let current[9] = inj09
+let drive[10] = env10
+let current[10] = inj10
+let drive[11] = env11
+let current[11] = inj11
+let top = current[11]
+let inside = (drive gt 0.015) * (current gt 0.05*top) * (current lt 0.85*top)
+let count = mean(inside)*length(inside)
+let sum_d = mean(inside*drive)*length(inside)
+let sum_i = mean(inside*current)*length(inside)
+let sum_dd = mean(inside*drive*drive)*length(inside)
+let sum_di = mean(inside*drive*current)*length(inside)
+let slope = (count*sum_di - sum_d*sum_i)/(count*sum_dd - sum_d*sum_d)
+let offset = (sum_i - slope*sum_d)/count
+
+let g_ma_v      = slope*1e3
+let vth_mv      = -offset/slope*1e3
+let fit_points  = count
+let inj_zero_na = inj00*1e9
+let inj_top_ua  = top*1e6
+let d_top_mv    = drive[11]*1e3
+let settle_20ns_pct = (inj_20ns - inj_edge)/(inj07 - inj_edge)*100
+let env_20ns_pct = (env_20ns - env_edge)/(env07 - env_edge)*100
+let inj_off_na  = inj_off*1e9
 echo "inj_zero_na = $&inj_zero_na"
-echo "env_mv_100 = $&env_mv_100"
-echo "env_mv_150 = $&env_mv_150"
-echo "inj_25_ua = $&inj_25_ua"
-echo "inj_50_ua = $&inj_50_ua"
-echo "inj_75_ua = $&inj_75_ua"
-echo "inj_100_ua = $&inj_100_ua"
-echo "inj_100_100ns_ua = $&inj_100_100ns_ua"
-echo "inj_150_ua = $&inj_150_ua"
+echo "g_ma_v = $&g_ma_v"
+echo "vth_mv = $&vth_mv"
+echo "fit_points = $&fit_points"
+echo "inj_top_ua = $&inj_top_ua"
+echo "d_top_mv = $&d_top_mv"
+echo "settle_20ns_pct = $&settle_20ns_pct"
+echo "env_20ns_pct = $&env_20ns_pct"
 echo "inj_off_na = $&inj_off_na"
 echo "x_idle_v = $&x_0"
-echo "x_150_v = $&x_150"
+echo "x_top_v = $&x_top"
+let d00_mv = env00*1e3
+let i00_ua = inj00*1e6
+echo "d00_mv = $&d00_mv"
+echo "i00_ua = $&i00_ua"
+let d01_mv = env01*1e3
+let i01_ua = inj01*1e6
+echo "d01_mv = $&d01_mv"
+echo "i01_ua = $&i01_ua"
+let d02_mv = env02*1e3
+let i02_ua = inj02*1e6
+echo "d02_mv = $&d02_mv"
+echo "i02_ua = $&i02_ua"
+let d03_mv = env03*1e3
+let i03_ua = inj03*1e6
+echo "d03_mv = $&d03_mv"
+echo "i03_ua = $&i03_ua"
+let d04_mv = env04*1e3
+let i04_ua = inj04*1e6
+echo "d04_mv = $&d04_mv"
+echo "i04_ua = $&i04_ua"
+let d05_mv = env05*1e3
+let i05_ua = inj05*1e6
+echo "d05_mv = $&d05_mv"
+echo "i05_ua = $&i05_ua"
+let d06_mv = env06*1e3
+let i06_ua = inj06*1e6
+echo "d06_mv = $&d06_mv"
+echo "i06_ua = $&i06_ua"
+let d07_mv = env07*1e3
+let i07_ua = inj07*1e6
+echo "d07_mv = $&d07_mv"
+echo "i07_ua = $&i07_ua"
+let d08_mv = env08*1e3
+let i08_ua = inj08*1e6
+echo "d08_mv = $&d08_mv"
+echo "i08_ua = $&i08_ua"
+let d09_mv = env09*1e3
+let i09_ua = inj09*1e6
+echo "d09_mv = $&d09_mv"
+echo "i09_ua = $&i09_ua"
+let d10_mv = env10*1e3
+let i10_ua = inj10*1e6
+echo "d10_mv = $&d10_mv"
+echo "i10_ua = $&i10_ua"
+let d11_mv = env11*1e3
+let i11_ua = inj11*1e6
+echo "d11_mv = $&d11_mv"
+echo "i11_ua = $&i11_ua"
 .endc
 
 .end

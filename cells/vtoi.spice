@@ -1,111 +1,163 @@
 *-------------------------------------------------------------------------------
-* vtoi.spice    envelope to injection current, with dead zone
+* vtoi.spice    envelope to injection current, gain set by the HBT current gain
 *-------------------------------------------------------------------------------
+* The law is i_x = G (d - V_th) for d = envref - env above V_th, and exactly
+* nothing below it. The input pair sets V_th by its 5:4 size ratio, so V_th
+* is PTAT and no two large currents are subtracted to form it. Its rectified
+* difference current passes a translinear loop whose gain is the base current
+* of an npn13G2 held at a fixed 100 uA collector current against a fixed
+* reference, so G falls as the current gain rises. A loop of MOS devices in
+* weak inversion keeps the range of the degenerated pair, which a pair run
+* into weak inversion would not.
 
 .subckt vtoi vcc vddl gnd env envref isrc_tail isrc_dz inj_on inj_rng0 inj_rng1 x
 
 *-------------------------------------------------------------------------------
-* Tail current
+* References
 *-------------------------------------------------------------------------------
-* 100 uA units: base, one on inj_rng0, two on inj_rng1
-xntdiode   isrc_tail  isrc_tail  gnd  gnd  sg13_lv_nmos w=8u  l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u   ; 20 uA reference
-xntbase    tail_sum   isrc_tail  gnd  gnd  sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p  ps=62.1u pd=41.5u   ; 5x the diode
-xntbit0    tail_bit0  isrc_tail  gnd  gnd  sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p  ps=62.1u pd=41.5u
-xntbit1a   tail_bit1  isrc_tail  gnd  gnd  sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p  ps=62.1u pd=41.5u
-xntbit1b   tail_bit1  isrc_tail  gnd  gnd  sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p  ps=62.1u pd=41.5u
-
-* range and enable switches
-xnswbit0   tail_sum   inj_rng0   tail_bit0  gnd  sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  ; under 20 mV drop at
-xnswbit1   tail_sum   inj_rng1   tail_bit1  gnd  sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p  ad=3.8p  ps=41.4u pd=20.8u  ; vddl = 1.14 V, so the
-xnswon     tail       inj_on     tail_sum   gnd  sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p  ps=62.1u pd=41.5u  ; tail keeps its headroom
+xnref      isrc_tail isrc_tail gnd gnd sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u        ; 20 uA reference
+xnbias     bias_p    isrc_tail gnd gnd sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xpbias     bias_p    bias_p    vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u       ; 1 uA a square for the sourced copies
+xnsink     common    isrc_tail gnd gnd sg13_lv_nmos w=8u l=32u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u       ; 2.5 uA, the loop's supply never starves
+xplow      low_gate  bias_p    vcc vcc sg13_lv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 10 nA
+xnlow      low_gate  low_gate  gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 *-------------------------------------------------------------------------------
 * Input pair
 *-------------------------------------------------------------------------------
-xnref      drain_ref  envref  src_ref  gnd  sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=187u pd=166u  ; weak inversion, 0.3 mV sigma
-xnenv      drain_env  env     src_env  gnd  sg13_lv_nmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=187u pd=166u
-
-* Degeneration spreads the output over about 140 mV of envelope, 8 dB of
-* drive. Undegenerated, the pair went from 10 to 250 uA within 4 dB of drive
-* and the gain rose 2.4 dB above its small-signal value at slow_hot.
-xrdegref   src_ref    tail    gnd  rppd w=2u l=3.5u b=0      ; 490 ohm
-xrdegenv   src_env    tail    gnd  rppd w=2u l=3.5u b=0
-
-* Cascodes hold both pair drains equal. Without them out_gate rises to vcc in
-* the dead zone and the pair's output conductance eats most of the threshold.
-xncasref   out_gate   isrc_dz  drain_ref  gnd  sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
-xncasenv   load       isrc_dz  drain_env  gnd  sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+* PMOS, because env falls to about 0.2 V at 105 C under full drive.
+* Degeneration gives a linear range of about 340 mV of d at typ.
+xptail     tail      bias_p    vcc vcc sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=104u pd=83u       ; 40 uA
+xrenv      tail      src_env   gnd rppd w=2u l=69u b=0                               ; 9.0 kohm
+xrref      tail      src_ref   gnd rppd w=2u l=69u b=0
+xpenv      drain_env env       src_env src_env sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=187u pd=166u  ; weak inversion, own wells
+xpref      drain_ref envref    src_ref src_ref sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228u pd=208u  ; 5:4, V_th = n V_T ln 1.25
 
 *-------------------------------------------------------------------------------
-* Load mirror
+* Load mirror and rectifier
 *-------------------------------------------------------------------------------
-* low Vdsat and long channel, so the copy pulls out_gate within 0.14 V of vcc in the dead zone
-xpload     load      load  vcc  vcc  sg13_lv_pmos w=320u l=2u ng=16 as=66.8p ad=60.8p ps=367u pd=326u
-xpcopy     out_gate  load  vcc  vcc  sg13_lv_pmos w=320u l=2u ng=16 as=66.8p ad=60.8p ps=367u pd=326u
+xnload     drain_env drain_env deg_env  gnd sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xncopy     drain_ref drain_env deg_copy gnd sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xrdegenv   deg_env   gnd       gnd rppd w=2u l=38.2u b=0                             ; 5.0 kohm, 0.1 V at 20 uA
+xrdegcopy  deg_copy  gnd       gnd rppd w=2u l=38.2u b=0
+xnrect     steer     rect_gate drain_ref gnd sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
+
+* The rectifier gate sits one rectifier Vgs above the load's drain, so that
+* both mirror drains match where injection starts. The mirror copied 1.2%
+* high at fast, 105 C with 56 mV between them. The shift current is also fed
+* to the copy side, where it cancels.
+xpshift    rect_gate bias_p    vcc vcc sg13_lv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; 80 nA
+xpmatch    drain_ref bias_p    vcc vcc sg13_lv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnshift    rect_gate rect_gate drain_env gnd sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 
 *-------------------------------------------------------------------------------
-* Dead-zone current
+* Translinear loop
 *-------------------------------------------------------------------------------
-* The 20 uA reference runs through two stacked diodes. The top one biases the
-* cascodes, so isrc_dz sits between 0.94 and 1.16 V.
-xndzcas    isrc_dz   isrc_dz   dz_gate  gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xndzdiode1 dz_gate   dz_gate   gnd      gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xndzdiode2 dz_gate   dz_gate   gnd      gnd  sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* All four devices share the vcc well. steer and cell share their source and
+* bulk, so their current ratio depends only on the gate difference that the
+* two diodes set: i_cell = i_steer (35/40) (I_beta / I_fixed).
+xrtop      vcc       loop_top  gnd rhigh w=0.5u l=4.8u b=0                           ; 14.5 kohm, the common node's headroom
+xpfixed    fixed_gate fixed_gate loop_top vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xpbeta     beta_gate beta_gate loop_top vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xpsteer    steer     fixed_gate common vcc sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=226u pd=215u
+xpcell     cell_out  beta_gate  common vcc sg13_lv_pmos w=175u l=0.5u ng=35 as=34p ad=34p ps=194u pd=194u  ; finger count sets G, 3.0 mA/V at typ
+xpsupply   common    steer     vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xnstand    steer     low_gate  gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 10 nA keeps the loop biased at zero drive
 
-* The lower diodes get 20 uA less a fixed 18 uA, plus a current that follows
-* the HBT current gain. The stage needs injection early where the gain is low
-* (slow_hot) and none before 7 dBm out where it is high (fast at 105 C), so a
-* dead zone set by temperature alone could not serve both.
-xndzfix    dz_gate    isrc_tail  gnd       gnd  sg13_lv_nmos w=7.52u l=1u ng=1 as=2.56p ad=2.56p ps=15.7u pd=15.7u  ; sets the typ threshold, 44 mV
+* fixed current, 5.8 uA, cascoded against the drain of the diode
+xpfixfeed  fixed_top bias_p    vcc vcc sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xnfixtop   fixed_top fixed_top fixed_mir gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xnfixmir   fixed_mir fixed_mir gnd gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xnfixcas   fixed_gate fixed_top fixed_cas gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xnfix      fixed_cas fixed_mir gnd gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 
-* The base current of the gain sensor is the Vgs difference of a 1:4 pair in
-* weak inversion over rhigh, divided by 100, so the sensor's share also rises
-* with temperature and falls with the resistor corner.
-xndzptat   ptat_drain isrc_tail  ptat_src  gnd  sg13_lv_nmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=49.7u pd=33.2u
-xrptat     ptat_src   gnd        gnd       rhigh w=0.5u l=1.6u b=0                                               ; 5.05 kohm, 18 uA at typ
-xpptdiode  ptat_drain ptat_drain vcc       vcc  sg13_lv_pmos w=20u l=1u ng=2 as=4p ad=2.4p ps=38u pd=19.6u
-xpptcopy   beta_base  ptat_drain vcc       vcc  sg13_lv_pmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 1:100
+*-------------------------------------------------------------------------------
+* Gain sensor
+*-------------------------------------------------------------------------------
+* The collector takes isrc_dz and four times as much again, 100 uA and about
+* 0.1 mW at every corner. The follower feeds the base from a diode whose
+* current is the base current alone. The capacitor closes the loop as a
+* diode at high frequency, where the follower is slow at a few tens of nA.
+xqbeta     isrc_dz   beta_base gnd gnd npn13G2 Nx=1
+xpcoll     isrc_dz   bias_p    vcc vcc sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u    ; 80 uA
+xnfollow   base_feed isrc_dz   beta_base gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcbeta     isrc_dz   beta_base cap_cmim w=18u l=18u                                  ; 0.49 pF
 
-* one Nx=1 device at 75 to 730 uA, near the density of Q1, so its current gain follows the stage
-xqbeta     beta_coll  beta_base  gnd       gnd  npn13G2 Nx=1
-* The sensor's base is fed by a 0.2 uA copy alone, so only its junctions
-* held it. Without the bypass a calibration run at slow_cold stalled on the
-* self-heated sensor during the search.
-xcbeta     beta_base  gnd       cap_cmim w=13u l=13u                                                                  ; 0.25 pF
-xpcdiode   beta_coll  beta_coll  vcc       vcc  sg13_lv_pmos w=71u l=1u ng=8 as=14.8p ad=13.5p ps=83u pd=74u
-xpccopy    dz_gate    beta_coll  vcc       vcc  sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; 1:71, 3.3 uA at typ
+* base current times 40, plus a fixed 1.4 uA that keeps G at fast_cold near
+* 0.4 of typ; cascoded like the fixed current
+xpbase     base_feed base_feed vcc vcc sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpbasecopy beta_top  base_feed vcc vcc sg13_lv_pmos w=160u l=4u ng=40 as=31.6p ad=30.4p ps=184u pd=175u
+xpbasefix  beta_top  bias_p    vcc vcc sg13_lv_pmos w=10u l=11u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xnbasetop  beta_top  beta_top  beta_mir gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xnbasemir  beta_mir  beta_mir  gnd gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xnbasecas  beta_gate beta_top  beta_cas gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xnbasecopy beta_cas  beta_mir  gnd gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 
-* Each 100 uA tail unit gets a dead-zone unit, 17 uA at typ. With the
-* pair's degeneration that puts the threshold near 44 mV of envelope at typ,
-* 31 mV at slow_hot and 56 mV at fast, 105 C.
-xndzbase   load      dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
-xndzbit0   dz_bit0   dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
-xndzbit1a  dz_bit1   dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
-xndzbit1b  dz_bit1   dz_gate   gnd      gnd  sg13_lv_nmos w=18u l=4u ng=2 as=3.6p ad=2.2p ps=34u pd=17.6u
-xndswbit0  load      inj_rng0  dz_bit0  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xndswbit1  load      inj_rng1  dz_bit1  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+*-------------------------------------------------------------------------------
+* Cell mirror and range units
+*-------------------------------------------------------------------------------
+* Thick oxide, so that the units leak nothing with their gate near ground.
+* Each unit copies the cell current twice, cascoded to match the diode.
+xncasdiode cell_out  cas_gate  cell_mid gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xncell     cell_mid  cell_out  cell_sw  gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xnswcell   cell_sw   vddl      gnd      gnd sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; the units' switch drop, scaled
+xncas0     out_gate  cas_gate  mid0     gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xncas1     out_gate  cas_gate  mid1     gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xncas2     out_gate  cas_gate  mid2     gnd sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xnunit0    mid0      cell_out  unit0    gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xnunit1    mid1      cell_out  unit1    gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xnunit2    mid2      cell_out  unit2    gnd sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xnswbase   unit0     inj_on    gnd      gnd sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xnswbit0   unit1     on_bit0   gnd      gnd sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xnswbit1   unit2     on_bit1   gnd      gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+
+* cascode gate, 5 uA through a diode and 39.9 kohm
+xpcasfeed  cas_gate  bias_p    vcc vcc sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xncasbias  cas_gate  cas_gate  cas_deg gnd sg13_hv_nmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xrcas      cas_deg   gnd       gnd rppd w=1u l=153u b=0
+
+* range bits, each gated by inj_on
+xpand0a    on_bit0_n inj_on    vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpand0b    on_bit0_n inj_rng0  vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand0a    on_bit0_n inj_on    and0_mid gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand0b    and0_mid  inj_rng0  gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpinv0     on_bit0   on_bit0_n vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xninv0     on_bit0   on_bit0_n gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpand1a    on_bit1_n inj_on    vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpand1b    on_bit1_n inj_rng1  vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand1a    on_bit1_n inj_on    and1_mid gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnand1b    and1_mid  inj_rng1  gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpinv1     on_bit1   on_bit1_n vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xninv1     on_bit1   on_bit1_n gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 *-------------------------------------------------------------------------------
 * Output mirror into x
 *-------------------------------------------------------------------------------
-* Thick oxide on purpose. Its 0.7 V threshold keeps the output at leakage level
-* while out_gate sits up to 0.14 V below vcc in the dead zone.
-xpoutdiode out_gate  out_gate  vcc  vcc  sg13_hv_pmos w=240u l=0.5u ng=12 as=51.6p ad=45.6p ps=285u pd=245u  ; diode of the output mirror
-xpout      x         out_gate  vcc  vcc  sg13_hv_pmos w=800u l=0.5u ng=40 as=161.3p ad=154.7p ps=882u pd=837u  ; ratio 1:3.3, about 800 uA at the top of inj_rng 3
+* 1:4, thick oxide. Under 1 uA a um of width, so the output stays within 5%
+* from x = 1.2 V to 1.5 V at vcc = 1.71 V up to about 1.2 mA.
+xpoutdiode out_gate  out_gate  vcc vcc sg13_hv_pmos w=350u l=0.7u ng=18 as=72.3p ad=66.5p ps=396u pd=357u
+xpout      x         out_gate  vcc vcc sg13_hv_pmos w=1400u l=0.7u ng=70 as=272p ad=266p ps=1.47e+03u pd=1.43e+03u
 
 *-------------------------------------------------------------------------------
-* Enable level shift and output clamp
+* Hard off
 *-------------------------------------------------------------------------------
-xpinv      on_n      inj_on  vddl  vddl  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xninv      on_n      inj_on  gnd   gnd   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* A small rectifier beside the main one pulls detect low while the pair
+* injects. Otherwise xpoff holds out_gate at vcc, so the junction leakage of
+* the loop, about 20 nA at fast, 105 C and copied 32 times, never reaches x.
+xnrectdet  detect    rect_gate drain_ref gnd sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xpdetpull  detect    bias_p    vcc  vcc  sg13_lv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 10 nA
+xpdetinv   off_n     detect    vcc  vcc  sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xndetinv   off_n     detect    gnd  gnd  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpoff      out_gate  off_n     vcc  vcc  sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* thick oxide where a gate swings the full vcc
-xnshift    on_hv_n   inj_on   gnd  gnd  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4x the PMOS, flips at vddl = 1.14 V
-xnshiftn   on_hv     on_n     gnd  gnd  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpshift    on_hv_n   on_hv    vcc  vcc  sg13_hv_pmos w=1u l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpshiftn   on_hv     on_hv_n  vcc  vcc  sg13_hv_pmos w=1u l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-xpclamp    out_gate  on_hv    vcc  vcc  sg13_hv_pmos w=4u l=0.4u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* inj_on low holds out_gate at vcc; thick oxide where a gate swings the full vcc
+xpinv      on_n      inj_on    vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xninv      on_n      inj_on    gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnshift    on_hv_n   inj_on    gnd  gnd  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 4x the PMOS, flips at vddl = 1.14 V
+xnshiftn   on_hv     on_n      gnd  gnd  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpshift    on_hv_n   on_hv     vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpshiftn   on_hv     on_hv_n   vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpclamp    out_gate  on_hv     vcc  vcc  sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 *-------------------------------------------------------------------------------
 * Estimated wire loads
@@ -113,13 +165,14 @@ xpclamp    out_gate  on_hv    vcc  vcc  sg13_hv_pmos w=4u l=0.4u  ng=1 as=1.36p 
 cw_env     env       gnd  10f
 cw_envref  envref    gnd  10f
 cw_tail    tail      gnd  20f
-cw_src     src_ref   gnd  10f
-cw_srce    src_env   gnd  10f
-cw_load    load      gnd  30f
-cw_gate    out_gate  gnd  40f
+cw_denv    drain_env gnd  20f
+cw_dref    drain_ref gnd  20f
+cw_steer   steer     gnd  20f
+cw_common  common    gnd  30f
+cw_cell    cell_out  gnd  30f
+cw_gate    out_gate  gnd  60f
 cw_x       x         gnd  40f
-cw_ptat    ptat_drain gnd 10f
 cw_base    beta_base gnd  10f
-cw_coll    beta_coll gnd  10f
+cw_coll    isrc_dz   gnd  10f
 
 .ends vtoi
