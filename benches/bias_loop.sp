@@ -6,14 +6,18 @@ robias bias_loop: replica and follower loop opened at the follower gate
 * it at DC, the capacitor injects the test signal. The gate is a MOS gate, so
 * the break is not loaded. Injection raises the replica current and so the
 * loop's crossover. The margin is taken at idle (code 32), and at the top
-* code with 300 uA injected and with the top of inj_rng 3. The least of the
-* three is the figure.
+* code with 300 uA injected and with vtoi at its tail limit at inj_rng 3.
+* The least of the three is the figure.
 *
 * The injection comes from a second vtoi on x, so that it arrives through
 * vtoi's own output impedance. Its envelope inputs sit on a detector diode
 * through the detector's 10 kohm, and the search below sets their
-* difference. It has its own ref_mirror, fed like the macro's iref pin. The
-* core's vtoi stays on x in its dead zone.
+* difference. 600 mV of difference is past the end of the linear range at
+* every corner. Where x then meets its ceiling and the loop stops
+* regulating, the deck takes the largest injection at which it still does,
+* and prints loop_saturated. It has its own ref_mirror, fed like the
+* macro's iref pin.
+* The core's vtoi stays on x at zero drive.
 
 .include benches/fixture_core.spice
 rsrc    rfin 0 50
@@ -69,6 +73,9 @@ let high = 0.3
 let trial = 0
 let step = 0
 let current = 0
+let lowgain = 0
+let saturated = 0
+let x_level = vector(3)
 
 let state = 0
 while state < 3
@@ -81,7 +88,7 @@ while state < 3
     alterparam b4 = 1
   end
 
-*---- envelope difference: bisection for 300 uA, then 0.3 V for the top of the range
+*---- envelope difference: bisection for 300 uA, then 0.6 V for the tail limit
   if state = 1
     let low = 0
     let high = 0.3
@@ -100,12 +107,41 @@ while state < 3
       let step = step + 1
     end
   end
+
+*---- tail limit; where the loop no longer regulates there, the largest
+*---- difference at which it still does, by bisection on its gain at 100 kHz
   if state = 2
-    alterparam delta = 0.3
+    let low = trial
+    let high = 0.6
+    alterparam delta = 0.6
+    reset
+    op
+    ac dec 40 1e5 5e9
+    let lowgain = db(-v(x)[0]/v(xg)[0])
+    if lowgain < 0
+      let saturated = 1
+      let step = 0
+      while step < 10
+        let trial = (low + high)/2
+        alterparam delta = $&trial
+        reset
+        op
+        ac dec 40 1e5 5e9
+        let lowgain = db(-v(x)[0]/v(xg)[0])
+        if lowgain > 0
+          let low = trial
+        else
+          let high = trial
+        end
+        let step = step + 1
+      end
+      alterparam delta = $&low
+    end
   end
   reset
   op
   let delivered[state] = @n.xinj2.xpout.nsg13_hv_pmos[ids]
+  let x_level[state] = v(x)
 
   ac dec 40 1e5 5e9
   let loop = -v(x)/v(xg)
@@ -133,6 +169,11 @@ echo "pm_op1db_deg = $&pm_op1db"
 echo "pm_full_deg = $&pm_full"
 echo "crossover_idle_mhz = $&fc_idle"
 echo "crossover_full_mhz = $&fc_full"
+let x_idle = x_level[0]
+let x_full = x_level[2]
+echo "x_idle_v = $&x_idle"
+echo "x_full_v = $&x_full"
+echo "loop_saturated = $&saturated"
 echo "pm_deg = $&pm_least"
 .endc
 .end
