@@ -6,18 +6,17 @@ robias bias_loop: replica and follower loop opened at the follower gate
 * it at DC, the capacitor injects the test signal. The gate is a MOS gate, so
 * the break is not loaded. Injection raises the replica current and so the
 * loop's crossover. The margin is taken at idle (code 32), and at the top
-* code with 300 uA injected and with vtoi at its tail limit at inj_rng 3.
-* The least of the three is the figure.
+* code with 100 mV of envelope difference and with vtoi at its tail limit,
+* both at inj_rng 3. The least of the three is the figure.
 *
 * The injection comes from a second vtoi on x, so that it arrives through
 * vtoi's own output impedance. Its envelope inputs sit on a detector diode
-* through the detector's 10 kohm, and the search below sets their
-* difference. 600 mV of difference is past the end of the linear range at
-* every corner. Where x then meets its ceiling and the loop stops
-* regulating, the deck takes the largest injection at which it still does,
-* and prints loop_saturated. It has its own ref_mirror, fed like the
-* macro's iref pin.
-* The core's vtoi stays on x at zero drive.
+* through the detector's 10 kohm, and the deck sets their difference. 600 mV
+* is past the end of the linear range at every corner. Where x then meets
+* its ceiling and the loop stops regulating, the deck takes the largest
+* injection at which it still does, and prints loop_saturated. The second
+* vtoi has its own ref_mirror, fed like the macro's iref pin. The core's
+* vtoi stays on x at zero drive.
 
 .include benches/fixture_core.spice
 rsrc    rfin 0 50
@@ -88,26 +87,11 @@ while state < 3
     alterparam b4 = 1
   end
 
-*---- envelope difference: bisection for 300 uA, then 0.6 V for the tail limit
+*---- envelope difference: 100 mV, in the middle of the law at every corner
   if state = 1
-    let low = 0
-    let high = 0.3
-    let step = 0
-    while step < 14
-      let trial = (low + high)/2
-      alterparam delta = $&trial
-      reset
-      op
-      let current = @n.xinj2.xpout.nsg13_hv_pmos[ids]
-      if current > 300e-6
-        let high = trial
-      else
-        let low = trial
-      end
-      let step = step + 1
-    end
+    let trial = 0.1
+    alterparam delta = 0.1
   end
-
 *---- tail limit; where the loop no longer regulates there, the largest
 *---- difference at which it still does, by bisection on its gain at 100 kHz
   if state = 2

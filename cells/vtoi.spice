@@ -1,68 +1,63 @@
 *-------------------------------------------------------------------------------
-* vtoi.spice    envelope to injection current, gain set by the HBT current gain
+* vtoi.spice    envelope difference to injection current into x
 *-------------------------------------------------------------------------------
-* The law is i_x = G (d - V_th) for d = envref - env above V_th, and exactly
-* nothing below it. The input pair sets V_th by its 5:4 size ratio, so V_th
-* is PTAT and no two large currents are subtracted to form it. Its rectified
-* difference current passes a translinear loop whose gain is the base current
-* of an npn13G2 held at a fixed 100 uA collector current against a fixed
-* reference, so G falls as the current gain rises. A loop of MOS devices in
-* weak inversion keeps the range of the degenerated pair, which a pair run
-* into weak inversion would not.
 
 .subckt vtoi vcc vddl gnd env envref isrc_tail isrc_dz inj_on inj_rng0 inj_rng1 x
 
 *-------------------------------------------------------------------------------
 * References
 *-------------------------------------------------------------------------------
-xnref      isrc_tail isrc_tail gnd gnd sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u        ; 20 uA reference
+xnref      isrc_tail isrc_tail gnd gnd sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u           ; 20 uA reference
 xnbias     bias_p    isrc_tail gnd gnd sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xpbias     bias_p    bias_p    vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u       ; 1 uA a square for the sourced copies
-xnsink     common    isrc_tail gnd gnd sg13_lv_nmos w=8u l=32u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u       ; 2.5 uA, the loop's supply never starves
-xplow      low_gate  bias_p    vcc vcc sg13_lv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 10 nA
+xpbias     bias_p    bias_p    vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u           ; 1 uA a square for the sourced copies
+xnsink     common    isrc_tail gnd gnd sg13_lv_nmos w=8u l=32u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u          ; 2.5 uA, the loop's supply never starves
+xplow      low_gate  bias_p    vcc vcc sg13_lv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; 10 nA
 xnlow      low_gate  low_gate  gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 *-------------------------------------------------------------------------------
 * Input pair
 *-------------------------------------------------------------------------------
-* PMOS, because env falls to about 0.2 V at 105 C under full drive.
-* Degeneration gives a linear range of about 340 mV of d at typ.
-xptail     tail      bias_p    vcc vcc sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=104u pd=83u       ; 40 uA
-xrenv      tail      src_env   gnd rppd w=2u l=69u b=0                               ; 9.0 kohm
+* PMOS, because env falls to about 0.2 V at 105 C under full drive. The 5:4
+* size ratio sets the threshold, n V_T ln 1.25, so it is PTAT and no two
+* large currents are subtracted to form it.
+xptail     tail      bias_p    vcc vcc sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=104u pd=83u             ; 40 uA
+xrenv      tail      src_env   gnd rppd w=2u l=69u b=0                                                           ; 9.0 kohm
 xrref      tail      src_ref   gnd rppd w=2u l=69u b=0
-xpenv      drain_env env       src_env src_env sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=187u pd=166u  ; weak inversion, own wells
-xpref      drain_ref envref    src_ref src_ref sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228u pd=208u  ; 5:4, V_th = n V_T ln 1.25
+xpenv      drain_env env       src_env src_env sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=187u pd=166u ; weak inversion, own wells
+xpref      drain_ref envref    src_ref src_ref sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228u pd=208u    ; 5:4, V_th = n V_T ln 1.25
 
 *-------------------------------------------------------------------------------
 * Load mirror and rectifier
 *-------------------------------------------------------------------------------
 xnload     drain_env drain_env deg_env  gnd sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 xncopy     drain_ref drain_env deg_copy gnd sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
-xrdegenv   deg_env   gnd       gnd rppd w=2u l=38.2u b=0                             ; 5.0 kohm, 0.1 V at 20 uA
+xrdegenv   deg_env   gnd       gnd rppd w=2u l=38.2u b=0                                                         ; 5.0 kohm, 0.1 V at 20 uA
 xrdegcopy  deg_copy  gnd       gnd rppd w=2u l=38.2u b=0
 xnrect     steer     rect_gate drain_ref gnd sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 
 * The rectifier gate sits one rectifier Vgs above the load's drain, so that
-* both mirror drains match where injection starts. The mirror copied 1.2%
-* high at fast, 105 C with 56 mV between them. The shift current is also fed
-* to the copy side, where it cancels.
-xpshift    rect_gate bias_p    vcc vcc sg13_lv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; 80 nA
+* both mirror drains match where injection starts; the copy is steep in its
+* drain voltage there. The shift current also enters the copy side, where it
+* cancels.
+xpshift    rect_gate bias_p    vcc vcc sg13_lv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; 80 nA
 xpmatch    drain_ref bias_p    vcc vcc sg13_lv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnshift    rect_gate rect_gate drain_env gnd sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 
 *-------------------------------------------------------------------------------
 * Translinear loop
 *-------------------------------------------------------------------------------
-* All four devices share the vcc well. steer and cell share their source and
-* bulk, so their current ratio depends only on the gate difference that the
-* two diodes set: i_cell = i_steer (35/40) (I_beta / I_fixed).
-xrtop      vcc       loop_top  gnd rhigh w=0.5u l=4.8u b=0                           ; 14.5 kohm, the common node's headroom
+* The degenerated pair has the range but a gain set by its resistor, so its
+* rectified current is scaled here by a translinear loop in weak inversion.
+* steer and cell share source and bulk, so i_cell = i_steer (35/40)
+* (I_beta / I_fixed), and the loop around steer holds i_steer at the
+* rectified current. All four devices sit in the vcc well.
+xrtop      vcc       loop_top  gnd rhigh w=0.5u l=4.8u b=0                                                       ; 14.5 kohm, the common node's headroom
 xpfixed    fixed_gate fixed_gate loop_top vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 xpbeta     beta_gate beta_gate loop_top vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 xpsteer    steer     fixed_gate common vcc sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=226u pd=215u
-xpcell     cell_out  beta_gate  common vcc sg13_lv_pmos w=175u l=0.5u ng=35 as=34p ad=34p ps=194u pd=194u  ; finger count sets G, 3.0 mA/V at typ
+xpcell     cell_out  beta_gate  common vcc sg13_lv_pmos w=175u l=0.5u ng=35 as=34p ad=34p ps=194u pd=194u        ; unit gain at typ
 xpsupply   common    steer     vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
-xnstand    steer     low_gate  gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 10 nA keeps the loop biased at zero drive
+xnstand    steer     low_gate  gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; 10 nA keeps the loop biased at zero drive
 
 * fixed current, 5.8 uA, cascoded against the drain of the diode
 xpfixfeed  fixed_top bias_p    vcc vcc sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
@@ -75,15 +70,16 @@ xnfix      fixed_cas fixed_mir gnd gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3
 * Gain sensor
 *-------------------------------------------------------------------------------
 * The collector takes isrc_dz and four times as much again, 100 uA and about
-* 0.1 mW at every corner. The follower feeds the base from a diode whose
-* current is the base current alone. The capacitor closes the loop as a
-* diode at high frequency, where the follower is slow at a few tens of nA.
+* 0.1 mW at every corner, so the sensor heats itself equally everywhere. The
+* follower feeds the base from a diode that carries the base current alone.
+* The capacitor closes the loop as a diode at high frequency, where the
+* follower is slow at tens of nA.
 xqbeta     isrc_dz   beta_base gnd gnd npn13G2 Nx=1
-xpcoll     isrc_dz   bias_p    vcc vcc sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u    ; 80 uA
+xpcoll     isrc_dz   bias_p    vcc vcc sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u          ; 80 uA
 xnfollow   base_feed isrc_dz   beta_base gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcbeta     isrc_dz   beta_base cap_cmim w=18u l=18u                                  ; 0.49 pF
+xcbeta     isrc_dz   beta_base cap_cmim w=18u l=18u                                                              ; 0.49 pF
 
-* base current times 40, plus a fixed 1.4 uA that keeps G at fast_cold near
+* base current times 40, plus a fixed part that keeps G at fast_cold near
 * 0.4 of typ; cascoded like the fixed current
 xpbase     base_feed base_feed vcc vcc sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpbasecopy beta_top  base_feed vcc vcc sg13_lv_pmos w=160u l=4u ng=40 as=31.6p ad=30.4p ps=184u pd=175u
@@ -100,7 +96,7 @@ xnbasecopy beta_cas  beta_mir  gnd gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3
 * Each unit copies the cell current twice, cascoded to match the diode.
 xncasdiode cell_out  cas_gate  cell_mid gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xncell     cell_mid  cell_out  cell_sw  gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xnswcell   cell_sw   vddl      gnd      gnd sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; the units' switch drop, scaled
+xnswcell   cell_sw   vddl      gnd      gnd sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; the units' switch drop, scaled
 xncas0     out_gate  cas_gate  mid0     gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 xncas1     out_gate  cas_gate  mid1     gnd sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 xncas2     out_gate  cas_gate  mid2     gnd sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
@@ -133,19 +129,21 @@ xninv1     on_bit1   on_bit1_n gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p
 *-------------------------------------------------------------------------------
 * Output mirror into x
 *-------------------------------------------------------------------------------
-* 1:4, thick oxide. Under 1 uA a um of width, so the output stays within 5%
-* from x = 1.2 V to 1.5 V at vcc = 1.71 V up to about 1.2 mA.
+* Thick oxide, 20 um fingers. The finger count of xpout sets G: 3 give
+* 0.13 mA/V at typ for injection into Q1's base, 70 give 3.0 mA/V into x.
+* Under 1 uA a um of width at the tail limit, so the output stays within 5%
+* from 1.2 V to 1.5 V at vcc = 1.71 V.
 xpoutdiode out_gate  out_gate  vcc vcc sg13_hv_pmos w=350u l=0.7u ng=18 as=72.3p ad=66.5p ps=396u pd=357u
-xpout      x         out_gate  vcc vcc sg13_hv_pmos w=1400u l=0.7u ng=70 as=272p ad=266p ps=1.47e+03u pd=1.43e+03u
+xpout      x         out_gate  vcc vcc sg13_hv_pmos w=60u l=0.7u ng=3 as=14.4p ad=14.4p ps=81.4u pd=81.4u
 
 *-------------------------------------------------------------------------------
 * Hard off
 *-------------------------------------------------------------------------------
 * A small rectifier beside the main one pulls detect low while the pair
-* injects. Otherwise xpoff holds out_gate at vcc, so the junction leakage of
-* the loop, about 20 nA at fast, 105 C and copied 32 times, never reaches x.
+* injects. Otherwise xpoff holds out_gate at vcc, so leakage into the loop's
+* drains at zero drive, copied 32 times on its way, never reaches the output.
 xnrectdet  detect    rect_gate drain_ref gnd sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xpdetpull  detect    bias_p    vcc  vcc  sg13_lv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; 10 nA
+xpdetpull  detect    bias_p    vcc  vcc  sg13_lv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; 10 nA
 xpdetinv   off_n     detect    vcc  vcc  sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xndetinv   off_n     detect    gnd  gnd  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpoff      out_gate  off_n     vcc  vcc  sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -153,7 +151,7 @@ xpoff      out_gate  off_n     vcc  vcc  sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p 
 * inj_on low holds out_gate at vcc; thick oxide where a gate swings the full vcc
 xpinv      on_n      inj_on    vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xninv      on_n      inj_on    gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnshift    on_hv_n   inj_on    gnd  gnd  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 4x the PMOS, flips at vddl = 1.14 V
+xnshift    on_hv_n   inj_on    gnd  gnd  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 4x the PMOS, flips at vddl = 1.14 V
 xnshiftn   on_hv     on_n      gnd  gnd  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpshift    on_hv_n   on_hv     vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpshiftn   on_hv     on_hv_n   vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
