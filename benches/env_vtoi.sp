@@ -130,7 +130,7 @@ meas tran inj_20ns  avg inj       from=1070n to=1074n
 meas tran env_edge  avg envelope  from=1046n to=1050n
 meas tran env_20ns  avg envelope  from=1070n to=1074n
 
-*---- law: straight line through the steps between 15 mV and the knee
+*---- law: straight line through the steps between 5% and 85% of the top current
 let drive = vector(12)
 let current = vector(12)
 let drive[0] = env00

@@ -76,7 +76,7 @@ echo "vth_mv = $&vth_mv"
 echo "top_ua = $&top_ua"
 echo "at300_ua = $&at300_ua"
 
-*---- output compliance near 1 mA at typ
+*---- output compliance at 330 mV of d
 alterparam delta = 0.33
 reset
 dc vx 0.8 1.5 0.05
