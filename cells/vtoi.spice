@@ -59,7 +59,7 @@ xpcell     cell_out  beta_gate  common vcc sg13_lv_pmos w=175u l=0.5u ng=35 as=3
 xpsupply   common    steer     vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 xnstand    steer     low_gate  gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; 10 nA keeps the loop biased at zero drive
 
-* fixed current, 5.8 uA, cascoded against the drain of the diode
+* fixed current, 5.8 uA at typ, cascoded against the drain of the diode
 xpfixfeed  fixed_top bias_p    vcc vcc sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xnfixtop   fixed_top fixed_top fixed_mir gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 xnfixmir   fixed_mir fixed_mir gnd gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
@@ -131,8 +131,8 @@ xninv1     on_bit1   on_bit1_n gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p
 *-------------------------------------------------------------------------------
 * Thick oxide, 20 um fingers. The finger count of xpout sets G: 3 give
 * 0.13 mA/V at typ for injection into Q1's base, 70 give 3.0 mA/V into x.
-* Under 1 uA a um of width at the tail limit, so the output stays within 5%
-* from 1.2 V to 1.5 V at vcc = 1.71 V.
+* About 1 uA a um of width at the tail limit. From 1.2 V to 1.5 V at vcc =
+* 1.71 V the output falls 3% at typ and 6% at slow_hot's tail limit.
 xpoutdiode out_gate  out_gate  vcc vcc sg13_hv_pmos w=350u l=0.7u ng=18 as=72.3p ad=66.5p ps=396u pd=357u
 xpout      x         out_gate  vcc vcc sg13_hv_pmos w=60u l=0.7u ng=3 as=14.4p ad=14.4p ps=81.4u pd=81.4u
 
