@@ -130,7 +130,7 @@ meas tran inj_20ns  avg inj       from=1070n to=1074n
 meas tran env_edge  avg envelope  from=1046n to=1050n
 meas tran env_20ns  avg envelope  from=1070n to=1074n
 
-*---- law: straight line through the steps between 5% and 85% of the top current
+*---- law: straight line through the steps between 5% and 50% of the top current
 let drive = vector(12)
 let current = vector(12)
 let drive[0] = env00
@@ -158,7 +158,7 @@ let current[10] = inj10
 let drive[11] = env11
 let current[11] = inj11
 let top = current[11]
-let inside = (drive gt 0.015) * (current gt 0.05*top) * (current lt 0.85*top)
+let inside = (drive gt 0.015) * (current gt 0.05*top) * (current lt 0.5*top)
 let count = mean(inside)*length(inside)
 let sum_d = mean(inside*drive)*length(inside)
 let sum_i = mean(inside*current)*length(inside)
