@@ -4,19 +4,21 @@ robias bias_loop: replica and follower loop opened at the follower gate
 *-------------------------------------------------------------------------------
 * The loop is opened between x and the follower gate xg: the inductor closes
 * it at DC, the capacitor injects the test signal. The gate is a MOS gate, so
-* the break is not loaded. Injection raises the replica current and so the
-* loop's crossover. The margin is taken at idle (code 32), and at the top
-* code with 100 mV of envelope difference and with vtoi at its tail limit,
-* both at inj_rng 3. The least of the three is the figure.
+* the break is not loaded. A current into x raises the replica current and
+* so the loop's crossover. The margin is taken at idle (code 32), and at the
+* top code with 100 mV of envelope difference and with vtoi at its tail
+* limit, both at inj_rng 3. The least of the three is the figure.
 *
-* The injection comes from a second vtoi on x, so that it arrives through
+* The macro injects into Q1's base, which leaves the replica current at its
+* DAC value, so a current into x is the harder case for the loop and stands
+* in for it. It comes from a second vtoi on x, so that it arrives through
 * vtoi's own output impedance. Its envelope inputs sit on a detector diode
 * through the detector's 10 kohm, and the deck sets their difference. 600 mV
 * is past the end of the linear range at every corner. Where x then meets
 * its ceiling and the loop stops regulating, the deck takes the largest
 * injection at which it still does, and prints loop_saturated. The second
 * vtoi has its own ref_mirror, fed like the macro's iref pin. The core's
-* vtoi stays on x at zero drive.
+* vtoi stays at zero drive.
 
 .include benches/fixture_core.spice
 rsrc    rfin 0 50

@@ -2,10 +2,10 @@ env_vtoi testbench: envelope detector and vtoi under stepped 2.4 GHz drive
 *-------------------------------------------------------------------------------
 * env_vtoi.sp    injection law of vtoi on its detector and loads
 *-------------------------------------------------------------------------------
-* vtoi drives the real x: the bias driver with the DAC at code 20 and the
-* output stage on its bias node, all fed from ref_mirror. Only the detector
-* sees the RF drive. The stage input is terminated and quiet, so the run
-* stays short, and x still moves with the injected current as in the macro.
+* vtoi drives Q1's base through the output stage's R_iso, with the bias
+* driver and the DAC at code 20 on the stage's bias node, all fed from
+* ref_mirror. Only the detector sees the RF drive. The stage input is
+* terminated and quiet, so the run stays short.
 * The steps map the injected current against the detector difference d from
 * zero to past 300 mV at typ, at the top range.
 
@@ -65,12 +65,12 @@ rcal       cal    0  1k
 xref       vcc  vddl  0  iref  ready  isrc_dac  isnk_vb2  isrc_fol  isrc_tail  isrc_dz
 +          isnk_det  isnk_cref  isrc_cmp  ref_mirror
 xdet       vcc  0  rfin_det  isnk_det  env  envref  env_detector
-xvtoi      vcc  vddl  0  env  envref  isrc_tail  isrc_dz  inj_on  inj_rng0  inj_rng1  x  vtoi
+xvtoi      vcc  vddl  0  env  envref  isrc_tail  isrc_dz  inj_on  inj_rng0  inj_rng1  inj  vtoi
 
-*---- next stages on x
+*---- next stages
 xdac       vcc  vddl  0  isrc_dac  code0  code1  code2  code3  code4  code5  x  idac
 xbias      vcc  0  x  x  bias  vb2  isrc_fol  bias_driver
-xstage     vcc  vddl  0  rfin_stage  rfout  bias  isnk_vb2  isense  cal  vb2  output_stage
+xstage     vcc  vddl  0  rfin_stage  rfout  bias  isnk_vb2  isense  cal  vb2  inj  output_stage
 xin        rfin_stage  0  input_match
 rstage     rfin_stage  0  50
 xout       vcc  rfout  out  0  output_match
@@ -93,7 +93,7 @@ echo "cin_ff = $&cin_ff"
 
 tran 20p 1950n 0 20p
 
-* ids of the vtoi output device is the current it injects into x
+* ids of the vtoi output device is the current it injects into Q1's base
 let envelope = v(envref) - v(env)
 let inj = @n.xvtoi.xpout.nsg13_hv_pmos[ids]
 meas tran inj00  avg inj       from=110n to=150n

@@ -46,12 +46,12 @@ rcal       cal    0  1k
 xref       vcc  vddl  0  iref  ready  isrc_dac  isnk_vb2  isrc_fol  isrc_tail  isrc_dz
 +          isnk_det  isnk_cref  isrc_cmp  ref_mirror
 xdet       vcc  0  rfin  isnk_det  env  envref  env_detector
-xvtoi      vcc  vddl  0  env  envref  isrc_tail  isrc_dz  inj_on  inj_rng0  inj_rng1  x  vtoi
+xvtoi      vcc  vddl  0  env  envref  isrc_tail  isrc_dz  inj_on  inj_rng0  inj_rng1  inj  vtoi
 
-*---- next stages on x
+*---- next stages
 xdac       vcc  vddl  0  isrc_dac  code0  code1  code2  code3  code4  code5  x  idac
 xbias      vcc  0  x  x  bias  vb2  isrc_fol  bias_driver
-xstage     vcc  vddl  0  rfin_stage  rfout  bias  isnk_vb2  isense  cal  vb2  output_stage
+xstage     vcc  vddl  0  rfin_stage  rfout  bias  isnk_vb2  isense  cal  vb2  inj  output_stage
 xin        rfin_stage  0  input_match
 rstage     rfin_stage  0  50
 xout       vcc  rfout  out  0  output_match
@@ -70,7 +70,7 @@ cready     ready  0  5f
 save v(x) @n.xvtoi.xpout.nsg13_hv_pmos[ids]
 tran 1n 3u 0 1n
 
-* ids of the vtoi output device is the current it injects into x
+* ids of the vtoi output device is the current it injects into Q1's base
 let inj = @n.xvtoi.xpout.nsg13_hv_pmos[ids]
 meas tran inj_0 avg inj from=2.9u to=3u
 meas tran x_0 avg v(x) from=2.9u to=3u

@@ -19,7 +19,7 @@ rvb2    vb2s vb2 450
 xdut    vcc 0 x x bias vb2 isrc_fol bias_driver
 
 *---- next stage: R_b and Q1
-xrb     bias b1 0 rppd w=1u l=6.6u b=0
+xrb     bias b1 0 rppd w=1u l=33.4u b=0
 vc1     c1 0 0.7
 xq1a    c1 b1 0 0 npn13G2 Nx=4
 xq1b    c1 b1 0 0 npn13G2 Nx=4

@@ -22,7 +22,7 @@ rsense  vcc isense 12
 bservo  drive 0 v = 0.75 + 1000*(6.0e-3*10.6 - (v(vcc) - v(rfout)))
 rdrive  drive bias 100
 
-xdut    vcc vddl 0 rfin rfout bias isnk_vb2 isense cal vb2 output_stage
+xdut    vcc vddl 0 rfin rfout bias isnk_vb2 isense cal vb2 inj output_stage
 
 .control
 set noaskquit

@@ -79,11 +79,9 @@ xpcoll     isrc_dz   bias_p    vcc vcc sg13_lv_pmos w=160u l=2u ng=16 as=33.4p a
 xnfollow   base_feed isrc_dz   beta_base gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbeta     isrc_dz   beta_base cap_cmim w=18u l=18u                                                              ; 0.49 pF
 
-* base current times 40, plus a fixed part that keeps G at fast_cold near
-* 0.4 of typ; cascoded like the fixed current
+* base current times 40, cascoded like the fixed current
 xpbase     base_feed base_feed vcc vcc sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpbasecopy beta_top  base_feed vcc vcc sg13_lv_pmos w=160u l=4u ng=40 as=31.6p ad=30.4p ps=184u pd=175u
-xpbasefix  beta_top  bias_p    vcc vcc sg13_lv_pmos w=10u l=11u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xnbasetop  beta_top  beta_top  beta_mir gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 xnbasemir  beta_mir  beta_mir  gnd gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 xnbasecas  beta_gate beta_top  beta_cas gnd sg13_lv_nmos w=20u l=8u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
@@ -127,14 +125,14 @@ xpinv1     on_bit1   on_bit1_n vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p
 xninv1     on_bit1   on_bit1_n gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 *-------------------------------------------------------------------------------
-* Output mirror into x
+* Output mirror into Q1's base
 *-------------------------------------------------------------------------------
-* Thick oxide, 20 um fingers. The finger count of xpout sets G: 3 give
-* 0.13 mA/V at typ for injection into Q1's base, 70 give 3.0 mA/V into x.
-* About 1 uA a um of width at the tail limit. From 1.2 V to 1.5 V at vcc =
-* 1.71 V the output falls 3% at typ and 6% at slow_hot's tail limit.
+* Thick oxide. The width of xpout sets G: four 21.6 um fingers give about
+* 0.11 mA/V at typ and inj_rng 2, where 20 um fingers gave 0.0325 mA/V each
+* with a fixed part in I_beta since removed. The output's port keeps the
+* name x of the first design, whose injection went into the replica.
 xpoutdiode out_gate  out_gate  vcc vcc sg13_hv_pmos w=350u l=0.7u ng=18 as=72.3p ad=66.5p ps=396u pd=357u
-xpout      x         out_gate  vcc vcc sg13_hv_pmos w=60u l=0.7u ng=3 as=14.4p ad=14.4p ps=81.4u pd=81.4u
+xpout      x         out_gate  vcc vcc sg13_hv_pmos w=86.4u l=0.7u ng=4 as=20.7p ad=20.7p ps=117u pd=117u
 
 *-------------------------------------------------------------------------------
 * Hard off

@@ -11,8 +11,8 @@ through an external coil of Q 10, and delivers an output 1-dB compression
 point above 10 dBm at every corner from a quiescent current of 6 mA.
 
 The bias is adaptive. An envelope detector on the input feeds a V-to-I
-converter, whose output current is injected into the bias replica, so the
-mean collector current rises under drive instead of sagging. Compression
+converter, whose output current is injected into the base of the lower
+device, so the mean collector current rises under drive instead of sagging. Compression
 therefore moves out without a higher idle current. The injection is enabled
 and scaled by pins.
 
@@ -25,7 +25,8 @@ cycles.
 ================
 
 The RF path runs from rfin through C_in to the base of Q1. Q1's base is fed
-by the bias driver through the ballast R_b (1.79 kohm). Q2 sits on Q1 as a
+by the bias driver through the ballast R_b (8.75 kohm), and by vtoi
+through R_iso (1.99 kohm). Q2 sits on Q1 as a
 cascode with its collector at rfout. Q2's base (b2) is held by the vb2
 reference at DC and by a divider of C_f (with R_f of 33 ohm, from rfout)
 against C_b2 at RF, so c1 follows about 0.41 of the collector swing and the
@@ -43,17 +44,21 @@ through R_b and the replica's base through R_rep (32 units of R_b in
 series), with a 0.49 pF bypass across R_rep. Cx (30 pF) on x is the loop's
 dominant pole. During the supply ramp an NMOS follower from vcc, with its
 gate on vb2, charges x, so the replica's cascode never saturates. Once x
-has settled the follower passes under 5 nA. The DAC (idac) and the V-to-I converter (vtoi) both source
-their currents into x, so the loop forces the replica to carry their sum.
+has settled the follower passes under 5 nA. The DAC (idac) sources its
+current into x, so the loop forces the replica to carry it.
 
 The adaptive bias consists of the envelope detector (eight interleaved Nx=1
-diodes on rfin, and a matched dummy) and vtoi. vtoi compares the envelope
-with the dummy, and its output stays at zero below a dead zone. The dead
-zone follows the current gain of a sensing npn13G2, so it is narrow where
-the HBT current gain is low (slow transistors, hot) and wide where it is
-high (fast transistors), because the stage without injection compresses
-early in the first case and expands in the second. Its tail is 100 uA, plus 100 uA for inj_rng[0] and 200 uA
-for inj_rng[1], and the top of range 3 gives about 800 uA into x at typ.
+diodes on rfin, and a matched dummy) and vtoi. vtoi injects nothing while
+the detector difference (envref less env) is below a PTAT threshold of 7
+to 14 mV, set by the 5:4 size ratio of its input pair, and a current linear
+in the difference above it. Below about -15 dBm of drive the detector is
+square-law, so the injection follows the input power. The gain of the law
+is the base current of a sensing npn13G2 held at a fixed collector current,
+so it falls as the HBT current gain rises, as does the added base current
+that Q1 needs under drive. A switch holds vtoi's output off while its input
+pair does not inject. inj_rng switches output units of 1 + bit0 + 2 x bit1.
+The injection enters Q1's base and leaves x and the replica at their idle
+levels.
 
 ref_mirror takes the 20 uA iref and feeds every bias current. It also
 raises ready when iref flows and vcc is above 1.39 to 1.63 V. The search

@@ -13,8 +13,10 @@ off=build/adaptive/$corner/inj_off
 record=doc/adaptive_$corner.csv
 
 # ---- injection enabled, as the bench stands
+# A row that misses makes the command exit non-zero; the record is still
+# written, and a run that gave no table stops here.
 signoff sim signoff/robias.toml compression --corner "$corner" --samples 0 --out "$simulated" \
-    | tee build/adaptive_$corner.log
+    | tee build/adaptive_$corner.log || echo "adaptive: the compression bench at $corner missed a row" >&2
 [ -s "$run/steps.txt" ] || { echo "adaptive: $run/steps.txt is missing" >&2; exit 1; }
 
 # ---- injection disabled
