@@ -24,41 +24,41 @@ xrbleed cr  gnd  gnd rhigh w=0.5u l=92u b=0       ; 272 kohm
 * higher threshold keeps it under 5 nA once x settles 0.12 to 0.23 V below vb2.
 xmsu    vcc vb2 x gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.7p ad=2.7p ps=21.08u pd=21.08u  ; 45 uA into Cx at the 1.7 V/us ramp
 
-*---- R_rep, 32 units of R_b in series, 224 kohm
+*---- R_rep, 32 units of R_b in series, 280 kohm
 * Built from the same unit as R_b, so the ratio holds over corners and the
 * base drops of Q_rep and Q1 stay equal.
-xrrep1   bias  nr1   gnd rppd w=1u l=26.6u b=0
-xrrep2   nr1   nr2   gnd rppd w=1u l=26.6u b=0
-xrrep3   nr2   nr3   gnd rppd w=1u l=26.6u b=0
-xrrep4   nr3   nr4   gnd rppd w=1u l=26.6u b=0
-xrrep5   nr4   nr5   gnd rppd w=1u l=26.6u b=0
-xrrep6   nr5   nr6   gnd rppd w=1u l=26.6u b=0
-xrrep7   nr6   nr7   gnd rppd w=1u l=26.6u b=0
-xrrep8   nr7   nr8   gnd rppd w=1u l=26.6u b=0
-xrrep9   nr8   nr9   gnd rppd w=1u l=26.6u b=0
-xrrep10  nr9   nr10  gnd rppd w=1u l=26.6u b=0
-xrrep11  nr10  nr11  gnd rppd w=1u l=26.6u b=0
-xrrep12  nr11  nr12  gnd rppd w=1u l=26.6u b=0
-xrrep13  nr12  nr13  gnd rppd w=1u l=26.6u b=0
-xrrep14  nr13  nr14  gnd rppd w=1u l=26.6u b=0
-xrrep15  nr14  nr15  gnd rppd w=1u l=26.6u b=0
-xrrep16  nr15  nr16  gnd rppd w=1u l=26.6u b=0
-xrrep17  nr16  nr17  gnd rppd w=1u l=26.6u b=0
-xrrep18  nr17  nr18  gnd rppd w=1u l=26.6u b=0
-xrrep19  nr18  nr19  gnd rppd w=1u l=26.6u b=0
-xrrep20  nr19  nr20  gnd rppd w=1u l=26.6u b=0
-xrrep21  nr20  nr21  gnd rppd w=1u l=26.6u b=0
-xrrep22  nr21  nr22  gnd rppd w=1u l=26.6u b=0
-xrrep23  nr22  nr23  gnd rppd w=1u l=26.6u b=0
-xrrep24  nr23  nr24  gnd rppd w=1u l=26.6u b=0
-xrrep25  nr24  nr25  gnd rppd w=1u l=26.6u b=0
-xrrep26  nr25  nr26  gnd rppd w=1u l=26.6u b=0
-xrrep27  nr26  nr27  gnd rppd w=1u l=26.6u b=0
-xrrep28  nr27  nr28  gnd rppd w=1u l=26.6u b=0
-xrrep29  nr28  nr29  gnd rppd w=1u l=26.6u b=0
-xrrep30  nr29  nr30  gnd rppd w=1u l=26.6u b=0
-xrrep31  nr30  nr31  gnd rppd w=1u l=26.6u b=0
-xrrep32  nr31  rb    gnd rppd w=1u l=26.6u b=0
+xrrep1   bias  nr1   gnd rppd w=1u l=33.4u b=0
+xrrep2   nr1   nr2   gnd rppd w=1u l=33.4u b=0
+xrrep3   nr2   nr3   gnd rppd w=1u l=33.4u b=0
+xrrep4   nr3   nr4   gnd rppd w=1u l=33.4u b=0
+xrrep5   nr4   nr5   gnd rppd w=1u l=33.4u b=0
+xrrep6   nr5   nr6   gnd rppd w=1u l=33.4u b=0
+xrrep7   nr6   nr7   gnd rppd w=1u l=33.4u b=0
+xrrep8   nr7   nr8   gnd rppd w=1u l=33.4u b=0
+xrrep9   nr8   nr9   gnd rppd w=1u l=33.4u b=0
+xrrep10  nr9   nr10  gnd rppd w=1u l=33.4u b=0
+xrrep11  nr10  nr11  gnd rppd w=1u l=33.4u b=0
+xrrep12  nr11  nr12  gnd rppd w=1u l=33.4u b=0
+xrrep13  nr12  nr13  gnd rppd w=1u l=33.4u b=0
+xrrep14  nr13  nr14  gnd rppd w=1u l=33.4u b=0
+xrrep15  nr14  nr15  gnd rppd w=1u l=33.4u b=0
+xrrep16  nr15  nr16  gnd rppd w=1u l=33.4u b=0
+xrrep17  nr16  nr17  gnd rppd w=1u l=33.4u b=0
+xrrep18  nr17  nr18  gnd rppd w=1u l=33.4u b=0
+xrrep19  nr18  nr19  gnd rppd w=1u l=33.4u b=0
+xrrep20  nr19  nr20  gnd rppd w=1u l=33.4u b=0
+xrrep21  nr20  nr21  gnd rppd w=1u l=33.4u b=0
+xrrep22  nr21  nr22  gnd rppd w=1u l=33.4u b=0
+xrrep23  nr22  nr23  gnd rppd w=1u l=33.4u b=0
+xrrep24  nr23  nr24  gnd rppd w=1u l=33.4u b=0
+xrrep25  nr24  nr25  gnd rppd w=1u l=33.4u b=0
+xrrep26  nr25  nr26  gnd rppd w=1u l=33.4u b=0
+xrrep27  nr26  nr27  gnd rppd w=1u l=33.4u b=0
+xrrep28  nr27  nr28  gnd rppd w=1u l=33.4u b=0
+xrrep29  nr28  nr29  gnd rppd w=1u l=33.4u b=0
+xrrep30  nr29  nr30  gnd rppd w=1u l=33.4u b=0
+xrrep31  nr30  nr31  gnd rppd w=1u l=33.4u b=0
+xrrep32  nr31  rb    gnd rppd w=1u l=33.4u b=0
 
 *---- follower
 * Long-channel LV NMOS: its low threshold leaves x at most 1.45 V at

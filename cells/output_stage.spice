@@ -10,15 +10,15 @@
 * the first cut: 1.8 dB more gain for S11 near -9 dB.
 xrsh1   rfin gnd gnd rppd w=4u l=3.3u b=0      ; 232 ohm, two in parallel give 116 ohm
 xrsh2   rfin gnd gnd rppd w=4u l=3.3u b=0
-* C_in sets the lower corner near 30 MHz against R_b and Q1's input
+* C_in sets the lower corner near 27 MHz against R_b and Q1's input
 * resistance (3.5 kohm at typ).
 xcin    rfin b1 cap_cmim w=40u l=40u          ; 2.4 pF, 28 ohm at 2.4 GHz
-xrb     bias b1 gnd rppd w=1u l=26.6u b=0     ; R_b 6.99 kohm, current-limits the stage without injection
+xrb     bias b1 gnd rppd w=1u l=33.4u b=0     ; R_b 8.75 kohm, current-limits the stage without injection
 
 *---- injection into b1
 * The injection supplies Q1's added base current directly, so x and the
 * replica stay at their idle levels under drive and R_b is not bounded by
-* x's headroom. Any current at zero drive moves Iq by I R_b / V_T (2.7% for
+* x's headroom. Any current at zero drive moves Iq by I R_b / V_T (3.4% for
 * 100 nA at typ), so the source must be hard off there. The resistor keeps
 * the source's drain capacitance off b1.
 xriso   inj b1 gnd rppd w=1u l=7.4u b=0       ; 1.99 kohm

@@ -27,7 +27,7 @@ N_RSH     = 2
 N_CX      = 4          # Cx split in four: one MIM is at most 5625 um2 (MIM.g)
 N_MS_FOL  = 2          # follower sink outputs
 
-R_B    = dict(w="1u", l="26.6u")
+R_B    = dict(w="1u", l="33.4u")
 R_ISO  = dict(w="1u", l="7.4u")
 R_SH   = dict(w="4u", l="3.3u")
 R_VB   = dict(w="2u", l="18.3u")
