@@ -21,7 +21,8 @@ xrbleed cr  gnd  gnd rhigh w=0.5u l=92u b=0       ; 272 kohm
 * through the cascode's base-collector junction, holding it in deep
 * saturation, where the extracted core stalled at slow_cold. This follower
 * charges x instead, so the cascode stays forward-active. The short channel's
-* higher threshold keeps it under 6 nA once x settles 0.09 to 0.25 V below vb2.
+* higher threshold keeps it under 35 nA once x settles 0.15 to 0.29 V below
+* vb2, which adds 1 uA to Iq before the search trims it out.
 xmsu    vcc vb2 x gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.7p ad=2.7p ps=21.08u pd=21.08u  ; 45 uA into Cx at the 1.7 V/us ramp
 
 *---- R_rep, 32 units of R_b in series, 280 kohm
@@ -61,13 +62,14 @@ xrrep31  nr30  nr31  gnd rppd w=1u l=33.4u b=0
 xrrep32  nr31  rb    gnd rppd w=1u l=33.4u b=0
 
 *---- follower
-* Long-channel LV NMOS: its low threshold leaves x at 1.44 V at slow_cold,
-* where an npn follower would need 1.75 V. At 80 um wide x idles about 0.1 V
-* inside the DAC's compliance at both slow corners (1.38 and 1.44 V against
-* 1.48 and 1.54 V at code 63).
+* Long-channel LV NMOS: its low threshold leaves x at 1.40 V at slow_cold,
+* where an npn follower would need 1.75 V. It is wide for headroom. R_rep
+* drops 0.32 V at code 63 at slow_hot, where x then comes within about 20 mV
+* of the DAC's compliance. At idle x sits 0.16 V (slow_hot) and 0.14 V
+* (slow_cold) inside it.
 * The follower gate is its own pin (xg), joined to x in the top netlist, so
 * a bench can open the loop there.
-xmf     vcc xg bias gnd sg13_lv_nmos w=80u l=1u ng=16 as=21.6p ad=21.6p ps=170.8u pd=170.8u
+xmf     vcc xg bias gnd sg13_lv_nmos w=160u l=1u ng=32 as=43.2p ad=43.2p ps=341.6u pd=341.6u
 
 *---- follower sink, 10 x isrc_fol
 xmsd    isrc_fol isrc_fol gnd gnd sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
