@@ -13,7 +13,7 @@ xrsh2   rfin gnd gnd rppd w=4u l=3.3u b=0
 * C_in sets the lower corner near 27 MHz against R_b and Q1's input
 * resistance (3.5 kohm at typ).
 xcin    rfin b1 cap_cmim w=40u l=40u          ; 2.4 pF, 28 ohm at 2.4 GHz
-xrb     bias b1 gnd rppd w=1u l=33.4u b=0     ; R_b 8.75 kohm, current-limits the stage without injection
+xrb     bias b1 gnd rppd w=1u l=33.4u b=0     ; R_b 8.75 kohm, so the bias sags under drive even at fast_cold
 
 *---- injection into b1
 * The injection supplies Q1's added base current directly, so x and the
