@@ -63,42 +63,37 @@ echo "c1_idle_v = $&c1_idle"
 * Kept in the const plot, so that the sweep's plot can read it. The steps
 * from -12 to -9 dBm, which hold 7 dBm of output at typ, slow_hot and
 * slow_cold, dwell 150 ns, and through compression a step dwells 70 ns. The
-* drive climbs to -14 dBm through -22 and -18 dBm, and -14 dBm dwells
-* 150 ns, because vtoi starts from hard off about 130 ns after the envelope
-* crosses its threshold. With 50 ns there the gain read 0.6 to 2.4 dB low
-* while Q1's base sagged through R_b. The 0 dBm step only shows that the
-* gain has fallen 3 dB.
+* -14 dBm step dwells 300 ns, because vtoi starts from hard off 150 to
+* 250 ns after the envelope first crosses its threshold, and until then the
+* stage sags through R_b. With 50 to 150 ns there the gain read 0.6 to
+* 2.4 dB low. The 0 dBm step only shows that the gain has fallen 3 dB.
 setplot const
-let pdb = vector(14)
-let dwell = vector(14)
+let pdb = vector(12)
+let dwell = vector(12)
 let pdb[0] = -30
-let pdb[1] = -22
-let pdb[2] = -18
-let pdb[3] = -14
-let pdb[4] = -12
-let pdb[5] = -11
-let pdb[6] = -10
-let pdb[7] = -9
-let pdb[8] = -8
-let pdb[9] = -7
-let pdb[10] = -6
-let pdb[11] = -5
-let pdb[12] = -4
-let pdb[13] = 0
+let pdb[1] = -14
+let pdb[2] = -12
+let pdb[3] = -11
+let pdb[4] = -10
+let pdb[5] = -9
+let pdb[6] = -8
+let pdb[7] = -7
+let pdb[8] = -6
+let pdb[9] = -5
+let pdb[10] = -4
+let pdb[11] = 0
 let dwell[0] = 25e-9
-let dwell[1] = 40e-9
-let dwell[2] = 80e-9
+let dwell[1] = 300e-9
+let dwell[2] = 150e-9
 let dwell[3] = 150e-9
 let dwell[4] = 150e-9
 let dwell[5] = 150e-9
-let dwell[6] = 150e-9
-let dwell[7] = 150e-9
+let dwell[6] = 70e-9
+let dwell[7] = 70e-9
 let dwell[8] = 70e-9
 let dwell[9] = 70e-9
 let dwell[10] = 70e-9
-let dwell[11] = 70e-9
-let dwell[12] = 70e-9
-let dwell[13] = 30e-9
+let dwell[11] = 30e-9
 let steps = length(pdb)
 let start = vector(steps)
 let window = 10/2.4e9

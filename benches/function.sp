@@ -20,11 +20,11 @@ let tstart = 6.5u
 * reads the small-signal gain at every corner. The whole staircase therefore
 * runs only at the nominal 1.8 V supply, which no other corner has, and
 * elsewhere the first step runs alone. The first step settles within
-* 0.002 dB in 30 ns. From -12 dBm injection starts and the bias loop still
-* moves the gain at the end of each 63 ns step. Without the -13 dBm step
-* injection started later in the -11 dBm step, and the unsettled gain shift
-* at 7 dBm fell from 0.40 to 0.32 dB at typ. The 0 dBm step only shows that
-* the gain has fallen 3 dB.
+* 0.002 dB in 30 ns. The -13 dBm step dwells 300 ns, because vtoi starts
+* from hard off 150 to 250 ns after the envelope first crosses its
+* threshold, and until then the stage sags through R_b. The bias still
+* moves the gain at the end of each later 63 ns step. The 0 dBm step only
+* shows that the gain has fallen 3 dB.
 let pdb = vector(9)
 let dwell = vector(9)
 let pdb[0] = -25
@@ -37,7 +37,7 @@ let pdb[6] = -6
 let pdb[7] = -3
 let pdb[8] = 0
 let dwell[0] = 45e-9
-let dwell[1] = 63e-9
+let dwell[1] = 300e-9
 let dwell[2] = 63e-9
 let dwell[3] = 63e-9
 let dwell[4] = 63e-9

@@ -23,20 +23,20 @@ import pa  # noqa: E402
 import twotone  # noqa: E402
 
 # ---------------------------------------------------------------- sweeps
-# Without injection each step settles within 0.05 dB in 20 ns, and the steps
-# from -16 to -10 dBm hold the class-A sag, which injection from small drive
-# would hide in the other staircase. With injection the bias follows the
-# envelope with a lag, so the lag is fitted on every window and the model is
-# compared with the transistors on the same staircase. Those steps run from
-# -20 dBm to past OP1dB, where the gain rise is read. Where a dead zone ends
-# inside a 2 dB step the fit trades threshold against lag, and the model's
-# IMD3 follows the threshold, so the steps are 1 dB apart from -12 to -8 dBm.
-OFF_DRIVES = [-30.0, -16.0, -13.0, -10.0, -7.0, -3.0, 1.0]
-OFF_DWELL_S = 20e-9
-OFF_WINDOWS_S = [15e-9]
-ON_DRIVES = [-30.0, -20.0, -16.0, -12.0, -11.0, -10.0, -9.0, -8.0, -6.0, -4.0, -2.0]
-ON_DWELL_S = 30e-9
-ON_WINDOWS_S = [10e-9, 14e-9, 18e-9, 22e-9]
+# R_b of 8.75 kohm recharges Q1's base against C_in with a time constant near
+# 20 ns, and vtoi starts from hard off about 130 ns after the envelope first
+# crosses its threshold, so each step dwells several times that: 80 ns
+# without injection and 120 ns with it, where 20 and 30 ns left the gain
+# 0.3 to 0.6 dB short of settled and the injection-enabled staircase below
+# the disabled one. Without a dead zone the steps can be 2 dB apart. The
+# injection-enabled steps run from -16 dBm to past OP1dB, where the gain
+# rise is read, and the lag is fitted on every window.
+OFF_DRIVES = [-30.0, -16.0, -12.0, -8.0, -4.0, 0.0]
+OFF_DWELL_S = 80e-9
+OFF_WINDOWS_S = [70e-9]
+ON_DRIVES = [-30.0, -16.0, -13.0, -11.0, -9.0, -7.0, -5.0, -3.0]
+ON_DWELL_S = 120e-9
+ON_WINDOWS_S = [30e-9, 50e-9, 70e-9, 90e-9]
 STEP_S = 20e-12
 SPICE_TIMEOUT_S = 1800
 NO_INJECTION_A = 20e-6

@@ -127,12 +127,12 @@ xninv1     on_bit1   on_bit1_n gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p
 *-------------------------------------------------------------------------------
 * Output mirror into Q1's base
 *-------------------------------------------------------------------------------
-* Thick oxide. The width of xpout sets G: four 21.6 um fingers give about
-* 0.11 mA/V at typ and inj_rng 2, where 20 um fingers gave 0.0325 mA/V each
-* with a fixed part in I_beta since removed. The output's port keeps the
+* Thick oxide. The width of xpout sets G: five 21.6 um fingers give about
+* 0.14 mA/V at typ and inj_rng 2. Four gave 0.11 mA/V, and slow_cold's gain
+* at 7 dBm output fell 1.09 dB. The output's port keeps the
 * name x of the first design, whose injection went into the replica.
 xpoutdiode out_gate  out_gate  vcc vcc sg13_hv_pmos w=350u l=0.7u ng=18 as=72.3p ad=66.5p ps=396u pd=357u
-xpout      x         out_gate  vcc vcc sg13_hv_pmos w=86.4u l=0.7u ng=4 as=20.7p ad=20.7p ps=117u pd=117u
+xpout      x         out_gate  vcc vcc sg13_hv_pmos w=108u l=0.7u ng=5 as=23.2p ad=23.2p ps=135u pd=135u
 
 *-------------------------------------------------------------------------------
 * Hard off

@@ -2350,3 +2350,32 @@ lags longer: 21 mV at typ and 29.5 mV at slow_hot gave nothing within
 microamperes once the hard-off switch lets go. The hard-off switch is what
 keeps the zero-drive rows met, so it was kept, and the slow start stands
 as a known limit of the response.
+
+13.6 First runs on the drawn core
+---------------------------------
+
+The new vtoi and ballast were first run together with ``make adaptive`` at
+the four corners (extracted output stage and bias driver, 2026-12-24 05:42
+UTC), with R_b of 6.99 kohm and G of about 0.107 mA/V at typ (four 20 um
+output fingers, inj_rng 2). The staircase still jumped from -30 to -14 dBm
+in one 50 ns step. Three faults showed:
+
+- At -14 dBm vtoi had injected nothing yet, and the gain read 0.35 to
+  2.17 dB low, so the first crossing put OP1dB near -2 dBm. The detector
+  difference there is about 35 mV, well above V_th, and the static law
+  gives a few uA. The cause is vtoi's start from hard off (section 13.5),
+  with Q1's base recharging through R_b against C_in at the same time.
+- At slow_cold the gain sat 1.0 to 1.5 dB low from -12 to -8 dBm, and the
+  gain at 7 dBm output was 1.07 dB low, past compression_7dbm.
+- At fast_cold the gain rose 0.53 dB before injection had reached 2 uA,
+  the stage's own expansion at 6.99 kohm.
+
+The second run (06:08 UTC) took R_b of 8.75 kohm (section 13.2), G of
+0.14 mA/V at typ (five 21.6 um fingers) and a drive that climbs through -22
+and -18 dBm to -14 dBm, still 50 ns there. vtoi still injected nothing up to
+-14 dBm at every corner, and the gain there read 0.62 to 2.43 dB low. From
+-12 dBm on the gain rose by 0.27, 0.64 and 0.64 dB at typ, slow_hot and
+fast_cold, and sat 0.58 to 0.98 dB low at slow_cold. G was then cut to
+0.112 mA/V at typ (four 21.6 um fingers), between the slow_hot and
+fast_cold rise and the slow_cold sag, and the -18 and -14 dBm steps were
+given 80 and 150 ns.
