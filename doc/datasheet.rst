@@ -520,7 +520,8 @@ swing limit, so injection adds less than 1.5 dB there.
 The real-number model (model/robias_pa.sv) has a Rapp curve for AM-AM, a
 Saleh curve for AM-PM, a class-A bias sag that lowers the small-signal gain
 with input power, and a bias shift that follows the input envelope through
-a first-order lag and the injection's dead zone, gain and range.
+a first-order lag, a detector difference that is square-law at small drive
+and linear at large drive, and the injection's threshold, gain and range.
 Its baseband I and Q are in sqrt(W), and inj_en and inj_rng are its
 inputs. The model bench fits it at every corner to its own short sweeps of
 the extracted core, with injection disabled and enabled, and then runs it

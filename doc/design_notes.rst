@@ -2379,3 +2379,61 @@ fast_cold, and sat 0.58 to 0.98 dB low at slow_cold. G was then cut to
 0.112 mA/V at typ (four 21.6 um fingers), between the slow_hot and
 fast_cold rise and the slow_cold sag, and the -18 and -14 dBm steps were
 given 80 and 150 ns.
+
+The third run (06:32 UTC) showed vtoi still starting late: at typ and
+slow_hot nothing was injected at the end of the 150 ns at -14 dBm, 230 ns
+after the envelope had crossed the threshold at -18 dBm, and the gain read
+1.8 dB low there. From -12 dBm on, the gain stayed within 0.5 dB of small
+signal at typ and within 0.05 dB at slow_hot, with no rise, but at
+slow_cold it sat 1.0 to 1.5 dB low and the gain at 7 dBm output was 1.09 dB
+low, past compression_7dbm. G went back to five fingers (0.14 mA/V at typ),
+and the first driven step of the compression and function benches now
+dwells 300 ns, so that their rows read the stage once vtoi has started.
+The start itself stays open (injection_start in signoff/pending).
+
+13.7 Model bench steps
+----------------------
+
+With R_b of 8.75 kohm the model bench's 20 and 30 ns steps no longer
+settled. At every corner the injection-enabled staircase ended below the
+disabled one (at typ OP1dB 0.18 against 1.19 dBm on the transistors'
+staircases), so the fit held GAIN_INJ at zero and the model's adaptive gain
+was 0 dB. model_agreement missed at slow_cold (0.90 dB) and imd3 read -20
+to -27 dBc at typ, slow_hot and slow_cold (model bench, the third run's
+cells, 2026-12-24 06:32 UTC). The steps without injection settle within
+0.1% of output between 70 and 80 ns, so they now dwell 80 ns, and the
+injection-enabled steps dwell 120 ns, 2 dB apart from -16 dBm. With nine
+120 ns steps the bench ran past its 20 minute limit at typ (06:42 UTC), so
+the staircases were cut to six and eight steps and the limit raised to 45
+minutes.
+
+13.8 Headroom at x
+------------------
+
+The DAC's compliance at code 63 and 1.71 V, taken where its output has
+fallen 1% from its value at x = 1.0 V, is 1.482 V at slow_hot and 1.537 V
+at slow_cold (idac alone, 2026-12-24 06:00 UTC). Its cascode bias resistor
+is at its best value (20 kohm gave 1.534 and 1.458 V, 50 kohm 1.478 and
+1.469 V), so the headroom was won at the follower. Widening it from 40 to
+160 um lowers x by 88 mV at slow_cold and 136 mV at slow_hot. With R_rep at
+280 kohm, x idles at 1.319 V at slow_hot and 1.395 V at slow_cold (trim
+operating points, 06:25 UTC), and moves by under 5 mV up to OP1dB, since
+the injection no longer enters x. With an 80 um follower the DAC's top
+codes compressed at slow_hot (least step 0.656 LSB, Iq 9.421 mA at code
+63). With 160 um dac_ratio on the extracted core gives a least step of
+0.999, 0.995 and 0.871 LSB at typ, slow_cold and slow_hot, the last at code
+63 (06:27 to 06:31 UTC). The start-up follower xmsu then passes up to 31 nA
+at typ, 1 uA of Iq that the search trims out. The rows x_headroom_slow_hot
+and x_headroom_slow_cold hold x at OP1dB 0.23 and 0.18 V under vcc.
+
+13.9 Compression past its time limit
+------------------------------------
+
+The 300 ns step at -14 dBm raised the compression run to about 19 CPU
+minutes at typ. In the whole run started on a clean clone at 2026-12-24
+07:05 UTC, beside four runs of ``make adaptive`` on the same eight cores,
+every compression run passed its 30 minute limit and gave no value, and so
+did the four adaptive runs. The whole run was stopped at 07:40 UTC, before
+its verdict, and the limit raised to 60 minutes. The cure that removes the
+cost is a faster start of vtoi (injection_start in signoff/pending), after
+which the step can return to 50 ns.

@@ -429,9 +429,9 @@ calibration and comparator benches were run on further mismatch draws,
 the operating-point failures at slow_hot were reproduced, and the
 injection law was tried with an ideal current into x in a scratch copy
 outside the product. The table below lists the cases found, the fix and
-the run that covers each. D2, D3, D6 and D9 to D12 belong to a revision of
-the injection law that is not built yet, and stand in the open items under
-injection_law.
+the run that covers each. D2, D3, D6 and D9 to D12 were fixed together by
+a new injection law and ballast (design notes, section 13), whose runs are
+given in section 5.2.
 
 .. list-table::
    :header-rows: 1
@@ -468,16 +468,20 @@ injection_law.
        at typ and fast_cold, and at fast_cold the stage without injection
        is nearly voltage-biased.
      - blocks adaptive_gain
-     - An injection from near zero drive whose gain follows the HBT current
-       gain, with R_b chosen by runs at every corner. Not built yet.
-     - open (injection_law, adaptive_gain)
+     - vtoi rebuilt: nothing below a PTAT threshold, then linear in the
+       detector difference with a gain set by a sensor's base current. The
+       injection enters Q1's base through 1.99 kohm, and R_b is 8.75 kohm,
+       chosen by ideal-injection runs at every corner (design notes 13.1 to
+       13.3).
+     - make adaptive at the four corners and the model bench in the whole
+       run (section 5.2); ideal-injection trials in design notes 13.2.
    * - D3
      - The gain expands by 1.25 to 1.5 dB before it compresses, and no row
        sees it.
      - degrades linearity
-     - The injection law of D2, with a row on the largest gain rise. Not
-       built yet.
-     - open (injection_law)
+     - The injection law of D2. Own rows gain_rise_injection (at most
+       0.5 dB) and op1db_injection (at least 10 dBm), every corner.
+     - compression at the four corners (section 5.2)
    * - D4
      - In normal mode b2c was grounded, so c1 reverse-biased Q2c's
        emitter-base junction by 0.87 to 0.94 V at the 7 dBm drive, against
@@ -506,9 +510,11 @@ injection_law.
        currents, and at slow_hot its spread moves OP1dB by several dB. No
        sampled run drives the stage.
      - breaks adaptive_gain and OP1dB in a share of parts
-     - Moot once D2 removes the dead zone; the new law's offset and gain
-       spread must be budgeted. Not built yet.
-     - open (injection_law)
+     - No dead zone remains. The threshold comes from a 5:4 pair ratio and
+       the gain from a current ratio (design notes 13.3).
+     - vtoi_law with eight samples at slow_hot and at the fast, hot
+       crossing: V_th sigma 2.07 and 2.15 mV, G sigma 3.0 and 2.9%
+       (2026-12-24 05:07 UTC, design notes 13.4)
    * - D7
      - Values stated beside devices disagreed with the kit's formulas, and
        benches that trim on the coil current said they trim as the search
@@ -525,14 +531,42 @@ injection_law.
        staircase at typ alone, a 5 ns maximum step in the calibration
        benches (design notes 11.1 and 11.2).
      - CPU minutes of each bench from the whole run in section 5.1.
-   * - D9 to D12
-     - Reviews of the D2 fix before it is built: the residual threshold
-       against the detector's offset, vtoi's output leakage at zero drive,
-       x's headroom as the bound on R_b, and an injection gain that must
-       fall with the current gain.
-     - block the zero-drive rows, OP1dB with injection and adaptive_gain
-     - Part of the injection law. Not built yet.
-     - open (injection_law)
+   * - D9
+     - A residual threshold of 2 mV would let about one sample in eight
+       inject at zero drive.
+     - blocks inj_zero_drive, detector_zero_drive
+     - V_th is n V_T ln 1.25 from the input pair's size ratio, PTAT, 8.4 mV
+       at slow_hot (4.06 sigma of the spread with the detector's offset)
+       and 9.4 mV at the fast, hot crossing (4.35 sigma).
+     - vtoi_law with samples (design notes 13.4); env_zero and calibration
+       with samples (section 5.2)
+   * - D10
+     - With no dead zone the output mirror leaks at zero drive in hot
+       cases, as at the fast, hot crossing before.
+     - blocks the zero-drive rows at hot corners
+     - A switch holds the output mirror's gate at vcc while the input pair
+       does not inject. The zero-drive rows are tightened to 20 nA, since a
+       current into Q1's base moves Iq 64 times more than one into x.
+     - env_zero with eight samples at the four corners and the fast, hot
+       crossing: at most 1.0 nA (section 5.2)
+   * - D11
+     - x's headroom bounds R_b when the injection enters x.
+     - blocks OP1dB with injection at the slow corners, or adaptive_gain at
+       fast_cold
+     - The injection enters Q1's base, so x stays at its idle level under
+       drive. The follower is 160 um wide, 136 mV lower at slow_hot. Own
+       rows x_headroom_slow_hot and x_headroom_slow_cold against the DAC's
+       compliance of 1.482 and 1.537 V (design notes 13.8).
+     - compression at the slow corners prints x at OP1dB (section 5.2)
+   * - D12
+     - The injection gain must fall as the current gain rises, and the
+       old sensor pointed the wrong way. bias_loop drove only 0.3 V of
+       envelope.
+     - blocks adaptive_gain, degrades bias-loop margin
+     - The sensor runs at a fixed 100 uA collector current, and its base
+       current sets the gain (0.30 of typ at fast_cold, 2.66 at slow_hot).
+       bias_loop drives a second vtoi on x to its tail limit.
+     - bias_loop at the four corners (section 5.2)
 
 5.1 Whole run
 -------------

@@ -3,7 +3,7 @@
 robias is a 2.4 GHz linear power-amplifier driver macro for IHP SG13G2. A
 cascode of npn13G2 devices drives 50 ohm through an external coil of Q 10.
 An adaptive bias (envelope detector, V-to-I converter, current injected into
-the bias replica) raises the mean collector current under drive, so the
+the base of the lower device) raises the mean collector current under drive, so the
 1-dB compression point moves out without a higher idle current. At power-up
 a successive-approximation search in SystemVerilog trims the quiescent
 current of the output stage to 6 mA.
@@ -17,8 +17,8 @@ The signal path and the bias loop are shown below.
        │       R_b          └─ Q2c (cal only) ── isense ─► comparator ─► comp
        │        │             b2: C_f from rfout, C_b2 to gnd, R_b2 to vb2    │
   env_detector  bias ◄── bias_driver (Q_rep, follower) ◄── x ◄── idac ◄── code ◄── sar
-       │                                                   ▲                   ▲
-       └─ env ─► vtoi ── i_inj ────────────────────────────┘     clk, rst_n, ready
+       │                                                                       ▲
+       └─ env ─► vtoi ── i_inj ─► R_iso ─► Q1's base              clk, rst_n, ready
                  inj_on, inj_rng[1:0]      iref ─► ref_mirror ─► every bias current, ready
 ```
 
@@ -77,7 +77,7 @@ vddl.
 | clk          | input     | vddl       | 20 MHz calibration clock                         |
 | rst_n        | input     | vddl       | reset, active low, whose release starts the search |
 | inj_en       | input     | vddl       | injection enable                                 |
-| inj_rng[1:0] | input     | vddl       | injection range (vtoi tail of 100 µA, plus 100 µA for bit 0 and 200 µA for bit 1; about 800 µA into the replica at the top of range 3 at typ) |
+| inj_rng[1:0] | input     | vddl       | injection range (output units of 1, plus 1 for bit 0 and 2 for bit 1; about 0.14 mA/V of detector difference into Q1's base at range 2 at typ) |
 | cal_done     | output    | vddl       | calibration complete                             |
 
 rst_n must be held low until vcc, vddl and iref are within their ranges. If
