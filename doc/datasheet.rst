@@ -169,6 +169,14 @@ extracted layouts (capacitance only) and every other block from its
 schematic with estimated wire loads. "Schematic" means every block from its
 schematic. "Model" means the real-number model of section 7.4.
 
+Note that the injection law and the ballast have since changed: vtoi now
+injects into Q1's base, linear in the detector difference above a PTAT
+threshold, and R_b is 8.75 kohm (section 2). No whole sign-off run has yet
+measured that design. Runs Y and earlier were made on the previous design
+(a dead-zone vtoi injecting into x, R_b of 1.79 kohm), so the figures that
+name them describe it. The new design's first figures are in the design
+notes, section 13.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 74 20
@@ -759,8 +767,9 @@ temperature. The matches, coils and search logic are not drawn.
 12. Unmet and open rows
 =======================
 
-One row of the specification is not met in run Y. It is given with its
-best figure.
+One row of the specification is not met in run Y, on the previous design.
+It is given with its best figure. The design of section 2 has not yet been
+through a whole run.
 
 .. list-table::
    :header-rows: 1
@@ -777,8 +786,8 @@ best figure.
        follows the HBT current gain (run M)
      - typ and fast_cold miss after three recorded attempts on the circuit
        (design notes, section 3.4). At fast_cold the stage without
-       injection holds its gain up to its own OP1dB of 13.9 dBm. A new
-       injection law is planned (design review, section 5, D2).
+       injection holds its gain up to its own OP1dB of 13.9 dBm. The new
+       injection law of section 2 is built and not yet signed off.
 
 Every other row of the specification is met at every corner and sample in
 run Y, with self-heating on every device of the extracted core, and the
@@ -803,10 +812,13 @@ row (design notes, section 4.11, runs started at 14:16 UTC). Before it the
 gain expanded by 2.37 and 1.74 dB at the two hot crossings, where
 injection started at zero drive.
 
-The zero-drive injection of vtoi at fast, 105 C and 1.71 V is 121 nA
-(design notes 4.11, 14:19 UTC), against the 100 nA of the locked corners'
-rows, and stays open. There the output device of vtoi conducts in weak
-inversion at 105 C (design notes, section 4.9). The bias-loop margin with
+The zero-drive injection of the previous vtoi at fast, 105 C and 1.71 V
+was 121 nA (design notes 4.11). The new vtoi holds its output off at zero
+drive: env_zero gives at most 1.0 nA there over eight samples, and
+calibration lands at 5.945 to 5.995 mA at the four crossings with at most
+1.24 nA of zero-drive injection (design review, section 5.2, 2026-12-24).
+The compression bench has not yet been run at the crossings with the new
+law. The bias-loop margin with
 fast transistors and slow passives at -40 C and 1.89 V was 40.2 deg before
 the R_rep bypass and is 83.4 deg with it (extracted core).
 

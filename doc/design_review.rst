@@ -582,3 +582,41 @@ design notes, section 11.3. An earlier run of the same day (01:32 UTC,
 40.2 minutes, 227.7 CPU minutes) ended SIGNOFF FAIL on a stall of vtoi's
 gain sensor in one calibration sample at slow_cold, which the bypass of
 the design notes, section 10.4, cured.
+
+5.2 Runs of the new injection law
+---------------------------------
+
+The new vtoi, R_b of 8.75 kohm and the injection into Q1's base were run as
+listed below, on 2026-12-24. The figures of vtoi alone and of the ideal
+injection trials are given in the design notes, sections 13.2 to 13.4 and
+13.8. Three rounds of ``make adaptive`` at the four corners (05:42, 06:08
+and 06:32 UTC, design notes 13.6) set the gain and the first driven step
+of the compression and function benches.
+
+The crossings of section 4 were run again for env_zero and calibration
+with the new vtoi and ballast (output stage and bias driver as drawn,
+``--samples 0`` unless given). The figures are given below.
+
+=====================  =============  ==========  ==========  ==========  ==========
+figure                 limit          A           B           C           D
+=====================  =============  ==========  ==========  ==========  ==========
+inj_zero_na (env_zero) within 20 nA   2.7e-7      0.97 to     0.165       5.8e-6
+                                                  1.00 (8
+                                                  samples)
+iq_ma                  5.52 to 6.48   5.995       5.972       5.945       5.971
+cal_cycles             at most 128    86.23       86.23       86.23       86.24
+inj_zero_na (calib.)   within 20 nA   3.4e-7      1.24        0.211       7.2e-6
+iq_shift_inj_pct       within 1%      0.0001      -0.008      -0.011      -0.007
+p_idle_mw              (none)         14.75       13.30       13.31       14.70
+=====================  =============  ==========  ==========  ==========  ==========
+
+env_zero ran between 06:33 and 06:41 UTC, on the third round's cells
+(four output fingers, an 80 um follower), and calibration between 07:24
+and 07:47 UTC on the final cells. The compression bench was not run at the crossings with the new
+law: its runs at the locked corners came first, and the time ran out. The
+whole run on a clean clone started at 07:05 UTC was stopped at 07:40 UTC
+without a verdict, because every compression run passed its time limit
+(design notes 13.9). D2, D3 and D11 are therefore covered only by the
+``make adaptive`` runs of the design notes, section 13.6, and remain open
+in the sense that no whole run has signed them off.
+
