@@ -34,7 +34,7 @@ import twotone  # noqa: E402
 OFF_DRIVES = [-30.0, -16.0, -12.0, -8.0, -4.0, 0.0]
 OFF_DWELL_S = 80e-9
 OFF_WINDOWS_S = [70e-9]
-ON_DRIVES = [-30.0, -16.0, -13.0, -11.0, -9.0, -7.0, -5.0, -3.0]
+ON_DRIVES = [-30.0, -13.0, -11.0, -9.0, -7.0, -5.0, -3.0]
 ON_DWELL_S = 120e-9
 ON_WINDOWS_S = [30e-9, 50e-9, 70e-9, 90e-9]
 STEP_S = 20e-12

@@ -2437,3 +2437,27 @@ did the four adaptive runs. The whole run was stopped at 07:40 UTC, before
 its verdict, and the limit raised to 60 minutes. The cure that removes the
 cost is a faster start of vtoi (injection_start in signoff/pending), after
 which the step can return to 50 ns.
+
+13.10 Results on the drawn core
+-------------------------------
+
+With G of 0.14 mA/V at typ and the 300 ns first step, ``make adaptive``
+(extracted output stage and bias driver, started 2026-12-24 07:41 UTC)
+gives the compression figures below with injection enabled at inj_rng 2.
+
+=====================  ===========  ===========  ===========  ===========
+Figure                 typ          slow_hot     slow_cold    fast_cold
+=====================  ===========  ===========  ===========  ===========
+OP1dB, injection on    11.45 dBm    10.18 dBm    10.37 dBm    12.39 dBm
+gain rise to OP1dB     0.27 dB      0.64 dB      0 dB         0.64 dB
+gain shift at 7 dBm    0.25 dB      0.64 dB      0.58 dB      0.44 dB
+x headroom at OP1dB    0.566 V      0.389 V      0.314 V      0.659 V
+injected at -14 dBm    3.6 uA       8.3 uA       3.9 uA       1.2 uA
+=====================  ===========  ===========  ===========  ===========
+
+OP1dB with injection meets its 10 dBm at every corner and the gain at
+7 dBm output meets compression_7dbm. The gain rise misses its 0.5 dB at
+slow_hot and fast_cold (signoff/pending). The model bench at typ gives an
+adaptive gain of 11.44 dB and a model agreement of 0.33 dB, but 0 dB at
+slow_cold (same time), where its injection-enabled steps end before vtoi
+has started (signoff/pending, adaptive_gain and injection_start).
