@@ -2461,3 +2461,14 @@ slow_hot and fast_cold (signoff/pending). The model bench at typ gives an
 adaptive gain of 11.44 dB and a model agreement of 0.33 dB, but 0 dB at
 slow_cold (same time), where its injection-enabled steps end before vtoi
 has started (signoff/pending, adaptive_gain and injection_start).
+
+Without injection the stage at 8.75 kohm compresses in class A at -3.60
+and -6.34 dBm of output at typ and slow_hot (make adaptive, 08:14 UTC), so
+the adaptive gain on transistors is 15.05 and 16.51 dB there. Note that
+OP1dB with injection is 1.4 dB lower at typ than the 12.84 dBm of the
+previous design (run Y of the datasheet), where the review of the first
+cut (case C2) asked that it fall no more than 0.5 dB, so that the gain
+comes from the technique and not from a weaker reference stage. The new
+law meets the 10 dBm of case D2 but not that condition (signoff/pending).
+At slow_hot the model bench's gain-shift fit missed the injection-enabled
+sweep by 0.542 dB rms and stopped (08:01 UTC).
