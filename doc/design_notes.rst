@@ -2464,7 +2464,10 @@ has started (signoff/pending, adaptive_gain and injection_start).
 
 Without injection the stage at 8.75 kohm compresses in class A at -3.60
 and -6.34 dBm of output at typ and slow_hot (make adaptive, 08:14 UTC), so
-the adaptive gain on transistors is 15.05 and 16.51 dB there. Note that
+the adaptive gain on transistors is 15.05 and 16.51 dB there. At
+slow_cold and fast_cold it compresses at -5.10 and 9.92 dBm, for 15.47 and
+2.47 dB (08:19 and 08:21 UTC), so every corner clears 1.5 dB on
+transistors, fast_cold by 0.97 dB. Note that
 OP1dB with injection is 1.4 dB lower at typ than the 12.84 dBm of the
 previous design (run Y of the datasheet), where the review of the first
 cut (case C2) asked that it fall no more than 0.5 dB, so that the gain
