@@ -2475,3 +2475,11 @@ comes from the technique and not from a weaker reference stage. The new
 law meets the 10 dBm of case D2 but not that condition (signoff/pending).
 At slow_hot the model bench's gain-shift fit missed the injection-enabled
 sweep by 0.542 dB rms and stopped (08:01 UTC).
+
+The model's adaptive gain stays at 0 dB at slow_cold and fast_cold with
+these steps (model bench, 2026-12-24 07:41 and 08:01 UTC), and a staircase
+that starts the injection-enabled steps at -13 dBm gave the same at
+slow_cold (08:09 UTC, fitted threshold 22.8 mV, model agreement 0.29 dB).
+The fit reads vtoi's late start as a threshold of 18 to 23 mV, below which
+the class-A sag already reaches 1 dB. The cure belongs to vtoi's start
+(injection_start in signoff/pending).
