@@ -24,7 +24,7 @@ import twotone  # noqa: E402
 
 # ---------------------------------------------------------------- sweeps
 # R_b of 8.75 kohm recharges Q1's base against C_in with a time constant near
-# 20 ns, and vtoi starts from hard off about 130 ns after the envelope first
+# 20 ns, and vtoi starts from hard off 150 to 250 ns after the envelope first
 # crosses its threshold, so each step dwells several times that: 80 ns
 # without injection and 120 ns with it, where 20 and 30 ns left the gain
 # 0.3 to 0.6 dB short of settled and the injection-enabled staircase below
