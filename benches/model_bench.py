@@ -25,10 +25,11 @@ import twotone  # noqa: E402
 # ---------------------------------------------------------------- sweeps
 # R_b of 8.75 kohm recharges Q1's base against C_in with a time constant near
 # 20 ns, and vtoi starts from hard off 150 to 250 ns after the envelope first
-# crosses its threshold, so each step dwells several times that: 80 ns
-# without injection and 120 ns with it, where 20 and 30 ns left the gain
-# 0.3 to 0.6 dB short of settled and the injection-enabled staircase below
-# the disabled one. Without a dead zone the steps can be 2 dB apart. The
+# crosses its threshold. Each step dwells 80 ns without injection and 120 ns
+# with it, where 20 and 30 ns left the gain 0.3 to 0.6 dB short of settled
+# and the injection-enabled staircase below the disabled one. The first
+# injection-enabled step still ends before vtoi starts, and the fit reads
+# that as a threshold of 18 to 23 mV. Without a dead zone the steps can be 2 dB apart. The
 # injection-enabled steps run from -13 dBm to past OP1dB, where the gain
 # rise is read, and the lag is fitted on every window.
 OFF_DRIVES = [-30.0, -16.0, -12.0, -8.0, -4.0, 0.0]
