@@ -24,12 +24,12 @@ import twotone  # noqa: E402
 
 # ---------------------------------------------------------------- sweeps
 # R_b of 8.75 kohm recharges Q1's base against C_in with a time constant near
-# 20 ns, and vtoi starts from hard off 150 to 250 ns after the envelope first
-# crosses its threshold. Each step dwells 80 ns without injection and 120 ns
-# with it, where 20 and 30 ns left the gain 0.3 to 0.6 dB short of settled
-# and the injection-enabled staircase below the disabled one. The first
-# injection-enabled step still ends before vtoi starts, and the fit reads
-# that as a threshold of 18 to 23 mV. Without a dead zone the steps can be 2 dB apart. The
+# 20 ns, and vtoi reaches half its current 33 to 69 ns after a 30 or 60 mV
+# step of the detector difference (198 ns at 30 mV at fast_cold). Each step
+# dwells 80 ns without injection and 120 ns with it, where 20 and 30 ns left
+# the gain 0.3 to 0.6 dB short of settled and the injection-enabled
+# staircase below the disabled one. Without a dead zone the steps can be
+# 2 dB apart. The
 # injection-enabled steps run from -13 dBm to past OP1dB, where the gain
 # rise is read, and the lag is fitted on every window.
 OFF_DRIVES = [-30.0, -16.0, -12.0, -8.0, -4.0, 0.0]
@@ -40,7 +40,10 @@ ON_DWELL_S = 120e-9
 ON_WINDOWS_S = [30e-9, 50e-9, 70e-9, 90e-9]
 STEP_S = 20e-12
 SPICE_TIMEOUT_S = 1800
-NO_INJECTION_A = 20e-6
+# The hard-off switch holds the output near 1 nA until the cell current
+# passes twice its standby, where it steps to about 1 uA; fast_cold injects
+# 9 uA at most on this staircase.
+NO_INJECTION_A = 0.5e-6
 # The gain moves by GAIN_INJ times the current, about 0.02 dB at 2 uA.
 IDLE_INJECTION_A = 2e-6
 

@@ -5,7 +5,8 @@ vtoi_law testbench: static injection law of vtoi on its detector at rest
 * The detector sits at rest with its own offset, and a DC source between its
 * env output and vtoi sets the further difference d. x is held by a source.
 * The sweep is static, so mismatch samples of the threshold and the gain cost
-* seconds. The threshold is where the straight line through the points
+* seconds. Last, a step of d from 0 to 30 mV and to 60 mV, 1 ns after 20 ns at
+* rest, times the start from hard off to half the final current. The threshold is where the straight line through the points
 * between 3% and 40% of the top current meets zero; it includes the offset of
 * the detector and of vtoi.
 
@@ -26,7 +27,7 @@ riref      vcc   iref  500meg
 xref       vcc  vddl  0  iref  ready  isrc_dac  isnk_vb2  isrc_fol  isrc_tail  isrc_dz
 +          isnk_det  isnk_cref  isrc_cmp  ref_mirror
 xdet       vcc  0  rfin  isnk_det  env_det  envref  env_detector
-vdelta     env_det  env  {delta}
+vdelta     env_det  env  dc {delta} pwl(0 0 20n 0 21n 0.03)
 xvtoi      vcc_vtoi  vddl  0  env  envref  isrc_tail  isrc_dz  inj_on  inj_rng0  inj_rng1  x  vtoi
 
 *---- matched source at rest, the other references' loads, top range
@@ -87,6 +88,23 @@ let ratio_085 = (out[0] + out[1])/2/out[8]
 echo "at12_ua = $&at12_ua"
 echo "ratio_15 = $&ratio_15"
 echo "ratio_085 = $&ratio_085"
+
+*---- start from hard off, d stepped at 20 ns
+tran 0.1n 400n
+let step30 = i(vx)
+meas tran end30 find step30 at=395n
+let half30 = end30/2
+meas tran cross30 when step30=half30 rise=1
+let start_30mv_ns = (cross30 - 20e-9)*1e9
+echo "start_30mv_ns = $&start_30mv_ns"
+alter @vdelta[pwl] = [ 0 0 20n 0 21n 0.06 ]
+tran 0.1n 400n
+let step60 = i(vx)
+meas tran end60 find step60 at=395n
+let half60 = end60/2
+meas tran cross60 when step60=half60 rise=1
+let start_60mv_ns = (cross60 - 20e-9)*1e9
+echo "start_60mv_ns = $&start_60mv_ns"
 .endc
 
 .end

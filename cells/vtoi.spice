@@ -20,9 +20,9 @@ xnlow      low_gate  low_gate  gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0
 * PMOS, because env falls to about 0.2 V at 105 C under full drive. The 5:4
 * size ratio sets the threshold, n V_T ln 1.25, so it is PTAT and no two
 * large currents are subtracted to form it.
-xptail     tail      bias_p    vcc vcc sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=104u pd=83u             ; 40 uA
-xrenv      tail      src_env   gnd rppd w=2u l=69u b=0                                                           ; 9.0 kohm
-xrref      tail      src_ref   gnd rppd w=2u l=69u b=0
+xptail     tail      bias_p    vcc vcc sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=187u pd=166u          ; 80 uA, the drains slew at twice the rate
+xrenv      tail      src_env   gnd rppd w=2u l=34.5u b=0                                                         ; 4.5 kohm, the same 0.36 V of range
+xrref      tail      src_ref   gnd rppd w=2u l=34.5u b=0
 xpenv      drain_env env       src_env src_env sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=187u pd=166u ; weak inversion, own wells
 xpref      drain_ref envref    src_ref src_ref sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228u pd=208u    ; 5:4, V_th = n V_T ln 1.25
 
@@ -31,9 +31,9 @@ xpref      drain_ref envref    src_ref src_ref sg13_lv_pmos w=200u l=0.5u ng=20 
 *-------------------------------------------------------------------------------
 xnload     drain_env drain_env deg_env  gnd sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 xncopy     drain_ref drain_env deg_copy gnd sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
-xrdegenv   deg_env   gnd       gnd rppd w=2u l=38.2u b=0                                                         ; 5.0 kohm, 0.1 V at 20 uA
-xrdegcopy  deg_copy  gnd       gnd rppd w=2u l=38.2u b=0
-xnrect     steer     rect_gate drain_ref gnd sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
+xrdegenv   deg_env   gnd       gnd rppd w=2u l=19.1u b=0                                                         ; 2.5 kohm, 0.1 V at 40 uA
+xrdegcopy  deg_copy  gnd       gnd rppd w=2u l=19.1u b=0
+xnrect     steer     rect_gate drain_ref gnd sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u       ; small source, so drain_ref slews fast
 
 * The rectifier gate sits one rectifier Vgs above the load's drain, so that
 * both mirror drains match where injection starts; the copy is steep in its
@@ -41,22 +41,22 @@ xnrect     steer     rect_gate drain_ref gnd sg13_lv_nmos w=80u l=0.5u ng=8 as=1
 * cancels.
 xpshift    rect_gate bias_p    vcc vcc sg13_lv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; 80 nA
 xpmatch    drain_ref bias_p    vcc vcc sg13_lv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnshift    rect_gate rect_gate drain_env gnd sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=104u pd=83u
+xnshift    rect_gate rect_gate drain_env gnd sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 
 *-------------------------------------------------------------------------------
 * Translinear loop
 *-------------------------------------------------------------------------------
 * The degenerated pair has the range but a gain set by its resistor, so its
 * rectified current is scaled here by a translinear loop in weak inversion.
-* steer and cell share source and bulk, so i_cell = i_steer (35/40)
+* steer and cell share source and bulk, so i_cell = i_steer (18/40)
 * (I_beta / I_fixed), and the loop around steer holds i_steer at the
 * rectified current. All four devices sit in the vcc well.
 xrtop      vcc       loop_top  gnd rhigh w=0.5u l=4.8u b=0                                                       ; 14.5 kohm, the common node's headroom
 xpfixed    fixed_gate fixed_gate loop_top vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 xpbeta     beta_gate beta_gate loop_top vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 xpsteer    steer     fixed_gate common vcc sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=226u pd=215u
-xpcell     cell_out  beta_gate  common vcc sg13_lv_pmos w=175u l=0.5u ng=35 as=34p ad=34p ps=194u pd=194u        ; unit gain at typ
-xpsupply   common    steer     vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xpcell     cell_out  beta_gate  common vcc sg13_lv_pmos w=90u l=0.5u ng=18 as=18.2p ad=17.4p ps=102u pd=97.5u      ; about half gain at typ, for the pair's doubled current
+xpsupply   common    steer     vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u          ; steer sits 0.1 V below common at slow_hot
 xnstand    steer     low_gate  gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; 10 nA keeps the loop biased at zero drive
 
 * fixed current, 5.8 uA at typ, cascoded against the drain of the diode
@@ -132,27 +132,39 @@ xninv1     on_bit1   on_bit1_n gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p
 * at 7 dBm output fell 1.09 dB. The output's port keeps the
 * name x of the first design, whose injection went into the replica.
 xpoutdiode out_gate  out_gate  vcc vcc sg13_hv_pmos w=350u l=0.7u ng=18 as=72.3p ad=66.5p ps=396u pd=357u
-xpout      x         out_gate  vcc vcc sg13_hv_pmos w=108u l=0.7u ng=5 as=23.2p ad=23.2p ps=135u pd=135u
+xpout      out_drain out_gate  vcc vcc sg13_hv_pmos w=108u l=0.7u ng=5 as=23.2p ad=23.2p ps=135u pd=135u
 
 *-------------------------------------------------------------------------------
-* Hard off
+* Standby and hard off
 *-------------------------------------------------------------------------------
-* A small rectifier beside the main one pulls detect low while the pair
-* injects. Otherwise xpoff holds out_gate at vcc, so leakage into the loop's
-* drains at zero drive, copied 32 times on its way, never reaches the output.
-xnrectdet  detect    rect_gate drain_ref gnd sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xpdetpull  detect    bias_p    vcc  vcc  sg13_lv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; 10 nA
-xpdetinv   off_n     detect    vcc  vcc  sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xndetinv   off_n     detect    gnd  gnd  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpoff      out_gate  off_n     vcc  vcc  sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* A standby current keeps the cell mirror and the output diode near their
+* working point at zero drive, so injection starts without the 0.6 V slew of
+* out_gate from vcc. A series switch keeps the standby and any leakage of the
+* loop from the output: it closes once the cell current passes twice the
+* standby, read by four cell copies against eight standby units. At zero
+* drive the loop adds 3 to 36 nA to the cell at the four corners.
+xpstandby  cell_out  bias_p    vcc  vcc  sg13_lv_pmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; 0.3 uA at typ
+xncasdet   detect    cas_gate  det_mid gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xnunitdet  det_mid   cell_out  det_sw  gnd sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u        ; four cell copies, the current that slews detect
+xnswdet    det_sw    vddl      gnd     gnd sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xpdetpull  detect    bias_p    vcc  vcc  sg13_lv_pmos w=4u l=2.5u ng=8 as=0.85p ad=0.75p ps=9.8u pd=8.5u         ; eight standby units, twice the copied standby
+xpdetinv   off_n     detect    vcc  vcc  sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; strong, trips soon after detect leaves vcc
+xndetinv   off_n     detect    gnd  gnd  sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* the switch closes while off_n and on_hv are both high
+xpnanda    sw_n      off_n     vcc  vcc  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpnandb    sw_n      on_hv     vcc  vcc  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnnanda    sw_n      off_n     nand_mid gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnnandb    nand_mid  on_hv     gnd  gnd  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpsw       x         sw_n      out_drain vcc sg13_hv_pmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u ; low drop at the top current
 
 * inj_on low holds out_gate at vcc; thick oxide where a gate swings the full vcc
 xpinv      on_n      inj_on    vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xninv      on_n      inj_on    gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnshift    on_hv_n   inj_on    gnd  gnd  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 4x the PMOS, flips at vddl = 1.14 V
-xnshiftn   on_hv     on_n      gnd  gnd  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpshift    on_hv_n   on_hv     vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpshiftn   on_hv     on_hv_n   vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnlvl      on_hv_n   inj_on    gnd  gnd  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 4x the PMOS, flips at vddl = 1.14 V
+xnlvln     on_hv     on_n      gnd  gnd  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xplvl      on_hv_n   on_hv     vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xplvln     on_hv     on_hv_n   vcc  vcc  sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpclamp    out_gate  on_hv     vcc  vcc  sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 *-------------------------------------------------------------------------------
@@ -168,6 +180,7 @@ cw_common  common    gnd  30f
 cw_cell    cell_out  gnd  30f
 cw_gate    out_gate  gnd  60f
 cw_x       x         gnd  40f
+cw_det     detect    gnd  10f
 cw_base    beta_base gnd  10f
 cw_coll    isrc_dz   gnd  10f
 
