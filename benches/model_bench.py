@@ -29,9 +29,8 @@ import twotone  # noqa: E402
 # dwells 80 ns without injection and 120 ns with it, where 20 and 30 ns left
 # the gain 0.3 to 0.6 dB short of settled and the injection-enabled
 # staircase below the disabled one. Without a dead zone the steps can be
-# 2 dB apart. The
-# injection-enabled steps run from -13 dBm to past OP1dB, where the gain
-# rise is read, and the lag is fitted on every window.
+# 2 dB apart. The injection-enabled steps run from -13 dBm to past OP1dB,
+# where the gain rise is read, and the lag is fitted on every window.
 OFF_DRIVES = [-30.0, -16.0, -12.0, -8.0, -4.0, 0.0]
 OFF_DWELL_S = 80e-9
 OFF_WINDOWS_S = [70e-9]

@@ -5,10 +5,11 @@ vtoi_law testbench: static injection law of vtoi on its detector at rest
 * The detector sits at rest with its own offset, and a DC source between its
 * env output and vtoi sets the further difference d. x is held by a source.
 * The sweep is static, so mismatch samples of the threshold and the gain cost
-* seconds. Last, a step of d from 0 to 30 mV and to 60 mV, 1 ns after 20 ns at
-* rest, times the start from hard off to half the final current. The threshold is where the straight line through the points
+* seconds. The threshold is where the straight line through the points
 * between 3% and 40% of the top current meets zero; it includes the offset of
-* the detector and of vtoi.
+* the detector and of vtoi. Last, a step of d from 0 to 30 mV and to 60 mV,
+* 1 ns long after 20 ns at rest, times the start from hard off to half the
+* final current.
 
 .param delta=0 vx_level=1.3
 
