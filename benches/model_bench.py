@@ -40,11 +40,14 @@ ON_WINDOWS_S = [30e-9, 50e-9, 70e-9, 90e-9]
 STEP_S = 20e-12
 SPICE_TIMEOUT_S = 1800
 # The hard-off switch holds the output near 1 nA until the cell current
-# passes twice its standby, where it steps to about 1 uA; fast_cold injects
-# 9 uA at most on this staircase.
+# passes twice its standby, where it steps to about 0.4 uA at typ; fast_cold
+# injected 9.4 uA at most on this staircase (2026-12-24).
 NO_INJECTION_A = 0.5e-6
-# The gain moves by GAIN_INJ times the current, about 0.02 dB at 2 uA.
-IDLE_INJECTION_A = 2e-6
+# The stage's bias moves by GAIN_INJ times the injected current, and
+# GAIN_INJ was near 3.8e4 per ampere at typ (model bench, 2026-12-24), so a
+# step that injects under 50 nA moves the gain by under 0.02 dB and counts as
+# idle. 2 uA, the bound of the injection into x, moved it by 0.6 dB.
+IDLE_INJECTION_A = 50e-9
 
 # ---------------------------------------------------------------- model runs
 DENSE_DRIVES = [round(-30.0 + 0.25 * index, 2) for index in range(137)]

@@ -55,7 +55,7 @@ xrtop      vcc       loop_top  gnd rhigh w=0.5u l=4.8u b=0                      
 xpfixed    fixed_gate fixed_gate loop_top vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 xpbeta     beta_gate beta_gate loop_top vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 xpsteer    steer     fixed_gate common vcc sg13_lv_pmos w=200u l=0.5u ng=40 as=39.5p ad=38p ps=226u pd=215u
-xpcell     cell_out  beta_gate  common vcc sg13_lv_pmos w=90u l=0.5u ng=18 as=18.2p ad=17.4p ps=102u pd=97.5u      ; about half gain at typ, for the pair's doubled current
+xpcell     cell_out  beta_gate  common vcc sg13_lv_pmos w=99u l=0.5u ng=20 as=20p ad=19.1p ps=112u pd=107u          ; 0.525 mA/V at slow_hot, OP1dB 10 dBm there (design notes 13.12)
 xpsupply   common    steer     vcc vcc sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u          ; steer sits 0.1 V below common at slow_hot
 xnstand    steer     low_gate  gnd gnd sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; 10 nA keeps the loop biased at zero drive
 
@@ -127,9 +127,9 @@ xninv1     on_bit1   on_bit1_n gnd  gnd  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p
 *-------------------------------------------------------------------------------
 * Output mirror into Q1's base
 *-------------------------------------------------------------------------------
-* Thick oxide. The width of xpout sets G: five 21.6 um fingers give about
-* 0.14 mA/V at typ and inj_rng 2. Four gave 0.11 mA/V, and slow_cold's gain
-* at 7 dBm output fell 1.09 dB. The output's port keeps the
+* Thick oxide. The widths of xpout and xpcell set G, 0.205 mA/V at typ and
+* inj_rng 2 (vtoi_law, 2026-12-24). A G 20% lower let slow_cold's gain at
+* 7 dBm output fall 1.09 dB (design notes 13.6). The output's port keeps the
 * name x of the first design, whose injection went into the replica.
 xpoutdiode out_gate  out_gate  vcc vcc sg13_hv_pmos w=350u l=0.7u ng=18 as=72.3p ad=66.5p ps=396u pd=357u
 xpout      out_drain out_gate  vcc vcc sg13_hv_pmos w=108u l=0.7u ng=5 as=23.2p ad=23.2p ps=135u pd=135u
@@ -142,12 +142,16 @@ xpout      out_drain out_gate  vcc vcc sg13_hv_pmos w=108u l=0.7u ng=5 as=23.2p 
 * out_gate from vcc. A series switch keeps the standby and any leakage of the
 * loop from the output: it closes once the cell current passes twice the
 * standby, read by four cell copies against eight standby units. At zero
-* drive the loop adds 3 to 36 nA to the cell at the four corners.
-xpstandby  cell_out  bias_p    vcc  vcc  sg13_lv_pmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; 0.3 uA at typ
+* drive the loop adds 3 to 36 nA to the cell at the four corners. The
+* output steps by twice the standby times the output ratio where the switch
+* closes, about 0.4 uA at typ, and at fast_cold, where 1 uA into Q1's base
+* moves the gain by about 0.7 dB, a 0.3 uA standby's step raised the gain by
+* 0.2 dB more.
+xpstandby  cell_out  bias_p    vcc  vcc  sg13_lv_pmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; 0.1 uA at typ, a small step where the switch closes
 xncasdet   detect    cas_gate  det_mid gnd sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xnunitdet  det_mid   cell_out  det_sw  gnd sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u        ; four cell copies, the current that slews detect
 xnswdet    det_sw    vddl      gnd     gnd sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xpdetpull  detect    bias_p    vcc  vcc  sg13_lv_pmos w=4u l=2.5u ng=8 as=0.85p ad=0.75p ps=9.8u pd=8.5u         ; eight standby units, twice the copied standby
+xpdetpull  detect    bias_p    vcc  vcc  sg13_lv_pmos w=4u l=7.5u ng=8 as=0.85p ad=0.75p ps=9.8u pd=8.5u         ; eight standby units, twice the copied standby
 xpdetinv   off_n     detect    vcc  vcc  sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; strong, trips soon after detect leaves vcc
 xndetinv   off_n     detect    gnd  gnd  sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -2559,3 +2559,78 @@ to different inner names, but any netlist tool that keys on instance names
 would not. The level shifter's devices are now xnlvl, xnlvln, xplvl and
 xplvln.
 
+
+13.12 OP1dB at slow_hot against the gain rise
+---------------------------------------------
+
+With the faster start of section 13.11, G fell at slow_hot from 0.542 to
+0.478 mA/V, since xpsteer no longer ran in triode there, and OP1dB with
+injection at slow_hot fell to 9.79 dBm, under the 10 dBm of
+op1db_injection. At fast_cold the gain rise was 0.97 dB, against 0.64 dB
+before the standby.
+
+The cell device's width, which scales G at every corner, and the standby
+current were varied on the compression bench at slow_hot and fast_cold
+(schematic, 2026-12-24: the 0.3 uA rows between 16:03 and 16:27 UTC and the
+18-finger one at slow_hot at 12:40 UTC, the 0.1 and 0.15 uA rows between
+16:36 and 16:58 UTC, the 4.95 and 4.9 um rows at slow_hot between 17:03
+and 17:24 UTC). G at slow_hot is from vtoi_law at the same corner.
+
+=========  ============  ========  =========  =========  =========  =========
+standby    cell device   G at      OP1dB      gain rise  OP1dB      gain rise
+                         slow_hot  slow_hot   slow_hot   fast_cold  fast_cold
+uA         fingers       mA/V      dBm        dB         dBm        dB
+=========  ============  ========  =========  =========  =========  =========
+0.3        18 x 5 um     0.478     9.79       0.274      12.53      0.972
+0.3        19 x 5 um     0.505     9.95       0.420      12.58      1.043
+0.3        20 x 5 um     0.533     10.06      0.561      12.63      1.113
+0.15       19 x 5 um     (none)    9.93       0.387      12.52      0.875
+0.1        18 x 5 um     (none)    9.77       0.229      12.45      0.743
+0.1        20 x 5 um     (none)    10.05      0.518      12.55      0.890
+0.1        20 x 4.95 um  0.525     10.03      0.491      (none)     (none)
+0.1        20 x 4.9 um   (none)    10.01      0.464      (none)     (none)
+=========  ============  ========  =========  =========  =========  =========
+
+At slow_hot the gain with injection rises from -14 dBm to a peak near
+-10 dBm of drive and then falls by more than 0.6 dB for each dB of drive
+from -6 dBm on, where Q1's collector swings down to 0.17 V and the output
+to 0.48 V: the output is limited by swing, as in section 1.4. More G lifts
+the peak and moves the 1 dB point only a little further out. Over the
+table the rise grows by about 1 dB for each dB of OP1dB, so 10 dBm at
+slow_hot costs a rise of 0.46 to 0.48 dB, whatever G and standby give it.
+The cell device is now 20 fingers of 4.95 um, the one point with both rows
+met at slow_hot, by 0.03 dB and 0.009 dB. The margins are smaller than the
+spread of G over mismatch (3%, section 13.4), so both rows at slow_hot
+hold at nominal only. A higher swing limit, a lower collector load, is the
+way to margin here, at the cost of small-signal gain (section 1.4).
+
+The step where the series switch closes is twice the standby times the
+output ratio. At fast_cold, where 1 uA into Q1's base moves the gain by
+about 0.7 dB (GAIN_INJ of the fitted model), the 0.3 uA standby's step of
+about 1.9 uA raised the gain 0.86 dB at -14 dBm of drive. A standby of
+0.1 uA cut the rise at fast_cold by 0.2 dB and brought the start of a
+30 mV step there from 198 to 101 ns, with the start at typ unchanged
+(vtoi_law, 17:05 UTC). The rise at fast_cold stays over 0.5 dB at every
+G in the table: the stage at fast_cold needs about 0.2 of typ's G, and the
+sensor's base current gives 0.33 (section 13.2).
+
+``make adaptive`` at the four corners on the extracted core with these
+cells (2026-12-24, started 17:24 UTC) gives, with injection enabled:
+
+=====================  =========  =========  =========  =========
+Figure                 typ        slow_hot   slow_cold  fast_cold
+=====================  =========  =========  =========  =========
+OP1dB, dBm             11.55      10.03      10.67      12.54
+gain rise, dB          0.405      0.491      0          0.877
+gain shift at 7 dBm    0.354      0.478      0.444      0.651
+=====================  =========  =========  =========  =========
+
+The model bench with the refitted parameters (schematic, 2026-12-24 17:26 to
+18:08 UTC) gives an adaptive gain of 11.40, 12.55, 11.65 and 2.28 dB at
+typ, slow_hot, slow_cold and fast_cold, a model agreement of 0.19, 0.14,
+0.18 and 0.25 dB, and IMD3 of -29.8, -26.0, -32.6 and -32.2 dBc. The
+fast_cold fit had first failed twice on limits set for the injection into
+x: the bench read the 9 uA that fast_cold injects as no injection, and the
+fit asked for 20 uA at least. Both are now 0.5 uA, and a step that injects
+under 50 nA, not 2 uA, counts as idle in the fit without injection, since
+2 uA into Q1's base moves the gain by 0.6 dB.

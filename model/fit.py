@@ -226,7 +226,10 @@ KNEE_LOW_V = 1e-3
 KNEE_HIGH_V = 0.5
 THRESHOLD_SCALE_V = 0.01
 SMALLEST_DETECTOR_V = 5e-3
-SMALLEST_INJECTION_A = 20e-6
+# The bench reads a staircase that injects under 0.5 uA as one without
+# injection; fast_cold injects 9 uA at most into Q1's base, where 1 uA moves
+# the gain by about 0.7 dB.
+SMALLEST_INJECTION_A = 0.5e-6
 
 
 def bounded_lag(value, low=LAG_LOW_S):
@@ -307,7 +310,7 @@ def fit_bias_shift(amplitudes, dwell, times, injected_a, detector_params):
     injected = check_windows(amplitudes, times, injected_a)
     largest = float(injected.max())
     if largest < SMALLEST_INJECTION_A:
-        raise FitError(f"injection never rises above {SMALLEST_INJECTION_A * 1e6:.0f} uA, "
+        raise FitError(f"injection never rises above {SMALLEST_INJECTION_A * 1e6:.1f} uA, "
                        "so its gain is not defined")
 
     def unpack(point):

@@ -22,7 +22,7 @@ ADAPTIVE = {
     "pattern": "adaptive_{corner}.csv",
     "columns": ("pin_dbm", "pout_on_dbm", "gain_on_db", "icoil_on_ma", "inj_on_ua",
                 "pout_off_dbm", "gain_off_db", "icoil_off_ma", "inj_off_ua"),
-    "figures": ("op1db_on_dbm", "op1db_off_dbm", "op1db_gain_db"),
+    "figures": ("op1db_on_dbm", "op1db_off_dbm", "op1db_gain_db", "gain_rise_on_db"),
     "rising": True,
 }
 MODEL = {

@@ -217,8 +217,19 @@ def test_bias_shift_recovered_from_a_few_microamperes_at_the_first_step():
 def test_bias_shift_without_injection_fails():
     amplitude, detector, _ = staircase(PARAMS)
     with pytest.raises(fit.FitError):
-        fit.fit_bias_shift(amplitude, ON_DWELL, ON_TIMES, np.full(detector.shape, 5e-6),
+        fit.fit_bias_shift(amplitude, ON_DWELL, ON_TIMES, np.full(detector.shape, 0.3e-6),
                            {"DET_GAIN": 8.5, "DET_KNEE": 0.05})
+
+
+def test_bias_shift_recovered_from_a_few_microamperes_at_most():
+    # fast_cold's law: under 10 uA on the whole staircase
+    params = dict(PARAMS, INJ_THRESHOLD=0.008, INJ_GAIN=3.4e-5, INJ_RANGE=9e-6)
+    amplitude, detector, injected = staircase(params)
+    assert 2e-6 < injected.max() < 10e-6
+    _, shift = fit_both(amplitude, detector, injected)
+    assert shift["INJ_THRESHOLD"] == pytest.approx(0.008, abs=2e-4)
+    assert shift["INJ_GAIN"] == pytest.approx(3.4e-5, rel=1e-2)
+    assert shift["INJ_RANGE"] == pytest.approx(9e-6, rel=2e-2)
 
 
 def test_injection_falling_with_drive_fails():
@@ -452,6 +463,6 @@ def test_idle_steps_take_the_uninjected_steps_of_both_staircases():
     drives, pout = model_bench.idle_steps(
         [-30.0, -13.0, -9.0], [-14.0, 2.0, 5.0],
         [-30.0, -15.0, -13.0, -12.0, -11.0], [-14.1, 0.4, 2.1, 3.0, 4.0],
-        [0.0, 0.0, 0.1e-6, 1.5e-6, 25e-6])
+        [0.0, 0.0, 0.1e-6, 20e-9, 1.5e-6])
     assert list(drives) == [-30.0, -15.0, -13.0, -12.0, -9.0]
     assert list(pout) == [-14.0, 0.4, 2.0, 3.0, 5.0]

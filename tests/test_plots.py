@@ -38,7 +38,7 @@ def test_adaptive_known_answer():
     assert record["inj_on_ua"] == [0.0, 0.27, 149.17, 764.53]
     assert record["inj_off_ua"] == [0.0, 0.0, 0.0, 0.0]
     assert record.figures == {"op1db_on_dbm": 12.783, "op1db_off_dbm": 11.503,
-                              "op1db_gain_db": 1.280}
+                              "op1db_gain_db": 1.280, "gain_rise_on_db": 0.145}
     assert record.source.startswith("scripts/adaptive.sh from the compression bench at typ")
 
 
