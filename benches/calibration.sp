@@ -16,8 +16,11 @@ vcc     vcc 0 pwl(0 0 1u {vdd})
 .control
 set noaskquit
 
-* vtoi output device; its ids is the current injected into x
-save all @n.xdut.xcore.xvtoi.xpout.nsg13_hv_pmos[ids]
+* vtoi's series switch; its ids is the current injected into Q1's base.
+* The output device before it reads more while the switch is open: its
+* drain charges towards vcc on a current that falls as C V_T / t, 13 to
+* 23 nA in the window below.
+save all @n.xdut.xcore.xvtoi.xpsw.nsg13_hv_pmos[ids]
 * The step is held to a tenth of the 50 ns clock period, since every clock
 * and logic edge is a breakpoint anyway. Keep the trtol of 1 that the XSPICE
 * bridges impose: with xtrtol=7 each run took half the time, but vtoi's gain
@@ -40,7 +43,7 @@ let t1 = t_done + 0.3u
 let t2 = t_done + 0.8u
 meas tran iq_on avg i(vq) from=$&t1 to=$&t2
 meas tran p_on avg power from=$&t1 to=$&t2
-let inj_current = @n.xdut.xcore.xvtoi.xpout.nsg13_hv_pmos[ids]
+let inj_current = @n.xdut.xcore.xvtoi.xpsw.nsg13_hv_pmos[ids]
 meas tran inj_on avg inj_current from=$&t1 to=$&t2
 let iq = iq_on*1e3
 let p_idle = p_on*1e3

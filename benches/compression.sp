@@ -63,10 +63,13 @@ echo "c1_idle_v = $&c1_idle"
 * Kept in the const plot, so that the sweep's plot can read it. The steps
 * from -12 to -9 dBm, which hold 7 dBm of output at typ, slow_hot and
 * slow_cold, dwell 150 ns, and through compression a step dwells 70 ns. The
-* -14 dBm step dwells 300 ns, because vtoi starts from hard off 150 to
-* 250 ns after the envelope first crosses its threshold, and until then the
+* -14 dBm step dwells 300 ns, because vtoi first started from hard off 150
+* to 250 ns after the envelope crossed its threshold, and until then the
 * stage sags through R_b. With 50 to 150 ns there the gain read 0.6 to
-* 2.4 dB low. The 0 dBm step only shows that the gain has fallen 3 dB.
+* 2.4 dB low. vtoi now reaches half its current 62 to 101 ns after a 30 mV
+* step of the detector difference (vtoi_law, 2026-12-24); the 300 ns were
+* kept and not tried shorter. The 0 dBm step only shows that the gain has
+* fallen 3 dB.
 setplot const
 let pdb = vector(12)
 let dwell = vector(12)

@@ -67,11 +67,11 @@ rcmp       isrc_cmp  0  20k
 cready     ready  0  5f
 
 .control
-save v(x) @n.xvtoi.xpout.nsg13_hv_pmos[ids]
+save v(x) @n.xvtoi.xpsw.nsg13_hv_pmos[ids]
 tran 1n 3u 0 1n
 
-* ids of the vtoi output device is the current it injects into Q1's base
-let inj = @n.xvtoi.xpout.nsg13_hv_pmos[ids]
+* ids of vtoi's series switch is the current it injects into Q1's base
+let inj = @n.xvtoi.xpsw.nsg13_hv_pmos[ids]
 meas tran inj_0 avg inj from=2.9u to=3u
 meas tran x_0 avg v(x) from=2.9u to=3u
 let inj_zero_na = inj_0*1e9

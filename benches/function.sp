@@ -20,9 +20,11 @@ let tstart = 6.5u
 * reads the small-signal gain at every corner. The whole staircase therefore
 * runs only at the nominal 1.8 V supply, which no other corner has, and
 * elsewhere the first step runs alone. The first step settles within
-* 0.002 dB in 30 ns. The -13 dBm step dwells 300 ns, because vtoi starts
-* from hard off 150 to 250 ns after the envelope first crosses its
-* threshold, and until then the stage sags through R_b. The bias still
+* 0.002 dB in 30 ns. The -13 dBm step dwells 300 ns, because vtoi first
+* started from hard off 150 to 250 ns after the envelope crossed its
+* threshold, and until then the stage sags through R_b; it now reaches half
+* its current 62 to 101 ns after a 30 mV step (vtoi_law, 2026-12-24), and
+* the 300 ns were kept and not tried shorter. The bias still
 * moves the gain at the end of each later 63 ns step. The 0 dBm step only
 * shows that the gain has fallen 3 dB.
 let pdb = vector(9)

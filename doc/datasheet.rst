@@ -171,11 +171,11 @@ schematic. "Model" means the real-number model of section 7.4.
 
 Note that the injection law and the ballast have since changed: vtoi now
 injects into Q1's base, linear in the detector difference above a PTAT
-threshold, and R_b is 8.75 kohm (section 2). No whole sign-off run has yet
-measured that design. Runs Y and earlier were made on the previous design
-(a dead-zone vtoi injecting into x, R_b of 1.79 kohm), so the figures that
-name them describe it. The new design's first figures are in the design
-notes, section 13.
+threshold, and R_b is 8.75 kohm (section 2). Runs Y and earlier were made
+on the previous design (a dead-zone vtoi injecting into x, R_b of
+1.79 kohm), so the figures that name them describe it. Runs A2, M2 and R2
+(sections 7.3 and 7.4) are on the current design; its other figures are in
+the design notes, section 13.
 
 .. list-table::
    :header-rows: 1
@@ -215,10 +215,27 @@ notes, section 13.
        "function: a 0 dBm step, since the revised stage falls only 2.1 dB
        by -3 dBm", before the R_rep bypass
      - extracted core
+   * - A2
+     - ``make adaptive CORNER=X`` at the four corners side by side,
+       compression bench with injection enabled and disabled, started
+       2026-12-24 17:24 UTC, records written 18:14 to 18:21 UTC, current
+       design
+     - extracted core
+   * - M2
+     - ``signoff sim signoff/robias.toml model --corner X --samples 0``,
+       the model bench at the four corners side by side, 2026-12-24 17:26
+       to 18:08 UTC, current design; its fitted files are the committed
+       parameter files
+     - schematic and model
+   * - R2
+     - ``make model-records``, the model in Icarus from the parameter files
+       of run M2, 2026-12-24 18:09 UTC
+     - model
    * - A
      - ``make adaptive CORNER=X``, compression bench with injection enabled
        and disabled, records written 2026-12-23 02:07 to 02:15 UTC, with Cx
-       of 15 pF and before the R_rep bypass
+       of 15 pF and before the R_rep bypass, previous design; replaced by
+       run A2
      - schematic
    * - B
      - ``signoff sim signoff/robias.toml bias_loop --corner X``, 2026-12-23
@@ -256,7 +273,7 @@ notes, section 13.
        parameter files, 2026-12-23 12:43 UTC. The files were fitted by the
        model bench (``make model CORNER=X``, 12:31 to 12:42 UTC) with the
        bias sag, before vtoi's dead zone was set to follow the HBT current
-       gain, and have not been refitted since
+       gain, previous design; replaced by run R2
      - model
 
 6. Results at every corner
@@ -487,40 +504,42 @@ injected current at 7 dBm out  29.0 uA   98.8 uA   0.0 uA     0.0 uA
 injected current at OP1dB      372 uA    290 uA    124 uA     337 uA
 =============================  ========  ========  =========  =========
 
-7.3 Injection disabled and enabled, schematic
----------------------------------------------
+7.3 Injection disabled and enabled
+----------------------------------
 
 doc/adaptive_X.csv records the compression bench with injection enabled
-and disabled at each corner (run A). These records predate the drawn core.
-They were made on the schematic with Cx of 15 pF (now 30 pF) and without
-the bypass across R_rep. Neither change moves the bias point, but both act
-on the bias loop. At typ the two sweeps were repeated on the current
-extracted core (section 7.1), and OP1dB moved by at most 0.08 dB. The other
-corners have not been repeated. The OP1dB of each sweep is given below.
+and disabled at each corner, on the current design (run A2). The OP1dB of
+each sweep and the largest gain rise above the small-signal gain up to
+OP1dB, with injection enabled, are given below.
 
-=========  ======================  =====================  ==========
-Corner     OP1dB, injection off    OP1dB, injection on    Difference
-=========  ======================  =====================  ==========
-typ        11.50 dBm               12.78 dBm              1.28 dB
-slow_hot   2.79 dBm                10.60 dBm              7.81 dB
-slow_cold  10.07 dBm               11.70 dBm              1.63 dB
-fast_cold  13.37 dBm               14.17 dBm              0.80 dB
-=========  ======================  =====================  ==========
+=========  ================  ===============  ==========  ===============
+Corner     OP1dB, injection  OP1dB,           Difference  gain rise,
+           off               injection on                 injection on
+=========  ================  ===============  ==========  ===============
+typ        -3.60 dBm         11.55 dBm        15.15 dB    0.405 dB
+slow_hot   -6.34 dBm         10.03 dBm        16.36 dB    0.491 dB
+slow_cold  -5.10 dBm         10.67 dBm        15.77 dB    0 dB
+fast_cold  9.93 dBm          12.54 dBm        2.61 dB     0.877 dB
+=========  ================  ===============  ==========  ===============
 
-Without injection the stage at slow_hot compresses in class A near -13 dBm
-of drive, since the bias sags through R_b where the HBT current gain is
-lowest. At typ and fast_cold the stage without injection is itself near the
-swing limit, so injection adds less than 1.5 dB there.
+OP1dB with injection is at least 10 dBm at every corner. The gain rise is
+at most 0.5 dB at three corners and 0.877 dB at fast_cold, where the
+stage is nearly voltage-biased and 1 uA into Q1's base moves the gain by
+about 0.7 dB (open, design notes 13.12). Without injection the bias sags
+through R_b of 8.75 kohm, and the stage compresses in class A at -20 to
+-15 dBm of drive at typ and the slow corners. At slow_hot OP1dB with
+injection sits 0.03 dB above its row and the gain rise 0.009 dB under its
+row, both at nominal only: the output there is limited by swing.
 
 .. figure:: plot_adaptive_gain.png
 
    Gain and output power against drive with injection enabled (solid) and
-   disabled (dashed), transistors, schematic (run A).
+   disabled (dashed), transistors, extracted core (run A2).
 
 .. figure:: plot_adaptive_current.png
 
    Collector current with injection enabled and disabled, and injected
-   current with injection enabled, transistors, schematic (run A).
+   current with injection enabled, transistors, extracted core (run A2).
 
 7.4 Model
 ---------
@@ -533,51 +552,54 @@ and linear at large drive, and the injection's threshold, gain and range.
 Its baseband I and Q are in sqrt(W), and inj_en and inj_rng are its
 inputs. The model bench fits it at every corner to its own short sweeps of
 the extracted core, with injection disabled and enabled, and then runs it
-in Icarus. Its figures from run Y are given below. pout_err is the model's
-output against the transistors' at the drive that gives 7 dBm output.
+in Icarus. Its figures from run M2 are given below. pout_err is the
+model's output against the transistors' at the drive that gives 7 dBm
+output.
 
 ==========================  =========  =========  =========  =========
 Figure                      typ        slow_hot   slow_cold  fast_cold
 ==========================  =========  =========  =========  =========
-OP1dB, injection off        11.69 dBm  2.54 dBm   9.72 dBm   13.87 dBm
-OP1dB, injection on         12.79 dBm  10.48 dBm  12.39 dBm  14.47 dBm
-adaptive gain (at least     1.10 dB    7.95 dB    2.68 dB    0.60 dB
+OP1dB, injection off        0.03 dBm   -2.60 dBm  -0.84 dBm  10.36 dBm
+OP1dB, injection on         11.43 dBm  9.94 dBm   10.82 dBm  12.64 dBm
+adaptive gain (at least     11.40 dB   12.55 dB   11.65 dB   2.28 dB
 1.5 dB)
-pout_err (at most 0.5 dB)   0.15 dB    0.06 dB    0.23 dB    0.08 dB
-IMD3, 0 dBm a tone          -46.8 dBc  -32.7 dBc  -46.3 dBc  -32.2 dBc
+pout_err (at most 0.5 dB)   0.19 dB    0.14 dB    0.18 dB    0.25 dB
+IMD3, 0 dBm a tone          -29.8 dBc  -26.0 dBc  -32.6 dBc  -32.2 dBc
 (stretch, at most -30)
 ==========================  =========  =========  =========  =========
 
-The adaptive gain misses at typ and fast_cold. At slow_hot the stage
-without injection compresses in class A, and the model's bias sag follows
-the 0.9 dB gain dip that the stage with injection shows before injection
-lifts it (design notes, section 7.9). The model's AM-PM is fitted up to its
-peak, since the transistors' phase turns back above it, and its injection
-range is held within twice the largest current measured, so records above
--2 dBm of drive are extrapolated.
+The adaptive gain is met at every corner. The stretch IMD3 row misses at
+typ and slow_hot. The model's OP1dB without injection lies above that of
+run A2 (0.03 against -3.60 dBm at typ): the model is fitted on the model
+bench's own staircase, whose steps dwell 80 ns, where the compression
+bench dwells 70 to 300 ns, and the cause of the difference was not run
+down. The model's AM-PM is fitted up to
+its peak, since the transistors' phase turns back above it, and its
+injection range is held within twice the largest current measured, so
+records above -3 dBm of drive are extrapolated.
 
 The records of the model at every corner (doc/model_X.csv and
 doc/model_twotone_X.csv, ``make model-records`` from the fitted parameter
-files, run R) give gain, AM-PM and collector current against drive with
+files, run R2) give gain, AM-PM and collector current against drive with
 injection disabled and enabled, and the two-tone spectrum with tones 1 MHz
 apart at 0 dBm output each.
 
 .. figure:: plot_model_gain.png
 
    Gain and output power against drive with injection enabled (solid) and
-   disabled (dashed), model (run R).
+   disabled (dashed), model (run R2).
 
 .. figure:: plot_model_current.png
 
-   Collector current and injected current against drive, model (run R).
+   Collector current and injected current against drive, model (run R2).
 
 .. figure:: plot_model_ampm.png
 
-   AM-PM against drive with injection enabled and disabled, model (run R).
+   AM-PM against drive with injection enabled and disabled, model (run R2).
 
 .. figure:: plot_model_twotone.png
 
-   Two-tone spectrum at 0 dBm output a tone, model (run R).
+   Two-tone spectrum at 0 dBm output a tone, model (run R2).
 
 8. Calibration range and step
 =============================
@@ -834,13 +856,13 @@ again on 2026-12-24 at 02:28 UTC.
 ================  ==============================  =================================
 Plot              Content                         Records
 ================  ==============================  =================================
-adaptive_gain     gain and output power, off/on   doc/adaptive_X.csv (run A)
-adaptive_current  collector and injected current  doc/adaptive_X.csv (run A)
+adaptive_gain     gain and output power, off/on   doc/adaptive_X.csv (run A2)
+adaptive_current  collector and injected current  doc/adaptive_X.csv (run A2)
 dac_code          stage current against code      doc/dac_X.csv (runs D, D2)
-model_gain        gain and output power, off/on   doc/model_X.csv (run R)
-model_current     collector and injected current  doc/model_X.csv (run R)
-model_ampm        AM-PM, off/on                   doc/model_X.csv (run R)
-model_twotone     two-tone spectrum               doc/model_twotone_X.csv (run R)
+model_gain        gain and output power, off/on   doc/model_X.csv (run R2)
+model_current     collector and injected current  doc/model_X.csv (run R2)
+model_ampm        AM-PM, off/on                   doc/model_X.csv (run R2)
+model_twotone     two-tone spectrum               doc/model_twotone_X.csv (run R2)
 ================  ==============================  =================================
 
 Each picture is titled with its source (transistors, schematic or

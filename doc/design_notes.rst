@@ -2634,3 +2634,25 @@ x: the bench read the 9 uA that fast_cold injects as no injection, and the
 fit asked for 20 uA at least. Both are now 0.5 uA, and a step that injects
 under 50 nA, not 2 uA, counts as idle in the fit without injection, since
 2 uA into Q1's base moves the gain by 0.6 dB.
+
+13.13 Zero-drive injection read at the output device
+----------------------------------------------------
+
+The whole run on a clean clone of 2026-12-24 18:48 UTC failed
+inj_zero_drive: the calibration bench read 12.9 to 23.2 nA at zero drive
+over the four corners and eight samples (15 of 32 past 20 nA), nearly the
+same in every sample of a corner. The bench, like env_zero, read the ids of
+vtoi's output device xpout, which was the current into Q1's base until the
+series switch of section 13.11 came between them. With the switch open,
+xpout's current only charges its own drain towards vcc, and vtoi_law,
+which reads the current into the held node, gave 0.0016 nA at typ.
+
+Fix: calibration and env_zero read the ids of the series switch xpsw. The
+calibration bench then gives 8.6e-4, 0.097, 1.2e-8 and 5.3e-6 nA at typ,
+slow_hot, slow_cold and fast_cold, every row of the bench met, and env_zero
+2.5e-7 nA at slow_cold (signoff sim, --samples 0, 2026-12-24 20:08 to
+20:18 UTC). The mismatch samples and env_zero's other corners were not
+rerun, and no whole run has measured the change. The compression bench,
+the model deck and env_vtoi still read xpout, which is the injected current
+while the switch is closed; with it open they read the drain's charging
+current, a few tens of nA at most against the microamperes they measure.

@@ -631,7 +631,7 @@ figure                   limit          typ        slow_hot   slow_cold  fast_co
 OP1dB, injection on      at least 10    11.55      10.03      10.67      12.54
 OP1dB, injection off     (none)         -3.60      -6.34      -5.10      9.93
 gain rise, dB            at most 0.5    0.405      0.491      0          0.877
-x headroom at OP1dB, V   0.23 / 0.18    (none)     0.389      0.314      (none)
+x headroom at OP1dB, V   0.23 / 0.18    0.566      0.389      0.314      0.659
 =======================  =============  =========  =========  =========  =========
 
 The gain rise at fast_cold misses (robias:spec:gain_rise_injection in
@@ -640,3 +640,18 @@ signoff/pending). The model bench, refitted on the same cells (schematic,
 2.28 dB at the four corners, so D2's row is met at every corner there.
 The compression bench was not run at the crossings with these cells.
 
+
+5.3 Whole run of the new law
+----------------------------
+
+The whole sign-off was run on a clean clone of commit d08e81a with an empty
+HOME (``time bash .ci/run``), started 2026-12-24 18:48 UTC. It ended
+SIGNOFF FAIL after 81.8 minutes on 8 cores and 445 CPU minutes, with 43 of
+46 spec items and the three faults passed. adaptive_gain was met at every
+corner (model bench figures as in section 5.2), gain_rise_injection missed
+at fast_cold under its pending row (0.877 dB), and two items failed:
+inj_zero_drive, whose bench read the output device before vtoi's series
+switch (design notes 13.13), and the pending row of the stretch row imd3,
+which fails nothing and so may not stand in signoff/pending. Both were
+mended after the run; the calibration bench at the four corners without
+samples then met every row. No whole run has measured the mended benches.

@@ -46,13 +46,23 @@ fast_cold.
 | quiescent power          | under 26 mW      | 14.8 mW at typ                      | calibration |
 | OP1dB, live calibration  | at least 7 dBm   | 12.63 dBm at typ                    | function    |
 | gain, live calibration   | at least 12 dB   | 17.9, 16.0, 19.4, 19.9 dB           | function    |
-| adaptive gain, model     | at least 1.5 dB  | 1.10, 7.95, 2.68, 0.60 dB (open)    | model       |
-| model against transistors | at most 0.5 dB  | 0.15, 0.06, 0.23, 0.08 dB           | model       |
-| IMD3, model (stretch)    | below -30 dBc    | -46.8, -32.7, -46.3, -32.2 dBc      | model       |
+| adaptive gain, model     | at least 1.5 dB  | 11.40, 12.55, 11.65, 2.28 dB (*)    | model       |
+| model against transistors | at most 0.5 dB  | 0.19, 0.14, 0.18, 0.25 dB (*)      | model       |
+| IMD3, model (stretch)    | below -30 dBc    | -29.8, -26.0, -32.6, -32.2 dBc (*)  | model       |
 | search bench, reset test | no failure       | 0 failures in 608 cases, 0 unknown outputs | sar_tb, sar_reset |
 | search flow slack        | not negative     | setup 8.66 / 9.46 ns, hold 0.36 / 0.12 ns (slow / fast), 0 route violations | sar_flow |
 
-The run ended SIGNOFF OPEN. Every row is measured at every corner and
+The rows marked (*) come from the whole run on a clean clone of commit
+d08e81a (started 2026-12-24 18:48 UTC), on the current design with the
+injection into Q1's base; the others from the run of 02:21 UTC on the
+previous design. The 18:48 run ended SIGNOFF FAIL: inj_zero_drive read
+13 to 23 nA at the output device before vtoi's series switch, not the
+current into Q1's base, and a pending row stood for the stretch row IMD3,
+which fails nothing (design notes 13.13). Both are mended, and no whole run
+has measured the mended benches. It took 81.8 minutes on 8 cores and
+445 CPU minutes.
+
+The 02:21 run ended SIGNOFF OPEN. Every row is measured at every corner and
 sample, and the only row of the specification that misses is the adaptive
 gain at typ and fast_cold, after three recorded attempts (design notes
 3.4). Injection raises OP1dB there, but by less than 1.5 dB, since the
