@@ -17,9 +17,9 @@ vcc     vcc 0 pwl(0 0 1u {vdd})
 set noaskquit
 
 * vtoi's series switch; its ids is the current injected into Q1's base.
-* The output device before it reads more while the switch is open: its
-* drain charges towards vcc on a current that falls as C V_T / t, 13 to
-* 23 nA in the window below.
+* The output device before it read 13 to 23 nA in the window below with the
+* switch open, a current that ends on its own drain and not in Q1's base
+* (design notes 13.13).
 save all @n.xdut.xcore.xvtoi.xpsw.nsg13_hv_pmos[ids]
 * The step is held to a tenth of the 50 ns clock period, since every clock
 * and logic edge is a breakpoint anyway. Keep the trtol of 1 that the XSPICE
