@@ -2651,7 +2651,9 @@ Fix: calibration and env_zero read the ids of the series switch xpsw. The
 calibration bench then gives 8.6e-4, 0.097, 1.2e-8 and 5.3e-6 nA at typ,
 slow_hot, slow_cold and fast_cold, every row of the bench met, and env_zero
 2.5e-7 nA at slow_cold (signoff sim, --samples 0, 2026-12-24 20:08 to
-20:18 UTC). The mismatch samples and env_zero's other corners were not
+20:18 UTC). With eight samples, calibration at slow_cold gives at most
+4.0e-8 nA and Iq of 5.915 to 6.010 mA, and env_zero at slow_hot at most
+0.12 nA (20:23 to 20:37 UTC). The samples at the other corners were not
 rerun, and no whole run has measured the change. The compression bench,
 the model deck and env_vtoi still read xpout, which is the injected current
 while the switch is closed; with it open they read the drain's charging
