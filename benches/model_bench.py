@@ -41,8 +41,9 @@ STEP_S = 20e-12
 SPICE_TIMEOUT_S = 1800
 # The hard-off switch holds the output near 1 nA until the cell current
 # passes twice its standby, where it steps to about 0.4 uA at typ; fast_cold
-# injected 9.4 uA at most on this staircase (2026-12-24).
-NO_INJECTION_A = 0.5e-6
+# injected 9.4 uA at most on this staircase (2026-12-24). Under the fit's
+# smallest injection the staircase counts as one without injection.
+NO_INJECTION_A = fit.SMALLEST_INJECTION_A
 # The stage's bias moves by GAIN_INJ times the injected current, and
 # GAIN_INJ was near 3.8e4 per ampere at typ (model bench, 2026-12-24), so a
 # step that injects under 50 nA moves the gain by under 0.02 dB and counts as
