@@ -61,7 +61,9 @@ The injection enters Q1's base and leaves x and the replica at their idle
 levels.
 
 ref_mirror takes the 20 uA iref and feeds every bias current. It also
-raises ready when iref flows and vcc is above 1.39 to 1.63 V. The search
+raises ready when iref flows and vcc is above 1.39 to 1.63 V. The
+threshold is the drop of a copy of iref across a resistor, so it holds only
+while iref stays at 20 uA as vcc moves (section 4). The search
 logic (sar) holds its reset state while ready is low. The comparator
 compares the drop of the sense current across R_s with iref scaled by
 R_ref. It is powered only while cal is high.
@@ -93,7 +95,11 @@ clk           input      vddl        20 MHz calibration clock
 rst_n         input      vddl        reset, active low, whose release starts the search
 inj_en        input      vddl        injection enable
 inj_rng1      input      vddl        injection range, adds 200 uA to the vtoi tail
-inj_rng0      input      vddl        injection range, adds 100 uA to the vtoi tail
+inj_rng0      input      vddl        injection range, adds 100 uA to the vtoi tail.
+                                     The RF figures (gain at 7 dBm output, OP1dB, PAE)
+                                     hold at inj_rng 2. At inj_rng 0 OP1dB falls below
+                                     7 dBm. Compression at inj_rng 1 and 3 is not
+                                     characterised on this design.
 cal_done      output     vddl        calibration complete
 ============  =========  ==========  ===================================================
 
@@ -143,9 +149,15 @@ logic supply vddl      1.14 to 1.26 V             1.2 V ±5%
 temperature            -40 to 105 C
 load                   50 ohm                     through the output match and coil
 source                 50 ohm                     through the input match
-iref                   20 uA                      from a cascoded source (500 Mohm in the benches)
+iref                   20 uA                      from a cascoded source on a
+                                                  supply other than vcc (500 Mohm
+                                                  in the benches)
 clk                    20 MHz
 =====================  =========================  ================================
+
+The ready threshold holds while iref stays at 20 uA as vcc moves. With an
+iref source on vcc, whose current falls with vcc, ready stays high well
+below the threshold at 105 C, so a falling vcc is not detected.
 
 Every result is given at the four locked corners below. The crossings of
 the ranges (slow and cold at high supply, fast and hot at low supply,
@@ -169,13 +181,13 @@ extracted layouts (capacitance only) and every other block from its
 schematic with estimated wire loads. "Schematic" means every block from its
 schematic. "Model" means the real-number model of section 7.4.
 
-Note that the injection law and the ballast have since changed: vtoi now
-injects into Q1's base, linear in the detector difference above a PTAT
-threshold, and R_b is 8.75 kohm (section 2). Runs Y and earlier were made
-on the previous design (a dead-zone vtoi injecting into x, R_b of
-1.79 kohm), so the figures that name them describe it. Runs A2, M2 and R2
-(sections 7.3 and 7.4) are on the current design; its other figures are in
-the design notes, section 13.
+The injection law and the ballast changed after run Y. vtoi now injects
+into Q1's base, linear in the detector difference above a PTAT threshold,
+and R_b is 8.75 kohm (section 2). Runs A2, M2 and R2 are on the current
+design. Every other run below was made on the previous design (a dead-zone
+vtoi injecting into x, R_b of 1.79 kohm), so the figures that name them
+describe it. Further figures of the current design are in the design
+notes, section 13.
 
 .. list-table::
    :header-rows: 1
@@ -187,13 +199,13 @@ the design notes, section 13.
    * - Y
      - Whole sign-off run (``bash .ci/run`` on a clean clone with an empty
        HOME), started 2026-12-24 02:21 UTC, commit "vtoi: a 0.25 pF bypass
-       on the gain sensor's base", current design, self-heating on every
+       on the gain sensor's base", previous design, self-heating on every
        device. The wiring capacitance of section 11 is the sum of the
        capacitors in its extracted netlists
      - extracted core
    * - D2
      - ``make dac-record-slow_hot``, dac_ratio at slow_hot, 2026-12-24
-       02:25 UTC, current design
+       02:25 UTC, previous design
      - extracted core
    * - W
      - Whole sign-off run as Y, started 2026-12-23 08:00 UTC, commit ".ci/run: numpy, which
@@ -205,7 +217,7 @@ the design notes, section 13.
    * - X
      - Whole sign-off run as W, started 2026-12-23 15:02 UTC (59 minutes),
        commit "vtoi: a dead-zone term that follows the HBT current gain in
-       place of the temperature term alone", current design. It ended
+       place of the temperature term alone", previous design. It ended
        SIGNOFF FAIL because three benches lost an operating point to the
        self-heating that the extraction turns on (design notes, section
        10.1)
@@ -243,24 +255,24 @@ the design notes, section 13.
      - extracted core
    * - D
      - ``make -j2 dac-records``, dac_ratio bench at each corner, 2026-12-23
-       06:24 to 06:36 UTC, current design
+       06:24 to 06:36 UTC, previous design
      - extracted core, schematic at slow_hot (replaced by run D2)
    * - H
      - the compression deck with five drive steps and the load voltage also
        resolved at two and three times the carrier, injection enabled, at
        fast_cold, slow_cold and slow_hot, started 2026-12-23 06:39, 07:34 and
-       07:38 UTC, current design
+       07:38 UTC, previous design
      - extracted core
    * - S
      - the compression deck at typ, full staircase, with the load voltage
        also resolved at two and three times the carrier, injection disabled
-       (started 2026-12-23 06:56 UTC) and enabled (07:14 UTC), current
+       (started 2026-12-23 06:56 UTC) and enabled (07:14 UTC), previous
        design
      - extracted core
    * - L
      - ``signoff run signoff/output_stage.toml`` and ``signoff run
        signoff/bias_driver.toml`` after ``make layout``, 2026-12-23 06:38
-       and 06:39 UTC, current design
+       and 06:39 UTC, previous design
      - extracted block
    * - M
      - ``signoff sim signoff/robias.toml model --corner X``, the model bench,
@@ -281,8 +293,10 @@ the design notes, section 13.
 
 The tables below hold one topic each. Where four values are given they are
 at typ, slow_hot, slow_cold and fast_cold. Rows named in the specification
-carry its limit. Every figure of this section is from run Y, the whole
-sign-off on the current design, unless the table names another run.
+carry its limit. The last column names the design and the run of each
+figure (section 5). Run A2 is on the current design. Run Y, the whole
+sign-off of 2026-12-24 02:21 UTC, was made on the previous design, and a
+row that names it has no figure of the current design in this datasheet.
 
 6.1 Small-signal gain and match
 -------------------------------
@@ -290,50 +304,55 @@ sign-off on the current design, unless the table names another run.
 The S-parameter bench trims the core by a search in the deck and sweeps it
 between 50 ohm ports.
 
-=====================  ==============  ========  ========  =========  =========
-Figure                 Limit           typ       slow_hot  slow_cold  fast_cold
-=====================  ==============  ========  ========  =========  =========
-S21 at 2.4 GHz         at least 12 dB  17.88 dB  16.08 dB  19.47 dB   19.75 dB
-S11 at 2.4 GHz                         -8.90 dB  -8.21 dB  -7.96 dB   -9.82 dB
-S22 at 2.4 GHz                         -4.29 dB  -4.23 dB  -5.14 dB   -4.57 dB
-trim code                              20        22        22         18
-=====================  ==============  ========  ========  =========  =========
+=====================  ==============  ========  ========  =========  =========  ===========
+Figure                 Limit           typ       slow_hot  slow_cold  fast_cold  Design, run
+=====================  ==============  ========  ========  =========  =========  ===========
+S21 at 2.4 GHz         at least 12 dB  17.88 dB  16.08 dB  19.47 dB   19.75 dB   previous, Y
+S11 at 2.4 GHz                         -8.90 dB  -8.21 dB  -7.96 dB   -9.82 dB   previous, Y
+S22 at 2.4 GHz                         -4.29 dB  -4.23 dB  -5.14 dB   -4.57 dB   previous, Y
+trim code                              20        22        22         18         previous, Y
+=====================  ==============  ========  ========  =========  =========  ===========
 
 6.2 Compression and device stress
 ---------------------------------
 
 The compression bench trims the core and steps a 2.4 GHz drive from -30 to
-0 dBm of available power, with injection enabled at inj_rng 2. The steps
-that rows read dwell until they settle (design notes, section 11.1). The
-gain shift is the gain at the drive giving 7 dBm output less the
-small-signal gain.
+0 dBm of available power, with injection enabled at inj_rng 2. The RF
+figures of this datasheet (gain at 7 dBm output, OP1dB and PAE) hold at
+inj_rng 2. At inj_rng 0 OP1dB falls below 7 dBm, and compression at
+inj_rng 1 and 3 is not characterised on this design. The steps that rows
+read dwell until they settle (design notes, section 11.1). The gain shift
+is the gain at the drive giving 7 dBm output less the small-signal gain.
+The figures of run A2 other than OP1dB were read from its records
+(doc/adaptive_X.csv) by the bench's own linear interpolation between steps.
 
-=========================  ==============  ========  ========  =========  =========
-Figure                     Limit           typ       slow_hot  slow_cold  fast_cold
-=========================  ==============  ========  ========  =========  =========
-small-signal gain                          17.88 dB  16.05 dB  19.43 dB   19.78 dB
-gain shift at 7 dBm out    at most 1 dB    +0.57 dB  +0.41 dB  +0.02 dB   +0.89 dB
-OP1dB                                      12.85     10.57     12.36      14.14
+=========================  ==============  ========  ========  =========  =========  ===========
+Figure                     Limit           typ       slow_hot  slow_cold  fast_cold  Design, run
+=========================  ==============  ========  ========  =========  =========  ===========
+small-signal gain                          17.78 dB  15.98 dB  19.33 dB   19.68 dB   current, A2
+gain shift at 7 dBm out    at most 1 dB    +0.35 dB  +0.48 dB  -0.45 dB   +0.65 dB   current, A2
+OP1dB                                      11.55     10.03     10.67      12.54      current, A2
                                            dBm       dBm       dBm        dBm
-input at OP1dB (avail.)                    -4.03     -4.48     -6.07      -4.65
+input at OP1dB (avail.)                    -5.23     -4.95     -7.66      -6.14      current, A2
                                            dBm       dBm       dBm        dBm
-PAE at OP1dB               at least 25%    42.0%     33.1%     41.6%      45.1%
+injected current at 7 dBm                  7.1 uA    23.6 uA   6.3 uA     1.7 uA     current, A2
+PAE at OP1dB               at least 25%    42.0%     33.1%     41.6%      45.1%      previous, Y
                            (stretch, typ)
-Vce of Q1 at 7 dBm out     at most 1.6 V   0.93 V    0.93 V    0.89 V     0.87 V
-Vce of Q2 at 7 dBm out     at most 1.6 V   1.43 V    1.37 V    1.39 V     1.57 V
-Vce of Q2c at 7 dBm out    at most 1.6 V   1.40 V    1.36 V    1.33 V     1.51 V
-Vce of Q2 at OP1dB                         1.88 V    1.63 V    1.79 V     2.16 V
-Vcb of Q2 at OP1dB         at most 2.5 V   1.14 V    0.96 V    0.97 V     1.35 V
-reverse Veb of Q2c,        at most 0.8 V   0.30 V    0.21 V    0.27 V     0.35 V
+Vce of Q1 at 7 dBm out     at most 1.6 V   0.93 V    0.93 V    0.89 V     0.87 V     previous, Y
+Vce of Q2 at 7 dBm out     at most 1.6 V   1.43 V    1.37 V    1.39 V     1.57 V     previous, Y
+Vce of Q2c at 7 dBm out    at most 1.6 V   1.40 V    1.36 V    1.33 V     1.51 V     previous, Y
+Vce of Q2 at OP1dB                         1.88 V    1.63 V    1.79 V     2.16 V     previous, Y
+Vcb of Q2 at OP1dB         at most 2.5 V   1.14 V    0.96 V    0.97 V     1.35 V     previous, Y
+reverse Veb of Q2c,        at most 0.8 V   0.30 V    0.21 V    0.27 V     0.35 V     previous, Y
 OP1dB
-injected current at 7 dBm                  31 uA     95 uA     42 uA      0 uA
-=========================  ==============  ========  ========  =========  =========
+=========================  ==============  ========  ========  =========  =========  ===========
 
 The limits on Vce at 7 dBm output, on Q2's Vcb and on Q2c's reverse Veb
 are the project's own, set by the 1.6 V vce_max that the kit's model flags
-and by BVcbo of 3.8 V and BVebo of 1.0 V. Above 7 dBm output Q2 passes the
-vce_max flag at every corner, by up to 0.56 V at fast_cold. In normal mode
-Q2c's base is held at c1's DC level, so Q2c sees only the swing.
+and by BVcbo of 3.8 V and BVebo of 1.0 V. In run Y Q2 passed the vce_max
+flag above 7 dBm output at every corner, by up to 0.56 V at fast_cold. In
+normal mode Q2c's base is held at c1's DC level, so Q2c sees only the
+swing.
 
 6.3 Whole circuit from power-up
 -------------------------------
@@ -343,15 +362,15 @@ then steps a 2.4 GHz drive. The whole drive staircase runs at typ, where
 function_typ reads OP1dB. At the other corners the bench reads the
 small-signal gain alone, and the compression bench holds OP1dB there.
 
-==================  ==============  ==========  ==========  ==========  ============
-Figure              Limit           typ         slow_hot    slow_cold   fast_cold
-==================  ==============  ==========  ==========  ==========  ============
-small-signal gain   at least 12 dB  17.90 dB    16.03 dB    19.40 dB    19.89 dB
-OP1dB               at least 7 dBm  12.63 dBm   not run     not run     not run
+==================  ==============  ==========  ==========  ==========  ============  ===========
+Figure              Limit           typ         slow_hot    slow_cold   fast_cold     Design, run
+==================  ==============  ==========  ==========  ==========  ============  ===========
+small-signal gain   at least 12 dB  17.90 dB    16.03 dB    19.40 dB    19.89 dB      previous, Y
+OP1dB               at least 7 dBm  12.63 dBm   not run     not run     not run       previous, Y
                     (typ)
-Iq after search                     5.937 mA    5.987 mA    5.984 mA    5.917 mA
-search time                         86.2 cyc.   86.2 cyc.   86.2 cyc.   86.2 cyc.
-==================  ==============  ==========  ==========  ==========  ============
+Iq after search                     5.937 mA    5.987 mA    5.984 mA    5.917 mA      previous, Y
+search time                         86.2 cyc.   86.2 cyc.   86.2 cyc.   86.2 cyc.     previous, Y
+==================  ==============  ==========  ==========  ==========  ============  ===========
 
 6.4 Calibration
 ---------------
@@ -360,75 +379,81 @@ The calibration bench powers the core up, runs the search in d_cosim and
 reads the stage current after cal_done. Mismatch figures are over 8 samples
 at each corner, 32 in all.
 
-===========================  ==============  ============  ============  ============  ============
-Figure                       Limit           typ           slow_hot      slow_cold     fast_cold
-===========================  ==============  ============  ============  ============  ============
-Iq after search, nominal     5.52 to         5.937 mA      5.987 mA      5.984 mA      5.917 mA
+===========================  ==============  ============  ============  ============  ============  ===========
+Figure                       Limit           typ           slow_hot      slow_cold     fast_cold     Design, run
+===========================  ==============  ============  ============  ============  ============  ===========
+Iq after search, nominal     5.52 to         5.937 mA      5.987 mA      5.984 mA      5.917 mA      previous, Y
                              6.48 mA
-Iq after search, mismatch    5.52 to         5.923 to      5.916 to      5.913 to      5.938 to
+Iq after search, mismatch    5.52 to         5.923 to      5.916 to      5.913 to      5.938 to      previous, Y
                              6.48 mA         6.010 mA      5.985 mA      6.006 mA      6.036 mA
-search time, nominal         at most 128     86.2          86.2          86.2          86.2
+search time, nominal         at most 128     86.2          86.2          86.2          86.2          previous, Y
                              cycles
-final code, nominal                          20            22            22            18
-final code, mismatch                         15 to 24      18 to 24      17 to 25      12 to 22
-===========================  ==============  ============  ============  ============  ============
+final code, nominal                          20            22            22            18            previous, Y
+final code, mismatch                         15 to 24      18 to 24      17 to 25      12 to 22      previous, Y
+===========================  ==============  ============  ============  ============  ============  ===========
 
-Every one of the 36 calibration runs finished on the extracted core, with
-self-heating on every device.
+In run Y every one of the 36 calibration runs finished on the extracted
+core, with self-heating on every device.
 
 6.5 Power
 ---------
 
 The quiescent power is taken after calibration with no drive, from both
-supplies, with injection enabled at inj_rng 3.
+supplies, with injection enabled at inj_rng 3. The collector current at
+7 dBm output is the mean current through the output coil with injection
+enabled at inj_rng 2.
 
-==========================  ===============  ========  ========  ============  =========
-Figure                      Limit            typ       slow_hot  slow_cold     fast_cold
-==========================  ===============  ========  ========  ============  =========
-quiescent power, nominal    under 26 mW      14.84 mW  13.78 mW  13.84 mW      16.72 mW
+==========================  ===============  ========  ========  ============  =========  ===========
+Figure                      Limit            typ       slow_hot  slow_cold     fast_cold  Design, run
+==========================  ===============  ========  ========  ============  =========  ===========
+quiescent power, nominal    under 26 mW      14.84 mW  13.78 mW  13.84 mW      16.72 mW   previous, Y
                             (typ)
-quiescent power, mismatch                    14.75 to  13.65 to  13.69 to      16.63 to
+quiescent power, mismatch                    14.75 to  13.65 to  13.69 to      16.63 to   previous, Y
                                              15.01 mW  13.76 mW  13.84 mW      16.92 mW
-supply current at 7 dBm                      14.43 mA  14.38 mA  14.39 mA      15.19 mA
-collector current at 7 dBm                   12.17 mA  12.25 mA  12.31 mA      12.38 mA
-==========================  ===============  ========  ========  ============  =========
+supply current at 7 dBm                      14.43 mA  14.38 mA  14.39 mA      15.19 mA   previous, Y
+collector current at 7 dBm                   12.00 mA  12.25 mA  11.92 mA      12.21 mA   current, A2
+==========================  ===============  ========  ========  ============  =========  ===========
 
 The supply current at 7 dBm output is drawn from vcc and holds the
 collector current, the vtoi tail and the bias branches. The quiescent
-power includes the sensing npn13G2 of vtoi's dead zone, about 0.2 mA at
-typ and 0.7 mA at fast_cold.
+power of run Y includes the sensing npn13G2 of the previous vtoi's dead
+zone, about 0.2 mA at typ and 0.7 mA at fast_cold. The gain sensor of the
+current vtoi runs at 100 uA at every corner.
 
 6.6 Supply ready, comparator and zero-drive injection
 -----------------------------------------------------
 
 The ready bench sweeps vcc with iref present and absent, and ramps vddl
-with vcc absent. The comparator bench ramps the sensed current through
-6 mA at 20 MHz with both inputs on their real sources. The zero-drive
-injection is vtoi's output into x with no drive at the top of inj_rng 3.
+with vcc absent. It feeds iref from a 20 uA source on a supply of its own,
+so iref stays at 20 uA as vcc sweeps, and the ready threshold below holds
+only under that condition (section 4). The comparator bench ramps the
+sensed current through 6 mA at 20 MHz with both inputs on their real
+sources. In run Y the zero-drive injection was the previous vtoi's output
+into x with no drive at the top of inj_rng 3.
 
-==========================  ===============  ==========  ==========  ==========  ==========
-Figure                      Limit            typ         slow_hot    slow_cold   fast_cold
-==========================  ===============  ==========  ==========  ==========  ==========
-ready rising, vcc           1.3 to 1.68 V    1.493 V     1.583 V     1.625 V     1.393 V
-ready hysteresis                             68 mV       74 mV       76 mV       62 mV
-ready, iref absent          at most 0.1 V    0.0 V       0.0 V       0.0 V       0.0 V
-ready, vcc absent           at most 0.4 V    0.204 V     0.115 V     0.207 V     0.273 V
-comparator trip error       within 3 mV      +0.405 mV   +0.400 mV   +0.183 mV   -0.070 mV
-trip current against 6 mA   within 0.7%      +0.21%      +0.15%      +0.16%      +0.09%
-same, 8 samples at typ      within 0.7%      -0.13 to
+==========================  ===============  ==========  ==========  ==========  ==========  ===========
+Figure                      Limit            typ         slow_hot    slow_cold   fast_cold   Design, run
+==========================  ===============  ==========  ==========  ==========  ==========  ===========
+ready rising, vcc           1.3 to 1.68 V    1.493 V     1.583 V     1.625 V     1.393 V     previous, Y
+ready hysteresis                             68 mV       74 mV       76 mV       62 mV       previous, Y
+ready, iref absent          at most 0.1 V    0.0 V       0.0 V       0.0 V       0.0 V       previous, Y
+ready, vcc absent           at most 0.4 V    0.204 V     0.115 V     0.207 V     0.273 V     previous, Y
+comparator trip error       within 3 mV      +0.405 mV   +0.400 mV   +0.183 mV   -0.070 mV   previous, Y
+trip current against 6 mA   within 0.7%      +0.21%      +0.15%      +0.16%      +0.09%      previous, Y
+same, 8 samples at typ      within 0.7%      -0.13 to                                        previous, Y
                                              +0.54%
-zero-drive injection,       within 100 nA    0.30 to     20.5 to     0.00 nA     0.00 nA
+zero-drive injection,       within 100 nA    0.30 to     20.5 to     0.00 nA     0.00 nA     previous, Y
 calibration, mismatch                        0.42 nA     26.9 nA
-zero-drive injection,       within 100 nA    0.32 to
+zero-drive injection,       within 100 nA    0.32 to                                         previous, Y
 env_zero, 8 samples                          0.43 nA
-==========================  ===============  ==========  ==========  ==========  ==========
+==========================  ===============  ==========  ==========  ==========  ==========  ===========
 
 The comparator's trip spread is 0.21 to 0.22% sigma on the eight samples
 of each corner and 0.25 to 0.30% over 24 draws, against the 0.2% aimed at
 (design notes, section 12.2). With vcc ramped over 20 us after reset
 release (cal_ramp) the search lands at 5.937 mA, and after a vcc dip in
 mid-search (cal_dip) cal_done stays low until a new rst_n pulse, after
-which the search lands at 5.937 mA (both at typ).
+which the search lands at 5.937 mA (both at typ, run Y).
 
 7. Gain, compression, AM-PM and current against drive
 =====================================================
@@ -436,7 +461,7 @@ which the search lands at 5.937 mA (both at typ).
 7.1 Injection disabled and enabled, extracted core
 --------------------------------------------------
 
-The compression deck was run twice at typ on the current design, with
+The compression deck was run twice at typ on the previous design, with
 injection disabled and enabled at inj_rng 2 (run S). The drive is the
 available power of the 50 ohm generator. AM-PM is the phase of the output
 against its small-signal value, and the collector current is the mean
@@ -510,24 +535,32 @@ injected current at OP1dB      372 uA    290 uA    124 uA     337 uA
 doc/adaptive_X.csv records the compression bench with injection enabled
 and disabled at each corner, on the current design (run A2). The OP1dB of
 each sweep and the largest gain rise above the small-signal gain up to
-OP1dB, with injection enabled, are given below.
+OP1dB, with injection enabled, are given below. The staircase steps from
+-30 to -14 dBm of drive with no step between. Without injection the gain at
+-14 dBm is already 1.66, 1.84 and 2.44 dB below small signal at typ,
+slow_hot and slow_cold, so OP1dB there is given only as the range between
+the outputs of those two steps, and the difference likewise.
 
-=========  ================  ===============  ==========  ===============
-Corner     OP1dB, injection  OP1dB,           Difference  gain rise,
-           off               injection on                 injection on
-=========  ================  ===============  ==========  ===============
-typ        -3.60 dBm         11.55 dBm        15.15 dB    0.405 dB
-slow_hot   -6.34 dBm         10.03 dBm        16.36 dB    0.491 dB
-slow_cold  -5.10 dBm         10.67 dBm        15.77 dB    0 dB
-fast_cold  9.93 dBm          12.54 dBm        2.61 dB     0.877 dB
-=========  ================  ===============  ==========  ===============
+=========  ================  ===============  ==============  ===============
+Corner     OP1dB, injection  OP1dB,           Difference      gain rise,
+           off               injection on                     injection on
+=========  ================  ===============  ==============  ===============
+typ        -12.22 to         11.55 dBm        9.43 to         0.405 dB
+           2.12 dBm                           23.77 dB
+slow_hot   -14.02 to         10.03 dBm        9.89 to         0.491 dB
+           0.14 dBm                           24.05 dB
+slow_cold  -10.67 to         10.67 dBm        7.77 to         0 dB
+           2.89 dBm                           21.34 dB
+fast_cold  9.93 dBm          12.54 dBm        2.61 dB         0.877 dB
+=========  ================  ===============  ==============  ===============
 
 OP1dB with injection is at least 10 dBm at every corner. The gain rise is
 at most 0.5 dB at three corners and 0.877 dB at fast_cold, where the
 stage is nearly voltage-biased and 1 uA into Q1's base moves the gain by
 about 0.7 dB (open, design notes 13.12). Without injection the bias sags
-through R_b of 8.75 kohm, and the stage compresses in class A at -20 to
--15 dBm of drive at typ and the slow corners. At slow_hot OP1dB with
+through R_b of 8.75 kohm, and the stage compresses in class A. In the
+model (run R2) it reaches its 1-dB point at -19.5 to -16.5 dBm of drive at
+typ and the slow corners. At slow_hot OP1dB with
 injection sits 0.03 dB above its row and the gain rise 0.009 dB under its
 row, both at nominal only: the output there is limited by swing.
 
@@ -569,11 +602,10 @@ IMD3, 0 dBm a tone          -29.8 dBc  -26.0 dBc  -32.6 dBc  -32.2 dBc
 ==========================  =========  =========  =========  =========
 
 The adaptive gain is met at every corner. The stretch IMD3 row misses at
-typ and slow_hot. The model's OP1dB without injection lies above that of
-run A2 (0.03 against -3.60 dBm at typ): the model is fitted on the model
-bench's own staircase, whose steps dwell 80 ns, where the compression
-bench dwells 70 to 300 ns, and the cause of the difference was not run
-down. The model's AM-PM is fitted up to
+typ and slow_hot. The model's OP1dB without injection lies inside the
+range that run A2 leaves at typ and the slow corners, since the compression
+bench's staircase does not resolve OP1dB below -14 dBm of drive. The
+model's AM-PM is fitted up to
 its peak, since the transistors' phase turns back above it, and its
 injection range is held within twice the largest current measured, so
 records above -3 dBm of drive are extrapolated.
@@ -673,17 +705,17 @@ trimmed core between 50 ohm ports. The bias-loop bench opens the loop at the
 follower gate and takes the least phase margin at idle and at two levels of
 injection (300 uA and the top of inj_rng 3).
 
-=========================  ==============  ========  ========  =========  =========  ===
-Figure                     Limit           typ       slow_hot  slow_cold  fast_cold  Run
-=========================  ==============  ========  ========  =========  =========  ===
-K, least, 0.5 to 10 GHz    above 1         1.55      1.73      1.35       1.39       Y
-K, least, 0.5 to 20 GHz    above 1         1.55      1.73      1.35       1.39       Y
-abs(delta), largest        below 1         0.61      0.62      0.62       0.59       Y
-bias-loop phase margin     at least 45     89.2 deg  101.3     90.2 deg   83.3 deg   Y
+=========================  ==============  ========  ========  =========  =========  ===========
+Figure                     Limit           typ       slow_hot  slow_cold  fast_cold  Design, run
+=========================  ==============  ========  ========  =========  =========  ===========
+K, least, 0.5 to 10 GHz    above 1         1.55      1.73      1.35       1.39       previous, Y
+K, least, 0.5 to 20 GHz    above 1         1.55      1.73      1.35       1.39       previous, Y
+abs(delta), largest        below 1         0.61      0.62      0.62       0.59       previous, Y
+bias-loop phase margin     at least 45     89.2 deg  101.3     90.2 deg   83.3 deg   previous, Y
                            deg                       deg
-same, before the bypass    at least 45     67.3 deg  80.6 deg  67.3 deg   44.5 deg   V
+same, before the bypass    at least 45     67.3 deg  80.6 deg  67.3 deg   44.5 deg   previous, V
                            deg
-=========================  ==============  ========  ========  =========  =========  ===
+=========================  ==============  ========  ========  =========  =========  ===========
 
 The least K lies between 3.0 and 4.6 GHz at every corner. Before the
 0.49 pF bypass across R_rep, the margin at fast_cold with the top of
@@ -691,6 +723,8 @@ inj_rng 3 was 44.5 deg on the extracted core (run V), short of the 45 deg
 of the specification's row. With the bypass the crossover at full injection
 at fast_cold rose from 53 to 99 MHz and the margin to 83.1 deg (run B),
 and 83.3 deg with the start-up follower of the bias driver (run Y).
+Runs V, B and Y were made on the previous design, and this section gives
+no figure of the current design.
 
 10. Harmonics
 =============
@@ -789,9 +823,8 @@ temperature. The matches, coils and search logic are not drawn.
 12. Unmet and open rows
 =======================
 
-One row of the specification is not met in run Y, on the previous design.
-It is given with its best figure. The design of section 2 has not yet been
-through a whole run.
+The rows of the specification that the current design misses are given
+below with their best figures.
 
 .. list-table::
    :header-rows: 1
@@ -801,24 +834,32 @@ through a whole run.
      - Limit
      - Best figure
      - Reason
-   * - adaptive_gain
-     - at least 1.5 dB, model
-     - 1.10, 7.95, 2.68 and 0.60 dB at typ, slow_hot, slow_cold and
-       fast_cold (run Y); 0.75 dB at fast_cold before the dead zone that
-       follows the HBT current gain (run M)
-     - typ and fast_cold miss after three recorded attempts on the circuit
-       (design notes, section 3.4). At fast_cold the stage without
-       injection holds its gain up to its own OP1dB of 13.9 dBm. The new
-       injection law of section 2 is built and not yet signed off.
+   * - gain_rise_injection
+     - at most 0.5 dB
+     - 0.405, 0.491, 0 and 0.877 dB at typ, slow_hot, slow_cold and
+       fast_cold (run A2)
+     - fast_cold misses after three recorded attempts (design notes,
+       sections 13.6, 13.11 and 13.12). The stage there is nearly
+       voltage-biased, and 1 uA into Q1's base moves its gain by about
+       0.7 dB.
+   * - imd3 (stretch)
+     - at most -30 dBc, model
+     - -29.8, -26.0, -32.6 and -32.2 dBc at typ, slow_hot, slow_cold and
+       fast_cold (run M2)
+     - misses at typ and slow_hot. Its cause has not been analysed on the
+       current design.
 
-Every other row of the specification is met at every corner and sample in
-run Y, with self-heating on every device of the extracted core, and the
-search's bench, reset test and flow meet theirs. The stretch row imd3 is
-met at every corner, by 2.2 dB at fast_cold, and pae is 42.0% at typ.
-signoff/pending also lists the sign-off time, the settling of the function
-bench's 7 dBm step, the zero-drive injection at the fast, hot crossing,
-the comparator's reference copy and the injection law, none of which is a
-row of the specification.
+On the current design the adaptive gain of the model is 11.40, 12.55,
+11.65 and 2.28 dB and the model agreement 0.19, 0.14, 0.18 and 0.25 dB
+(run M2), and OP1dB with injection is at least 10 dBm at every corner
+(run A2). The other rows of the specification were met at every corner and
+sample in run Y, on the previous design, and this datasheet gives no
+figure of the current design for them. The whole sign-off of the current
+design of 2026-12-24 18:48 UTC ended SIGNOFF FAIL on two items, which were
+mended after it (design review, section 5.3). signoff/pending also lists
+the sign-off time, the settling of the 7 dBm step, the comparator's
+reference copy, the start time of the injection and OP1dB with injection
+against the previous design, none of which is a row of the specification.
 
 13. Outside the locked corners
 ==============================

@@ -567,6 +567,13 @@ given in section 5.2.
        current sets the gain (0.30 of typ at fast_cold, 2.66 at slow_hot).
        bias_loop drives a second vtoi on x to its tail limit.
      - bias_loop at the four corners (section 5.2)
+   * - D13
+     - Datasheet and README showed previous-design figures as current,
+       omitted ready's iref condition and the RF figures' injection range,
+       and drew OP1dB without injection across 16 dB.
+     - misleads users
+     - Figures name design and run, conditions added.
+     - datasheet runs A2, M2
 
 5.1 Whole run
 -------------
@@ -629,7 +636,8 @@ records ending 18:14 to 18:21 UTC) gives:
 figure                   limit          typ        slow_hot   slow_cold  fast_cold
 =======================  =============  =========  =========  =========  =========
 OP1dB, injection on      at least 10    11.55      10.03      10.67      12.54
-OP1dB, injection off     (none)         -3.60      -6.34      -5.10      9.93
+OP1dB, injection off     (none)         -12.2 to   -14.0 to   -10.7 to   9.93
+                                        2.1        0.1        2.9
 gain rise, dB            at most 0.5    0.405      0.491      0          0.877
 x headroom at OP1dB, V   0.23 / 0.18    0.566      0.389      0.314      0.659
 =======================  =============  =========  =========  =========  =========

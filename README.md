@@ -27,49 +27,53 @@ The signal path and the bias loop are shown below.
 The robias datasheet gives every figure at every corner
 with the run that made it, and the curves against drive (section 7), the
 calibration range and step (section 8), harmonics (section 10), the layout
-(section 11) and the open rows (section 12). The short table below comes
-from the whole sign-off run of 2026-12-24 on a clean clone with an empty
-HOME (`bash .ci/run`, started 02:21 UTC, commit "vtoi: a 0.25 pF bypass on
-the gain sensor's base"). output_stage and bias_driver are simulated from
-their extracted layouts (capacitance only) and every other block from its
-schematic with estimated wire loads, with self-heating on every device.
-Where four values are given they are typ, slow_hot, slow_cold and
-fast_cold.
+(section 11) and the open rows (section 12). The short table below gives
+the main rows, each with its run. output_stage and bias_driver are
+simulated from their extracted layouts (capacitance only) and every other
+block from its schematic with estimated wire loads, with self-heating on
+every device. Where four values are given they are typ, slow_hot,
+slow_cold and fast_cold. The RF rows hold with injection enabled at
+inj_rng 2.
 
-| Row                      | Limit            | Result                              | Bench       |
-|--------------------------|------------------|-------------------------------------|-------------|
-| S21, trimmed core        | at least 12 dB   | 17.9, 16.1, 19.5, 19.8 dB           | sparam      |
-| gain shift at 7 dBm out  | at most 1 dB     | 0.57, 0.41, 0.02, 0.89 dB           | compression |
-| OP1dB, trimmed core      | (7 dBm)          | 12.8, 10.6, 12.4, 14.1 dBm          | compression |
-| Iq after calibration     | 5.52 to 6.48 mA  | 5.917 to 5.987 mA nominal, 5.913 to 6.036 mA over 32 mismatch runs | calibration |
-| calibration time         | at most 128      | 86.2 cycles at every corner         | calibration |
-| quiescent power          | under 26 mW      | 14.8 mW at typ                      | calibration |
-| OP1dB, live calibration  | at least 7 dBm   | 12.63 dBm at typ                    | function    |
-| gain, live calibration   | at least 12 dB   | 17.9, 16.0, 19.4, 19.9 dB           | function    |
-| adaptive gain, model     | at least 1.5 dB  | 11.40, 12.55, 11.65, 2.28 dB (*)    | model       |
-| model against transistors | at most 0.5 dB  | 0.19, 0.14, 0.18, 0.25 dB (*)      | model       |
-| IMD3, model (stretch)    | below -30 dBc    | -29.8, -26.0, -32.6, -32.2 dBc (*)  | model       |
-| search bench, reset test | no failure       | 0 failures in 608 cases, 0 unknown outputs | sar_tb, sar_reset |
-| search flow slack        | not negative     | setup 8.66 / 9.46 ns, hold 0.36 / 0.12 ns (slow / fast), 0 route violations | sar_flow |
+| Row                      | Limit            | Result                              | Bench       | Design, run |
+|--------------------------|------------------|-------------------------------------|-------------|-------------|
+| S21, trimmed core        | at least 12 dB   | 17.9, 16.1, 19.5, 19.8 dB           | sparam      | previous, Y |
+| gain shift at 7 dBm out  | at most 1 dB     | +0.35, +0.48, -0.45, +0.65 dB       | compression | current, A2 |
+| OP1dB, trimmed core      | (7 dBm)          | 11.55, 10.03, 10.67, 12.54 dBm      | compression | current, A2 |
+| gain rise to OP1dB       | at most 0.5 dB   | 0.405, 0.491, 0, 0.877 dB (misses at fast_cold) | compression | current, A2 |
+| Iq after calibration     | 5.52 to 6.48 mA  | 5.917 to 5.987 mA nominal, 5.913 to 6.036 mA over 32 mismatch runs | calibration | previous, Y |
+| calibration time         | at most 128      | 86.2 cycles at every corner         | calibration | previous, Y |
+| quiescent power          | under 26 mW      | 14.8 mW at typ                      | calibration | previous, Y |
+| OP1dB, live calibration  | at least 7 dBm   | 12.63 dBm at typ                    | function    | previous, Y |
+| gain, live calibration   | at least 12 dB   | 17.9, 16.0, 19.4, 19.9 dB           | function    | previous, Y |
+| adaptive gain, model     | at least 1.5 dB  | 11.40, 12.55, 11.65, 2.28 dB        | model       | current, 18:48 |
+| model against transistors | at most 0.5 dB  | 0.19, 0.14, 0.18, 0.25 dB           | model       | current, 18:48 |
+| IMD3, model (stretch)    | below -30 dBc    | -29.8, -26.0, -32.6, -32.2 dBc      | model       | current, 18:48 |
+| search bench, reset test | no failure       | 0 failures in 608 cases, 0 unknown outputs | sar_tb, sar_reset | previous, Y |
+| search flow slack        | not negative     | setup 8.66 / 9.46 ns, hold 0.36 / 0.12 ns (slow / fast), 0 route violations | sar_flow | previous, Y |
 
-The rows marked (*) come from the whole run on a clean clone of commit
-d08e81a (started 2026-12-24 18:48 UTC), on the current design with the
-injection into Q1's base; the others from the run of 02:21 UTC on the
-previous design. The 18:48 run ended SIGNOFF FAIL: inj_zero_drive read
-13 to 23 nA at the output device before vtoi's series switch, not the
-current into Q1's base, and a pending row stood for the stretch row IMD3,
-which fails nothing (design notes 13.13). Both are mended, and no whole run
-has measured the mended benches. It took 81.8 minutes on 8 cores and
-445 CPU minutes.
+The current design injects into Q1's base, linear in the detector
+difference above a threshold, with R_b of 8.75 kohm. Run A2 is `make
+adaptive` at the four corners on the current design's extracted core,
+started 2026-12-24 17:24 UTC. The rows marked 18:48 come from the whole
+run on a clean clone of commit d08e81a (started 2026-12-24 18:48 UTC). It
+ended SIGNOFF FAIL: inj_zero_drive read 13 to 23 nA at the output device
+before vtoi's series switch, not the current into Q1's base, and a pending
+row stood for the stretch row IMD3, which fails nothing (design notes
+13.13). Both were mended after the run. It took 81.8 minutes on 8 cores
+and 445 CPU minutes.
 
-The 02:21 run ended SIGNOFF OPEN. Every row is measured at every corner and
-sample, and the only row of the specification that misses is the adaptive
-gain at typ and fast_cold, after three recorded attempts (design notes
-3.4). Injection raises OP1dB there, but by less than 1.5 dB, since the
-stage without injection is already near its swing limit. A new injection
-law is planned (design review, section 5). The planted faults were caught.
-The run took 38.9 minutes on 8 cores (229.8 CPU minutes), against the
-30 minutes and 180 CPU minutes aimed at, so the sign-off time stays open.
+Run Y is the whole sign-off run of 2026-12-24 on a clean clone with an
+empty HOME (`bash .ci/run`, started 02:21 UTC, commit "vtoi: a 0.25 pF
+bypass on the gain sensor's base"). It was made on the previous design,
+whose vtoi injected into x above a dead zone, with R_b of 1.79 kohm, and
+its figures describe that design. Run Y ended SIGNOFF OPEN. Every row was
+measured at every corner and sample, and the only row of the specification
+that missed was the adaptive gain at typ and fast_cold, after three
+recorded attempts (design notes 3.4), which the current design meets at
+every corner. The planted faults were caught. The run took 38.9 minutes on
+8 cores (229.8 CPU minutes), against the 30 minutes and 180 CPU minutes
+aimed at, so the sign-off time stays open.
 
 ## 3. Pins
 
@@ -87,13 +91,17 @@ vddl.
 | clk          | input     | vddl       | 20 MHz calibration clock                         |
 | rst_n        | input     | vddl       | reset, active low, whose release starts the search |
 | inj_en       | input     | vddl       | injection enable                                 |
-| inj_rng[1:0] | input     | vddl       | injection range (output units of 1, plus 1 for bit 0 and 2 for bit 1; about 0.14 mA/V of detector difference into Q1's base at range 2 at typ) |
+| inj_rng[1:0] | input     | vddl       | injection range (output units of 1, plus 1 for bit 0 and 2 for bit 1; about 0.14 mA/V of detector difference into Q1's base at range 2 at typ). The RF figures (gain at 7 dBm output, OP1dB, PAE) hold at inj_rng 2. At inj_rng 0 OP1dB falls below 7 dBm. Compression at inj_rng 1 and 3 is not characterised on this design. |
 | cal_done     | output    | vddl       | calibration complete                             |
 
 rst_n must be held low until vcc, vddl and iref are within their ranges. If
 vcc later falls below the ready threshold (1.40 to 1.63 V over the corners), the search returns
 its outputs to the reset state (code 32, cal_done low) and stays there until
-the next rst_n pulse. Calibration assumes no RF drive.
+the next rst_n pulse. Calibration assumes no RF drive. The threshold holds
+while iref stays at 20 µA as vcc moves, from a source on a supply other
+than vcc. With an iref source on vcc, whose current falls with vcc, ready
+stays high well below the threshold at 105 C, so a falling vcc is not
+detected.
 
 ## 4. Running
 
