@@ -602,10 +602,10 @@ IMD3, 0 dBm a tone          -29.8 dBc  -26.0 dBc  -32.6 dBc  -32.2 dBc
 ==========================  =========  =========  =========  =========
 
 The adaptive gain is met at every corner. The stretch IMD3 row misses at
-typ and slow_hot. The model's OP1dB without injection lies inside the
-range that run A2 leaves at typ and the slow corners, since the compression
-bench's staircase does not resolve OP1dB below -14 dBm of drive. The
-model's AM-PM is fitted up to
+typ and slow_hot. The compression bench's staircase does not resolve
+OP1dB below -14 dBm of drive, so run A2 gives OP1dB without injection only
+as a range at typ and the slow corners, and the model's figure lies inside
+it at each of them. The model's AM-PM is fitted up to
 its peak, since the transistors' phase turns back above it, and its
 injection range is held within twice the largest current measured, so
 records above -3 dBm of drive are extrapolated.
