@@ -2463,12 +2463,14 @@ adaptive gain of 11.44 dB and a model agreement of 0.33 dB, but 0 dB at
 slow_cold (same time), where its injection-enabled steps end before vtoi
 has started (signoff/pending, adaptive_gain and injection_start).
 
-Without injection the stage at 8.75 kohm compresses in class A at -3.60
-and -6.34 dBm of output at typ and slow_hot (make adaptive, 08:14 UTC), so
-the adaptive gain on transistors is 15.05 and 16.51 dB there. At
-slow_cold and fast_cold it compresses at -5.10 and 9.92 dBm, for 15.47 and
-2.47 dB (08:19 and 08:21 UTC), so every corner clears 1.5 dB on
-transistors, fast_cold by 0.97 dB. Note that
+Without injection the stage at 8.75 kohm compresses in class A. At typ,
+slow_hot and slow_cold (make adaptive, 08:14 and 08:19 UTC) its 1-dB
+point lies between the outputs of the staircase's -30 and -14 dBm steps,
+which have no step between them, so the bench gives a range there and
+not a figure. With a small-signal gain under 20 dB, the -14 dBm step's
+output lies more than 1.5 dB below OP1dB with injection. At fast_cold it
+compresses at 9.92 dBm, for 2.47 dB (08:21 UTC), so every
+corner clears 1.5 dB on transistors, fast_cold by 0.97 dB. Note that
 OP1dB with injection is 1.4 dB lower at typ than the 12.84 dBm of the
 previous design (run Y of the datasheet), where the review of the first
 cut (case C2) asked that it fall no more than 0.5 dB, so that the gain
