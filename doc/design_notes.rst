@@ -2467,8 +2467,9 @@ Without injection the stage at 8.75 kohm compresses in class A. At typ,
 slow_hot and slow_cold (make adaptive, 08:14 and 08:19 UTC) its 1-dB
 point lies between the outputs of the staircase's -30 and -14 dBm steps,
 which have no step between them, so the bench gives a range there and
-not a figure. With a small-signal gain under 20 dB, the -14 dBm step's
-output lies more than 1.5 dB below OP1dB with injection. At fast_cold it
+not a figure. With a small-signal gain under 20 dB (run A2 of the
+datasheet), the -14 dBm step's output lies below 6 dBm, more than 1.5 dB
+below OP1dB with injection. At fast_cold it
 compresses at 9.92 dBm, for 2.47 dB (08:21 UTC), so every
 corner clears 1.5 dB on transistors, fast_cold by 0.97 dB. Note that
 OP1dB with injection is 1.4 dB lower at typ than the 12.84 dBm of the
