@@ -4,6 +4,8 @@ robias compression: trimmed core, stepped 2.4 GHz drive into 50 ohm
 *-------------------------------------------------------------------------------
 
 .include benches/fixture_core.spice
+* KLU, as in the live-search benches (design notes 11.4)
+.option klu
 vxg     x xg 0
 
 *---- generator, 50 ohm, EMF set by the staircase in the control block

@@ -8,6 +8,10 @@
 
 .include top/robias.spice
 
+* KLU takes a sixth off these runs. It is set per bench, because the DAC
+* ratio bench's operating points go singular under it (design notes 11.4).
+.option klu
+
 *---- supplies and reference
 vq      vcc vcc_coil 0
 vddl    vddl 0 pwl(0 0 0.5u {vddl})

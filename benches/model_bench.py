@@ -3,6 +3,7 @@
 # model_bench.py    transistor sweeps, model fit and model figures
 # ==============================================================================
 
+import concurrent.futures
 import datetime
 import math
 import os
@@ -38,7 +39,6 @@ ON_DRIVES = [-30.0, -13.0, -11.0, -9.0, -7.0, -5.0, -3.0]
 ON_DWELL_S = 120e-9
 ON_WINDOWS_S = [30e-9, 50e-9, 70e-9, 90e-9]
 STEP_S = 20e-12
-SPICE_TIMEOUT_S = 1800
 # The hard-off switch holds the output near 1 nA until the cell current
 # passes twice its standby, where it steps to about 0.4 uA at typ; fast_cold
 # injected 9.4 uA at most on this staircase (2026-12-24). Under the fit's
@@ -73,7 +73,7 @@ def spice(folder, name, drives, dwell, injection, windows):
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=SPICE_TIMEOUT_S)
+                                stderr=subprocess.STDOUT)
     output = open(log, errors="replace").read()
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {name}, see {log}")
@@ -172,9 +172,14 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     figures = {}
 
-    # transistor sweeps, injection off then on
-    off, trim_off = spice(folder, "sweep_off", OFF_DRIVES, OFF_DWELL_S, False, OFF_WINDOWS_S)
-    on, trim_on = spice(folder, "sweep_on", ON_DRIVES, ON_DWELL_S, True, ON_WINDOWS_S)
+    # transistor sweeps, injection off and on
+    # The two runs share nothing, so they run side by side and the bench
+    # takes the time of the longer one.
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        sweep_off = pool.submit(spice, folder, "sweep_off", OFF_DRIVES, OFF_DWELL_S, False, OFF_WINDOWS_S)
+        sweep_on = pool.submit(spice, folder, "sweep_on", ON_DRIVES, ON_DWELL_S, True, ON_WINDOWS_S)
+    off, trim_off = sweep_off.result()
+    on, trim_on = sweep_on.result()
     figures["trim_code_off"] = trim_off["trim_code"]
     figures["trim_code_on"] = trim_on["trim_code"]
     figures["iq_trim_off_ma"] = trim_off["iq_trim_ma"]
@@ -269,6 +274,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, deck.DeckError, fit.FitError, icarus.IcarusError, measure.MeasureError,
-            pa.ParameterError, subprocess.TimeoutExpired, OSError, ValueError) as error:
+            pa.ParameterError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1951,7 +1951,7 @@ its 8 samples and env_vtoi converged at all four corners (22:38 to
 same figures as before to every digit.
 
 10.2 Replica cascode saturated during the supply ramp
-----------------------------------------------------
+-----------------------------------------------------
 
 With self-heating on every device the calibration bench still stopped at
 slow_cold in some runs with "timestep too small" on a replica cascode
@@ -2138,6 +2138,68 @@ The sign-off time is still open (signoff/pending). The 36 calibration
 runs cost most, since each powers the core up and runs the whole search,
 and the rows ask for eight samples at every corner. trtol 7 would halve
 them once vtoi's gain sensor no longer stalls under it.
+
+11.4 Sign-off time with the injection into Q1's base
+----------------------------------------------------
+
+The whole run on a clean clone of the commit "Design notes 13.10: the
+small-signal gain that bounds the -14 dBm step's output names run A2"
+(started 2026-12-25 13:35 UTC) took 102.9 minutes on 8 cores and 577.8 CPU
+minutes. The spec group ended after 75 minutes, and the planted faults took
+26.6 minutes more, nearly all of it the model bench at slow_cold on one
+core. The minutes of each bench in that run, from the times of each run's
+deck and log, are given below.
+
+===========  ====  =======  ======  =======
+Bench        Runs  Minutes  Median  Longest
+===========  ====  =======  ======  =======
+calibration  36    186.5    5.3     6.8
+model        4     128.2    31.3    36.5
+compression  4     119.8    29.6    33.3
+function     4     56.7     7.0     36.0
+dac_ratio    4     15.9     3.8     4.7
+comparator   12    13.1     1.1     1.3
+cal_ramp     1     9.8      9.8     9.8
+cal_dip      1     7.3      7.3     7.3
+===========  ====  =======  ======  =======
+
+Against the run of section 11.3, a calibration run costs about twice as
+much and a model run four times as much. A calibration run at typ with
+ngspice's statistics (``rusage``) took 78011 Newton iterations at 22880
+time points, and each iteration cost 3.5 ms of device evaluation. A
+profile of the same deck (``perf``, first 3.5 us) puts about 60% of the
+time in the PSP103 MOSFET model, so the time follows the iterations and
+not the size of the matrix.
+
+Three changes were tried, each on the benches it touches at the corners
+and samples that CI runs (``signoff sim``):
+
+- The model bench now runs its two staircases side by side, since neither
+  reads the other. At typ it then took 17 minutes against 29, with every
+  printed figure unchanged. The bench had held each ngspice run to 30
+  minutes of its own, and in a trial with 19 runs on the 8 cores the
+  enabled staircase at slow_cold and fast_cold passed that limit. The
+  bench now leaves the limit to the sign-off's 45 minutes for the bench.
+- KLU in place of ngspice's default sparse solver cut the factor and solve
+  time of a calibration run at typ from 85 to 31 s and the run from 7.5 to
+  6.2 minutes, four runs at once. Under KLU the DAC ratio bench stopped at
+  typ on a singular operating point, so KLU is set in the decks of the live
+  search, the compression bench and the model bench's sweeps alone. The
+  trim searches of those decks then print singular-matrix warnings on
+  their way to the same codes.
+- xtrtol 7 (section 11.2) was tried once more and stopped two of the first
+  five typ mismatch runs of the calibration bench on vtoi's gain sensor
+  xqbeta ("timestep too small" at 4.59 and 5.79 us), so trtol stays at 1.
+
+The first two changes were run before the whole sign-off (2026-12-25 17:49
+to 19:20 UTC): the 36 calibration runs, compression at the four corners,
+function, cal_ramp and cal_dip at typ, the model bench at slow_cold and
+fast_cold under KLU, and the model bench at typ without it. Against the
+whole run of 13:35 every row figure agreed within 0.003 in its unit, the
+calibrated currents within 3e-5 of their value and IMD3 within 0.03 dBc.
+The fault in the adaptive path, applied by hand, still took the model's
+adaptive gain at slow_cold to 0 dB. Function at the other three corners
+was not run under KLU before the whole sign-off.
 
 12. Sense cascode and comparator
 ================================

@@ -60,6 +60,7 @@ def sweep_deck(root, header, netlist, drives, dwell, step, injection, offsets, t
         f".include {header}",
         f".include {netlist}",
         ".include benches/fixture_core.spice",
+        ".option klu",
         "vxg     x xg 0",
         "vamp    amp 0 pwl(0 0 1 0)",
         f"bgen    src 0 v = v(amp)*sin(2*pi*{CARRIER_HZ:g}*time)",
