@@ -2201,6 +2201,13 @@ The fault in the adaptive path, applied by hand, still took the model's
 adaptive gain at slow_cold to 0 dB. Function at the other three corners
 was not run under KLU before the whole sign-off.
 
+The whole run on a clean clone of the commit that made both changes
+(started 2026-12-25 19:21 UTC, empty HOME) took 75.1 minutes on 8 cores
+and 435.8 CPU minutes against 102.9 and 577.8, with the same verdict and
+the same open row. The spec group took 59.5 minutes, and function at typ
+(28.3 minutes, started 31 minutes in) ended it. The planted faults took
+14.6 minutes. The sign-off time stays open in signoff/pending.
+
 12. Sense cascode and comparator
 ================================
 
