@@ -2164,15 +2164,14 @@ cal_dip      1     7.3      7.3     7.3
 ===========  ====  =======  ======  =======
 
 Against the run of section 11.3, a calibration run costs about twice as
-much and a model run four times as much. A calibration run at typ with
-ngspice's statistics (``rusage``) took 78011 Newton iterations at 22880
+much and a model run nearly five times as much. A calibration run at typ
+under KLU with ngspice's statistics (``rusage``) took 78011 Newton iterations at 22880
 time points, and each iteration cost 3.5 ms of device evaluation. A
 profile of the same deck (``perf``, first 3.5 us) puts about 60% of the
 time in the PSP103 MOSFET model, so the time follows the iterations and
 not the size of the matrix.
 
-Three changes were tried, each on the benches it touches at the corners
-and samples that CI runs (``signoff sim``):
+Three changes were tried (``signoff sim``):
 
 - The model bench now runs its two staircases side by side, since neither
   reads the other. At typ it then took 17 minutes against 29, with every
@@ -2195,8 +2194,9 @@ The first two changes were run before the whole sign-off (2026-12-25 17:49
 to 19:20 UTC): the 36 calibration runs, compression at the four corners,
 function, cal_ramp and cal_dip at typ, the model bench at slow_cold and
 fast_cold under KLU, and the model bench at typ without it. Against the
-whole run of 13:35 every row figure agreed within 0.003 in its unit, the
-calibrated currents within 3e-5 of their value and IMD3 within 0.03 dBc.
+whole run of 13:35 every row figure but IMD3 agreed within 0.003 in its
+unit, the calibrated currents within 3e-5 of their value, and IMD3 within
+0.03 dBc.
 The fault in the adaptive path, applied by hand, still took the model's
 adaptive gain at slow_cold to 0 dB. Function at the other three corners
 was not run under KLU before the whole sign-off.
